@@ -52,8 +52,13 @@ bench: all
 lock: all
 	signoff sim $(CONFIG) loop --corner tt
 
-unit:
-	python3 -m unittest discover -s tests/unit -t . -v
+unit: build/logic/boost_fsm_tb.vvp
+	python3 -m unittest discover -s tests/unit
+	vvp -n build/logic/boost_fsm_tb.vvp
+
+build/logic/boost_fsm_tb.vvp: logic/boost_fsm.sv tests/logic/boost_fsm_tb.sv
+	@mkdir -p build/logic
+	iverilog -g2012 -o $@ $^
 
 test: all unit
 	signoff run $(CONFIG)

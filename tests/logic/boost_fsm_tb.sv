@@ -116,8 +116,8 @@ module boost_fsm_tb;
         step(1);
         expect_en(1'b0, "hold passed, three cycles inside");
 
-        if (errors == 0) $display("PASS boost_fsm");
-        else $display("FAILED boost_fsm: %0d errors", errors);
+        if (errors != 0) $fatal(1, "boost_fsm: %0d errors", errors);
+        $display("PASS boost_fsm");
         $finish;
     end
 

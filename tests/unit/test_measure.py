@@ -1,0 +1,157 @@
+import math
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "benches"))
+import measure  # noqa: E402
+
+
+def write_raw(path, names, columns, points=None):
+    columns = np.asarray(columns, dtype="<f8")
+    points = columns.shape[1] if points is None else points
+    lines = ["Title: test", "Plotname: Transient Analysis", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {points}", "Variables:"]
+    lines += [f"\t{k}\t{name}\t{'time' if k == 0 else 'voltage'}" for k, name in enumerate(names)]
+    body = columns.T.tobytes()
+    Path(path).write_bytes(("\n".join(lines) + "\nBinary:\n").encode() + body)
+
+
+def clock_edges(period, count, start=0.0):
+    return start + period * np.arange(count)
+
+
+class ReadRaw(unittest.TestCase):
+    def test_vectors_by_name(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "a.raw"
+            write_raw(path, ["time", "v(a)", "V(B)"], [[0, 1, 2], [5, 6, 7], [-1, -2, -3]])
+            raw = measure.read_raw(path)
+            self.assertEqual(list(raw["v(a)"]), [5, 6, 7])
+            self.assertEqual(list(raw["v(b)"]), [-1, -2, -3])
+
+    def test_truncated_file_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "a.raw"
+            write_raw(path, ["time", "v(a)"], [[0, 1, 2], [5, 6, 7]], points=4)
+            with self.assertRaises(measure.MeasureError):
+                measure.read_raw(path)
+
+    def test_text_file_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "a.raw"
+            path.write_text("Title: x\nValues:\n0 1\n")
+            with self.assertRaises(measure.MeasureError):
+                measure.read_raw(path)
+
+
+class Crossings(unittest.TestCase):
+    def test_rising_and_falling_edges_of_a_sine(self):
+        t = np.linspace(0, 1e-6, 20001)
+        v = np.sin(2 * math.pi * 5e6 * t + 0.3)
+        rise = measure.crossings(t, v, 0.0, rising=True)
+        fall = measure.crossings(t, v, 0.0, rising=False)
+        first_rise = (2 * math.pi - 0.3) / (2 * math.pi * 5e6)
+        self.assertAlmostEqual(rise[0], first_rise, delta=1e-12)
+        self.assertAlmostEqual(fall[0], first_rise - 100e-9, delta=1e-12)
+        self.assertEqual(rise.size, 5)
+
+    def test_mismatched_vectors_fail(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.crossings([0, 1, 2], [0, 1], 0.5)
+
+
+class CycleFrequency(unittest.TestCase):
+    def test_n_over_period(self):
+        freqs, ends = measure.cycle_frequencies(clock_edges(20e-9, 5), 22)
+        np.testing.assert_allclose(freqs, 1.1e9)
+        self.assertAlmostEqual(ends[0], 20e-9)
+
+    def test_single_edge_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.cycle_frequencies([1e-9], 22)
+
+
+class LockTime(unittest.TestCase):
+    def edges_with_error(self, errors_hz):
+        periods = 22 / (1.1e9 + np.asarray(errors_hz, dtype=float))
+        return np.concatenate([[0.0], np.cumsum(periods)])
+
+    def test_last_cycle_outside_sets_the_time(self):
+        errors = [3e6, 2e6, 1e6, 0.2e6, 0.7e6, 0.1e6] + [0.0] * 60
+        edges = self.edges_with_error(errors)
+        lock = measure.lock_time(edges, 22, 1.1e9, 500e3, 0.0, 50)
+        self.assertAlmostEqual(lock, edges[5], delta=1e-15)
+
+    def test_order_of_excursions_does_not_matter(self):
+        early = [0.9e6, 0.0, 0.0, 0.0] + [0.0] * 60
+        late = [0.0, 0.0, 0.0, 0.9e6] + [0.0] * 60
+        self.assertLess(measure.lock_time(self.edges_with_error(early), 22, 1.1e9, 500e3, 0.0, 50),
+                        measure.lock_time(self.edges_with_error(late), 22, 1.1e9, 500e3, 0.0, 50))
+        self.assertAlmostEqual(measure.lock_time(self.edges_with_error(late), 22, 1.1e9, 500e3, 0.0, 50),
+                               self.edges_with_error(late)[4], delta=1e-15)
+
+    def test_negative_error_counts(self):
+        edges = self.edges_with_error([0.0, -0.6e6] + [0.0] * 60)
+        self.assertAlmostEqual(measure.lock_time(edges, 22, 1.1e9, 500e3, 0.0, 50), edges[2], delta=1e-15)
+
+    def test_too_few_cycles_after_is_no_lock(self):
+        edges = self.edges_with_error([2e6] * 10 + [0.0] * 20)
+        self.assertIsNone(measure.lock_time(edges, 22, 1.1e9, 500e3, 0.0, 50))
+
+    def test_wrong_divider_is_not_locked(self):
+        edges = self.edges_with_error([0.0] * 80)
+        self.assertIsNone(measure.lock_time(edges, 11, 1.1e9, 500e3, 0.0, 50))
+
+
+class StaticPhase(unittest.TestCase):
+    def test_sign_follows_the_lagging_edge(self):
+        ref = clock_edges(20e-9, 40, 5e-9)
+        lag = measure.static_phase_error(ref, ref + 50e-12, 20e-9, 0, 1)
+        lead = measure.static_phase_error(ref, ref - 80e-12, 20e-9, 0, 1)
+        self.assertAlmostEqual(lag, 50e-12, delta=1e-16)
+        self.assertAlmostEqual(lead, -80e-12, delta=1e-16)
+
+    def test_window_without_edges_fails(self):
+        ref = clock_edges(20e-9, 40, 5e-9)
+        with self.assertRaises(measure.MeasureError):
+            measure.static_phase_error(ref, ref, 20e-9, 2e-6, 3e-6)
+
+
+class Spur(unittest.TestCase):
+    def modulated_edges(self, beta, f_out=1.1e9, f_ref=50e6, cycles=40):
+        ideal = np.arange(int(cycles * f_out / f_ref)) / f_out
+        return ideal + beta / (2 * math.pi * f_out) * np.sin(2 * math.pi * f_ref * ideal + 0.4)
+
+    def test_sideband_of_known_modulation(self):
+        self.assertAlmostEqual(measure.spur_dbc(self.modulated_edges(0.01), 50e6, 0, 1), -46.02, delta=0.05)
+        self.assertAlmostEqual(measure.spur_dbc(self.modulated_edges(0.02), 50e6, 0, 1), -40.00, delta=0.05)
+
+    def test_other_frequency_is_not_the_reference_spur(self):
+        f_out = 1.1e9
+        ideal = np.arange(880) / f_out
+        edges = ideal + 0.01 / (2 * math.pi * f_out) * np.sin(2 * math.pi * 125e6 * ideal)
+        self.assertLess(measure.spur_dbc(edges, 50e6, 0, 1), -80)
+
+    def test_short_record_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.spur_dbc(np.arange(30) / 1.1e9, 50e6, 0, 1)
+
+
+class Power(unittest.TestCase):
+    def test_mean_of_a_square_current(self):
+        t = np.linspace(0, 100e-9, 10001)
+        i = np.where((t % 20e-9) < 5e-9, 4e-3, 0.0)
+        self.assertAlmostEqual(measure.average_power(t, i, 1.8, 0, 100e-9), 1.8e-3, delta=2e-6)
+
+    def test_window_outside_the_run_fails(self):
+        t = np.linspace(0, 100e-9, 101)
+        with self.assertRaises(measure.MeasureError):
+            measure.average_power(t, np.ones_like(t), 1.8, 50e-9, 200e-9)
+
+
+if __name__ == "__main__":
+    unittest.main()
