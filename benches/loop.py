@@ -1,0 +1,232 @@
+"""Bench loop: the whole transistor PLL at one corner.
+
+Counts each band at the VC_MID preset and picks the band and pump code by the logic's
+algorithms, then runs, as separate one-thread ngspice runs, the lock from those presets
+with a phase error and the loop started in lock at N = 22.
+"""
+
+import os
+import subprocess
+import sys
+import threading
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+import presets  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+TEMPLATE = ROOT / "benches" / "loop_core.sp"
+FSM_VVP = ROOT / "build" / "logic" / "boost_fsm.vvp"
+
+F_REF = presets.F_REF
+T_REF = 1 / F_REF
+NDIV = 22
+F_TARGET = NDIV * F_REF
+LOCK_TOL_HZ = 500e3
+STEPS_PER_CYCLE = 50
+
+# run lengths in reference cycles
+COUNT_SETTLE = 6
+COUNT_CYCLES = 10
+CLOSE_AT = 5
+LOCK_CYCLES = 200
+LOCK_CYCLES_AFTER = 50
+PHASE_CHECK_CYCLES = 4
+INLOCK_CYCLES = 150
+INLOCK_MEASURED = 50
+
+START_PHASE_ERROR = 2e-9
+KP_CODE = 1
+KD_CODE = 1
+WIN_CODE = 1
+
+
+class BenchError(Exception):
+    pass
+
+
+def bits(value, width):
+    return [(value >> k) & 1 for k in reversed(range(width))]
+
+
+class Corner:
+    def __init__(self):
+        try:
+            self.header = Path(os.environ["SIGNOFF_HEADER"])
+            self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
+            self.folder = Path(os.environ["SIGNOFF_DIR"])
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+        except KeyError as missing:
+            raise BenchError(f"{missing} is not set: run this bench through signoff") from None
+        if not FSM_VVP.exists():
+            raise BenchError(f"{FSM_VVP} is missing: run make logic first")
+
+    def deck(self, name, band, icp, preset, cp_on, force, close, ref_delay, cycles, vctrl=None):
+        p, s = divmod(NDIV, 2)
+        values = {"vdd": self.vdd, "fref": F_REF, "ref_delay": ref_delay, "t_close": close,
+                  "cp_pre": 1 if cp_on else 0, "force": 1 if force else 0}
+        for prefix, value, width in (("b", band, 3), ("i", icp, 4), ("kp", KP_CODE, 2), ("kd", KD_CODE, 2),
+                                     ("w", WIN_CODE, 2), ("p", p, 4), ("sel", presets.VCSEL[preset], 3)):
+            for k, bit in enumerate(bits(value, width)):
+                values[f"{prefix}{width - 1 - k}"] = bit
+        values["sdiv"] = s
+        params = "\n".join(f".param {key}={value!r}" for key, value in values.items())
+        ic = f".ic v(vctrl)={vctrl:.6f}" if vctrl is not None else ""
+        tmax = 1 / (STEPS_PER_CYCLE * F_TARGET)
+        text = TEMPLATE.read_text()
+        for field, value in (("@ROOT@", str(ROOT)), ("@PARAMS@", params), ("@IC@", ic),
+                             ("@FSM_VVP@", str(FSM_VVP)), ("@TSTEP@", f"{tmax / 2:.4g}"),
+                             ("@TSTOP@", f"{cycles * T_REF:.6g}"), ("@TMAX@", f"{tmax:.4g}")):
+            text = text.replace(field, value)
+        title, _, body = text.partition("\n")
+        folder = self.folder / name
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "run.sp").write_text(f"{title}\n.include {self.header}\n.include {self.netlist}\n{body}")
+        (folder / "tstop").write_text(f"{cycles * T_REF:.6g}\n")
+        return folder
+
+    def run(self, folders):
+        """Runs decks side by side, one thread each; any failure fails the bench."""
+        env = dict(os.environ, OMP_NUM_THREADS="1")
+        jobs = []
+        for folder in folders:
+            log = open(folder / "run.log", "w")
+            jobs.append((folder, log, subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder,
+                                                       stdout=log, stderr=subprocess.STDOUT, env=env)))
+        results = []
+        for folder, log, job in jobs:
+            job.wait()
+            log.close()
+            errors = [line for line in (folder / "run.log").read_text(errors="replace").splitlines()
+                      if line.lstrip().lower().startswith("error")]
+            if job.returncode != 0 or errors:
+                raise BenchError(f"ngspice failed in {folder}: {errors[:1] or job.returncode}")
+            raw = measure.read_raw(folder / "run.raw")
+            stop = float((folder / "tstop").read_text())
+            if raw["time"][-1] < 0.999 * stop:
+                raise BenchError(f"{folder}: the run stopped at {raw['time'][-1]:.4g} s of {stop:.4g} s")
+            results.append(raw)
+        return results
+
+
+def fb_edges(raw, vdd):
+    return measure.crossings(raw["time"], raw["v(fbclk)"], vdd / 2)
+
+
+def output_frequency(raw, vdd, after):
+    edges = fb_edges(raw, vdd)
+    edges = edges[edges > after]
+    if edges.size < 4:
+        raise BenchError("fewer than four feedback edges in the counting window")
+    return NDIV * (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def main():
+    corner = Corner()
+    vdd = corner.vdd
+    settle = COUNT_SETTLE * T_REF
+
+    # band counts at VC_MID, every band
+    length = COUNT_SETTLE + COUNT_CYCLES
+    far = 10 * length * T_REF
+    folders = [corner.deck(f"band{b}_mid", b, 7, "mid", False, False, far, 0.0, length) for b in range(8)]
+    band_runs = corner.run(folders)
+    f_mid = [output_frequency(raw, vdd, settle) for raw in band_runs]
+    for b, f in enumerate(f_mid):
+        print(f"band {b} at VC_MID: {f / 1e6:.1f} MHz")
+    band = presets.search_band([presets.count(f, NDIV, presets.BAND_WINDOW) for f in f_mid])
+
+    # pump trim from the counts at VC_MID and the side preset
+    side = presets.trim_side(presets.count(f_mid[band], NDIV, presets.TRIM_WINDOW))
+    (side_raw,) = corner.run([corner.deck(f"band{band}_{side}", band, 7, side, False, False, far, 0.0, length)])
+    f_side = output_frequency(side_raw, vdd, settle)
+    icp = presets.trim_code(presets.count(f_mid[band], NDIV, presets.TRIM_WINDOW),
+                            presets.count(f_side, NDIV, presets.TRIM_WINDOW), side)
+    print(f"band {band} at VC_{side.upper()}: {f_side / 1e6:.1f} MHz")
+    print(f"presets: band {band}, pump code {icp} ({presets.pump_current(icp, vdd) * 1e6:.0f} uA), "
+          f"kp {KP_CODE}, kd {KD_CODE}, window {WIN_CODE}, P {NDIV // 2}, S {NDIV % 2}")
+
+    # lock run: the reference placed to lead the feedback by START_PHASE_ERROR at the close
+    close = CLOSE_AT * T_REF
+    edges = fb_edges(band_runs[band], vdd)
+    first = edges[edges > close][0]
+    ref_delay = (first - START_PHASE_ERROR) % T_REF
+    lock_folder = corner.deck("lock", band, icp, "mid", False, True, close, ref_delay, CLOSE_AT + LOCK_CYCLES)
+
+    # started in lock: vctrl at the interpolated lock point, the reference on the feedback's edges
+    v_mid, v_side = presets.TAPS["mid"] * vdd, presets.TAPS[side] * vdd
+    v_lock = v_mid + (F_TARGET - f_mid[band]) * (v_side - v_mid) / (f_side - f_mid[band])
+    results = {}
+
+    def in_lock():
+        check = corner.deck("inlock_phase", band, icp, "off", False, False, 1.0, 0.0, PHASE_CHECK_CYCLES,
+                            vctrl=v_lock)
+        (check_raw,) = corner.run([check])
+        start = fb_edges(check_raw, vdd)[0] % T_REF
+        folder = corner.deck("inlock", band, icp, "off", True, False, 1e-9, start, INLOCK_CYCLES, vctrl=v_lock)
+        (results["inlock"],) = corner.run([folder])
+
+    def lock():
+        (results["lock"],) = corner.run([lock_folder])
+
+    threads = [threading.Thread(target=target) for target in (lock, in_lock)]
+    failures = []
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join()
+    for name in ("lock", "inlock"):
+        if name not in results:
+            failures.append(name)
+    if failures:
+        raise BenchError(f"runs failed: {', '.join(failures)}")
+
+    # lock from presets
+    raw = results["lock"]
+    t = raw["time"]
+    fb = fb_edges(raw, vdd)
+    ref = measure.crossings(t, raw["v(ref)"], vdd / 2)
+    after = fb[fb > close]
+    start_error = measure.pair_offsets(ref, after[:1], T_REF)
+    lock = measure.lock_time(fb, NDIV, F_TARGET, LOCK_TOL_HZ, close, LOCK_CYCLES_AFTER)
+    freqs, _ = measure.cycle_frequencies(after, NDIV)
+    print(f"lock run: start {(f_mid[band] - F_TARGET) / 1e6:+.1f} MHz, phase "
+          f"{start_error[0] * 1e9 if start_error.size else float('nan'):+.2f} ns, "
+          f"first cycle {freqs[0] / 1e6:.1f} MHz")
+    boost = raw["v(boost_en)"]
+    releases = measure.crossings(t, boost, vdd / 2, rising=False)
+    if releases.size:
+        print(f"boost_release_us = {(releases[-1] - close) * 1e6:.3f}")
+    if lock is None:
+        print(f"not locked: the last {LOCK_CYCLES_AFTER} cycles of the lock run are not all within 500 kHz")
+    else:
+        print(f"lock_time_us = {lock * 1e6:.3f}")
+
+    # started in lock at N = 22
+    raw = results["inlock"]
+    t = raw["time"]
+    stop = t[-1]
+    start = stop - INLOCK_MEASURED * T_REF
+    fb = fb_edges(raw, vdd)
+    ref = measure.crossings(t, raw["v(ref)"], vdd / 2)
+    out = measure.crossings(t, raw["v(clkout)"], vdd / 2)
+    offset = measure.static_phase_error(ref, fb, T_REF, start, stop)
+    on = raw["v(boost_en)"] > vdd / 2
+    print(f"phase_offset_ps = {offset * 1e12:.1f}")
+    print(f"phase_error_ps = {abs(offset) * 1e12:.1f}")
+    print(f"spur_dbc = {measure.spur_dbc(out, F_REF, start, stop):.1f}")
+    print(f"power_mw = {measure.average_power(t, -raw['i(vcore)'], vdd, start, stop) * 1e3:.3f}")
+    print(f"boost_on_cycles = {int(np.ceil(np.sum(np.diff(t)[on[:-1]]) / T_REF))}")
+    print(f"vctrl_lock_v = {np.mean(raw['v(vctrl)'][t > start]):.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, measure.MeasureError, ValueError) as error:
+        print(f"loop bench failed: {error}")
+        sys.exit(1)

@@ -1,0 +1,84 @@
+MAPID transistor loop: the analog core with the boost FSM through d_cosim
+* benches/loop.py fills the @NAME@ fields: codes, close time, reference phase, initial vctrl and length
+
+.include @ROOT@/pll/divider.sp
+.include @ROOT@/pll/controller.sp
+.include @ROOT@/pll/mapid_core.sp
+@PARAMS@
+@IC@
+
+xcore ref en band2 band1 band0 icp3 icp2 icp1 icp0 kp1 kp0 kd1 kd0 win1 win0
++ p3 p2 p1 p0 s vcsel2 vcsel1 vcsel0 cp_en hold boost_en
++ fbclk comp_hi vc_low vc_high clkout vctrl vddcore 0 mapid_core
+
+* core supply, measured apart from the bench's drivers
+vcore vddcore 0 {vdd}
+vdrive vdrive 0 {vdd}
+
+* loads: clock output pin and the logic's inputs
+cload clkout 0 100f
+cfb_logic fbclk 0 10f
+ccomp_logic comp_hi 0 5f
+
+* reference: 50 MHz, 100 ps edges through 200 ohm
+vref refsrc 0 pulse(0 {vdd} {ref_delay} 100p 100p {0.5/fref-100p} {1/fref})
+rref refsrc ref 200
+
+* static codes through 1 kohm
+.subckt code out level=0
+vcode src 0 {level}
+rcode src out 1k
+.ends code
+xen en code level={vdd}
+xb2 band2 code level={vdd*b2}
+xb1 band1 code level={vdd*b1}
+xb0 band0 code level={vdd*b0}
+xi3 icp3 code level={vdd*i3}
+xi2 icp2 code level={vdd*i2}
+xi1 icp1 code level={vdd*i1}
+xi0 icp0 code level={vdd*i0}
+xkp1 kp1 code level={vdd*kp1}
+xkp0 kp0 code level={vdd*kp0}
+xkd1 kd1 code level={vdd*kd1}
+xkd0 kd0 code level={vdd*kd0}
+xw1 win1 code level={vdd*w1}
+xw0 win0 code level={vdd*w0}
+xp3 p3 code level={vdd*p3}
+xp2 p2 code level={vdd*p2}
+xp1 p1 code level={vdd*p1}
+xp0 p0 code level={vdd*p0}
+xs s code level={vdd*sdiv}
+
+* loop close at t_close: preset released, pump on, OTA filter released
+vsel2 sel2src 0 pwl(0 {vdd*sel2} {t_close} {vdd*sel2} {t_close+100p} 0)
+vsel1 sel1src 0 pwl(0 {vdd*sel1} {t_close} {vdd*sel1} {t_close+100p} 0)
+vsel0 sel0src 0 pwl(0 {vdd*sel0} {t_close} {vdd*sel0} {t_close+100p} 0)
+rsel2 sel2src vcsel2 1k
+rsel1 sel1src vcsel1 1k
+rsel0 sel0src vcsel0 1k
+vcpen cpensrc 0 pwl(0 {vdd*cp_pre} {t_close} {vdd*cp_pre} {t_close+100p} {vdd})
+rcpen cpensrc cp_en 1k
+vhold holdsrc 0 pwl(0 {vdd*(1-cp_pre)} {t_close} {vdd*(1-cp_pre)} {t_close+100p} 0)
+rhold holdsrc hold 1k
+
+* boost FSM, clocked by the reference; forced on for one cycle at the close when force = 1
+vrstn rstnsrc 0 pwl(0 0 1n 0 1.1n {vdd})
+vforce forcesrc 0 pwl(0 0 {t_close} 0 {t_close+100p} {vdd*force} {t_close+1/fref} {vdd*force} {t_close+1/fref+100p} 0)
+afsm_in [ref rstnsrc forcesrc comp_hi holdsrc] [dref drstn dforce dcomp dcount] fsm_in
+.model fsm_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
+azero dzero fsm_zero
+.model fsm_zero d_pulldown
+afsm [dref drstn dforce dcomp dzero dcount] [dboost] fsm
+.model fsm d_cosim simulation="ivlng" sim_args=["@FSM_VVP@"]
+afsm_out [dboost] [boostsrc] fsm_out
+.model fsm_out dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
+rboost boostsrc boost_en 1k
+
+.control
+set num_threads=1
+set filetype=binary
+save v(ref) v(fbclk) v(clkout) v(vctrl) v(boost_en) v(comp_hi) i(vcore)
+tran @TSTEP@ @TSTOP@ 0 @TMAX@
+write run.raw
+.endc
+.end
