@@ -139,6 +139,15 @@ def main():
         print(f"band {b} at VC_MID: {f / 1e6:.1f} MHz")
     band = presets.search_band([presets.count(f, NDIV, presets.BAND_WINDOW) for f in f_mid])
 
+    # reach check: the chosen band counted again at the preset on the target's side
+    end = presets.reach_preset(presets.count(f_mid[band], NDIV, presets.BAND_WINDOW))
+    (end_raw,) = corner.run([corner.deck(f"band{band}_{end}", band, 7, end, False, False, far, 0.0, length)])
+    f_end = output_frequency(end_raw, vdd, settle)
+    print(f"band {band} at VC_{end.upper()}: {f_end / 1e6:.1f} MHz")
+    band, reachable = presets.reach_band(band, presets.count(f_end, NDIV, presets.BAND_WINDOW), end)
+    if not reachable:
+        print("no band reaches the target: the loop runs on the nearest end band")
+
     # pump trim from the counts at VC_MID and the side preset
     side = presets.trim_side(presets.count(f_mid[band], NDIV, presets.TRIM_WINDOW))
     (side_raw,) = corner.run([corner.deck(f"band{band}_{side}", band, 7, side, False, False, far, 0.0, length)])

@@ -44,6 +44,25 @@ def search_band(counts_at_mid, window=BAND_WINDOW):
     return band
 
 
+def reach_preset(count_at_mid, window=BAND_WINDOW):
+    """The preset on the target's side, at which the chosen band is counted again."""
+    return "hi" if count_at_mid < window else "lo"
+
+
+def reach_band(band, count_at_preset, preset, window=BAND_WINDOW):
+    """The chosen band, or its neighbour on the target's side when the target lies beyond the band's reach.
+
+    Returns (band, reachable); reachable is False only when an end band cannot reach the target.
+    """
+    beyond = count_at_preset < window if preset == "hi" else count_at_preset > window
+    if not beyond:
+        return band, True
+    neighbour = band + 1 if preset == "hi" else band - 1
+    if 0 <= neighbour < BANDS:
+        return neighbour, True
+    return band, False
+
+
 def trim_side(count_at_mid, window=TRIM_WINDOW):
     """The second preset of the trim: VC_T2 when the target lies above VC_MID, else VC_T1."""
     return "t2" if count_at_mid < window else "t1"

@@ -39,6 +39,25 @@ class BandSearch(unittest.TestCase):
             presets.search_band([256] * 7)
 
 
+class Reach(unittest.TestCase):
+    def test_band_that_reaches_is_kept(self):
+        self.assertEqual(presets.reach_band(3, presets.count(1120e6, 22, 256), "hi"), (3, True))
+        self.assertEqual(presets.reach_band(3, presets.count(1080e6, 22, 256), "lo"), (3, True))
+
+    def test_neighbour_on_the_target_side(self):
+        # a middle band that ends below the target at VC_HI gives way to the band above, and the reverse
+        self.assertEqual(presets.reach_band(3, presets.count(891e6, 18, 256), "hi"), (4, True))
+        self.assertEqual(presets.reach_band(4, presets.count(905e6, 18, 256), "lo"), (3, True))
+
+    def test_end_band_out_of_reach(self):
+        self.assertEqual(presets.reach_band(7, presets.count(1090e6, 22, 256), "hi"), (7, False))
+        self.assertEqual(presets.reach_band(0, presets.count(710e6, 14, 256), "lo"), (0, False))
+
+    def test_preset_follows_the_target(self):
+        self.assertEqual(presets.reach_preset(250.0), "hi")
+        self.assertEqual(presets.reach_preset(260.0), "lo")
+
+
 class Trim(unittest.TestCase):
     def test_nominal_slope_gives_the_nominal_current(self):
         mid = 1000.0
