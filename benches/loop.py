@@ -44,6 +44,15 @@ KD_CODE = 1
 WIN_CODE = 1
 
 
+# as signoff runs its own decks: the kit symbols' junction expressions need ngbehavior=hsa
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+"""
+
+
 class BenchError(Exception):
     pass
 
@@ -86,6 +95,7 @@ class Corner:
         folder.mkdir(parents=True, exist_ok=True)
         (folder / "run.sp").write_text(f"{title}\n.include {self.header}\n.include {self.netlist}\n{body}")
         (folder / "tstop").write_text(f"{cycles * T_REF:.6g}\n")
+        (folder / ".spiceinit").write_text(SPICEINIT)
         return folder
 
     def run(self, folders):

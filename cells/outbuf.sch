@@ -1,0 +1,71 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {ipin.sym} -600 -300 0 0 {name=p1 lab=in}
+C {opin.sym} -600 -260 0 0 {name=p2 lab=out}
+C {iopin.sym} -600 -220 0 0 {name=p3 lab=vdd}
+C {iopin.sym} -600 -180 0 0 {name=p4 lab=vss}
+T {outbuf: ring node out1 to clkout (100 fF). in is ac-coupled by c1 into m1, an inverter held at its own trip point by r1:} -600 -485 0 0 0.2 0.2 {}
+T {the ring's level does not matter, m1's own offset is largely fed back out, and m2 and m3 taper} -600 -460 0 0 0.2 0.2 {}
+T {to the load. input load 4.2-4.7 fF (charge over the 10-90 % edges of the ring): c1 in series with node a.} -600 -435 0 0 0.2 0.2 {}
+T {duty 49.4-51.0 % over bands 0/4/7 at tt; mismatch (m1n) is what sizes m1 against the input load.} -600 -410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -400 0 0 0 {name=C1 model=cap_mim_m3_1 W=1.75 L=1.75 MF=1 spiceprefix=X}
+C {lab_pin.sym} -400 -30 0 0 {name=l1 sig_type=std_logic lab=in}
+C {lab_pin.sym} -400 30 0 0 {name=l2 sig_type=std_logic lab=a}
+T {1.75x1.75 um (7.2 fF): 0.48 V of the ring's 1.2 V reach a;} -360 -30 0 0 0.2 0.2 {}
+T {larger raises the input load towards that of node a (~12 fF)} -360 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} -150 0 0 0 {name=R1 L=35 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} -150 -30 0 0 {name=l3 sig_type=std_logic lab=x1}
+C {lab_pin.sym} -150 30 0 0 {name=l4 sig_type=std_logic lab=a}
+C {lab_pin.sym} -170 0 0 0 {name=l5 sig_type=std_logic lab=vss}
+T {35 um (258 kohm): settles in < 15 cycles; droop at a} -110 40 0 0 0.2 0.2 {}
+T {< 0.1 V at 630 MHz; longer adds poly cap at a} -110 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -100 0 0 {name=M1P W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 -130 0 0 {name=l6 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 180 -100 0 0 {name=l7 sig_type=std_logic lab=a}
+C {lab_pin.sym} 220 -70 0 0 {name=l8 sig_type=std_logic lab=x1}
+C {lab_pin.sym} 220 -100 0 0 {name=l9 sig_type=std_logic lab=vdd}
+T {4 um: 2x m1n, rise = fall into m2} 260 -110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 100 0 0 {name=M1N W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 70 0 0 {name=l10 sig_type=std_logic lab=x1}
+C {lab_pin.sym} 180 100 0 0 {name=l11 sig_type=std_logic lab=a}
+C {lab_pin.sym} 220 130 0 0 {name=l12 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 220 100 0 0 {name=l13 sig_type=std_logic lab=vss}
+T {2 um: mismatch 11 mV (46 mV at 0.5 um); gate bounded by the 5 fF input load} 260 90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -100 0 0 {name=M2P W=6 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 -130 0 0 {name=l14 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 780 -100 0 0 {name=l15 sig_type=std_logic lab=x1}
+C {lab_pin.sym} 820 -70 0 0 {name=l16 sig_type=std_logic lab=x2}
+C {lab_pin.sym} 820 -100 0 0 {name=l17 sig_type=std_logic lab=vdd}
+T {6 um (2 fingers): 2x m2n} 860 -110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 100 0 0 {name=M2N W=3 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 70 0 0 {name=l18 sig_type=std_logic lab=x2}
+C {lab_pin.sym} 780 100 0 0 {name=l19 sig_type=std_logic lab=x1}
+C {lab_pin.sym} 820 130 0 0 {name=l20 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 820 100 0 0 {name=l21 sig_type=std_logic lab=vss}
+T {3 um (2 fingers): fanout ~1.5 from m1 keeps x1's edges fast} 860 90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 -100 0 0 {name=M3P W=18 L=0.15 nf=6 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1420 -130 0 0 {name=l22 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1380 -100 0 0 {name=l23 sig_type=std_logic lab=x2}
+C {lab_pin.sym} 1420 -70 0 0 {name=l24 sig_type=std_logic lab=out}
+C {lab_pin.sym} 1420 -100 0 0 {name=l25 sig_type=std_logic lab=vdd}
+T {18 um (6 fingers): 3x m3n, rise = fall at clkout} 1460 -110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 100 0 0 {name=M3N W=6 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1420 70 0 0 {name=l26 sig_type=std_logic lab=out}
+C {lab_pin.sym} 1380 100 0 0 {name=l27 sig_type=std_logic lab=x2}
+C {lab_pin.sym} 1420 130 0 0 {name=l28 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1420 100 0 0 {name=l29 sig_type=std_logic lab=vss}
+T {6 um (2 fingers): fanout ~4 into 100 fF + own drain} 1460 90 0 0 0.2 0.2 {}
+C {capa.sym} -300 250 0 0 {name=Cw1 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} -300 220 0 0 {name=l30 sig_type=std_logic lab=a}
+C {lab_pin.sym} -300 280 0 0 {name=l31 sig_type=std_logic lab=vss}
+C {capa.sym} 0 250 0 0 {name=Cw2 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 0 220 0 0 {name=l32 sig_type=std_logic lab=x1}
+C {lab_pin.sym} 0 280 0 0 {name=l33 sig_type=std_logic lab=vss}
+C {capa.sym} 300 250 0 0 {name=Cw3 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 300 220 0 0 {name=l34 sig_type=std_logic lab=x2}
+C {lab_pin.sym} 300 280 0 0 {name=l35 sig_type=std_logic lab=vss}
+T {wire loads before layout} -300 300 0 0 0.2 0.2 {}
