@@ -29,14 +29,14 @@ LOCK_TOL_HZ = 500e3
 STEPS_PER_CYCLE = 50
 
 # run lengths in reference cycles
-COUNT_SETTLE = 6
-COUNT_CYCLES = 10
+COUNT_SETTLE = 3
+COUNT_CYCLES = 5
 CLOSE_AT = 5
-LOCK_CYCLES = 200
-LOCK_CYCLES_AFTER = 50
-PHASE_CHECK_CYCLES = 4
-INLOCK_CYCLES = 150
-INLOCK_MEASURED = 50
+LOCK_CYCLES = 120
+LOCK_CYCLES_AFTER = 40
+PHASE_CHECK_CYCLES = 6
+INLOCK_CYCLES = 90
+INLOCK_MEASURED = 40
 
 START_PHASE_ERROR = 2e-9
 KP_CODE = 1
@@ -149,22 +149,24 @@ def main():
         print(f"band {b} at VC_MID: {f / 1e6:.1f} MHz")
     band = presets.search_band([presets.count(f, NDIV, presets.BAND_WINDOW) for f in f_mid])
 
-    # reach check: the chosen band counted again at the preset on the target's side
+    # reach check and trim counts, run side by side for the chosen band and its neighbour on the
+    # target's side: the chosen band at the preset beyond VC_MID, both at the trim's side preset
     end = presets.reach_preset(presets.count(f_mid[band], NDIV, presets.BAND_WINDOW))
-    (end_raw,) = corner.run([corner.deck(f"band{band}_{end}", band, 7, end, False, False, far, 0.0, length)])
-    f_end = output_frequency(end_raw, vdd, settle)
-    print(f"band {band} at VC_{end.upper()}: {f_end / 1e6:.1f} MHz")
-    band, reachable = presets.reach_band(band, presets.count(f_end, NDIV, presets.BAND_WINDOW), end)
+    neighbour = min(max(band + (1 if end == "hi" else -1), 0), presets.BANDS - 1)
+    side = {b: presets.trim_side(presets.count(f_mid[b], NDIV, presets.TRIM_WINDOW)) for b in (band, neighbour)}
+    points = [(band, end)] + [(b, side[b]) for b in sorted({band, neighbour})]
+    raws = corner.run([corner.deck(f"band{b}_{preset}", b, 7, preset, False, False, far, 0.0, length)
+                       for b, preset in points])
+    f_at = {point: output_frequency(raw, vdd, settle) for point, raw in zip(points, raws)}
+    for (b, preset), f in f_at.items():
+        print(f"band {b} at VC_{preset.upper()}: {f / 1e6:.1f} MHz")
+    band, reachable = presets.reach_band(band, presets.count(f_at[(band, end)], NDIV, presets.BAND_WINDOW), end)
     if not reachable:
         print("no band reaches the target: the loop runs on the nearest end band")
-
-    # pump trim from the counts at VC_MID and the side preset
-    side = presets.trim_side(presets.count(f_mid[band], NDIV, presets.TRIM_WINDOW))
-    (side_raw,) = corner.run([corner.deck(f"band{band}_{side}", band, 7, side, False, False, far, 0.0, length)])
-    f_side = output_frequency(side_raw, vdd, settle)
+    side = side[band]
+    f_side = f_at[(band, side)]
     icp = presets.trim_code(presets.count(f_mid[band], NDIV, presets.TRIM_WINDOW),
                             presets.count(f_side, NDIV, presets.TRIM_WINDOW), side)
-    print(f"band {band} at VC_{side.upper()}: {f_side / 1e6:.1f} MHz")
     print(f"presets: band {band}, pump code {icp} ({presets.pump_current(icp, vdd) * 1e6:.0f} uA), "
           f"kp {KP_CODE}, kd {KD_CODE}, window {WIN_CODE}, P {NDIV // 2}, S {NDIV % 2}")
 
@@ -181,11 +183,19 @@ def main():
     results = {}
 
     def in_lock():
-        check = corner.deck("inlock_phase", band, icp, "off", False, False, 1.0, 0.0, PHASE_CHECK_CYCLES,
-                            vctrl=v_lock)
-        (check_raw,) = corner.run([check])
+        # two short runs with the pump off: the first corrects the lock point on the local slope,
+        # the second gives the feedback's phase there
+        slope = (f_side - f_mid[band]) / (v_side - v_mid)
+        v = v_lock
+        for step in ("inlock_slope", "inlock_phase"):
+            check = corner.deck(step, band, icp, "off", False, False, 1.0, 0.0, PHASE_CHECK_CYCLES, vctrl=v)
+            (check_raw,) = corner.run([check])
+            f = output_frequency(check_raw, vdd, 2 * T_REF)
+            if step == "inlock_slope":
+                v += (F_TARGET - f) / slope
+        print(f"started in lock: vctrl {v:.4f} V, {(f - F_TARGET) / 1e6:+.2f} MHz with the pump off")
         start = fb_edges(check_raw, vdd)[0] % T_REF
-        folder = corner.deck("inlock", band, icp, "off", True, False, 1e-9, start, INLOCK_CYCLES, vctrl=v_lock)
+        folder = corner.deck("inlock", band, icp, "off", True, False, 1e-9, start, INLOCK_CYCLES, vctrl=v)
         (results["inlock"],) = corner.run([folder])
 
     def lock():

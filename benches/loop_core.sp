@@ -74,6 +74,9 @@ afsm_out [dboost] [boostsrc] fsm_out
 .model fsm_out dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
 rboost boostsrc boost_en 1k
 
+* the FSM's bridges would cut trtol to 1 and triple the time points; the analog default serves
+.option xtrtol=7
+
 .control
 set num_threads=1
 set filetype=binary
