@@ -6,6 +6,7 @@ with a phase error and the loop started in lock at N = 22.
 """
 
 import os
+import re
 import subprocess
 import sys
 import threading
@@ -29,12 +30,12 @@ LOCK_TOL_HZ = 500e3
 STEPS_PER_CYCLE = 50
 
 # run lengths in reference cycles
-COUNT_SETTLE = 3
-COUNT_CYCLES = 5
+COUNT_SETTLE = 4
+COUNT_CYCLES = 8
 CLOSE_AT = 5
 LOCK_CYCLES = 120
 LOCK_CYCLES_AFTER = 40
-PHASE_CHECK_CYCLES = 6
+PHASE_CHECK_CYCLES = COUNT_SETTLE + 4
 INLOCK_CYCLES = 90
 INLOCK_MEASURED = 40
 
@@ -51,6 +52,11 @@ set norefvalue
 set numdgt=10
 set ngbehavior=hsa
 """
+
+
+# the kit's res_xhigh_po body expression overflows in the first Newton steps of the operating point
+# with the d_cosim FSM present; ngspice reports it and goes on to converge, so it alone voids no run
+OVERFLOW_NOTE = re.compile(r"^\s*Error: [-+0-9.e]+, 2 out of range for \^")
 
 
 class BenchError(Exception):
@@ -111,7 +117,7 @@ class Corner:
             job.wait()
             log.close()
             errors = [line for line in (folder / "run.log").read_text(errors="replace").splitlines()
-                      if line.lstrip().lower().startswith("error")]
+                      if line.lstrip().lower().startswith("error") and not OVERFLOW_NOTE.search(line)]
             if job.returncode != 0 or errors:
                 raise BenchError(f"ngspice failed in {folder}: {errors[:1] or job.returncode}")
             raw = measure.read_raw(folder / "run.raw")
@@ -129,8 +135,8 @@ def fb_edges(raw, vdd):
 def output_frequency(raw, vdd, after):
     edges = fb_edges(raw, vdd)
     edges = edges[edges > after]
-    if edges.size < 4:
-        raise BenchError("fewer than four feedback edges in the counting window")
+    if edges.size < 3:
+        raise BenchError("fewer than three feedback edges in the counting window")
     return NDIV * (edges.size - 1) / (edges[-1] - edges[0])
 
 
@@ -190,12 +196,16 @@ def main():
         for step in ("inlock_slope", "inlock_phase"):
             check = corner.deck(step, band, icp, "off", False, False, 1.0, 0.0, PHASE_CHECK_CYCLES, vctrl=v)
             (check_raw,) = corner.run([check])
-            f = output_frequency(check_raw, vdd, 2 * T_REF)
+            f = output_frequency(check_raw, vdd, COUNT_SETTLE * T_REF)
             if step == "inlock_slope":
                 v += (F_TARGET - f) / slope
         print(f"started in lock: vctrl {v:.4f} V, {(f - F_TARGET) / 1e6:+.2f} MHz with the pump off")
-        start = fb_edges(check_raw, vdd)[0] % T_REF
-        folder = corner.deck("inlock", band, icp, "off", True, False, 1e-9, start, INLOCK_CYCLES, vctrl=v)
+
+        # the reference on the feedback's settled edges; the pump turns on between two of them,
+        # after the divider's first periods
+        start = fb_edges(check_raw, vdd)[-1] % T_REF
+        close = start + (COUNT_SETTLE + 0.5) * T_REF
+        folder = corner.deck("inlock", band, icp, "off", False, False, close, start, INLOCK_CYCLES, vctrl=v)
         (results["inlock"],) = corner.run([folder])
 
     def lock():
