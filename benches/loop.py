@@ -29,17 +29,17 @@ F_TARGET = NDIV * F_REF
 LOCK_TOL_HZ = 500e3
 STEPS_PER_CYCLE = 50
 
-# run lengths in reference cycles
-COUNT_SETTLE = 4
-COUNT_CYCLES = 8
-CLOSE_AT = 5
-LOCK_CYCLES = 120
+# run lengths in reference cycles; the oscillator is counted on CLKOUT over a fixed span after it starts
+COUNT_CYCLES = 3.5
+COUNT_SETTLE = 30e-9
+COUNT_EDGES_MIN = 10
+CLOSE_AT = 3.35
+LOCK_CYCLES = 100
 LOCK_CYCLES_AFTER = 40
-PHASE_CHECK_CYCLES = COUNT_SETTLE + 4
-INLOCK_CYCLES = 90
-INLOCK_MEASURED = 40
-
-START_PHASE_ERROR = 2e-9
+PHASE_CHECK_CYCLES = 5
+INLOCK_CYCLES = 75
+INLOCK_MEASURED = 30
+REF_DELAY = 1e-9
 KP_CODE = 1
 KD_CODE = 1
 WIN_CODE = 1
@@ -88,7 +88,7 @@ class Corner:
             for k, bit in enumerate(bits(value, width)):
                 values[f"{prefix}{width - 1 - k}"] = bit
         values["sdiv"] = s
-        params = "\n".join(f".param {key}={value!r}" for key, value in values.items())
+        params = "\n".join(f".param {key}={float(value):.12g}" for key, value in values.items())
         ic = f".ic v(vctrl)={vctrl:.6f}" if vctrl is not None else ""
         tmax = 1 / (STEPS_PER_CYCLE * F_TARGET)
         text = TEMPLATE.read_text()
@@ -133,20 +133,21 @@ def fb_edges(raw, vdd):
 
 
 def output_frequency(raw, vdd, after):
-    edges = fb_edges(raw, vdd)
+    """Oscillator frequency from CLKOUT's rising edges after a settling time."""
+    edges = measure.crossings(raw["time"], raw["v(clkout)"], vdd / 2)
     edges = edges[edges > after]
-    if edges.size < 3:
-        raise BenchError("fewer than three feedback edges in the counting window")
-    return NDIV * (edges.size - 1) / (edges[-1] - edges[0])
+    if edges.size < COUNT_EDGES_MIN:
+        raise BenchError(f"{edges.size} output edges in the counting span, {COUNT_EDGES_MIN} needed")
+    return (edges.size - 1) / (edges[-1] - edges[0])
 
 
 def main():
     corner = Corner()
     vdd = corner.vdd
-    settle = COUNT_SETTLE * T_REF
+    settle = COUNT_SETTLE
 
     # band counts at VC_MID, every band
-    length = COUNT_SETTLE + COUNT_CYCLES
+    length = COUNT_CYCLES
     far = 10 * length * T_REF
     folders = [corner.deck(f"band{b}_mid", b, 7, "mid", False, False, far, 0.0, length) for b in range(8)]
     band_runs = corner.run(folders)
@@ -176,12 +177,9 @@ def main():
     print(f"presets: band {band}, pump code {icp} ({presets.pump_current(icp, vdd) * 1e6:.0f} uA), "
           f"kp {KP_CODE}, kd {KD_CODE}, window {WIN_CODE}, P {NDIV // 2}, S {NDIV % 2}")
 
-    # lock run: the reference placed to lead the feedback by START_PHASE_ERROR at the close
-    close = CLOSE_AT * T_REF
-    edges = fb_edges(band_runs[band], vdd)
-    first = edges[edges > close][0]
-    ref_delay = (first - START_PHASE_ERROR) % T_REF
-    lock_folder = corner.deck("lock", band, icp, "mid", False, True, close, ref_delay, CLOSE_AT + LOCK_CYCLES)
+    # lock run: the loop closes between reference edges at whatever phase the divider has reached
+    close = REF_DELAY + CLOSE_AT * T_REF
+    lock_folder = corner.deck("lock", band, icp, "mid", False, True, close, REF_DELAY, CLOSE_AT + LOCK_CYCLES)
 
     # started in lock: vctrl at the interpolated lock point, the reference on the feedback's edges
     v_mid, v_side = presets.TAPS["mid"] * vdd, presets.TAPS[side] * vdd
@@ -196,15 +194,15 @@ def main():
         for step in ("inlock_slope", "inlock_phase"):
             check = corner.deck(step, band, icp, "off", False, False, 1.0, 0.0, PHASE_CHECK_CYCLES, vctrl=v)
             (check_raw,) = corner.run([check])
-            f = output_frequency(check_raw, vdd, COUNT_SETTLE * T_REF)
+            f = output_frequency(check_raw, vdd, COUNT_SETTLE)
             if step == "inlock_slope":
                 v += (F_TARGET - f) / slope
         print(f"started in lock: vctrl {v:.4f} V, {(f - F_TARGET) / 1e6:+.2f} MHz with the pump off")
 
-        # the reference on the feedback's settled edges; the pump turns on between two of them,
-        # after the divider's first periods
+        # the reference on the feedback's settled edges; the pump turns on after the divider's first
+        # periods, between the strobe and the reference's falling edge (a change on that edge stalls ngspice)
         start = fb_edges(check_raw, vdd)[-1] % T_REF
-        close = start + (COUNT_SETTLE + 0.5) * T_REF
+        close = start + CLOSE_AT * T_REF
         folder = corner.deck("inlock", band, icp, "off", False, False, close, start, INLOCK_CYCLES, vctrl=v)
         (results["inlock"],) = corner.run([folder])
 

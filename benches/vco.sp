@@ -1,9 +1,10 @@
 MAPID vco bench: f(vctrl) of the 8 bands over the control window, bounded maximum, K_VCO and power at 1.1 GHz
-* DUT: vco_v2i + vco_ring. vbias is a test fixture until the bias block is used here: 10 uA into a
-* diode-connected pfet_01v8 4/1 at vdd (the bias block's vbp). out1 and out2 carry 5 fF each, the input
-* load assumed for outbuf and divbuf; ictl and vctrl carry 5 fF of wire between the leaves.
-* vctrl comes from a source through 1 kohm at fractions of vdd: the ladder taps vc_lo 0.2222, vc_t1 0.3889,
-* vc_mid 0.4722, vc_t2 0.5556, vc_hi 0.7222, and 0.3056 / 0.6389 (0.55 / 1.15 V at 1.8 V) for the slope.
+* DUT: vco_v2i + vco_ring, biased by the bias block's vbp (bias on its own supply, its iref into a 2/1 nfet
+* diode as in the pump). out1 and out2 carry 5 fF each, the input load assumed for outbuf and divbuf; ictl
+* and vctrl carry 5 fF of wire between the leaves.
+* vctrl comes from a source through 1 kohm at the ladder taps vc_lo, vc_t1, vc_mid, vc_t2 and vc_hi as the
+* bias block gives them at this corner's supply (read from its operating point), and at the midpoints of
+* vc_lo-vc_t1 and vc_t2-vc_hi (0.55 / 1.15 V at 1.8 V) for the slope.
 * Each point is its own transient from the operating point: ns cycles of settling, then nc cycles counted
 * at the mid-swing crossings of out2; run length and step follow from a frequency estimate (the band's
 * previous point, which lies below), >= 60 steps a cycle.
@@ -16,10 +17,11 @@ MAPID vco bench: f(vctrl) of the 8 bands over the control window, bounded maximu
 .param vcf=0.4722 bb2=0 bb1=0 bb0=0
 
 vsup vdd 0 {vdd}
-vfix vddx 0 {vdd}
-ifix vbp 0 10u
-xfix vbp vbp vddx vddx sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+vbsup vddb 0 {vdd}
+ven en 0 {vdd}
+xbias en vbn vbp iref vc_lo vc_t1 vc_mid vc_t2 vc_hi vddb 0 bias
+xiref iref iref 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
 
 vvc vcs 0 {vcf*vdd}
 rvc vcs vctrl 1k
@@ -61,6 +63,23 @@ let pw = vector(56)*0
 let ok = 1
 let fest = 400e6
 let vsupply = 0
+
+* the window: the ladder's taps at this supply
+op
+let tap_lo = v(vc_lo)/v(vddb)
+let tap_t1 = v(vc_t1)/v(vddb)
+let tap_mid = v(vc_mid)/v(vddb)
+let tap_t2 = v(vc_t2)/v(vddb)
+let tap_hi = v(vc_hi)/v(vddb)
+setplot const
+let vf[0] = op1.tap_lo
+let vf[2] = op1.tap_t1
+let vf[3] = op1.tap_mid
+let vf[4] = op1.tap_t2
+let vf[6] = op1.tap_hi
+let vf[1] = 0.5*(vf[0] + vf[2])
+let vf[5] = 0.5*(vf[4] + vf[6])
+echo "window as share of vdd: $&vf"
 * one point: band bits bb2..bb0, vcf and fest set; leaves fx, px, swx, trx, tfx, vrx
 set respl = $curplot
 

@@ -1,0 +1,99 @@
+# Design failures
+
+Each note gives what failed, the cause and the fix, block by block, in the order met.
+
+## Behavioural loop
+
+- **A cycle slip at the start.** The loop first pulled vctrl down to −0.3 V although the feedback lagged. The
+  feedback started high, so the DN flop took the first instant of the run as a rising edge, and the XSPICE flops
+  added 1 ns to every output. The run now starts with the feedback low, and the flops' output delays are set.
+
+## Oscillator (`vco_v2i`, `vco_ring`)
+
+- **Starved stages too slow for their power.** Per-stage starved inverters ran at 700 MHz on 2.3 mW. Full-swing
+  stages need wide inverters, and the two starving branches burned current that never reached a node. `ictl`
+  became the ring's supply node, fed with the whole V-I current: 1.1 GHz on 2.7 mW.
+- **Base mirror unfiltered.** The 120-fold copy of `vbp` passed the bias line's noise to the ring, about
+  −88 dBc/Hz at 1 MHz. A 2 MΩ and 8 pF filter (7.5 kHz) on the base mirror's gate brought the V-I noise to
+  18.6 pA/√Hz.
+- **Mirror pole in the loop.** A 60/3 V-I mirror put a 13 MHz pole in K_VCO, 7° of lag at the crossover. The mirror
+  is 40/2, with its pole at 31 MHz at lock.
+- **Bench ran away.** A run-length estimate read in MHz was used as Hz, giving a 51 ms transient. The estimate is
+  converted and floored, so a wrong estimate fails a measure instead of running on.
+- **Negative rise time.** The two crossings of a rise belonged to different edges because the ring starts between
+  the levels. Both crossings are now taken after a counted mid-swing rise.
+
+## Output buffer (`outbuf`)
+
+- **Duty differed by 1.5 % between a private deck and the bench.** The private deck ran without `ngbehavior=hsa`,
+  on which the kit symbols' junction expressions rely. Every deck now runs with the same spiceinit as the
+  sign-off runs, the loop bench's own decks included.
+- **Mismatch of 1 % (sigma) with a small first stage.** A 0.5 µm nfet mismatches by 46 mV. The first inverter is
+  2/4 µm, and the coupling capacitor was cut to 7.2 fF to keep the ring's load under 5 fF: sigma 0.3 %.
+- **Stand-in drive faster than the ring.** The pulse stand-in hid the ring node's 140–430 ps edges and 1.2 V swing.
+  The bench drives the buffer from the ring itself.
+- **Results lost after the first band.** ngspice's `if` cannot read `{plot}.vector`. Each result is copied to a
+  vector with `let` before it is tested.
+
+## References (`bias`, `vcforce`, `vcmon`)
+
+- **Start-up crawled after a supply ramp.** A diode from `vbp` to `vbn` left the beta multiplier at 0.1 µA for
+  microseconds, because the pfet threshold near 1 V made it conduct weakly. A one-shot pulls `vbp` down until a
+  copy of the `vbp` diode charges a node, and then draws nothing.
+- **17 µA drawn while disabled.** The lvt input pair's bodies sat on the tail, so a drain junction forward-biased
+  when the amplifier's output was pulled to vdd. The bodies are at vdd: 0.4 nA disabled.
+- **iref 2 % low.** A 5T amplifier with a gain near 30 left 8 mV of offset on 0.4 V. The pair and loads are L = 4
+  (gain near 100) and the mirror gate sits at the load diode's voltage.
+- **12 mV of hysteresis in `vcmon`.** The set-reset latch loaded the StrongARM outputs unequally, depending on its
+  state. An inverter on each output gives equal loads.
+- **3.4 mV of hysteresis in `vcmon`.** Large latch inputs kicked the preamp outputs by 0.6 V each edge. The latch
+  inputs are 1/0.15 and the preamps are cascoded.
+- **Standard transmission gates near mid-rail.** With the pfet threshold near 1 V a 1/0.15 gate is 18 kΩ at 1.0 V.
+  The switches in `vcforce` are lvt.
+
+## Controller (`ctrl_filter`, `ctrl_pd`, `ctrl_vi`, `ctrl_wincomp`)
+
+- **Filter offset from 200 ps pulses.** Slow gate drive cut off the pfet and nfet steering pairs at different
+  points of each edge (−0.13 ns). Faster drive brought it to −0.08 ns.
+- **Proportional gain at 0.48 of plan.** The lvt pairs' 2/gm was as large as the degeneration. R_S was lowered and
+  R_L raised; the gain still depends on gm for about 40 % and moves with temperature.
+- **Slow pole on `vpd`.** The common-mode Miller capacitors loaded the signal. They now take the midpoint of the
+  two load resistors only.
+- **V/I offset of −1.4 µA.** The ×4 mirrors ran at other drain voltages than their diodes. The mirrors are L = 2
+  and the nfet output is 2 % narrower.
+- **Window servo could not reach `vcm`.** A standard pfet diode left no headroom. The diode and mirror are lvt and
+  the follower native.
+- **Latch decided against its input.** Unequal loads on the two StrongARM outputs outweighed 15 mV. Both outputs
+  drive equal inverters.
+- **Raw `vpd` read 2.1 to 2.4 times its mean at the strobe.** The derivative amplifies the 50 MHz ripple. A 5 MHz
+  low-pass before the preamps brings the sample to 0.92–1.04 of the mean for both signs (DR-2).
+- **Latch decisions inverted near the window edge.** Preamp outputs near 1.4 V drove the latch's input pair so hard
+  that both internal nodes fell before the outputs moved. The preamp loads were lowered and the latch tail made
+  weaker, so the pair integrates before the latch regenerates.
+- **Proportional gain 10 % low in the whole chain.** The V/I degeneration went from 46 kΩ to 41 kΩ.
+
+## Divider (`divbuf`, `prescaler23`, `pcounter`)
+
+- **Small self-biased input stage lost the clock at 3 GHz.** 0.4 V of swing about the trip point drove a
+  0.42/0.84 µm inverter too weakly. The first inverter is 0.64/1.28 µm behind 8 fF.
+- **DC-coupled input stage had no margin on the ring's level.** The ring's nodes swing from 0 V to its supply node
+  (1.11 to 1.35 V at tt). The input is AC-coupled into an inverter held at its own trip point.
+- **TSPC output glitch.** The prescaler's output dipped to 0.73 V at each evaluation and divide-by-3 failed above
+  2.5 GHz. The stage-2 nfets and the output pfet are 2 µm.
+- **Static counter of 678 transistors.** The first counter (static master-slave flops, registered terminal count
+  and a three-register code voter) met every figure but held half of the loop's transistors, and the loop deck's
+  time per point grows with them. It was redrawn with five TSPC flops: 112 transistors, the code taken at the reload.
+- **Six pfets in series missed the clock-low half.** With each bit's whole toggle function in its TSPC first stage,
+  a 1000 to 0111 step had to pull up through six pfets in the 0.5 ns clock-low half at 2 GHz. Static borrow gates
+  leave three groups and the clock pfet in series.
+- **Borrow ripple too late at 2.6 GHz.** A two-gate borrow chain left bit 3's first stage at 0.6–0.8 V. A single
+  NAND3 of the lower bits counts to 2.9 GHz.
+- **Faster terminal-count pull-down let its output dip.** 0.84 µm clocked nfets let `tcb` dip to 1.17 V at every
+  edge, near the fb inverter's trip point. They are 0.64 µm: the dip stops at 1.41 V.
+
+## Whole loop
+
+- **Transistor loop at 2.6 s of CPU per ns.** The first assembly of every leaf took 38 ms a time point. The FSM's
+  bridges made ngspice cut trtol to 1, which added 20 % of rejected points, and the counter alone held 678 of the
+  loop's 1,290 transistors. The loop decks set `xtrtol=7` (the analog default), and the counter was redrawn
+  with TSPC flops.
