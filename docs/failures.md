@@ -97,3 +97,6 @@ Each note gives what failed, the cause and the fix, block by block, in the order
   bridges made ngspice cut trtol to 1, which added 20 % of rejected points, and the counter alone held 678 of the
   loop's 1,290 transistors. The loop decks set `xtrtol=7` (the analog default), and the counter was redrawn
   with TSPC flops.
+- **Lowest band too high at ff_hot.** The first `signoff run` over the four corners (CI, 2026-12-22) read the
+  lowest band at 791.6 MHz at VC_LO at ff_hot (row range_low, at most 700 MHz); tt reads 540.8 MHz. The cause is
+  not studied yet: the corners come in the next issue, and the row stands in `signoff/pending` until then.
