@@ -7,9 +7,11 @@ with a phase error and the loop started in lock at N = 22.
 
 import os
 import re
+import shutil
 import subprocess
 import sys
 import threading
+import time
 from pathlib import Path
 
 import numpy as np
@@ -57,6 +59,7 @@ set ngbehavior=hsa
 # the kit's res_xhigh_po body expression overflows in the first Newton steps of the operating point
 # with the d_cosim FSM present; ngspice reports it and goes on to converge, so it alone voids no run
 OVERFLOW_NOTE = re.compile(r"^\s*Error: [-+0-9.e]+, 2 out of range for \^")
+FSM_FAILURE = "Unable to open input file"
 
 
 class BenchError(Exception):
@@ -93,7 +96,7 @@ class Corner:
         tmax = 1 / (STEPS_PER_CYCLE * F_TARGET)
         text = TEMPLATE.read_text()
         for field, value in (("@ROOT@", str(ROOT)), ("@PARAMS@", params), ("@IC@", ic),
-                             ("@FSM_VVP@", str(FSM_VVP)), ("@TSTEP@", f"{tmax / 2:.4g}"),
+                             ("@FSM_VVP@", FSM_VVP.name), ("@TSTEP@", f"{tmax / 2:.4g}"),
                              ("@TSTOP@", f"{cycles * T_REF:.6g}"), ("@TMAX@", f"{tmax:.4g}")):
             text = text.replace(field, value)
         title, _, body = text.partition("\n")
@@ -102,6 +105,8 @@ class Corner:
         (folder / "run.sp").write_text(f"{title}\n.include {self.header}\n.include {self.netlist}\n{body}")
         (folder / "tstop").write_text(f"{cycles * T_REF:.6g}\n")
         (folder / ".spiceinit").write_text(SPICEINIT)
+        # ngspice lower-cases the d_cosim path, so the FSM is read from the run folder under a lower-case name
+        shutil.copyfile(FSM_VVP, folder / FSM_VVP.name)
         return folder
 
     def run(self, folders):
@@ -112,12 +117,22 @@ class Corner:
             log = open(folder / "run.log", "w")
             jobs.append((folder, log, subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder,
                                                        stdout=log, stderr=subprocess.STDOUT, env=env)))
+        # a d_cosim that cannot load the FSM can leave ngspice waiting for ever, so its message stops every run
+        while any(job.poll() is None for _, _, job in jobs):
+            for folder, _, job in jobs:
+                if FSM_FAILURE in (folder / "run.log").read_text(errors="replace"):
+                    for _, _, other in jobs:
+                        other.kill()
+                    raise BenchError(f"ngspice could not load the boost FSM in {folder}")
+            time.sleep(1)
         results = []
         for folder, log, job in jobs:
             job.wait()
             log.close()
             errors = [line for line in (folder / "run.log").read_text(errors="replace").splitlines()
                       if line.lstrip().lower().startswith("error") and not OVERFLOW_NOTE.search(line)]
+            if FSM_FAILURE in (folder / "run.log").read_text(errors="replace"):
+                raise BenchError(f"ngspice could not load the boost FSM in {folder}")
             if job.returncode != 0 or errors:
                 raise BenchError(f"ngspice failed in {folder}: {errors[:1] or job.returncode}")
             raw = measure.read_raw(folder / "run.raw")

@@ -100,3 +100,8 @@ Each note gives what failed, the cause and the fix, block by block, in the order
 - **Lowest band too high at ff_hot.** The first `signoff run` over the four corners (CI, 2026-12-22) read the
   lowest band at 791.6 MHz at VC_LO at ff_hot (row range_low, at most 700 MHz); tt reads 540.8 MHz. The cause is
   not studied yet: the corners come in the next issue, and the row stands in `signoff/pending` until then.
+- **Loop bench hung in a folder with capitals in its path.** A CI run in a clone under `/tmp/ciclone.uRm2` left
+  two of eight counting runs at each corner asleep for 20 minutes, and the other six ran to the end without the
+  boost FSM. ngspice lower-cases the path given to d_cosim, so Icarus could not open the compiled FSM, and
+  ngspice then either waited for ever or ran on. Each run folder now holds its own copy under a lower-case name,
+  and the bench stops every run as soon as a log reports that the FSM could not be opened.
