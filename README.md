@@ -34,7 +34,8 @@ no model and no layout has been signed off yet; `signoff/pending` lists everythi
 | cycles with boost on, started in lock | 0 | 0 | transistor loop, tt | `make lock` (run `inlock`) |
 | lock, behavioural reference loop | 0.94 µs | | ideal blocks, FSM in d_cosim | `make behavioural` |
 
-The lock time is measured per reference cycle as N/T_fb: the loop is locked from the end of the last cycle that
+The transistor figures come from one `make lock` on 2026-12-22, whose runs are the folders `lock` and `inlock`
+under `build/signoff/mapid.sim.loop/spec/loop/tt`. The lock time is measured per reference cycle as N/T_fb: the loop is locked from the end of the last cycle that
 lies more than 500 kHz from 1100 MHz, and at least 40 later cycles must lie within it. The lock run starts
 from the band and pump code that the loop bench chooses from its own counts of the oscillator (by the logic's
 band search and trim), with vctrl at the VC_MID preset; the phase error at the close is printed by the run.
@@ -87,5 +88,10 @@ The project needs these tools, all present on the build machine:
 
 ## Status
 
-`signoff run signoff/mapid.toml` ends `SIGNOFF OPEN`: the rows met at tt are listed above, and every other row,
-cell and fault stands in `signoff/pending` with its reason. CI (`.ci/run`) took @CI_MIN@ minutes on 8 cores.
+`signoff run signoff/mapid.toml` ends `SIGNOFF OPEN`. In the CI run of 2026-12-22 on a clean clone (`.ci/run`,
+66 minutes on 8 cores, of which the four corners of the loop bench took most) the transistor loop locked at every
+corner in 0.853 to 1.173 µs (worst at ss_hot), the spur was at most −66.9 dBc (ss_hot), the static phase error at
+most 51.2 ps (ss_hot), and the output duty cycle lay between 48.73 % (ff_cold) and 52.99 % (ff_hot), which
+leaves ff_hot 0.01 % inside its 53 % limit. The lowest band reads 791.6 MHz at VC_LO at ff_hot, above the 700 MHz
+limit, and the pump trim ends at its top code at ss_hot and ff_hot. Every row, cell and fault not met or not
+built stands in `signoff/pending` with its reason.

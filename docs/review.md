@@ -18,5 +18,5 @@ exists and runs with the command given; planned means it waits for the part name
 | DR-11 | pump bench: vdum within 10 mV of vctrl with the controller at full current | built: `signoff sim signoff/mapid.toml pump --corner tt` (`vdum_ctrl_err_mv`, row pump_dump_error) |
 | DR-12 | row lock_time (model) at four corners | planned: waits for the model |
 | DR-13 | rows lock_time and model_overshoot_agreement | planned: waits for the model. Built so far: the 16-cycle hold in `boost_fsm` (`make unit`) |
-| DR-14 | CI wall time, measured on 8 cores, in the README | built: `.ci/run` prints it; the README gives the measured value |
+| DR-14 | CI wall time, measured on 8 cores, in the README | built: `.ci/run` prints it; 66 min on 8 cores in the CI run of 2026-12-22 on a clean clone (budget 75 min), given in the README |
 | DR-15 | noise bench prints the ring's L(1 MHz) and flicker corner at each corner; row jitter | planned: waits for the noise bench |
