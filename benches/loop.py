@@ -38,10 +38,18 @@ COUNT_EDGES_MIN = 10
 CLOSE_AT = 3.35
 LOCK_CYCLES = 100
 LOCK_CYCLES_AFTER = 40
-PHASE_CHECK_CYCLES = 5
-INLOCK_CYCLES = 75
-INLOCK_MEASURED = 30
+# started in lock: a frequency error of 1 MHz at the close moves the phase by about 150 ps, so the lock
+# point is found to 20 kHz; static phase error and spur are read after INLOCK_SETTLE cycles, and the
+# phase may move at most PHASE_DRIFT_MAX across the measuring window
+POINT_CYCLES = 4
+LOCK_POINT_SPAN = 0.01
+LOCK_POINT_TOL_HZ = 20e3
+LOCK_POINT_ROUNDS = 3
+INLOCK_SETTLE = 30
+INLOCK_MEASURED = 20
+PHASE_DRIFT_MAX = 5e-12
 REF_DELAY = 1e-9
+EDGE = 100e-12
 KP_CODE = 1
 KD_CODE = 1
 WIN_CODE = 1
@@ -70,6 +78,36 @@ def bits(value, width):
     return [(value >> k) & 1 for k in reversed(range(width))]
 
 
+def pwl(points):
+    return "pwl(" + " ".join(f"{t:.12g} {v:.6g}" for t, v in points) + ")"
+
+
+def level_source(steps, vdd):
+    """A code pin: (time, bit) steps, each move taking 100 ps."""
+    points = [(0.0, vdd * steps[0][1])]
+    for time, bit in steps[1:]:
+        points += [(time, points[-1][1]), (time + EDGE, vdd * bit)]
+    return pwl(points)
+
+
+def pulse_source(starts, vdd):
+    """One reference period high from each start; 0 V when there is none."""
+    points = [(0.0, 0.0)]
+    for start in sorted(starts):
+        if start <= points[-1][0]:
+            raise BenchError("boost force pulses overlap")
+        points += [(start, 0.0), (start + EDGE, vdd), (start + T_REF, vdd), (start + T_REF + EDGE, 0.0)]
+    return pwl(points)
+
+
+def reference_source(edges, vdd):
+    """The reference as a PWL source rising at each of edges, high for half a period."""
+    points = [(0.0, 0.0)]
+    for edge in edges:
+        points += [(edge, 0.0), (edge + EDGE, vdd), (edge + T_REF / 2, vdd), (edge + T_REF / 2 + EDGE, 0.0)]
+    return "vref refsrc 0 " + pwl(points)
+
+
 class Corner:
     def __init__(self):
         try:
@@ -82,20 +120,42 @@ class Corner:
         if not FSM_VVP.exists():
             raise BenchError(f"{FSM_VVP} is missing: run make logic first")
 
-    def deck(self, name, band, icp, preset, cp_on, force, close, ref_delay, cycles, vctrl=None):
+    def deck(self, name, band, icp, preset, cp_on, force, close, ref_delay, cycles, vctrl=None,
+             phase_step=None, ndiv_step=None):
+        """One run folder; phase_step = (time, shift) moves every later reference edge, ndiv_step = (time, N)
+        writes a new N at time: P and S move on the next falling reference edge, which also forces boost on."""
         p, s = divmod(NDIV, 2)
         values = {"vdd": self.vdd, "fref": F_REF, "ref_delay": ref_delay, "t_close": close,
-                  "cp_pre": 1 if cp_on else 0, "force": 1 if force else 0}
+                  "cp_pre": 1 if cp_on else 0}
         for prefix, value, width in (("b", band, 3), ("i", icp, 4), ("kp", KP_CODE, 2), ("kd", KD_CODE, 2),
-                                     ("w", WIN_CODE, 2), ("p", p, 4), ("sel", presets.VCSEL[preset], 3)):
+                                     ("w", WIN_CODE, 2), ("sel", presets.VCSEL[preset], 3)):
             for k, bit in enumerate(bits(value, width)):
                 values[f"{prefix}{width - 1 - k}"] = bit
-        values["sdiv"] = s
+        pulses = [close] if force else []
+        divider = {pin: [(0.0, level)] for pin, level in zip(("p3", "p2", "p1", "p0"), bits(p, 4))}
+        divider["s"] = [(0.0, s)]
+        if ndiv_step is not None:
+            write, ndiv = ndiv_step
+            fall = ref_delay + (np.floor((write - ref_delay) / T_REF) + 0.5) * T_REF
+            fall = fall if fall >= write else fall + T_REF
+            p_new, s_new = divmod(ndiv, 2)
+            for pin, level in zip(("p3", "p2", "p1", "p0", "s"), bits(p_new, 4) + [s_new]):
+                divider[pin].append((fall, level))
+            pulses.append(fall)
+        edges = ref_delay + T_REF * np.arange(int(np.ceil(cycles)) + 1)
+        if phase_step is not None:
+            edges = np.where(edges >= phase_step[0], edges + phase_step[1], edges)
+        ref = reference_source(edges, self.vdd) if phase_step is not None else (
+            "vref refsrc 0 pulse(0 {vdd} {ref_delay} 100p 100p {0.5/fref-100p} {1/fref})")
         params = "\n".join(f".param {key}={float(value):.12g}" for key, value in values.items())
         ic = f".ic v(vctrl)={vctrl:.6f}" if vctrl is not None else ""
+        code = "\n".join(f"v{pin} {pin}src 0 {level_source(steps, self.vdd)}\nr{pin} {pin}src {pin} 1k"
+                         for pin, steps in divider.items())
+        force_line = f"vforce forcesrc 0 {pulse_source(pulses, self.vdd)}"
         tmax = 1 / (STEPS_PER_CYCLE * F_TARGET)
         text = TEMPLATE.read_text()
-        for field, value in (("@ROOT@", str(ROOT)), ("@PARAMS@", params), ("@IC@", ic),
+        for field, value in (("@ROOT@", str(ROOT)), ("@PARAMS@", params), ("@IC@", ic), ("@REF@", ref),
+                             ("@DIVIDER_CODE@", code), ("@FORCE@", force_line),
                              ("@FSM_VVP@", FSM_VVP.name), ("@TSTEP@", f"{tmax / 2:.4g}"),
                              ("@TSTOP@", f"{cycles * T_REF:.6g}"), ("@TMAX@", f"{tmax:.4g}")):
             text = text.replace(field, value)
@@ -153,7 +213,35 @@ def output_frequency(raw, vdd, after):
     edges = edges[edges > after]
     if edges.size < COUNT_EDGES_MIN:
         raise BenchError(f"{edges.size} output edges in the counting span, {COUNT_EDGES_MIN} needed")
-    return (edges.size - 1) / (edges[-1] - edges[0])
+    period, _ = np.polyfit(np.arange(edges.size), edges, 1)
+    return 1 / period
+
+
+def lock_point(corner, band, icp, v_estimate, slope):
+    """vctrl at which the pump-off oscillator runs within LOCK_POINT_TOL_HZ of the target.
+
+    Three runs about the estimate fit a parabola; further single runs step on the local slope.
+    Returns the voltage, the last run and its frequency error.
+    """
+    vdd = corner.vdd
+    volts = [v_estimate + k * LOCK_POINT_SPAN for k in (-1, 0, 1)]
+    raws = corner.run([corner.deck(f"point{k}", band, icp, "off", False, False, 1.0, 0.0, POINT_CYCLES, vctrl=v)
+                       for k, v in enumerate(volts)])
+    freqs = [output_frequency(raw, vdd, COUNT_SETTLE) for raw in raws]
+    curve = np.polyfit(volts, np.asarray(freqs) - F_TARGET, 2)
+    roots = [r.real for r in np.roots(curve) if abs(r.imag) < 1e-12]
+    v = min(roots, key=lambda r: abs(r - v_estimate)) if roots else v_estimate + (F_TARGET - freqs[1]) / slope
+    local = (freqs[2] - freqs[0]) / (volts[2] - volts[0])
+    for step in range(LOCK_POINT_ROUNDS):
+        (raw,) = corner.run([corner.deck(f"point{3 + step}", band, icp, "off", False, False, 1.0, 0.0,
+                                         POINT_CYCLES, vctrl=v)])
+        error = output_frequency(raw, vdd, COUNT_SETTLE) - F_TARGET
+        print(f"lock point {step}: vctrl {v:.5f} V, {error / 1e3:+.1f} kHz")
+        if abs(error) <= LOCK_POINT_TOL_HZ:
+            return v, raw, error
+        v -= error / local
+    raise BenchError(f"the pump-off oscillator is still {error / 1e3:+.1f} kHz off the target "
+                     f"after {LOCK_POINT_ROUNDS} steps")
 
 
 def main():
@@ -196,29 +284,23 @@ def main():
     close = REF_DELAY + CLOSE_AT * T_REF
     lock_folder = corner.deck("lock", band, icp, "mid", False, True, close, REF_DELAY, CLOSE_AT + LOCK_CYCLES)
 
-    # started in lock: vctrl at the interpolated lock point, the reference on the feedback's edges
+    # started in lock: the lock point found with the pump off, the reference on the feedback's edges
     v_mid, v_side = presets.TAPS["mid"] * vdd, presets.TAPS[side] * vdd
-    v_lock = v_mid + (F_TARGET - f_mid[band]) * (v_side - v_mid) / (f_side - f_mid[band])
+    slope = (f_side - f_mid[band]) / (v_side - v_mid)
+    v_estimate = v_mid + (F_TARGET - f_mid[band]) / slope
     results = {}
 
     def in_lock():
-        # two short runs with the pump off: the first corrects the lock point on the local slope,
-        # the second gives the feedback's phase there
-        slope = (f_side - f_mid[band]) / (v_side - v_mid)
-        v = v_lock
-        for step in ("inlock_slope", "inlock_phase"):
-            check = corner.deck(step, band, icp, "off", False, False, 1.0, 0.0, PHASE_CHECK_CYCLES, vctrl=v)
-            (check_raw,) = corner.run([check])
-            f = output_frequency(check_raw, vdd, COUNT_SETTLE)
-            if step == "inlock_slope":
-                v += (F_TARGET - f) / slope
-        print(f"started in lock: vctrl {v:.4f} V, {(f - F_TARGET) / 1e6:+.2f} MHz with the pump off")
+        v, check_raw, error = lock_point(corner, band, icp, v_estimate, slope)
+        print(f"started in lock: vctrl {v:.5f} V, {error / 1e3:+.1f} kHz with the pump off")
 
-        # the reference on the feedback's settled edges; the pump turns on after the divider's first
-        # periods, between the strobe and the reference's falling edge (a change on that edge stalls ngspice)
-        start = fb_edges(check_raw, vdd)[-1] % T_REF
+        # the pump turns on after the divider's first periods, between the strobe and the reference's
+        # falling edge (a change on that edge stalls ngspice)
+        start = measure.aligned_delay(measure.crossings(check_raw["time"], check_raw["v(ref)"], vdd / 2),
+                                      fb_edges(check_raw, vdd)[-1], T_REF)
         close = start + CLOSE_AT * T_REF
-        folder = corner.deck("inlock", band, icp, "off", False, False, close, start, INLOCK_CYCLES, vctrl=v)
+        folder = corner.deck("inlock", band, icp, "off", False, False, close, start,
+                             CLOSE_AT + 1 + INLOCK_SETTLE + INLOCK_MEASURED, vctrl=v)
         (results["inlock"],) = corner.run([folder])
 
     def lock():
@@ -266,6 +348,7 @@ def main():
     ref = measure.crossings(t, raw["v(ref)"], vdd / 2)
     out = measure.crossings(t, raw["v(clkout)"], vdd / 2)
     offset = measure.static_phase_error(ref, fb, T_REF, start, stop)
+    drift = measure.phase_drift(ref, fb, T_REF, start, stop)
     on = raw["v(boost_en)"] > vdd / 2
     print(f"phase_offset_ps = {offset * 1e12:.1f}")
     print(f"phase_error_ps = {abs(offset) * 1e12:.1f}")
@@ -273,6 +356,10 @@ def main():
     print(f"power_mw = {measure.average_power(t, -raw['i(vcore)'], vdd, start, stop) * 1e3:.3f}")
     print(f"boost_on_cycles = {int(np.ceil(np.sum(np.diff(t)[on[:-1]]) / T_REF))}")
     print(f"vctrl_lock_v = {np.mean(raw['v(vctrl)'][t > start]):.4f}")
+    print(f"phase_drift_ps = {drift * 1e12:.2f}")
+    if abs(drift) > PHASE_DRIFT_MAX:
+        raise BenchError(f"the phase moves {drift * 1e12:+.2f} ps across the measuring window, more than "
+                         f"{PHASE_DRIFT_MAX * 1e12:.0f} ps: the loop started in lock has not settled")
     return 0
 
 

@@ -21,7 +21,7 @@ cfb_logic fbclk 0 10f
 ccomp_logic comp_hi 0 5f
 
 * reference: 50 MHz, 100 ps edges through 200 ohm
-vref refsrc 0 pulse(0 {vdd} {ref_delay} 100p 100p {0.5/fref-100p} {1/fref})
+@REF@
 rref refsrc ref 200
 
 * static codes through 1 kohm
@@ -43,11 +43,8 @@ xkd1 kd1 code level={vdd*kd1}
 xkd0 kd0 code level={vdd*kd0}
 xw1 win1 code level={vdd*w1}
 xw0 win0 code level={vdd*w0}
-xp3 p3 code level={vdd*p3}
-xp2 p2 code level={vdd*p2}
-xp1 p1 code level={vdd*p1}
-xp0 p0 code level={vdd*p0}
-xs s code level={vdd*sdiv}
+* divider code: P and S move on a falling reference edge, as the logic moves them
+@DIVIDER_CODE@
 
 * loop close at t_close: preset released, pump on, OTA filter released
 vsel2 sel2src 0 pwl(0 {vdd*sel2} {t_close} {vdd*sel2} {t_close+100p} 0)
@@ -61,9 +58,9 @@ rcpen cpensrc cp_en 1k
 vhold holdsrc 0 pwl(0 {vdd*(1-cp_pre)} {t_close} {vdd*(1-cp_pre)} {t_close+100p} 0)
 rhold holdsrc hold 1k
 
-* boost FSM, clocked by the reference; forced on for one cycle at the close when force = 1
+* boost FSM, clocked by the reference; forced on for one cycle at the close and at an NDIV write
 vrstn rstnsrc 0 pwl(0 0 1n 0 1.1n {vdd})
-vforce forcesrc 0 pwl(0 0 {t_close} 0 {t_close+100p} {vdd*force} {t_close+1/fref} {vdd*force} {t_close+1/fref+100p} 0)
+@FORCE@
 afsm_in [ref rstnsrc forcesrc comp_hi holdsrc] [dref drstn dforce dcomp dcount] fsm_in
 .model fsm_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
 azero dzero fsm_zero

@@ -106,6 +106,21 @@ def pair_offsets(ref_edges, fb_edges, period):
     return offsets[np.abs(offsets) < period / 2]
 
 
+def aligned_delay(ref_edges, fb_edge, period):
+    """Reference source delay that puts the reference's crossing on fb_edge (modulo the period).
+
+    ref_edges are the crossings of a reference whose source starts at 0 s; their offset from the period's
+    multiples is the path from the source to the PFD input.
+    """
+    ref = np.asarray(ref_edges, dtype=float)
+    if ref.size < 2:
+        raise MeasureError("fewer than two reference edges")
+    path = ref - period * np.round(ref / period)
+    if np.ptp(path) > 0.01 * period:
+        raise MeasureError("the reference edges do not lie on one period grid")
+    return float((fb_edge - np.median(path)) % period)
+
+
 def static_phase_error(ref_edges, fb_edges, period, start, stop):
     """Mean of fb minus ref edge times over [start, stop]; positive when fb lags."""
     fb = np.asarray(fb_edges, dtype=float)
@@ -114,6 +129,17 @@ def static_phase_error(ref_edges, fb_edges, period, start, stop):
     if offsets.size < 4:
         raise MeasureError("fewer than four paired edges in the window")
     return float(np.mean(offsets))
+
+
+def phase_drift(ref_edges, fb_edges, period, start, stop):
+    """Change of the fb minus ref offset across [start, stop], from a straight-line fit to each cycle's offset."""
+    fb = np.asarray(fb_edges, dtype=float)
+    fb = fb[(fb >= start) & (fb <= stop)]
+    offsets = pair_offsets(ref_edges, fb, period)
+    if offsets.size < 8 or offsets.size != fb.size:
+        raise MeasureError("fewer than eight paired edges in the window, or an edge without its pair")
+    slope, _ = np.polyfit(fb, offsets, 1)
+    return float(slope * (stop - start))
 
 
 def spur_dbc(out_edges, f_ref, start, stop):

@@ -121,6 +121,43 @@ class StaticPhase(unittest.TestCase):
             measure.static_phase_error(ref, ref, 20e-9, 2e-6, 3e-6)
 
 
+class AlignedDelay(unittest.TestCase):
+    def test_source_delay_puts_the_crossing_on_the_edge(self):
+        ref = clock_edges(20e-9, 5) + 61e-12
+        self.assertAlmostEqual(measure.aligned_delay(ref, 68.52e-9, 20e-9), 8.52e-9 - 61e-12, delta=1e-16)
+
+    def test_path_earlier_than_the_grid(self):
+        ref = clock_edges(20e-9, 5, 20e-9) - 30e-12
+        self.assertAlmostEqual(measure.aligned_delay(ref, 41e-9, 20e-9), 1.03e-9, delta=1e-16)
+
+    def test_edges_off_the_grid_fail(self):
+        ref = np.array([0.0, 20e-9, 41e-9])
+        with self.assertRaises(measure.MeasureError):
+            measure.aligned_delay(ref, 5e-9, 20e-9)
+
+
+class PhaseDrift(unittest.TestCase):
+    def test_linear_drift_across_the_window(self):
+        ref = clock_edges(20e-9, 40, 5e-9)
+        fb = ref + 30e-12 + 0.5e-12 * np.arange(40)
+        drift = measure.phase_drift(ref, fb, 20e-9, ref[5], ref[25] + 1e-9)
+        self.assertAlmostEqual(drift, 0.5e-12 * (ref[25] + 1e-9 - ref[5]) / 20e-9, delta=1e-15)
+
+    def test_falling_offset_gives_a_negative_drift(self):
+        ref = clock_edges(20e-9, 40, 5e-9)
+        drift = measure.phase_drift(ref, ref - 1e-12 * np.arange(40), 20e-9, 0, ref[-1])
+        self.assertAlmostEqual(drift, -1e-12 * ref[-1] / 20e-9, delta=1e-14)
+
+    def test_settled_offset_has_no_drift(self):
+        ref = clock_edges(20e-9, 40, 5e-9)
+        self.assertAlmostEqual(measure.phase_drift(ref, ref + 70e-12, 20e-9, 0, 1), 0.0, delta=1e-16)
+
+    def test_short_window_fails(self):
+        ref = clock_edges(20e-9, 40, 5e-9)
+        with self.assertRaises(measure.MeasureError):
+            measure.phase_drift(ref, ref, 20e-9, ref[10], ref[14])
+
+
 class Spur(unittest.TestCase):
     def modulated_edges(self, beta, f_out=1.1e9, f_ref=50e6, cycles=40):
         ideal = np.arange(int(cycles * f_out / f_ref)) / f_out

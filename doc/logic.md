@@ -1,0 +1,206 @@
+# MAPID logic
+
+The logic of MAPID is the module `mapid_ctrl`, synthesisable SystemVerilog in `logic/`, one module a file. It
+starts the PLL, chooses the oscillator band and the pump current by counting the feedback clock, closes the
+loop, drives the boost of the PD acquisition controller and reports lock. Almost all of it runs on the reference
+clock. The feedback counter and the reference monitor run on FBCLK, and every crossing between the two goes
+through the two-flop synchroniser `sync`.
+
+| module | function |
+|---|---|
+| `mapid_ctrl` | top level: instances, output gating, P and S on the falling reference edge |
+| `regs` | register block on the bus |
+| `seq` | sequencer: bias wait, band search, trim, loop close, tracking |
+| `count` | FBCLK cycles in a window of reference cycles, for the search, the trim and the lock detector |
+| `bandsearch` | binary search at VC_MID and the reach check |
+| `trim` | pump code from the count step between two presets |
+| `lockdet` | lock qualification and loss, new search when vctrl stays outside the window |
+| `refmon` | reference loss, in the FBCLK domain |
+| `boost_fsm` | boost enable of the controller |
+| `sync` | two-flop synchroniser |
+
+Every constant that the logic shares with the model is in `model/constants.py`. The package
+`logic/mapid_pkg.sv` is generated from it by `python3 logic/make_pkg.py`, and `make logic-check` fails when the
+two differ.
+
+## Ports
+
+The reference clock port is named `ref_clk`, since `ref` is a SystemVerilog keyword.
+
+| port | direction | width | function |
+|---|---|---|---|
+| `ref_clk` | in | 1 | 50 MHz reference (REF) |
+| `rst_n` | in | 1 | asynchronous reset, active low |
+| `fbclk` | in | 1 | divider output (FBCLK) |
+| `comp_hi` | in | 1 | window comparator, retimed on the falling reference edge |
+| `vc_low`, `vc_high` | in | 1 | vcmon: vctrl below VC_LO or above VC_HI |
+| `sel`, `we` | in | 1 | bus select and write enable, taken on the rising reference edge |
+| `addr` | in | 4 | register address |
+| `wdata` | in | 8 | write data |
+| `rdata` | out | 8 | read data, combinational from `sel`, `we` low and `addr` |
+| `band` | out | 3 | oscillator band |
+| `icp` | out | 4 | pump code, I_CP = (11 + code)·2 µA·VDD/1.8 |
+| `kp`, `kd` | out | 2 | controller gains |
+| `win` | out | 2 | comparator window: 0.75, 1, 1.5, 2 ns |
+| `p`, `s` | out | 4, 1 | divider, N = 2P + S, changed on the falling reference edge |
+| `vcsel` | out | 3 | vcforce preset: 0 off, 1 VC_LO, 2 VC_T1, 3 VC_MID, 4 VC_T2, 5 VC_HI |
+| `cp_en` | out | 1 | pump enabled (loop closed) |
+| `hold` | out | 1 | OTA filter held at vcm |
+| `boost_en` | out | 1 | controller current steered into the loop filter |
+| `en` | out | 1 | bias enable |
+| `lock` | out | 1 | lock |
+
+## Registers
+
+A write to an address outside the table is ignored and a read returns 0.
+
+| address | name | bits | access | reset | function |
+|---|---|---|---|---|---|
+| 0 | CTRL | 0 enable, 1 boost_off, 2 forced_band, 3 relock, 7 ndiv_error | rw, relock writes a pulse, bit 7 read only (write 1 clears) | 0 | operating mode |
+| 1 | NDIV | 4:0 | rw | 22 | divide ratio, 14 to 22 |
+| 2 | BAND | 2:0 | write: forced band; read: band in use | 0 | |
+| 3 | ICP | 3:0 | rw | 7 | pump code; each trim writes its result here |
+| 4 | KPKD | 1:0 kp, 3:2 kd | rw | kp 1, kd 1 | controller gains |
+| 5 | WIN | 1:0 | rw | 1 | comparator window |
+| 6 | STATUS | 0 lock, 1 lost-lock, 2 no-band, 3 ref-lost, 4 busy, 7:5 state | read; write 1 to bits 1 and 3 clears them | 0 | |
+| 7 | COUNT | 7:0 | read | 0 | last count |
+| 8 | COUNT_HIGH | 5:0 | read | 0 | last count, bits 13:8 |
+
+A write to NDIV outside 14 to 22 sets ndiv_error and changes nothing else. An accepted write clears ndiv_error.
+Lost-lock and ref-lost are sticky. STATUS bit 3 also reads the monitor's live flag, so a reference loss can be
+read while the reference is stopped.
+
+| state | value | busy |
+|---|---|---|
+| off | 0 | no |
+| bias wait | 1 | yes |
+| band search | 2 | yes |
+| trim | 3 | yes |
+| loop close (boost hold) | 4 | yes |
+| tracking | 5 | no |
+| no band (parked) | 6 | no |
+| reference lost | 7 | no |
+
+## Start-up sequence
+
+Setting CTRL.enable raises `en` and starts the bias wait. The wait must be longer than the settling of the V-I
+base filter after the bias starts. That settling, about 160 µs as measured on the oscillator, is the constant
+`VI_SETTLING_S` in `model/constants.py`, and the wait `BIAS_WAIT_CYCLES` is 1.2 times it (9600 reference
+cycles). When the oscillator designer measures a new settling time, only `VI_SETTLING_S` changes and the package
+is generated again.
+
+After the wait, the band search runs (or, with CTRL.forced_band, the trim of the band in BAND), then the trim,
+and the loop closes: `vcsel` returns to 0, `cp_en` rises, boost is forced on and held for 16 cycles, and the
+sequencer enters tracking. While any preset is forced or the pump is off, `hold` is high and `boost_en` is low,
+so that no controller current moves the forced vctrl (DR-4). `boost_en` is gated by that condition in the same
+cycle, since `boost_fsm` sees it one edge late.
+
+An accepted NDIV write while the loop is closed forces boost on for its hold and restarts lock qualification.
+A write during the search or the trim restarts the search. CTRL.relock restarts the search and the trim without
+the bias wait. P and S follow NDIV on the falling reference edge, so that the divider never takes a mixed code at
+its reload (DR-9).
+
+## Counting
+
+`count` counts FBCLK cycles while a window of W reference cycles is open: W = 2^8 in the band search, 2^12 in
+the trim and 2^5 in the lock detector. The window opens after the preset has settled for 32 cycles. The counter
+runs in the FBCLK domain and is read in the reference domain only after the FBCLK side has acknowledged the
+closed window through a synchroniser, so the value is stable when it is taken. On target the count is W, since
+FBCLK runs at f_out/N (DR-5). If FBCLK does not acknowledge within 64 cycles the count reads 0. Each client gets
+its own done pulse, so a late result never reaches the wrong client.
+
+## Band search
+
+The search is binary over the eight bands at VC_MID: from the top bit down, a band whose count is at most W
+keeps its bit. The band found and its upper neighbour are counted again, and the one whose count is nearest W
+is chosen. The chosen band is then counted at the preset on the target's side, VC_HI when its VC_MID count is
+below W and VC_LO otherwise. When the target lies beyond that count, the neighbouring band on the target's side
+is taken (R2-1). No-band is raised only when an end band fails this check (DR-6). The sequencer then parks on that
+end band, with vctrl held at the end preset and the loop open, and lock is never asserted. A relock or an NDIV
+write starts a new search.
+
+## Trim
+
+The trim counts the chosen band at VC_MID in a 2^12-cycle window and then walks preset by preset towards the
+target (VC_T2 and VC_HI when the VC_MID count is below W, VC_T1 and VC_LO otherwise) until a count passes W or
+the end preset is reached. The two presets last counted bracket the lock point, end bands included (RV-3).
+
+The pump current and the ladder both scale with VDD, so the trim works in shares of VDD. The wanted current in
+units of 2 µA·VDD/1.8 is
+
+units = (I_0 / 2 µA) · (Δc_0/ΔV_0) · 1.8 V · Δtap / Δc
+
+with I_0 = 37 µA, Δc_0/ΔV_0 = 0.33·2^12 counts per volt (K_VCO/N = 0.33·f_ref per volt), Δtap the difference of
+the two presets as shares of VDD and Δc the count step between them. There is no N term, since FBCLK counts
+already carry 1/N (DR-5). The code is the one nearest units − 11, clipped to 0…15, found by accumulation without
+a divider. A band whose count does not rise gets code 15.
+
+## Lock and relock
+
+Lock is asserted when 4 consecutive 32-cycle windows give |count − 32| ≤ 1, `comp_hi` has been low for 64
+consecutive cycles and neither `vc_low` nor `vc_high` is set. It is lost on a window 2 or more counts off, on
+`vc_low` or `vc_high`, or on a reference loss, and the loss sets the sticky lost-lock bit. An accepted NDIV
+write, a relock and every opening of the loop clear lock and restart qualification without setting that bit
+(R2-4).
+
+A new band search starts only when `vc_low` or `vc_high` has been set for 128 consecutive cycles, so that an
+acquisition overshoot past a window edge does not restart the search (R2-2, DR-10). In forced-band mode there is
+no new search, and a band that cannot reach the target never gives lock.
+
+## Reference loss
+
+`refmon` counts reference edges with a two-bit Gray counter and watches it from the FBCLK domain. It is armed
+while the loop is closed, where FBCLK runs near the reference. After 4 FBCLK cycles without a reference edge it
+clears `lock` and `cp_en` directly, so that vctrl holds, and sets ref-lost (DR-8). The reference domain stops
+with the reference, so these outputs are gated by the monitor's own flag. When the reference returns, the flag
+stays up for 8 reference edges so that the sequencer sees it. The sequencer then closes the loop again with
+boost forced on, and lock requalifies.
+
+## Boost
+
+`boost_fsm` samples `comp_hi` on the rising reference edge. Boost comes on when the sequencer forces it or
+`comp_hi` rises, and goes off only after 3 consecutive cycles with `comp_hi` low and, after a forced start, a hold
+of 16 cycles. It is held off in boost-off mode and while counting. Its port list is fixed, since the transistor
+loop runs the module alone through ngspice's d_cosim.
+
+| mode | CTRL | band | boost |
+|---|---|---|---|
+| boost on | enable | from the search | forced at each acquisition event, then by `comp_hi` |
+| boost off | enable, boost_off | from the search | never |
+| forced band | enable, forced_band | BAND register, no search | as in boost on |
+
+## Verification
+
+The logic bench, `python3 benches/logic_bench.py` (bench `logic`, row logic_failures), prints one line a case and
+`failures = N`. It checks the package against the constants, runs the testbench of `boost_fsm`, the reset test
+`tests/logic/mapid_ctrl_reset_tb.sv` in Icarus (any unknown output after reset fails it, and it checks that P and
+S change on the falling edge) and synthesis with yosys (`logic/synth.ys`: an error, a latch or an undriven net
+fails it). It then closes `mapid_ctrl` around Python plants through `model/cosim.py`, in cocotb and Icarus, one
+plant call a reference cycle.
+
+The counting cases use a plant made of the corner's band table alone (`benches/logic_plants.py`). The
+closed-loop cases use `model.loop.Loop` built by `Parameters.from_design`, which takes the band table and the
+design values of the other blocks, not their measurements. The band tables in `tests/cases/band_tables/` are
+written by `tests/cases/make_band_tables.py` from the vco bench at each corner, and must be generated again when
+the oscillator changes.
+
+| case | plant | checks |
+|---|---|---|
+| band_search, count_target, trim_code, table_lock, boost_low_counting (each corner) | band table | N = 14…22: a band that reaches the target, or no-band when none does; the VC_MID count against the table (DR-5); the code against the arithmetic above from the table's own f(vctrl); boost low and filter held while counting (DR-4) |
+| no_band_above, no_band_below | band table scaled by 0.5 and 2 | no-band, parked on the nearest band, never lock |
+| ndiv_out_of_range | band table | 13, 23, 0 and 255 refused: error bit, NDIV, P, S and lock unchanged |
+| reference_loss | Loop | lock and pump off within the monitor's cycles, ref-lost readable while stopped, relock after (DR-8) |
+| reset_mid_sequence | band table | reset values during reset, then the same result as a clean start |
+| writes_while_running | band table | KP, KD and WIN follow; NDIV during the search restarts it |
+| forced_band_off_target | Loop | a forced band about 20 MHz off target never locks (DR-10) |
+| one_step_relock | Loop | an NDIV step clears lock without lost-lock, holds boost 16 cycles and locks again (R2-4) |
+| overshoot_scripted, overshoot_closed_loop | scripted vcmon; Loop on a band table whose N = 18 lock point lies 0.5 mV under VC_HI | 100 cycles above VC_HI keep the band, 148 start a search; the overshoot of a one-step change crosses VC_HI and the loop locks again without a search (R2-2) |
+| reach_neighbour | two middle bands of 808 and 1002 MHz at VC_MID | the lower band, ending at 891 MHz, gives way to the upper for 900 MHz (R2-1) |
+| boost_release_three | scripted comparator | boost off exactly after three cycles inside the window, restarted by a new excursion, held 16 at the close |
+| boost_off_mode | scripted comparator | boost never on in boost-off mode |
+
+A trim code may differ by one from the arithmetic where a count lies within a count or two of W or of a
+rounding boundary, since each count is exact only to one FBCLK cycle. The bench lists each such case.
+
+The planted fault `fsm_early_release` (`faults/fsm_early_release.patch`) makes `boost_fsm` release after one
+cycle inside the window. The boost FSM testbench and the case boost_release_three fail with it.

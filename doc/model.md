@@ -1,0 +1,118 @@
+# Sampled loop model
+
+The model is the analog half of MAPID written as a plant of the logic: each call advances the loop by one
+reference cycle from the outputs that `mapid_ctrl` holds in that cycle (band, pump code, kp, kd, window,
+P and S, vcsel, cp_en, hold, boost_en) and returns the FBCLK edges of the cycle, the window comparator's
+decision and the outputs of vcmon. The sequencer, the band search, the trim, the lock detector and the boost
+FSM are not in the model. They run as the SystemVerilog itself in Icarus through `model/cosim.py`, so the
+codes and the boost timing that the model sees are the logic's own.
+
+| file | contents |
+|---|---|
+| `model/loop.py` | `Loop`, the plant: PFD, pump, loop filter, ring, divider and the gated controller |
+| `model/parameters.py` | `Parameters` (JSON in and out), `Parameters.from_design(table)`, `measure(folder)` |
+| `model/blocks.py` | the three block decks that `measure` runs at the corner and their readers |
+| `model/response.py` | closed-loop transfer at a lock point: -3 dB bandwidth and peaking |
+| `model/settling.py` | settling time and overshoot, the definition shared with the transistor loop |
+| `benches/model_bench.py` | the `model` bench |
+
+## Equations
+
+Time runs from the rising REF edge of the cycle, t = 0, to T = 1/f_ref. The cycle is cut at every PFD edge,
+at the end of the reset pulse, at the comparator's strobe and at the steering switch's delay, and into
+steps of at most T/40 between them. Over each step the pump's state is constant, so its charge is exact.
+
+**PFD.** REF sets UP at t = 0 and an FBCLK edge sets DN. Once both are set they clear together t_rst later,
+so an aligned pair leaves two pulses of width t_rst. The delay from an input edge to UP or DN is the same on
+both sides and moves no charge, so it is measured and reported but does not enter the loop.
+
+**Pump.** With UP and DN as 0/1, the current into vctrl is
+
+    i_cp = UP * I_up(code, v) - DN * I_dn(code, v) + I_leak
+
+with I_up and I_dn measured for codes 0, 7 and 15 at VC_LO, VC_MID and VC_HI and interpolated linearly in code
+and vctrl, so each N's current is the one at its own lock voltage. The pump is off (I_leak alone) while
+cp_en is low.
+
+**Loop filter.** With v1 on C1 (behind R) and v2 = vctrl on C2, a constant current i over a step dt moves
+
+    v_mean = (C1 v1 + C2 v2) / (C1 + C2)      by   i dt / (C1 + C2)
+    d = v2 - v1                               to   d e^(-a dt) + i / (C2 a) (1 - e^(-a dt)),   a = 1/(R C1) + 1/(R C2)
+
+which is the exact solution, so the charge of every pulse lands on C2 first and spreads to C1 through R.
+While vcsel selects a preset, vctrl is held at its tap and C1 follows it through R.
+
+**Ring and divider.** Each band's f(vctrl) is a monotone cubic through the seven measured points over the
+window, continued straight beyond it. The divider's phase advances by the integral of f over each step
+(Simpson's rule on the exact v2), and an FBCLK edge follows t_div after the phase reaches N, when P and S
+are taken for the next period. K_VCO at any N is the slope of the cubic at that N's lock voltage.
+
+**Controller.** x is the OTA filter's output in seconds of mean phase error. Its transconductor is a pump of
+I_max into R_F || C_F, so during a PFD pulse it slews at full current and the cycle mean of x is the mean
+phase error:
+
+    tau_ota dx/dt = T (UP - DN) - x          (x = 0 while hold is high)
+    tau_d   dz/dt = x - z,   y = x - z       (lossy derivative)
+    I_c = I_ref (k_p x + k_d y) / T,  bounded to [-L_sink I_ref, L_src I_ref]
+    i_vctrl = s I_c,   s -> boost_en with the switch's delay t_sd and time constant tau_s
+
+where I_ref is the trimmed pump current at VC_MID (the controller's currents are copies of it). Removing s
+takes I_c out of vctrl, whose voltage then steps by about I_c R: the hand-over bump. The kp and kd codes add
+pairs of 3, 2 and 4 units, so codes 0 to 3 give 3/5, 1, 7/5 and 9/5 of the gain measured at code 1.
+
+**Window comparator.** The latch input w follows k_p x + k_d y with the preamplifier's lag tau_w and is
+read at the strobe t_s after REF. Its thresholds are the measured steady phase errors at which each latch
+changes sign, mapped through the same x, y and w so that a steady error exactly at an edge reads at the edge;
+window codes scale them by 0.75, 1, 1.5 and 2. vcmon reads vctrl against VC_LO and VC_HI at the cycle's end.
+
+**Closed-loop response.** For bandwidth and peaking the loop is linearised at each N's lock point (I_cp and
+K_VCO taken there) and sampled once a reference cycle: the pump's charge I_cp T e / 2 pi lands at the start of
+the cycle and the filter and ring run free until the next sample,
+
+    L(z) = (I_cp T / 2 pi) c (zI - Phi)^-1 Phi b,   Phi = e^(A T),   H(z) = L / (1 + L)
+
+with state (v1, v2, feedback phase) and A from the filter and the ring. Bandwidth is the frequency at which
+|H| falls to -3 dB and peaking is the largest |H| in dB, boost off.
+
+## Parameters
+
+Every figure below comes from the corner's own decks, run inside the bench that uses it (`measure(folder)`
+writes them under `folder/model_blocks`, two one-thread ngspice runs side by side, about 2 minutes of one
+core a corner). Nothing is cached or shared between benches.
+
+| parameter | deck | how |
+|---|---|---|
+| f(vctrl) of 8 bands, 7 points | `vco`: bias, V-I and ring | 16 periods counted at each of VC_LO, VC_T1, VC_MID, VC_T2, VC_HI and two midpoints, taps from the bias ladder's operating point |
+| I_up, I_dn (codes 0, 7, 15; three taps) | `pump`: bias, PFD and pump | plateau of 5 ns pulses, vctrl held at the tap, iref from the bias block |
+| I_leak | `pump` | mean current with cp_en low, worst of codes and taps |
+| t_rst, PFD delay | `pump` | widths of UP and DN at aligned edges; REF to UP |
+| R, C1, C2 | `pump`: lf | admittance at 1 kHz and 100 MHz |
+| k_p, k_d, tau_ota, tau_d, tau_s, t_sd | `control`: filter, PD, V-I, comparator | cycle means of the V-I current over a staircase of steady errors (0, ±0.8, ±1.4 ns) and a release of boost_en, fitted by the model's own equations |
+| window edges, tau_w | `control` | strobed latch inputs over the staircase, fitted as a lag of a straight line in the error; each edge is that line's zero |
+| t_s | `control` | the latch clock's rise after REF |
+| L_src, L_sink | `control` | the V-I with vpd at VDD and at 0 V |
+| t_div | design value, 0.6 ns | not measured yet; a fixed delay of the feedback edge shifts the static phase, not the dynamics |
+
+`Parameters.from_design(table)` builds the same object from a band table of `tests/cases/band_tables` and the
+design values of every other block (the code law of the pump with no mismatch or leakage, the drawn R, C1 and
+C2, the planned controller gains, poles and windows); the `sources` field of the JSON says which values are
+design values.
+
+## Settling and overshoot
+
+One definition serves the model bench and the agreement between model and transistors (`model/settling.py`).
+
+- Frequency step (a one-step N change): each feedback period gives N/T_fb, N being the ratio the divider
+  counted in it. Of the periods that open after the step, settling ends with the last one outside 500 kHz of
+  N f_ref. Overshoot is the largest excursion beyond N f_ref, away from the start, in % of the step.
+- Phase step: each cycle gives the offset of the FBCLK edge from its REF edge. Settling ends with the last
+  cycle outside 2 % of the step around the final offset, and overshoot is the largest excursion beyond the
+  final offset in % of the step.
+
+The frequency criterion is the specification's own lock condition, and N/T_fb is what both the transistor
+bench and the logic can observe cycle by cycle. A phase step leaves the frequency inside 500 kHz almost at
+once, so it is judged on the phase it moves, against its own size, so that a step of half the smallest
+window edge is resolved. Overshoot in % of each step makes the two steps comparable with each other and
+across corners.
+
+## Results
