@@ -1,10 +1,11 @@
-"""Bench loop: the whole transistor PLL at one corner.
+"""Bench loop: the whole transistor PLL at one corner, and the sampled model against it.
 
-Counts each band at the VC_MID preset and picks the band and pump code by the logic's
-algorithms, then runs, as separate one-thread ngspice runs, the lock from those presets
-with a phase error and the loop started in lock at N = 22.
+Measures the blocks, takes the band and pump code from the logic run around the corner's band table, then
+runs, as separate one-thread ngspice runs, the lock from those presets with a phase error and the loop
+started in lock at N = 22 with a reference phase step, and again with a one-step N change.
 """
 
+import math
 import os
 import re
 import shutil
@@ -16,23 +17,27 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-import measure  # noqa: E402
-import presets  # noqa: E402
-
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+import measure  # noqa: E402
+import model_bench  # noqa: E402
+from model import constants, cosim, settling  # noqa: E402
+from model.loop import Loop  # noqa: E402
+from model.parameters import measure as measure_blocks  # noqa: E402
+
 TEMPLATE = ROOT / "benches" / "loop_core.sp"
 FSM_VVP = ROOT / "build" / "logic" / "boost_fsm.vvp"
 
-F_REF = presets.F_REF
+F_REF = constants.F_REF
 T_REF = 1 / F_REF
 NDIV = 22
+NDIV_STEP = 21
 F_TARGET = NDIV * F_REF
 LOCK_TOL_HZ = 500e3
 STEPS_PER_CYCLE = 50
 
 # run lengths in reference cycles; the oscillator is counted on CLKOUT over a fixed span after it starts
-COUNT_CYCLES = 3.5
 COUNT_SETTLE = 30e-9
 COUNT_EDGES_MIN = 10
 CLOSE_AT = 3.35
@@ -48,11 +53,12 @@ LOCK_POINT_ROUNDS = 3
 INLOCK_SETTLE = 30
 INLOCK_MEASURED = 20
 PHASE_DRIFT_MAX = 5e-12
+# the steps: each run lasts the model's settling after its step and STEP_MARGIN cycles more
+STEP_MARGIN = 12
+MODEL_SETTLE = 200
+MODEL_STEP_CYCLES = 150
 REF_DELAY = 1e-9
 EDGE = 100e-12
-KP_CODE = 1
-KD_CODE = 1
-WIN_CODE = 1
 
 
 # as signoff runs its own decks: the kit symbols' junction expressions need ngbehavior=hsa
@@ -120,15 +126,18 @@ class Corner:
         if not FSM_VVP.exists():
             raise BenchError(f"{FSM_VVP} is missing: run make logic first")
 
+    codes = {"kp": constants.KP_DEFAULT, "kd": constants.KD_DEFAULT, "win": constants.WIN_DEFAULT}
+
     def deck(self, name, band, icp, preset, cp_on, force, close, ref_delay, cycles, vctrl=None,
-             phase_step=None, ndiv_step=None):
+             phase_step=None, ndiv_step=None, boost=True):
         """One run folder; phase_step = (time, shift) moves every later reference edge, ndiv_step = (time, N)
         writes a new N at time: P and S move on the next falling reference edge, which also forces boost on."""
         p, s = divmod(NDIV, 2)
         values = {"vdd": self.vdd, "fref": F_REF, "ref_delay": ref_delay, "t_close": close,
                   "cp_pre": 1 if cp_on else 0}
-        for prefix, value, width in (("b", band, 3), ("i", icp, 4), ("kp", KP_CODE, 2), ("kd", KD_CODE, 2),
-                                     ("w", WIN_CODE, 2), ("sel", presets.VCSEL[preset], 3)):
+        for prefix, value, width in (("b", band, 3), ("i", icp, 4), ("kp", self.codes["kp"], 2),
+                                     ("kd", self.codes["kd"], 2), ("w", self.codes["win"], 2),
+                                     ("sel", constants.VCSEL[preset], 3)):
             for k, bit in enumerate(bits(value, width)):
                 values[f"{prefix}{width - 1 - k}"] = bit
         pulses = [close] if force else []
@@ -156,6 +165,7 @@ class Corner:
         text = TEMPLATE.read_text()
         for field, value in (("@ROOT@", str(ROOT)), ("@PARAMS@", params), ("@IC@", ic), ("@REF@", ref),
                              ("@DIVIDER_CODE@", code), ("@FORCE@", force_line),
+                             ("@BOOST_OFF@", "d_pulldown" if boost else "d_pullup"),
                              ("@FSM_VVP@", FSM_VVP.name), ("@TSTEP@", f"{tmax / 2:.4g}"),
                              ("@TSTOP@", f"{cycles * T_REF:.6g}"), ("@TMAX@", f"{tmax:.4g}")):
             text = text.replace(field, value)
@@ -244,51 +254,119 @@ def lock_point(corner, band, icp, v_estimate, slope):
                      f"after {LOCK_POINT_ROUNDS} steps")
 
 
+def calibration(params, folder):
+    """The logic's band and pump code for N = 22, run around the corner's measured band table."""
+    result = cosim.calibrate(Loop(params), NDIV, folder)
+    if result["no_band"] or not result["closed"]:
+        raise BenchError(f"the logic closed no loop at N = {NDIV}: {result['events'][-3:]}")
+    for _, client, band, vcsel, value in result["counts"]:
+        print(f"count: {('lock', 'band search', 'trim')[client]}, band {band}, vcsel {vcsel}: {value}")
+    return {"band": result["band"], "icp": result["icp"], "kp": constants.KP_DEFAULT,
+            "kd": constants.KD_DEFAULT, "win": constants.WIN_DEFAULT}
+
+
+def model_frequency_step(params, folder):
+    """The model's one-step N change from lock with boost on (the model bench's run at N = 22)."""
+    result = cosim.run(Loop(params), model_bench.script(NDIV, NDIV_STEP), folder, name="frequency_step")
+    if any("timeout" in event for event in result["events"]):
+        raise BenchError(f"the model's frequency step run timed out: {result['events'][-3:]}")
+    trace = result["trace"]
+    mark = result["marks"]["step_on"]
+    ratio = 2 * trace["p"] + trace["s"]
+    changed = np.flatnonzero((trace["cycle"] >= mark) & (ratio == NDIV_STEP))
+    if changed.size == 0:
+        raise BenchError("the logic never moved P and S in the model's frequency step")
+    # P and S move on the falling reference edge before the cycle that first shows them
+    event = (int(trace["cycle"][changed[0]]) - 0.5) * T_REF
+    edges, ratios = model_bench.feedback_edges(trace, mark - 4, mark + model_bench.STEP_CYCLES)
+    return step_figures(edges, ratios, event)
+
+
+def step_figures(edges, ratios, event):
+    """Settling to 500 kHz and overshoot (% of the step) of a record of feedback edges around an N step."""
+    times, freqs = settling.feedback_frequency(edges, ratios)
+    settle = settling.frequency_settling(edges, ratios, NDIV_STEP * F_REF, event)
+    after = times > event
+    overshoot = settling.overshoot_pct(freqs[after], NDIV * F_REF, NDIV_STEP * F_REF)
+    return {"settle": settle, "overshoot": overshoot, "times": times, "values": freqs, "event": event}
+
+
+def model_phase_step(params, codes, shift):
+    """The plain loop's response to a reference delayed by shift, started in lock.
+
+    Boost stays off: the step is at most half the smaller window edge, and the model's comparator must agree.
+    """
+    loop = Loop(params, ndiv=NDIV)
+    loop.start_locked(codes["band"], NDIV)
+    p, s = divmod(NDIV, 2)
+    logic = {"band": codes["band"], "icp": codes["icp"], "kp": codes["kp"], "kd": codes["kd"], "win": codes["win"],
+             "p": p, "s": s, "vcsel": 0, "cp_en": 1, "hold": 0, "boost_en": 0, "en": 1}
+    start = 0.0
+    fb, comp = [], []
+    for cycle in range(MODEL_SETTLE + MODEL_STEP_CYCLES):
+        period = loop.period
+        if cycle == MODEL_SETTLE:
+            # one cycle lengthened by the shift moves every later reference edge
+            loop.period = period + shift
+        answer = loop.reference_cycle(logic)
+        fb += [start + edge for edge in answer["fb_edges"]]
+        comp.append(answer["comp_hi"])
+        start += loop.period
+        loop.period = period
+    if any(comp[MODEL_SETTLE:]):
+        raise BenchError("the model's comparator turns boost on after the phase step: the step is too large")
+    ref = T_REF * np.arange(MODEL_SETTLE + MODEL_STEP_CYCLES + 1)
+    ref[MODEL_SETTLE + 1:] += shift
+    fb = np.asarray(fb)
+    before = measure.static_phase_error(ref, fb, T_REF, (MODEL_SETTLE - INLOCK_MEASURED) * T_REF,
+                                        MODEL_SETTLE * T_REF)
+    return phase_figures(ref, fb, shift, ref[MODEL_SETTLE + 1], before)
+
+
+def phase_figures(ref, fb, shift, moved, before):
+    """Settling to 2 % of the step and overshoot of the fb - ref offset after the reference edge at moved.
+
+    Both are taken from half a period before the moved edge, so the first feedback edge after it counts.
+    """
+    times, offsets = measure.paired_edges(ref, fb, T_REF)
+    event = moved - T_REF / 2
+    settle = settling.phase_settling(times, offsets, shift, event, final=before)
+    after = times > event
+    overshoot = settling.overshoot_pct(offsets[after], before - shift, before)
+    return {"settle": settle, "overshoot": overshoot, "times": times, "values": offsets, "event": event}
+
+
 def main():
     corner = Corner()
     vdd = corner.vdd
-    settle = COUNT_SETTLE
 
-    # band counts at VC_MID, every band
-    length = COUNT_CYCLES
-    far = 10 * length * T_REF
-    folders = [corner.deck(f"band{b}_mid", b, 7, "mid", False, False, far, 0.0, length) for b in range(8)]
-    band_runs = corner.run(folders)
-    f_mid = [output_frequency(raw, vdd, settle) for raw in band_runs]
-    for b, f in enumerate(f_mid):
-        print(f"band {b} at VC_MID: {f / 1e6:.1f} MHz")
-    band = presets.search_band([presets.count(f, NDIV, presets.BAND_WINDOW) for f in f_mid])
+    # blocks, and the codes from the logic around their band table
+    params = measure_blocks(corner.folder)
+    codes = calibration(params, corner.folder / "logic")
+    band, icp = codes["band"], codes["icp"]
+    corner.codes = codes
+    print(f"presets from the logic: band {band}, pump code {icp} ({constants.pump_current(icp, vdd) * 1e6:.0f} uA), "
+          f"kp {codes['kp']}, kd {codes['kd']}, window {codes['win']}, P {NDIV // 2}, S {NDIV % 2}")
+    v_estimate = params.lock_vctrl(band, NDIV)
+    if v_estimate is None:
+        raise BenchError(f"band {band} does not reach {F_TARGET / 1e6:.0f} MHz in the measured table")
+    slope = params.kvco(band, v_estimate)
 
-    # reach check and trim counts, run side by side for the chosen band and its neighbour on the
-    # target's side: the chosen band at the preset beyond VC_MID, both at the trim's side preset
-    end = presets.reach_preset(presets.count(f_mid[band], NDIV, presets.BAND_WINDOW))
-    neighbour = min(max(band + (1 if end == "hi" else -1), 0), presets.BANDS - 1)
-    side = {b: presets.trim_side(presets.count(f_mid[b], NDIV, presets.TRIM_WINDOW)) for b in (band, neighbour)}
-    points = [(band, end)] + [(b, side[b]) for b in sorted({band, neighbour})]
-    raws = corner.run([corner.deck(f"band{b}_{preset}", b, 7, preset, False, False, far, 0.0, length)
-                       for b, preset in points])
-    f_at = {point: output_frequency(raw, vdd, settle) for point, raw in zip(points, raws)}
-    for (b, preset), f in f_at.items():
-        print(f"band {b} at VC_{preset.upper()}: {f / 1e6:.1f} MHz")
-    band, reachable = presets.reach_band(band, presets.count(f_at[(band, end)], NDIV, presets.BAND_WINDOW), end)
-    if not reachable:
-        print("no band reaches the target: the loop runs on the nearest end band")
-    side = side[band]
-    f_side = f_at[(band, side)]
-    icp = presets.trim_code(presets.count(f_mid[band], NDIV, presets.TRIM_WINDOW),
-                            presets.count(f_side, NDIV, presets.TRIM_WINDOW), side)
-    print(f"presets: band {band}, pump code {icp} ({presets.pump_current(icp, vdd) * 1e6:.0f} uA), "
-          f"kp {KP_CODE}, kd {KD_CODE}, window {WIN_CODE}, P {NDIV // 2}, S {NDIV % 2}")
+    # the model's steps set the transistor runs' lengths
+    shift = 0.5 * min(params.window_hi_s, params.window_lo_s)
+    model_frequency = model_frequency_step(params, corner.folder / "logic")
+    model_phase = model_phase_step(params, codes, shift)
+    phase_cycles = math.ceil(model_phase["settle"] / T_REF) + STEP_MARGIN
+    frequency_cycles = math.ceil(model_frequency["settle"] / T_REF) + STEP_MARGIN
+    print(f"model: phase step of {shift * 1e12:.0f} ps settles in {model_phase['settle'] * 1e6:.3f} us; "
+          f"N {NDIV} to {NDIV_STEP} in {model_frequency['settle'] * 1e6:.3f} us; runs of {phase_cycles} and "
+          f"{frequency_cycles} cycles after the steps")
 
     # lock run: the loop closes between reference edges at whatever phase the divider has reached
     close = REF_DELAY + CLOSE_AT * T_REF
     lock_folder = corner.deck("lock", band, icp, "mid", False, True, close, REF_DELAY, CLOSE_AT + LOCK_CYCLES)
-
-    # started in lock: the lock point found with the pump off, the reference on the feedback's edges
-    v_mid, v_side = presets.TAPS["mid"] * vdd, presets.TAPS[side] * vdd
-    slope = (f_side - f_mid[band]) / (v_side - v_mid)
-    v_estimate = v_mid + (F_TARGET - f_mid[band]) / slope
     results = {}
+    steps = {}
 
     def in_lock():
         v, check_raw, error = lock_point(corner, band, icp, v_estimate, slope)
@@ -299,24 +377,35 @@ def main():
         start = measure.aligned_delay(measure.crossings(check_raw["time"], check_raw["v(ref)"], vdd / 2),
                                       fb_edges(check_raw, vdd)[-1], T_REF)
         close = start + CLOSE_AT * T_REF
-        folder = corner.deck("inlock", band, icp, "off", False, False, close, start,
-                             CLOSE_AT + 1 + INLOCK_SETTLE + INLOCK_MEASURED, vctrl=v)
-        (results["inlock"],) = corner.run([folder])
+        settled = math.ceil(CLOSE_AT) + INLOCK_SETTLE + INLOCK_MEASURED
+        step_at = start + settled * T_REF
+        steps.update(close=close, window=(step_at - INLOCK_MEASURED * T_REF, step_at), step_at=step_at)
+        phase = corner.deck("inlock", band, icp, "off", False, False, close, start, settled + phase_cycles,
+                            vctrl=v, phase_step=(step_at - T_REF / 4, shift))
+        frequency = corner.deck("nstep", band, icp, "off", False, False, close, start, settled + frequency_cycles,
+                                vctrl=v, ndiv_step=(step_at, NDIV_STEP))
+        results["inlock"], results["nstep"] = corner.run([phase, frequency])
 
     def lock():
         (results["lock"],) = corner.run([lock_folder])
 
-    threads = [threading.Thread(target=target) for target in (lock, in_lock)]
     failures = []
+
+    def guarded(target, name):
+        def run():
+            try:
+                target()
+            except (BenchError, measure.MeasureError, ValueError) as error:
+                failures.append(f"{name}: {error}")
+        return run
+
+    threads = [threading.Thread(target=guarded(lock, "lock")), threading.Thread(target=guarded(in_lock, "in lock"))]
     for thread in threads:
         thread.start()
     for thread in threads:
         thread.join()
-    for name in ("lock", "inlock"):
-        if name not in results:
-            failures.append(name)
     if failures:
-        raise BenchError(f"runs failed: {', '.join(failures)}")
+        raise BenchError("; ".join(failures))
 
     # lock from presets
     raw = results["lock"]
@@ -327,11 +416,10 @@ def main():
     start_error = measure.pair_offsets(ref, after[:1], T_REF)
     lock = measure.lock_time(fb, NDIV, F_TARGET, LOCK_TOL_HZ, close, LOCK_CYCLES_AFTER)
     freqs, _ = measure.cycle_frequencies(after, NDIV)
-    print(f"lock run: start {(f_mid[band] - F_TARGET) / 1e6:+.1f} MHz, phase "
-          f"{start_error[0] * 1e9 if start_error.size else float('nan'):+.2f} ns, "
+    print(f"lock run: start {(params.frequency(band, constants.TAPS['mid'] * vdd) - F_TARGET) / 1e6:+.1f} MHz "
+          f"(table), phase {start_error[0] * 1e9 if start_error.size else float('nan'):+.2f} ns, "
           f"first cycle {freqs[0] / 1e6:.1f} MHz")
-    boost = raw["v(boost_en)"]
-    releases = measure.crossings(t, boost, vdd / 2, rising=False)
+    releases = measure.crossings(t, raw["v(boost_en)"], vdd / 2, rising=False)
     if releases.size:
         print(f"boost_release_us = {(releases[-1] - close) * 1e6:.3f}")
     if lock is None:
@@ -339,33 +427,69 @@ def main():
     else:
         print(f"lock_time_us = {lock * 1e6:.3f}")
 
-    # started in lock at N = 22
+    # started in lock at N = 22: the measuring window before the steps
     raw = results["inlock"]
     t = raw["time"]
-    stop = t[-1]
-    start = stop - INLOCK_MEASURED * T_REF
+    start, stop = steps["window"]
     fb = fb_edges(raw, vdd)
     ref = measure.crossings(t, raw["v(ref)"], vdd / 2)
     out = measure.crossings(t, raw["v(clkout)"], vdd / 2)
     offset = measure.static_phase_error(ref, fb, T_REF, start, stop)
     drift = measure.phase_drift(ref, fb, T_REF, start, stop)
-    on = raw["v(boost_en)"] > vdd / 2
     print(f"phase_offset_ps = {offset * 1e12:.1f}")
     print(f"phase_error_ps = {abs(offset) * 1e12:.1f}")
     print(f"spur_dbc = {measure.spur_dbc(out, F_REF, start, stop):.1f}")
     print(f"power_mw = {measure.average_power(t, -raw['i(vcore)'], vdd, start, stop) * 1e3:.3f}")
-    print(f"boost_on_cycles = {int(np.ceil(np.sum(np.diff(t)[on[:-1]]) / T_REF))}")
-    print(f"vctrl_lock_v = {np.mean(raw['v(vctrl)'][t > start]):.4f}")
+    on = 0
+    for run in (results["inlock"], results["nstep"]):
+        high = run["v(boost_en)"] > vdd / 2
+        keep = (run["time"][:-1] >= steps["close"]) & (run["time"][:-1] < steps["step_at"])
+        on += int(np.ceil(np.sum(np.diff(run["time"])[high[:-1] & keep]) / T_REF))
+    print(f"boost_on_cycles = {on}")
+    print(f"vctrl_lock_v = {np.mean(raw['v(vctrl)'][(t > start) & (t < stop)]):.4f}")
     print(f"phase_drift_ps = {drift * 1e12:.2f}")
     if abs(drift) > PHASE_DRIFT_MAX:
         raise BenchError(f"the phase moves {drift * 1e12:+.2f} ps across the measuring window, more than "
                          f"{PHASE_DRIFT_MAX * 1e12:.0f} ps: the loop started in lock has not settled")
+
+    # reference phase step, boost off, against the model from the same offset
+    if np.any((raw["v(boost_en)"] > vdd / 2) & (t > steps["step_at"])):
+        raise BenchError("boost turned on after the phase step: the plain loop cannot be compared")
+    moved = ref[np.searchsorted(ref, steps["step_at"] - T_REF / 4)]
+    transistor_phase = phase_figures(ref, fb, shift, moved, offset)
+
+    # one-step N change with boost forced on by the write, against the model
+    raw = results["nstep"]
+    fb = fb_edges(raw, vdd)
+    event = steps["step_at"] + T_REF / 2
+    ratios = np.where(np.concatenate(([0.0], fb[:-1])) > event, NDIV_STEP, NDIV)
+    transistor_frequency = step_figures(fb, ratios, event)
+
+    errors = {}
+    for name, model_step, transistor_step in (("phase", model_phase, transistor_phase),
+                                              ("frequency", model_frequency, transistor_frequency)):
+        for figure in ("settle", "overshoot"):
+            reference = transistor_step[figure]
+            if reference <= 0:
+                raise BenchError(f"the transistors' {name} step shows no {figure}: no ratio to take")
+            errors[(name, figure)] = abs(model_step[figure] - reference) / reference * 100
+        print(f"{name} step: settling {transistor_step['settle'] * 1e6:.3f} us transistors, "
+              f"{model_step['settle'] * 1e6:.3f} us model; overshoot {transistor_step['overshoot']:.1f} % "
+              f"transistors, {model_step['overshoot']:.1f} % model")
+    np.savez(corner.folder / "steps.npz",
+             **{f"{source}_{name}_{key}": np.asarray(value[key])
+                for source, steps_of in (("model", (model_phase, model_frequency)),
+                                         ("transistors", (transistor_phase, transistor_frequency)))
+                for name, value in zip(("phase", "frequency"), steps_of)
+                for key in ("times", "values")})
+    print(f"settle_error_pct = {max(errors[(n, 'settle')] for n in ('phase', 'frequency')):.1f}")
+    print(f"overshoot_error_pct = {max(errors[(n, 'overshoot')] for n in ('phase', 'frequency')):.1f}")
     return 0
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (BenchError, measure.MeasureError, ValueError) as error:
+    except (BenchError, measure.MeasureError, settling.SettlingError, cosim.CosimError, ValueError) as error:
         print(f"loop bench failed: {error}")
         sys.exit(1)

@@ -96,14 +96,23 @@ def lock_time(fb_edges, ndiv, target_hz, tol_hz, start, min_cycles_after):
 
 def pair_offsets(ref_edges, fb_edges, period):
     """fb edge minus its nearest reference edge, for each fb edge within half a period of one."""
+    return paired_edges(ref_edges, fb_edges, period)[1]
+
+
+def paired_edges(ref_edges, fb_edges, period):
+    """(fb edge times, fb minus nearest reference edge) for each fb edge within half a period of one."""
     ref = np.asarray(ref_edges, dtype=float)
     fb = np.asarray(fb_edges, dtype=float)
     if ref.size == 0 or fb.size == 0:
         raise MeasureError("no edges to pair")
-    k = np.clip(np.searchsorted(ref, fb), 1, ref.size - 1)
-    nearer = np.where(np.abs(fb - ref[k - 1]) <= np.abs(fb - ref[k]), k - 1, k)
-    offsets = fb - ref[nearer]
-    return offsets[np.abs(offsets) < period / 2]
+    if ref.size == 1:
+        offsets = fb - ref[0]
+    else:
+        k = np.clip(np.searchsorted(ref, fb), 1, ref.size - 1)
+        nearer = np.where(np.abs(fb - ref[k - 1]) <= np.abs(fb - ref[k]), k - 1, k)
+        offsets = fb - ref[nearer]
+    keep = np.abs(offsets) < period / 2
+    return fb[keep], offsets[keep]
 
 
 def aligned_delay(ref_edges, fb_edge, period):
