@@ -97,17 +97,17 @@ cycle, since `boost_fsm` sees it one edge late.
 
 An accepted NDIV write while the loop is closed forces boost on for its hold and restarts lock qualification.
 A write during the search or the trim restarts the search. CTRL.relock restarts the search and the trim without
-the bias wait. P and S follow NDIV on the falling reference edge, so that the divider never takes a mixed code at
-its reload (DR-9).
+the bias wait, and is ignored during it. P and S follow NDIV on the falling reference edge, so that the divider
+never takes a mixed code at its reload (DR-9).
 
 ## Counting
 
 `count` counts FBCLK cycles while a window of W reference cycles is open: W = 2^8 in the band search, 2^12 in
-the trim and 2^5 in the lock detector. The window opens after the preset has settled for 32 cycles. The counter
-runs in the FBCLK domain and is read in the reference domain only after the FBCLK side has acknowledged the
-closed window through a synchroniser, so the value is stable when it is taken. On target the count is W, since
-FBCLK runs at f_out/N (DR-5). If FBCLK does not acknowledge within 64 cycles the count reads 0. Each client gets
-its own done pulse, so a late result never reaches the wrong client.
+the trim and 2^5 in the lock detector. In the search and the trim the window opens after the preset has settled
+for 32 cycles. The counter runs in the FBCLK domain and is read in the reference domain only after the FBCLK side
+has acknowledged the closed window through a synchroniser, so the value is stable when it is taken. On target
+the count is W, since FBCLK runs at f_out/N (DR-5). If FBCLK does not acknowledge within 64 cycles the count
+reads 0. Each client gets its own done pulse, so a late result never reaches the wrong client.
 
 ## Band search
 
@@ -137,8 +137,8 @@ a divider. A band whose count does not rise gets code 15.
 
 ## Lock and relock
 
-Lock is asserted when 4 consecutive 32-cycle windows give |count − 32| ≤ 1, `comp_hi` has been low for 64
-consecutive cycles and neither `vc_low` nor `vc_high` is set. It is lost on a window 2 or more counts off, on
+Lock is asserted when 4 consecutive 32-cycle windows (a few cycles apart, for the counter's handshake) give
+|count − 32| ≤ 1, `comp_hi` has been low for 64 consecutive cycles and neither `vc_low` nor `vc_high` is set. It is lost on a window 2 or more counts off, on
 `vc_low` or `vc_high`, or on a reference loss, and the loss sets the sticky lost-lock bit. An accepted NDIV
 write, a relock and every opening of the loop clear lock and restart qualification without setting that bit
 (R2-4).
@@ -188,12 +188,12 @@ the oscillator changes.
 |---|---|---|
 | band_search, count_target, trim_code, table_lock, boost_low_counting (each corner) | band table | N = 14…22: a band that reaches the target, or no-band when none does; the VC_MID count against the table (DR-5); the code against the arithmetic above from the table's own f(vctrl); boost low and filter held while counting (DR-4) |
 | no_band_above, no_band_below | band table scaled by 0.5 and 2 | no-band, parked on the nearest band, never lock |
-| ndiv_out_of_range | band table | 13, 23, 0 and 255 refused: error bit, NDIV, P, S and lock unchanged |
+| ndiv_out_of_range | Loop | 13, 23, 0 and 255 refused: error bit, NDIV, P, S and lock unchanged |
 | reference_loss | Loop | lock and pump off within the monitor's cycles, ref-lost readable while stopped, relock after (DR-8) |
 | reset_mid_sequence | band table | reset values during reset, then the same result as a clean start |
 | writes_while_running | band table | KP, KD and WIN follow; NDIV during the search restarts it |
 | forced_band_off_target | Loop | a forced band about 20 MHz off target never locks (DR-10) |
-| one_step_relock | Loop | an NDIV step clears lock without lost-lock, holds boost 16 cycles and locks again (R2-4) |
+| one_step_relock, boost_low_counting_loop, trim_code_loop | Loop | an NDIV step clears lock without lost-lock, holds boost 16 cycles and locks again (R2-4); in the same run, boost low while counting and the trim code against the arithmetic from the model's own curves |
 | overshoot_scripted, overshoot_closed_loop | scripted vcmon; Loop on a band table whose N = 18 lock point lies 0.5 mV under VC_HI | 100 cycles above VC_HI keep the band, 148 start a search; the overshoot of a one-step change crosses VC_HI and the loop locks again without a search (R2-2) |
 | reach_neighbour | two middle bands of 808 and 1002 MHz at VC_MID | the lower band, ending at 891 MHz, gives way to the upper for 900 MHz (R2-1) |
 | boost_release_three | scripted comparator | boost off exactly after three cycles inside the window, restarted by a new excursion, held 16 at the close |
