@@ -7,7 +7,8 @@ MAPID vco bench: f(vctrl) of the 8 bands over the control window, bounded maximu
 * vc_lo-vc_t1 and vc_t2-vc_hi (0.55 / 1.15 V at 1.8 V) for the slope.
 * Each point is its own transient from the operating point: ns cycles of settling, then nc cycles counted
 * at the mid-swing crossings of out2; run length and step follow from a frequency estimate (the band's
-* previous point, which lies below), >= 60 steps a cycle.
+* previous point, which lies below; 250 MHz for the first, and never under 200 MHz, so a slow fault still
+* counts), >= 60 steps a cycle, and a step of at most 27.8 ps.
 * Figures: fmin_mhz (band 0 at vc_lo), fmax_mhz (band 7 at vc_hi), overlap_min_mhz (least
 * f_b(vc_hi) - f_b+1(vc_lo)), fbound_mhz (band 7 with vctrl at vdd), kvco_mhz_per_v (slope at 1100 MHz in
 * the band whose vc_mid frequency is nearest 1100 MHz, the band search's choice, from +-25 mV about the
@@ -61,7 +62,7 @@ let vf[6] = 0.7222
 let fr = vector(56)*0
 let pw = vector(56)*0
 let ok = 1
-let fest = 400e6
+let fest = 250e6
 let vsupply = 0
 
 * the window: the ladder's taps at this supply
@@ -99,11 +100,14 @@ foreach b 0 1 2 3 4 5 6 7
     let x = vf[i]
     alterparam vcf = $&x
     reset
-    if fest < 300e6
-      let fest = 300e6
+    if fest < 200e6
+      let fest = 200e6
     end
     let tstop = (ns+nc+3)/fest
     let tmax = 1/(60*1.5*fest)
+    if tmax > 27.8e-12
+      let tmax = 27.8e-12
+    end
     tran $&tmax $&tstop 0 $&tmax
     set tp = $curplot
     let th = 0.5*mean(v(ictl))
@@ -142,11 +146,14 @@ alterparam bb0 = 1
 alterparam vcf = 1.0
 reset
 let fest = fr[55]*1e6
-if fest < 300e6
-  let fest = 300e6
+if fest < 200e6
+  let fest = 200e6
 end
 let tstop = (ns+nc+3)/fest
 let tmax = 1/(60*1.5*fest)
+if tmax > 27.8e-12
+  let tmax = 27.8e-12
+end
 tran $&tmax $&tstop 0 $&tmax
 set tp = $curplot
 let th = 0.5*mean(v(ictl))

@@ -46,11 +46,11 @@ C {lab_pin.sym} 1260 0 0 0 {name=l18 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1300 30 0 0 {name=l19 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1300 0 0 0 {name=l20 sig_type=std_logic lab=ns}
 T {k = 4 copies of the vbp diode in their own well (no body effect)} 1320 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1600 0 0 0 {name=R1 W=1.41 L=60 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_generic_nd.sym} 1600 0 0 0 {name=R1 W=1 L=119 model=res_generic_nd spiceprefix=X mult=1}
 C {lab_pin.sym} 1600 -30 0 0 {name=l21 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1600 30 0 0 {name=l22 sig_type=std_logic lab=ns}
 C {lab_pin.sym} 1580 0 0 0 {name=l23 sig_type=std_logic lab=vss}
-T {rs 14k: 10 uA with k = 4} 1640 40 0 0 0.2 0.2 {}
+T {rs 14k of n+ diffusion: 10 uA with k = 4; its +1600 ppm/K offsets the mobility, so the current is 24 % above tt at ff_hot (58 % with high_po)} 1640 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M6 W=2 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 170 0 0 {name=l24 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} -20 200 0 0 {name=l25 sig_type=std_logic lab=vbn}
@@ -570,3 +570,8 @@ C {lab_pin.sym} 0 4230 0 0 {name=l351 sig_type=std_logic lab=vss}
 C {capa.sym} 320 4200 0 0 {name=Cw55 value=2f m=1}
 C {lab_pin.sym} 320 4170 0 0 {name=l352 sig_type=std_logic lab=y1}
 C {lab_pin.sym} 320 4230 0 0 {name=l353 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_xhigh_po.sym} 640 4400 0 0 {name=R42 W=0.35 L=200 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 640 4370 0 0 {name=l354 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 640 4430 0 0 {name=l355 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 620 4400 0 0 {name=l356 sig_type=std_logic lab=vss}
+T {1.5 M static start-up: 0.4 uA through the vbp diode leaves no zero-current dc solution, so every operating point starts on} 680 4440 0 0 0.2 0.2 {}

@@ -62,10 +62,10 @@ C {capa.sym} 900 -600 0 0 {name=CL1 value=20f m=1}
 C {lab_pin.sym} 900 -630 0 0 {name=l11 lab=out1}
 C {lab_pin.sym} 900 -570 0 0 {name=l12 lab=vss}
 T {20 fF expected drawn load: bank straps, stage routing, MIM top-plate vias} 930 -620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -350 0 0 {name=CB10 model=cap_mim_m3_1 W=5.14 L=5.14 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -350 0 0 {name=CB10 model=cap_mim_m3_1 W=5.35 L=5.35 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 -380 0 0 {name=l13 lab=out1}
 C {lab_pin.sym} 0 -320 0 0 {name=l14 lab=bp10}
-T {1 x 56 fF: top step 15 % (<= 25 %), band 0 at vc_lo 544 MHz} 40 -370 0 0 0.2 0.2 {}
+T {1 x 60 fF: top step 16 % (<= 25 %); band 0 at vc_lo 670 MHz at ff_hot, under 700 with the 20 fF node load} 40 -370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -150 0 0 {name=MS10
 W=2.2
 L=0.15
@@ -88,10 +88,10 @@ T {1 x 2.2/0.15: R_on*C of a unit 10 ps; 4 fF left when off} 50 -170 0 0 0.2 0.2
 C {capa.sym} 150 -150 0 0 {name=CW10 value=2f m=1}
 C {lab_pin.sym} 150 -180 0 0 {name=l19 lab=bp10}
 C {lab_pin.sym} 150 -120 0 0 {name=l20 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -350 0 0 {name=CB11 model=cap_mim_m3_1 W=5.14 L=5.14 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -350 0 0 {name=CB11 model=cap_mim_m3_1 W=5.35 L=5.35 MF=2 spiceprefix=X}
 C {lab_pin.sym} 700 -380 0 0 {name=l21 lab=out1}
 C {lab_pin.sym} 700 -320 0 0 {name=l22 lab=bp11}
-T {2 x 56 fF: top step 15 % (<= 25 %), band 0 at vc_lo 544 MHz} 740 -370 0 0 0.2 0.2 {}
+T {2 x 60 fF: top step 16 % (<= 25 %); band 0 at vc_lo 670 MHz at ff_hot, under 700 with the 20 fF node load} 740 -370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 -150 0 0 {name=MS11
 W=2.2
 L=0.15
@@ -114,10 +114,10 @@ T {2 x 2.2/0.15: R_on*C of a unit 10 ps; 4 fF left when off} 750 -170 0 0 0.2 0.
 C {capa.sym} 850 -150 0 0 {name=CW11 value=2f m=1}
 C {lab_pin.sym} 850 -180 0 0 {name=l27 lab=bp11}
 C {lab_pin.sym} 850 -120 0 0 {name=l28 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 -350 0 0 {name=CB12 model=cap_mim_m3_1 W=5.14 L=5.14 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 -350 0 0 {name=CB12 model=cap_mim_m3_1 W=5.35 L=5.35 MF=4 spiceprefix=X}
 C {lab_pin.sym} 1400 -380 0 0 {name=l29 lab=out1}
 C {lab_pin.sym} 1400 -320 0 0 {name=l30 lab=bp12}
-T {4 x 56 fF: top step 15 % (<= 25 %), band 0 at vc_lo 544 MHz} 1440 -370 0 0 0.2 0.2 {}
+T {4 x 60 fF: top step 16 % (<= 25 %); band 0 at vc_lo 670 MHz at ff_hot, under 700 with the 20 fF node load} 1440 -370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 -150 0 0 {name=MS12
 W=2.2
 L=0.15
@@ -186,10 +186,10 @@ C {capa.sym} 3300 -600 0 0 {name=CL2 value=20f m=1}
 C {lab_pin.sym} 3300 -630 0 0 {name=l47 lab=out2}
 C {lab_pin.sym} 3300 -570 0 0 {name=l48 lab=vss}
 T {20 fF expected drawn load: bank straps, stage routing, MIM top-plate vias} 3330 -620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 -350 0 0 {name=CB20 model=cap_mim_m3_1 W=5.14 L=5.14 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 -350 0 0 {name=CB20 model=cap_mim_m3_1 W=5.35 L=5.35 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2400 -380 0 0 {name=l49 lab=out2}
 C {lab_pin.sym} 2400 -320 0 0 {name=l50 lab=bp20}
-T {1 x 56 fF: top step 15 % (<= 25 %), band 0 at vc_lo 544 MHz} 2440 -370 0 0 0.2 0.2 {}
+T {1 x 60 fF: top step 16 % (<= 25 %); band 0 at vc_lo 670 MHz at ff_hot, under 700 with the 20 fF node load} 2440 -370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 -150 0 0 {name=MS20
 W=2.2
 L=0.15
@@ -212,10 +212,10 @@ T {1 x 2.2/0.15: R_on*C of a unit 10 ps; 4 fF left when off} 2450 -170 0 0 0.2 0
 C {capa.sym} 2550 -150 0 0 {name=CW20 value=2f m=1}
 C {lab_pin.sym} 2550 -180 0 0 {name=l55 lab=bp20}
 C {lab_pin.sym} 2550 -120 0 0 {name=l56 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3100 -350 0 0 {name=CB21 model=cap_mim_m3_1 W=5.14 L=5.14 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3100 -350 0 0 {name=CB21 model=cap_mim_m3_1 W=5.35 L=5.35 MF=2 spiceprefix=X}
 C {lab_pin.sym} 3100 -380 0 0 {name=l57 lab=out2}
 C {lab_pin.sym} 3100 -320 0 0 {name=l58 lab=bp21}
-T {2 x 56 fF: top step 15 % (<= 25 %), band 0 at vc_lo 544 MHz} 3140 -370 0 0 0.2 0.2 {}
+T {2 x 60 fF: top step 16 % (<= 25 %); band 0 at vc_lo 670 MHz at ff_hot, under 700 with the 20 fF node load} 3140 -370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3100 -150 0 0 {name=MS21
 W=2.2
 L=0.15
@@ -238,10 +238,10 @@ T {2 x 2.2/0.15: R_on*C of a unit 10 ps; 4 fF left when off} 3150 -170 0 0 0.2 0
 C {capa.sym} 3250 -150 0 0 {name=CW21 value=2f m=1}
 C {lab_pin.sym} 3250 -180 0 0 {name=l63 lab=bp21}
 C {lab_pin.sym} 3250 -120 0 0 {name=l64 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3800 -350 0 0 {name=CB22 model=cap_mim_m3_1 W=5.14 L=5.14 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3800 -350 0 0 {name=CB22 model=cap_mim_m3_1 W=5.35 L=5.35 MF=4 spiceprefix=X}
 C {lab_pin.sym} 3800 -380 0 0 {name=l65 lab=out2}
 C {lab_pin.sym} 3800 -320 0 0 {name=l66 lab=bp22}
-T {4 x 56 fF: top step 15 % (<= 25 %), band 0 at vc_lo 544 MHz} 3840 -370 0 0 0.2 0.2 {}
+T {4 x 60 fF: top step 16 % (<= 25 %); band 0 at vc_lo 670 MHz at ff_hot, under 700 with the 20 fF node load} 3840 -370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3800 -150 0 0 {name=MS22
 W=2.2
 L=0.15
@@ -310,10 +310,10 @@ C {capa.sym} 5700 -600 0 0 {name=CL3 value=20f m=1}
 C {lab_pin.sym} 5700 -630 0 0 {name=l83 lab=out3}
 C {lab_pin.sym} 5700 -570 0 0 {name=l84 lab=vss}
 T {20 fF expected drawn load: bank straps, stage routing, MIM top-plate vias} 5730 -620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4800 -350 0 0 {name=CB30 model=cap_mim_m3_1 W=5.14 L=5.14 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4800 -350 0 0 {name=CB30 model=cap_mim_m3_1 W=5.35 L=5.35 MF=1 spiceprefix=X}
 C {lab_pin.sym} 4800 -380 0 0 {name=l85 lab=out3}
 C {lab_pin.sym} 4800 -320 0 0 {name=l86 lab=bp30}
-T {1 x 56 fF: top step 15 % (<= 25 %), band 0 at vc_lo 544 MHz} 4840 -370 0 0 0.2 0.2 {}
+T {1 x 60 fF: top step 16 % (<= 25 %); band 0 at vc_lo 670 MHz at ff_hot, under 700 with the 20 fF node load} 4840 -370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4800 -150 0 0 {name=MS30
 W=2.2
 L=0.15
@@ -336,10 +336,10 @@ T {1 x 2.2/0.15: R_on*C of a unit 10 ps; 4 fF left when off} 4850 -170 0 0 0.2 0
 C {capa.sym} 4950 -150 0 0 {name=CW30 value=2f m=1}
 C {lab_pin.sym} 4950 -180 0 0 {name=l91 lab=bp30}
 C {lab_pin.sym} 4950 -120 0 0 {name=l92 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 5500 -350 0 0 {name=CB31 model=cap_mim_m3_1 W=5.14 L=5.14 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 5500 -350 0 0 {name=CB31 model=cap_mim_m3_1 W=5.35 L=5.35 MF=2 spiceprefix=X}
 C {lab_pin.sym} 5500 -380 0 0 {name=l93 lab=out3}
 C {lab_pin.sym} 5500 -320 0 0 {name=l94 lab=bp31}
-T {2 x 56 fF: top step 15 % (<= 25 %), band 0 at vc_lo 544 MHz} 5540 -370 0 0 0.2 0.2 {}
+T {2 x 60 fF: top step 16 % (<= 25 %); band 0 at vc_lo 670 MHz at ff_hot, under 700 with the 20 fF node load} 5540 -370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 5500 -150 0 0 {name=MS31
 W=2.2
 L=0.15
@@ -362,10 +362,10 @@ T {2 x 2.2/0.15: R_on*C of a unit 10 ps; 4 fF left when off} 5550 -170 0 0 0.2 0
 C {capa.sym} 5650 -150 0 0 {name=CW31 value=2f m=1}
 C {lab_pin.sym} 5650 -180 0 0 {name=l99 lab=bp31}
 C {lab_pin.sym} 5650 -120 0 0 {name=l100 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 6200 -350 0 0 {name=CB32 model=cap_mim_m3_1 W=5.14 L=5.14 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 6200 -350 0 0 {name=CB32 model=cap_mim_m3_1 W=5.35 L=5.35 MF=4 spiceprefix=X}
 C {lab_pin.sym} 6200 -380 0 0 {name=l101 lab=out3}
 C {lab_pin.sym} 6200 -320 0 0 {name=l102 lab=bp32}
-T {4 x 56 fF: top step 15 % (<= 25 %), band 0 at vc_lo 544 MHz} 6240 -370 0 0 0.2 0.2 {}
+T {4 x 60 fF: top step 16 % (<= 25 %); band 0 at vc_lo 670 MHz at ff_hot, under 700 with the 20 fF node load} 6240 -370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 6200 -150 0 0 {name=MS32
 W=2.2
 L=0.15

@@ -12,9 +12,9 @@ C {iopin.sym} -200 -640 0 0 {name=p5 lab=vss}
 T {vco_v2i: ictl is the ring supply node; this cell sources I = I_base + 4 * I_in(vctrl) into it from vdd and the ring sets its level (1.05-1.3 V)} -200 -960 0 0 0.3 0.3 {}
 T {I_in = (vctrl - Vgs(XM1)) / R1 until XM1 source reaches the XM2 drain (vdd - Vsg): that bounds the ring at vctrl = vdd (DR-7)} -200 -920 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -600 0 0 {name=M2
-W=40
+W=56
 L=2
-nf=4
+nf=7
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -29,11 +29,11 @@ C {lab_pin.sym} 20 -570 0 0 {name=l1 lab=x}
 C {lab_pin.sym} -20 -600 0 0 {name=l2 lab=x}
 C {lab_pin.sym} 20 -630 0 0 {name=l3 lab=vdd}
 C {lab_pin.sym} 20 -600 0 0 {name=l4 lab=vdd}
-T {40/2 lvt diode: drain 1.17-0.75 V over the window, XM1 saturated to vc_hi and held above it; L=2 for flicker; pole 31 MHz at lock} 50 -620 0 0 0.2 0.2 {}
+T {56/2 lvt diode: low vsg leaves XM1 in saturation to vc_hi at ss_hot, so its slope holds there; the ceiling stays within 1.06 f(vc_hi); L=2 for flicker} 50 -620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -400 0 0 {name=M1
-W=80
+W=120
 L=1
-nf=8
+nf=12
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -48,17 +48,17 @@ C {lab_pin.sym} 20 -430 0 0 {name=l5 lab=x}
 C {lab_pin.sym} -20 -400 0 0 {name=l6 lab=vctrl}
 C {lab_pin.sym} 20 -370 0 0 {name=l7 lab=sdeg}
 C {lab_pin.sym} 20 -400 0 0 {name=l8 lab=vss}
-T {80/1 lvt input: on from 0.4 V, its slope at 0.55 V is 0.7x that at 1 V (DR-1); 80 um2 for flicker; vctrl sees 150-300 fF} 50 -420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 20 -280 0 0 {name=R1
-W=2
-L=19.5
-model=res_high_po
+T {120/1 lvt input: on from 0.4 V, low vgs for headroom at ss_hot (DR-1); 120 um2 for flicker; vctrl sees 200-400 fF} 50 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po.sym} 20 -280 0 0 {name=R1
+W=5.73
+L=9.6
+model=res_xhigh_po
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 20 -310 0 0 {name=l9 lab=sdeg}
 C {lab_pin.sym} 20 -250 0 0 {name=l10 lab=vss}
 C {lab_pin.sym} 0 -280 0 0 {name=l11 lab=vss}
-T {3.3 k degeneration: K_VCO 0.34 f/V at 1.1 GHz through the x4 mirror; 7 nV/rtHz at the input} 60 -300 0 0 0.2 0.2 {}
+T {3.4 k xhigh_po degeneration: flat in temperature (high_po rises 9 % from cold to hot), so the slope keeps up with the base current at hot corners; 7.5 nV/rtHz} 60 -300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po.sym} 0 -100 0 0 {name=R2
 W=0.35
 L=13.5
@@ -70,9 +70,9 @@ C {lab_pin.sym} 0 -70 0 0 {name=l13 lab=vss}
 C {lab_pin.sym} -20 -100 0 0 {name=l14 lab=vss}
 T {100 k bleed: 12 uA keeps the mirror pole above 17 MHz at vc_lo} 40 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -600 0 0 {name=M3
-W=40
+W=56
 L=2
-nf=4
+nf=7
 mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -97,7 +97,7 @@ mult=1}
 C {lab_pin.sym} 1800 -430 0 0 {name=l19 lab=vbias}
 C {lab_pin.sym} 1800 -370 0 0 {name=l20 lab=gf}
 C {lab_pin.sym} 1780 -400 0 0 {name=l21 lab=vss}
-T {2 M: with XC1, XC2 and XM4's gate a 7.5 kHz corner for the bias line's noise (DR-15); tau 21 us} 1840 -420 0 0 0.2 0.2 {}
+T {2 M: with XC1, XC2 and XM4's gate a 7.5 kHz corner for the bias line's noise (DR-15); tau 21 us, so the ring is within 0.5 % 110-180 us after the bias enable (vco_settle)} 1840 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 -200 0 0 {name=C1 model=cap_mim_m3_1 W=44.6 L=44.6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1800 -230 0 0 {name=l22 lab=gf}
 C {lab_pin.sym} 1800 -170 0 0 {name=l23 lab=vdd}
@@ -107,9 +107,9 @@ C {lab_pin.sym} 1800 -30 0 0 {name=l24 lab=gf}
 C {lab_pin.sym} 1800 30 0 0 {name=l25 lab=vdd}
 T {4 pF, stacked over XC1 on the same area} 1840 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 -600 0 0 {name=M4
-W=48
+W=44
 L=1
-nf=12
+nf=11
 mult=10
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -124,7 +124,7 @@ C {lab_pin.sym} 1820 -570 0 0 {name=l26 lab=ictl}
 C {lab_pin.sym} 1780 -600 0 0 {name=l27 lab=gf}
 C {lab_pin.sym} 1820 -630 0 0 {name=l28 lab=vdd}
 C {lab_pin.sym} 1820 -600 0 0 {name=l29 lab=vdd}
-T {120 fingers of the vbp diode's 4/1: base 1.11 mA, 60 % of the vc_hi current (>= 30 %: light starving)} 1850 -620 0 0 0.2 0.2 {}
+T {110 fingers of the vbp diode's 4/1: base 1.17 mA at tt, 60 % of the vc_hi current (>= 30 %: light starving); it follows vbp, 24 % higher at ff_hot} 1850 -620 0 0 0.2 0.2 {}
 C {capa.sym} 900 -100 0 0 {name=Cw1 value=2f m=1}
 C {lab_pin.sym} 900 -130 0 0 {name=l30 lab=x}
 C {lab_pin.sym} 900 -70 0 0 {name=l31 lab=vss}
