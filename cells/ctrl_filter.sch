@@ -98,29 +98,29 @@ C {lab_pin.sym} 2520 330 0 0 {name=l55 sig_type=std_logic lab=dnb_e}
 C {lab_pin.sym} 2520 300 0 0 {name=l56 sig_type=std_logic lab=vdd}
 T {dn blocked while hold, sized for 200 ps pulses} 2560 230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3000 300 0 0 {name=MIdn W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3020 270 0 0 {name=l57 sig_type=std_logic lab=dn_e}
-C {lab_pin.sym} 2980 300 0 0 {name=l58 sig_type=std_logic lab=dnb_e}
+C {lab_pin.sym} 3020 270 0 0 {name=l57 sig_type=std_logic lab=dnb_x}
+C {lab_pin.sym} 2980 300 0 0 {name=l58 sig_type=std_logic lab=dn0}
 C {lab_pin.sym} 3020 330 0 0 {name=l59 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3020 300 0 0 {name=l60 sig_type=std_logic lab=vss}
-T {same as the up side so both pulses match} 3060 230 0 0 0.2 0.2 {}
+T {drives the dump switch, as on the up side} 3060 230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3500 300 0 0 {name=MIdp W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3520 270 0 0 {name=l61 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 3480 300 0 0 {name=l62 sig_type=std_logic lab=dnb_e}
-C {lab_pin.sym} 3520 330 0 0 {name=l63 sig_type=std_logic lab=dn_e}
+C {lab_pin.sym} 3480 300 0 0 {name=l62 sig_type=std_logic lab=dn0}
+C {lab_pin.sym} 3520 330 0 0 {name=l63 sig_type=std_logic lab=dnb_x}
 C {lab_pin.sym} 3520 300 0 0 {name=l64 sig_type=std_logic lab=vdd}
-T {same as the up side so both pulses match} 3560 230 0 0 0.2 0.2 {}
+T {drives the dump switch, as on the up side} 3560 230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MTdn W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 570 0 0 {name=l65 sig_type=std_logic lab=dnb_e}
+C {lab_pin.sym} 20 570 0 0 {name=l65 sig_type=std_logic lab=dn0}
 C {lab_pin.sym} -20 600 0 0 {name=l66 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 630 0 0 {name=l67 sig_type=std_logic lab=dnb_d}
+C {lab_pin.sym} 20 630 0 0 {name=l67 sig_type=std_logic lab=dn_d}
 C {lab_pin.sym} 20 600 0 0 {name=l68 sig_type=std_logic lab=vss}
 T {pass gate as slow as the inverter beside it} 60 530 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 500 600 0 0 {name=MTdp W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 520 570 0 0 {name=l69 sig_type=std_logic lab=dnb_d}
+C {lab_pin.sym} 520 570 0 0 {name=l69 sig_type=std_logic lab=dn_d}
 C {lab_pin.sym} 480 600 0 0 {name=l70 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 520 630 0 0 {name=l71 sig_type=std_logic lab=dnb_e}
+C {lab_pin.sym} 520 630 0 0 {name=l71 sig_type=std_logic lab=dn0}
 C {lab_pin.sym} 520 600 0 0 {name=l72 sig_type=std_logic lab=vdd}
-T {so both switch gates cross together} 560 530 0 0 0.2 0.2 {}
+T {so both switch gates cross together; the filter switch is on the pass gate on both sides} 560 530 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 600 0 0 {name=MBp W=4 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 570 0 0 {name=l73 sig_type=std_logic lab=pbf}
 C {lab_pin.sym} 980 600 0 0 {name=l74 sig_type=std_logic lab=icopy}
@@ -159,13 +159,13 @@ C {lab_pin.sym} 3520 600 0 0 {name=l96 sig_type=std_logic lab=vdd}
 T {dump side matches the filter side} 3560 530 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 900 0 0 {name=MSd1 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 870 0 0 {name=l97 sig_type=std_logic lab=vfil}
-C {lab_pin.sym} -20 900 0 0 {name=l98 sig_type=std_logic lab=dn_e}
+C {lab_pin.sym} -20 900 0 0 {name=l98 sig_type=std_logic lab=dn_d}
 C {lab_pin.sym} 20 930 0 0 {name=l99 sig_type=std_logic lab=sn}
 C {lab_pin.sym} 20 900 0 0 {name=l100 sig_type=std_logic lab=vss}
 T {short switch, small charge} 60 830 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 900 0 0 {name=MSd2 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 870 0 0 {name=l101 sig_type=std_logic lab=vcmb}
-C {lab_pin.sym} 480 900 0 0 {name=l102 sig_type=std_logic lab=dnb_d}
+C {lab_pin.sym} 480 900 0 0 {name=l102 sig_type=std_logic lab=dnb_x}
 C {lab_pin.sym} 520 930 0 0 {name=l103 sig_type=std_logic lab=sn}
 C {lab_pin.sym} 520 900 0 0 {name=l104 sig_type=std_logic lab=vss}
 T {dump side matches the filter side} 560 830 0 0 0.2 0.2 {}
@@ -285,10 +285,10 @@ C {capa.sym} 720 2000 0 0 {name=Cw7 value=2f m=1}
 C {lab_pin.sym} 720 1970 0 0 {name=l177 sig_type=std_logic lab=Gd_x}
 C {lab_pin.sym} 720 2030 0 0 {name=l178 sig_type=std_logic lab=vss}
 C {capa.sym} 840 2000 0 0 {name=Cw8 value=2f m=1}
-C {lab_pin.sym} 840 1970 0 0 {name=l179 sig_type=std_logic lab=dn_e}
+C {lab_pin.sym} 840 1970 0 0 {name=l179 sig_type=std_logic lab=dnb_x}
 C {lab_pin.sym} 840 2030 0 0 {name=l180 sig_type=std_logic lab=vss}
 C {capa.sym} 960 2000 0 0 {name=Cw9 value=2f m=1}
-C {lab_pin.sym} 960 1970 0 0 {name=l181 sig_type=std_logic lab=dnb_d}
+C {lab_pin.sym} 960 1970 0 0 {name=l181 sig_type=std_logic lab=dn_d}
 C {lab_pin.sym} 960 2030 0 0 {name=l182 sig_type=std_logic lab=vss}
 C {capa.sym} 1080 2000 0 0 {name=Cw10 value=2f m=1}
 C {lab_pin.sym} 1080 1970 0 0 {name=l183 sig_type=std_logic lab=pbf}
@@ -317,3 +317,18 @@ C {lab_pin.sym} 1920 2030 0 0 {name=l198 sig_type=std_logic lab=vss}
 C {capa.sym} 2040 2000 0 0 {name=Cw18 value=2f m=1}
 C {lab_pin.sym} 2040 1970 0 0 {name=l199 sig_type=std_logic lab=bz}
 C {lab_pin.sym} 2040 2030 0 0 {name=l200 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2300 0 0 {name=MI0n W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 2270 0 0 {name=l201 sig_type=std_logic lab=dn0}
+C {lab_pin.sym} -20 2300 0 0 {name=l202 sig_type=std_logic lab=dnb_e}
+C {lab_pin.sym} 20 2330 0 0 {name=l203 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 2300 0 0 {name=l204 sig_type=std_logic lab=vss}
+T {dn made active high, so its filter switch is driven through the pass gate like up's: with the inverter there the dn tail opened a gap at every pulse start and vfil took about 80 ps of extra dn charge each cycle} 60 2230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 500 2300 0 0 {name=MI0p W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 520 2270 0 0 {name=l205 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 480 2300 0 0 {name=l206 sig_type=std_logic lab=dnb_e}
+C {lab_pin.sym} 520 2330 0 0 {name=l207 sig_type=std_logic lab=dn0}
+C {lab_pin.sym} 520 2300 0 0 {name=l208 sig_type=std_logic lab=vdd}
+T {as MIdp} 560 2230 0 0 0.2 0.2 {}
+C {capa.sym} 1000 2300 0 0 {name=Cw19 value=2f m=1}
+C {lab_pin.sym} 1000 2270 0 0 {name=l209 sig_type=std_logic lab=dn0}
+C {lab_pin.sym} 1000 2330 0 0 {name=l210 sig_type=std_logic lab=vss}

@@ -189,11 +189,11 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2500 900 0 0 {name=CD model=cap_mim_m3_1 W=15.
 C {lab_pin.sym} 2500 870 0 0 {name=l114 sig_type=std_logic lab=vf}
 C {lab_pin.sym} 2500 930 0 0 {name=l115 sig_type=std_logic lab=vd}
 T {0.5 pF} 2560 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 3000 900 0 0 {name=RD W=1 L=7.5 model=res_xhigh_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 3000 900 0 0 {name=RD W=1 L=47.85 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 3000 870 0 0 {name=l116 sig_type=std_logic lab=vd}
 C {lab_pin.sym} 3000 930 0 0 {name=l117 sig_type=std_logic lab=vfr}
 C {lab_pin.sym} 2980 900 0 0 {name=l118 sig_type=std_logic lab=vss}
-T {15 k: tau_D about 10 ns with the follower outputs} 3060 830 0 0 0.2 0.2 {}
+T {15.9 k: tau_D about 10 ns with the follower outputs; high_po, since vd has no other dc path and xhigh_po's voltage term turns negative far out, which gave the operating point a false root} 3060 830 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3500 900 0 0 {name=MTd3a W=1 L=1 nf=1 mult=6 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3520 870 0 0 {name=l119 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 3480 900 0 0 {name=l120 sig_type=std_logic lab=pb}

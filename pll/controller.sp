@@ -3,7 +3,7 @@
 xfilter up dn hold icopy vcm vf vfr vdd vss ctrl_filter
 xpd vf vfr kp1 kp0 kd1 kd0 icopy vpd vdd vss ctrl_pd
 xvi vpd vcm boost_en icopy vctrl vdd vss ctrl_vi
-xwin vpd vcm win1 win0 ref comp_hi vdd vss ctrl_wincomp
+xwin vpd vcm win1 win0 ref comp_hi icopy vdd vss ctrl_wincomp
 cw_vf vf vss 2f
 cw_vfr vfr vss 2f
 cw_vpd vpd vss 5f
