@@ -28,8 +28,8 @@ build/cells/%.spice: cells/%.sch | build/cells
 build/cells:
 	mkdir -p $@
 
-# boost FSM compiled for ngspice's d_cosim (Icarus)
-logic: build/logic/boost_fsm.vvp
+# boost FSM compiled for ngspice's d_cosim (Icarus); mapid_ctrl compiled
+logic: build/logic/boost_fsm.vvp build/logic/mapid_ctrl.vvp
 
 build/logic/boost_fsm.vvp: logic/boost_fsm.sv
 	@mkdir -p build/logic
@@ -52,7 +52,7 @@ bench: all
 lock: all
 	signoff sim $(CONFIG) loop --corner tt
 
-unit: build/logic/boost_fsm_tb.vvp
+unit: build/logic/boost_fsm_tb.vvp logic-check
 	python3 -m unittest discover -s tests/unit
 	vvp -n build/logic/boost_fsm_tb.vvp
 
@@ -60,8 +60,57 @@ build/logic/boost_fsm_tb.vvp: logic/boost_fsm.sv tests/logic/boost_fsm_tb.sv
 	@mkdir -p build/logic
 	iverilog -g2012 -o $@ $^
 
+# mapid_ctrl: package against model/constants.py, reset test in Icarus, synthesis; the whole logic bench
+LOGIC_SOURCES := $(addprefix logic/,mapid_pkg.sv sync.sv count.sv refmon.sv bandsearch.sv trim.sv lockdet.sv \
+                   regs.sv seq.sv boost_fsm.sv mapid_ctrl.sv)
+.PHONY: logic-check logic-package logic-reset logic-synth logic-bench
+
+logic-check: logic-package logic-reset logic-synth
+	python3 -m unittest discover -s tests/logic -p 'test_*.py'
+
+logic-package:
+	python3 logic/make_pkg.py --check
+
+build/logic/mapid_ctrl.vvp: $(LOGIC_SOURCES)
+	@mkdir -p build/logic
+	iverilog -g2012 -o $@ $^
+
+build/logic/mapid_ctrl_reset_tb.vvp: $(LOGIC_SOURCES) tests/logic/mapid_ctrl_reset_tb.sv
+	@mkdir -p build/logic
+	iverilog -g2012 -o $@ $^
+
+logic-reset: build/logic/mapid_ctrl_reset_tb.vvp
+	vvp -n $<
+
+logic-synth:
+	@mkdir -p build/logic
+	yosys -q -l build/logic/synth.log logic/synth.ys
+
+logic-bench: logic
+	python3 benches/logic_bench.py
+
 test: all unit
 	signoff run $(CONFIG)
 
 clean:
 	rm -rf build
+
+# each block's shortest bench once at the corner crossings of benches/crossings.toml (outside CI, two
+# simulations at a time, no mismatch samples); the loop only at its count-run point;
+# make crossings CROSS_RUNS="pfd bias"
+CROSS_CONFIG := benches/crossings.toml
+CROSS_CORNERS := ss_cold,ff_hot_low,ss_rc_low,ff_rc_high
+CROSS_RUNS ?= pfd pump divider bias vco buffer controller loop@ff_hot_low
+.PHONY: crossings
+crossings: all
+	@mkdir -p build/crossings
+	@failed=""; \
+	for run in $(CROSS_RUNS); do \
+	  bench=$${run%@*}; corners=$(CROSS_CORNERS); \
+	  case $$run in *@*) corners=$${run#*@};; esac; \
+	  echo "crossings: $$bench at $$corners"; \
+	  signoff sim $(CROSS_CONFIG) $$bench --corner $$corners -j 2 --samples 0 --out build/crossings/$$bench \
+	    > build/crossings/$$bench.log 2>&1 || failed="$$failed $$bench"; \
+	  tail -n 40 build/crossings/$$bench.log; \
+	done; \
+	if [ -n "$$failed" ]; then echo "crossings: failed:$$failed"; exit 1; fi

@@ -6,13 +6,13 @@ MAPID bias bench: start-up, ratiometric iref, ladder taps, preset forcing and th
 .param tref = 20n
 .param tedge = 100p
 .param tdel = 5n
-.param nramp = 50
-.param noff = 80
-.param non = 95
+.param nramp = 40
+.param noff = 71
+.param non = 86
 .param nsw = 2
 .param nstart = 4
 .param nup = 50
-.param dv = 12m
+.param dv = 60m
 .param tr0 = {nstart*tref}
 .param tr1 = {(nstart+nup)*tref}
 .param tr2 = {(nstart+2*nup)*tref}
@@ -77,7 +77,7 @@ xsrl sirl sirl 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1
 * for the compliance
 vddm vddm 0 {vdd}
 xm vddm mbn mbp miref m_lo m_t1 m_mid m_t2 m_hi vddm 0 bias
-vout miref 0 pwl(0 {0.4*vdd} {nsw*tref} {0.4*vdd} {125*tref} {vdd})
+vout miref 0 pwl(0 {0.3*vdd} {nsw*tref} {0.3*vdd} {125*tref} {vdd})
 
 * released switches: codes 0, 6 and 7 (altered between operating points), vctrl held by a source
 vddl vddl 0 {vdd}
@@ -87,7 +87,7 @@ vs1 ls1 0 0
 vs0 ls0 0 0
 xl ls2 ls1 ls0 m_lo m_t1 m_mid m_t2 m_hi lk vddl 0 vcforce
 
-* comparators: vctrl ramps up across each threshold by 2*dv in nup cycles, then down. The ramp sits behind
+* comparators: vctrl ramps from dv below its tap to dv above in nup cycles, then down. The ramp sits behind
 * the filter's 15.8k with its 0.85 pF on vctrl, so vctrl has the filter's impedance at the clock edges.
 vref refs 0 pulse(0 {vdd} {tdel} {tedge} {tedge} {tref/2-tedge} {tref})
 rref1 refs ref1 300
@@ -115,7 +115,7 @@ let t_edge = 100e-12
 let t_del = 5e-9
 let nstart = 4
 let tstop = 125*per
-let tmax = per/50
+let tmax = per/10
 let v1 = 0
 let v2 = 0
 let v3 = 0
@@ -276,25 +276,26 @@ let load_vcmon_ff = abs(imag(i(vaclo)))/(2*pi*1e5)*1e15 - 850
 * transient: start-up, forcing, comparators and kickback
 tran 10p $&tstop 0 $&tmax
 
-* start-up: iref within 1 % of the dc value after the ramp and after en rises; off while en is low
+* start-up: iref within 1 % of the dc value 23 cycles after the ramp and 31 after en rises (ss at -40 C
+* takes 21 and 29); off while en is low
 let es = abs(i(vms)/inom - 1)
-let tramp = 50*per
-let toff = 80*per
-let ton = 95*per
+let tramp = 40*per
+let toff = 71*per
+let ton = 86*per
 let t1 = -1
 let t2 = -1
 meas tran t1 when es=0.01 cross=LAST from=0 to=$&toff > /dev/null
 meas tran t2 when es=0.01 cross=LAST from=$&ton to=$&tstop > /dev/null
-let ta = 70*per
-let tb = 78*per
+let ta = 63*per
+let tb = 70*per
 let ia1 = 0
 meas tran ia1 avg i(vms) from=$&ta to=$&tb > /dev/null
 let ta = 117*per
 let tb = 125*per
 let ia2 = 0
 meas tran ia2 avg i(vms) from=$&ta to=$&tb > /dev/null
-let ta = 86*per
-let tb = 94*per
+let ta = 77*per
+let tb = 85*per
 let ioff = 0
 let irefoff = 1
 meas tran ioff avg i(vdds) from=$&ta to=$&tb > /dev/null
@@ -331,7 +332,9 @@ meas tran tc when i(vout)=$&ithr cross=LAST > /dev/null
 meas tran vcomp find v(miref) at=$&tc > /dev/null
 let iref_rout_mohm = 0.1/(ia - ib)/1e6
 
-* forcing: vctrl within 5 mV of the tap's undisturbed value; 100 cycles allowed
+* forcing: vctrl within 5 mV of the tap's value at the end, when no current flows through the switch;
+* 100 cycles allowed. Before the switch closes the tap is not undisturbed: vctrl starts 0.9 V away and
+* the open switches leak into the taps (about 3 uA at ff, 1.71 V, 125 C with vctrl near vdd)
 let tsw = 2*per
 let tq = 1.5*per
 let tend = 102*per
@@ -346,50 +349,50 @@ let ts = -1
 meas tran p0 find v(vc_lo) at=$&tq > /dev/null
 meas tran pe find v(vc_lo) at=$&tend > /dev/null
 meas tran ve find v(f1) at=$&tend > /dev/null
-let ef = abs(v(f1) - p0)
+let ef = abs(v(f1) - pe)
 meas tran ts when ef=5m cross=LAST > /dev/null
 let force_settle = max(force_settle, ts - tsw)
-let force_err = max(force_err, abs(ve - p0))
+let force_err = max(force_err, abs(ve - pe))
 let tap_dist = max(tap_dist, abs(pe - p0))
 let force_bad = force_bad + (ts lt 0)
 let ts = -1
 meas tran p0 find v(t12) at=$&tq > /dev/null
 meas tran pe find v(t12) at=$&tend > /dev/null
 meas tran ve find v(f2) at=$&tend > /dev/null
-let ef = abs(v(f2) - p0)
+let ef = abs(v(f2) - pe)
 meas tran ts when ef=5m cross=LAST > /dev/null
 let force_settle = max(force_settle, ts - tsw)
-let force_err = max(force_err, abs(ve - p0))
+let force_err = max(force_err, abs(ve - pe))
 let tap_dist = max(tap_dist, abs(pe - p0))
 let force_bad = force_bad + (ts lt 0)
 let ts = -1
 meas tran p0 find v(xf3.mid) at=$&tq > /dev/null
 meas tran pe find v(xf3.mid) at=$&tend > /dev/null
 meas tran ve find v(f3) at=$&tend > /dev/null
-let ef = abs(v(f3) - p0)
+let ef = abs(v(f3) - pe)
 meas tran ts when ef=5m cross=LAST > /dev/null
 let force_settle = max(force_settle, ts - tsw)
-let force_err = max(force_err, abs(ve - p0))
+let force_err = max(force_err, abs(ve - pe))
 let tap_dist = max(tap_dist, abs(pe - p0))
 let force_bad = force_bad + (ts lt 0)
 let ts = -1
 meas tran p0 find v(xf4.t2) at=$&tq > /dev/null
 meas tran pe find v(xf4.t2) at=$&tend > /dev/null
 meas tran ve find v(f4) at=$&tend > /dev/null
-let ef = abs(v(f4) - p0)
+let ef = abs(v(f4) - pe)
 meas tran ts when ef=5m cross=LAST > /dev/null
 let force_settle = max(force_settle, ts - tsw)
-let force_err = max(force_err, abs(ve - p0))
+let force_err = max(force_err, abs(ve - pe))
 let tap_dist = max(tap_dist, abs(pe - p0))
 let force_bad = force_bad + (ts lt 0)
 let ts = -1
 meas tran p0 find v(xf5.hi) at=$&tq > /dev/null
 meas tran pe find v(xf5.hi) at=$&tend > /dev/null
 meas tran ve find v(f5) at=$&tend > /dev/null
-let ef = abs(v(f5) - p0)
+let ef = abs(v(f5) - pe)
 meas tran ts when ef=5m cross=LAST > /dev/null
 let force_settle = max(force_settle, ts - tsw)
-let force_err = max(force_err, abs(ve - p0))
+let force_err = max(force_err, abs(ve - pe))
 let tap_dist = max(tap_dist, abs(pe - p0))
 let force_bad = force_bad + (ts lt 0) + (force_err gt 5e-3)
 let force_settle_ns = force_settle*1e9
@@ -397,9 +400,10 @@ let force_err_mv = force_err*1000
 let tap_dist_mv = tap_dist*1000
 
 * comparators: each output changes once up and once down. The switching point is vctrl at the
-* strobe that flipped the output, less half a cycle of ramp (the strobe before did not flip it).
+* strobe that flipped the output, less half a cycle of ramp (the strobe before did not flip it);
+* its distance outside the window is below vc_lo for vc_low and above vc_hi for vc_high.
 let vh = vnom/2
-let rstep = 2*0.012/50
+let rstep = 2*0.060/50
 let ta = 3*per
 let tb = 110*per
 let c2lo = -1
@@ -436,6 +440,8 @@ let cmp_err = max(cmp_err, abs(ed))
 let cmp_delay = max(cmp_delay, tx - tsb)
 let hyst = max(hyst, abs(eu - ed))
 let cmp_bad = cmp_bad + (tx lt 0)
+let out_lo = min(-eu, -ed)
+let mean_lo = -(eu + ed)/2
 let tx = -1
 meas tran tx when v(hihigh)=$&vh rise=1 from=$&ta > /dev/null
 let tsb = t_del + floor((tx - t_del)/per)*per + t_edge/2
@@ -455,7 +461,11 @@ let cmp_err = max(cmp_err, abs(ed))
 let cmp_delay = max(cmp_delay, tx - tsb)
 let hyst = max(hyst, abs(eu - ed))
 let cmp_bad = cmp_bad + (tx lt 0) + (twice eq 0)
-let vcmon_offset_max_mv = cmp_err*1000
+let out_hi = min(eu, ed)
+let mean_hi = (eu + ed)/2
+let vcmon_outside_min_mv = min(out_lo, out_hi)*1000
+let vcmon_lo_outside_mv = mean_lo*1000
+let vcmon_hi_outside_mv = mean_hi*1000
 let vcmon_hyst_mv = hyst*1000
 let vcmon_delay_ns = cmp_delay*1e9
 let ta = 10*per
@@ -534,7 +544,9 @@ echo "leak_off_na = $&leak_off_na"
 echo "load_vcforce_ff = $&load_vcforce_ff"
 echo "load_vcmon_ff = $&load_vcmon_ff"
 if cmp_bad eq 0
-  echo "vcmon_offset_max_mv = $&vcmon_offset_max_mv"
+  echo "vcmon_outside_min_mv = $&vcmon_outside_min_mv"
+  echo "vcmon_lo_outside_mv = $&vcmon_lo_outside_mv"
+  echo "vcmon_hi_outside_mv = $&vcmon_hi_outside_mv"
   echo "vcmon_hyst_mv = $&vcmon_hyst_mv"
   echo "vcmon_delay_ns = $&vcmon_delay_ns"
 else

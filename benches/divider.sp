@@ -13,12 +13,15 @@
 *   1.1 GHz N = 15 -> 16 (P 0111 -> 1000, S 1 -> 0), same start: the pins move 10 ns after the 5th fb rise, as
 *     the logic moves them on the falling REF edge in lock (DR-9). Periods 2-7 must each be 15 or 16
 *     (mixed_loads counts the others) and the last two 16 (code_taken)
-*   2.0 GHz N = 22 from q = 15 with tc high, N = 14 from q = 1 with tc high (the reload state): fmax_ok_mhz is 2000
-*     when both count right
+*   1.1 x the ring's bounded maximum, N = 22 from q = 15 with tc high, N = 14 from q = 1 with tc high (the reload
+*     state): bound_count_ok is 1 when both count right (DR-7)
+* The bounded maximum is measured first, as the vco bench does: bias, vco_v2i and vco_ring on their own supply,
+* band 7, vctrl at vdd through 1 kohm, out2 counted over 16 cycles after 8. The ring's supply is 0 V in the
+* divider's runs and the divider's in the ring's run.
 * Periods are counted in input edges: the source's rising edges (at td0 + k/fin) between two fb rising edges,
 * and each period must also be that count of input periods to 0.1 of one (a clean, fixed-delay edge).
 
-.param fin=1.1e9 vsw=1.3 trr=90p nold=22 nnew=22 tchg=1 iq=0 it=0
+.param fin=1.1e9 vsw=1.3 trr=90p nold=22 nnew=22 tchg=1 iq=0 it=0 ringon=0
 .param tp={1/fin} td0=0.2n tsk=10p tpin=100p
 .param po={floor(nold/2)} so={nold-2*floor(nold/2)}
 .param pn={floor(nnew/2)} sn={nnew-2*floor(nnew/2)}
@@ -27,9 +30,24 @@
 .param q3i={floor(iq/8)} q2i={floor(iq/4)-2*floor(iq/8)} q1i={floor(iq/2)-2*floor(iq/4)} q0i={iq-2*floor(iq/2)}
 
 * supplies: one per leaf for the power split
-vdb vdb 0 {vdd}
-vps vps 0 {vdd}
-vpc vpc 0 {vdd}
+vdb vdb 0 {vdd*(1-ringon)}
+vps vps 0 {vdd*(1-ringon)}
+vpc vpc 0 {vdd*(1-ringon)}
+
+* the ring at its bound, as in the vco bench
+vrs vrs 0 {vdd*ringon}
+xrbias vrs rbn rbp riref rlo rt1 rmid rt2 rhi vrs 0 bias
+xriref riref riref 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+rrvc vrs rvc 1k
+rrb vrs rband 100
+xrvi rvc rictl rbp vrs 0 vco_v2i
+xring rictl rband rband rband rout1 rout2 rout3 vrs 0 vco_ring
+crout1 rout1 0 5f
+crout2 rout2 0 5f
+crictl rictl 0 5f
+crvc rvc 0 5f
+.ic v(rout1)=0
 
 * ring-like drive into divbuf; vmeas senses the charge that divbuf draws from the node
 vsrc src 0 pulse(0 {vsw} {td0} {trr} {trr} {tp/2-trr} {tp})
@@ -66,9 +84,38 @@ rs ss s 1k
 .control
 set num_threads=1
 
-* run table: input frequency, N before the change (16 after it, for kind 5), kind (1 ratio at 1.1 GHz,
-* 2 speed, 4 reference for the change, 5 change), start state q and tc
-compose rf values 1.1e9 1.1e9 1.1e9 1.1e9 2.0e9 2.0e9
+* bounded maximum of the ring: band 7, vctrl at vdd
+alterparam ringon = 1
+alterparam iq = 15
+alterparam it = 1
+reset
+let tstep = 1/(90*1e9)
+tran $&tstep 27n 0 $&tstep
+set tp = $curplot
+let th = 0.5*mean(v(rictl))
+let ta = -1
+let tb = -1
+meas tran ta when v(rout2)=$&th rise=8 > /dev/null
+meas tran tb when v(rout2)=$&th rise=24 > /dev/null
+let fb = 0
+if (ta > 0) & (tb > 0)
+  let fb = 16/(tb - ta)
+end
+setplot const
+let fbound = {$tp}.fb
+destroy $tp
+let fhi = 1.1*fbound
+alterparam ringon = 0
+if fbound <= 0
+  echo "divider: the ring gave fewer than 24 edges at its bound; no figures"
+  quit 1
+end
+
+* run table: input frequency (fhi: 1.1 x the bound), N before the change (16 after it, for kind 5), kind
+* (1 ratio at 1.1 GHz, 2 speed, 4 reference for the change, 5 change), start state q and tc
+compose rf values 1.1e9 1.1e9 1.1e9 1.1e9 1 1
+let rf[4] = fhi
+let rf[5] = fhi
 compose rn values 14 22 15 15 22 14
 compose rk values 1 1 4 5 2 2
 compose rq values 2 0 2 2 15 1
@@ -274,15 +321,18 @@ end
 
 let fmax_ok = 0
 if fast_ok = 1
-  let fmax_ok = 2000
+  let fmax_ok = fhi/1e6
 end
+let fbound_mhz = fbound/1e6
 
 if ok_meas = 1
   echo "ratio_n14 = $&ratio14"
   echo "ratio_n15 = $&ratio15"
   echo "ratio_n22 = $&ratio22"
   echo "wrong_periods = $&wrong"
+  echo "fbound_mhz = $&fbound_mhz"
   echo "fmax_ok_mhz = $&fmax_ok"
+  echo "bound_count_ok = $&fast_ok"
   echo "power_mw = $&ptot"
   echo "power_divbuf_mw = $&pdb"
   echo "power_prescaler_mw = $&pps"

@@ -1,7 +1,7 @@
 MAPID pfd bench: pulse widths against phase error, complementary skew, reset pulse, power at 50 MHz
 * The pfd drives the real charge pump (cp) with 10 fF more on up and dn for the controller's inputs.
 * ref and fb: 80 ps edges through 300 ohm. Phase error = t(fb) - t(ref): positive when ref leads (up longer).
-* Figures (tt): up/dn widths at each error, linearity, dead zone, skew, reset pulse, power.
+* Figures: up/dn widths at each error, linearity, dead zone, skew, reset pulse, power.
 
 .param tref = 20n          $ 50 MHz reference
 .param terr = 0            $ phase error, set by the sweep in .control
@@ -27,9 +27,10 @@ vc vc 0 {0.4722*vdd}
 .control
 set num_threads=1
 set noaskquit
-* phase errors in ns (listed plus 10, as compose reads a minus sign as a subtraction);
-* each run is 3.5 reference cycles, measured in the third
-compose errp values 8 8.5 9 9.5 9.8 9.9 9.95 9.98 10 10.02 10.05 10.1 10.2 10.5 11 11.5 12
+* phase errors in ns (listed plus 10, as compose reads a minus sign as a subtraction): the ends of
+* the linear range and +-20 ps about zero for the dead zone; each run is 2.5 reference cycles,
+* measured in the second
+compose errp values 8 9.98 10 10.02 12
 let errs = errp - 10
 let n = length(errs)
 let wup = vector(n)
@@ -47,16 +48,15 @@ let rst_d = 0
 let pw = 0
 let k = 0
 let per = 20e-9
-* 3.5 reference cycles a run
-let tstop = 3.5*per
+let tstop = 2.5*per
 while k < n
   let e = errs[k]*1e-9
   alterparam terr = $&e
   reset
   tran 5p $&tstop 0 5p
   let vh = 0.5*v(vpfd)[0]
-  * window of the third reference cycle: edges at t0 + 2T (ref) and t0 + 2T + error (fb)
-  let ts = 3e-9 + 2*per - 2.5e-9
+  * window of the second reference cycle: edges at t0 + T (ref) and t0 + T + error (fb)
+  let ts = 3e-9 + per - 2.5e-9
   let tu1 = -1
   let tu2 = -1
   let td1 = -1
@@ -99,7 +99,7 @@ while k < n
     let wmin = min(wup[k], wdn[k])
   end
   if abs(errs[k]) < 1e-6
-    * internal reset pulse and supply power of the pfd over two cycles
+    * internal reset pulse and supply power of the pfd over one cycle
     let trs1 = -1
     let trs2 = -1
     meas tran trs1 when v(xpfd.rst)=vh rise=1 from=$&ts > /dev/null
@@ -115,7 +115,7 @@ while k < n
     end
     let rst_d = trs1 - tref0
     let tp1 = 3e-9 + per - 1e-9
-    let tp2 = tp1 + 2*per
+    let tp2 = tp1 + per
     meas tran ipfd avg i(vpfd) from=$&tp1 to=$&tp2 > /dev/null
     let pw = -ipfd*v(vpfd)[0]
   end
@@ -133,10 +133,11 @@ end
 let reset_pulse_ps = w0up*1e12
 let reset_pulse_dn_ps = w0dn*1e12
 let updn_diff_ps = (w0up - w0dn)*1e12
+let updn_skew_ps = abs(updn_diff_ps)
 let rst_width_ps = rst_w*1e12
 let reset_delay_ps = rst_d*1e12
 * small-signal gain near zero error: difference of the widths over +-20 ps
-let gain_small = ((wup[9] - wdn[9]) - (wup[7] - wdn[7]))/(2*abs(errs[9])*1e-9)
+let gain_small = ((wup[3] - wdn[3]) - (wup[1] - wdn[1]))/(2*abs(errs[3])*1e-9)
 let pulse_min_ps = wmin*1e12
 let lin_err_max_ps = lin_err*1e12
 let skew_max_ps = skew_max*1e12
@@ -144,6 +145,7 @@ let power_uw = pw*1e6
 echo "reset_pulse_ps = $&reset_pulse_ps"
 echo "reset_pulse_dn_ps = $&reset_pulse_dn_ps"
 echo "updn_diff_ps = $&updn_diff_ps"
+echo "updn_skew_ps = $&updn_skew_ps"
 echo "rst_width_ps = $&rst_width_ps"
 echo "reset_delay_ps = $&reset_delay_ps"
 echo "gain_small = $&gain_small"

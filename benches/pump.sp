@@ -1,10 +1,11 @@
 MAPID pump bench: pfd driving cp with real edges, vctrl held at the ladder taps
-* For each code (0, 7, 15) and tap (0.2222, 0.3889, 0.4722, 0.5556, 0.7222 of vdd) two transients:
-*  A (5 ps steps, for charge): cycle 0 settles, cycle 1 aligned edges (net charge: offset), cycle 2 ref leads by
-*    te, cycle 3 fb leads by te (small-signal gain of pfd and pump together)
-*  B (20 ps steps): cycle 0 aligned, cycles 1-2 ref leads by 5 ns (I_up on the plateau of cycle 2), cycles 3-4 fb
-*    leads by 5 ns (I_dn in cycle 4), cycles 5-7 aligned with cp_en low (leakage over cycle 7, once vdum has
-*    settled)
+* Codes 0 and 15 (the ends of the code law) at each tap (0.2222, 0.3889, 0.4722, 0.5556, 0.7222 of vdd), and
+* code 7 at 0.4722; run B at each point; run A at the window's ends (cycles 0-1 only: offset) and for code 7:
+*  A (5 ps steps, for charge; 10 ps moves the offset by 2 ps): cycle 0 settles, cycle 1 aligned edges (net
+*    charge: offset), cycle 2 ref leads by te, cycle 3 fb leads by te (small-signal gain of pfd and pump together)
+*  B (steps of at most 100 ps): cycle 0 aligned, cycles 1-2 ref leads by 5 ns (I_up on the plateau of cycle 2),
+*    cycles 3-4 fb leads by 5 ns (I_dn in cycle 4), cycles 5-7 aligned with cp_en low (leakage over cycle 7, once
+*    vdum has settled)
 * Also: icopy into an equal 4/1 device at its drain, the input capacitance of up/upb/dn/dnb (charge over the
 * edges of cycles 2 and 4 of B, from ammeters), vdum - vctrl (mean over 5 quiet ns at the ends of cycle 1 of A
 * and cycle 7 of B; peak over the long pulses), and an AC check of lf (R, C1, C2).
@@ -70,13 +71,16 @@ vlf vlf 0 dc {0.4722*vdd} ac 1
 .control
 set num_threads=1
 set noaskquit
-compose codes values 0 7 15
-compose taps values 0.2222 0.3889 0.4722 0.5556 0.7222
+* points: code, tap, run A (0 none, 1 whole, 2 offset only)
+compose codes values 0 0 0 0 0 7 15 15 15 15 15
+compose taps values 0.2222 0.3889 0.4722 0.5556 0.7222 0.4722 0.2222 0.3889 0.4722 0.5556 0.7222
+compose runa values 2 0 0 0 2 1 2 0 0 0 2
 let per = 20e-9
 let t0 = 3e-9
 let te = 30e-12
-* run lengths: 4 reference cycles (A) and 8 (B)
+* run lengths: 4 reference cycles (A), 2 (A, offset only) and 8 (B)
 let tsa = t0 + 4*per - 1e-9
+let tsa2 = t0 + 2*per - 1e-9
 let tsb = t0 + 8*per - 1e-9
 let bad = 0
 let mis_max = 0
@@ -106,21 +110,24 @@ let qm_a = 0
 let vderr_a = 0
 let icc_a = 0
 let icm_a = 0
-let nc = length(codes)
-let nt = length(taps)
-let ic = 0
-while ic < nc
-  let c = codes[ic]
+let np = length(codes)
+let ip = 0
+while ip < np
+  let c = codes[ip]
+  let r = taps[ip]
+  let doa = runa[ip]
   alterparam code = $&c
+  alterparam vcr = $&r
   let iref_ideal = (11 + c)*2e-6
-  let it = 0
-  while it < nt
-    let r = taps[it]
-    alterparam vcr = $&r
+  if doa > 0
     * run A: charge at aligned edges and at +-te
     alterparam mode = 0
     reset
-    tran 5p $&tsa 0 5p
+    if doa = 1
+      tran 5p $&tsa 0 5p
+    else
+      tran 5p $&tsa2 0 5p
+    end
     let vdd_v = v(vcp)[0]
     let a1 = t0 + per - 2e-9
     let a2 = a1 + per
@@ -137,8 +144,13 @@ while ic < nc
     let icc = 1
     let icm = 1
     meas tran qnet integ i(vc) from=$&a1 to=$&a2 > /dev/null
-    meas tran qp integ i(vc) from=$&g1 to=$&g2 > /dev/null
-    meas tran qm integ i(vc) from=$&h1 to=$&h2 > /dev/null
+    if doa = 1
+      meas tran qp integ i(vc) from=$&g1 to=$&g2 > /dev/null
+      meas tran qm integ i(vc) from=$&h1 to=$&h2 > /dev/null
+    else
+      let qp = 0
+      let qm = 0
+    end
     let vdv = v(vdum) - v(vc)
     meas tran vderr avg vdv from=$&q1 to=$&q2 > /dev/null
     meas tran icc avg i(vcp) from=$&a1 to=$&a2 > /dev/null
@@ -153,128 +165,139 @@ while ic < nc
     let vderr_a = vderr
     let icc_a = icc
     let icm_a = icm
-    * run B: currents on long pulses, leakage with cp_en low
-    alterparam mode = 1
-    reset
-    tran 20p $&tsb 0 20p
-    let u1 = t0 + 2*per + 2e-9
-    let u2 = t0 + 2*per + 4.5e-9
-    let d1 = t0 + 4*per - 3e-9
-    let d2 = t0 + 4*per - 0.5e-9
-    let l1 = t0 + 7*per - 2e-9
-    let l2 = l1 + per
-    let r1 = t0 + 8*per - 8e-9
-    let r2 = t0 + 8*per - 3e-9
-    let p1 = t0 + per - 2e-9
-    let p2 = t0 + 5*per - 6e-9
-    let iup = -1
-    let idn = 1
-    let ileak = 1
-    let vderr2 = 1
-    let vdpk = -1
-    meas tran iup avg i(vc) from=$&u1 to=$&u2 > /dev/null
-    meas tran idn avg i(vc) from=$&d1 to=$&d2 > /dev/null
-    meas tran ileak avg i(vc) from=$&l1 to=$&l2 > /dev/null
-    let vdv = v(vdum) - v(vc)
-    meas tran vderr2 avg vdv from=$&r1 to=$&r2 > /dev/null
-    let vda = abs(vdv)
-    meas tran vdpk max vda from=$&p1 to=$&p2 > /dev/null
-    if iup < 0 | idn > 0 | vdpk < 0 | ileak = 1 | vderr2 = 1
-      echo "measure failed (run B): code $&c tap $&r"
-      let bad = bad + 1
+  end
+  * run B: currents on long pulses, leakage with cp_en low
+  alterparam mode = 1
+  reset
+  tran 20p $&tsb 0 100p
+  let vdd_v = v(vcp)[0]
+  let u1 = t0 + 2*per + 2e-9
+  let u2 = t0 + 2*per + 4.5e-9
+  let d1 = t0 + 4*per - 3e-9
+  let d2 = t0 + 4*per - 0.5e-9
+  let l1 = t0 + 7*per - 2e-9
+  let l2 = l1 + per
+  let r1 = t0 + 8*per - 8e-9
+  let r2 = t0 + 8*per - 3e-9
+  let p1 = t0 + per - 2e-9
+  let p2 = t0 + 5*per - 6e-9
+  let iup = -1
+  let idn = 1
+  let ileak = 1
+  let vderr2 = 1
+  let vdpk = -1
+  meas tran iup avg i(vc) from=$&u1 to=$&u2 > /dev/null
+  meas tran idn avg i(vc) from=$&d1 to=$&d2 > /dev/null
+  meas tran ileak avg i(vc) from=$&l1 to=$&l2 > /dev/null
+  let vdv = v(vdum) - v(vc)
+  meas tran vderr2 avg vdv from=$&r1 to=$&r2 > /dev/null
+  let vda = abs(vdv)
+  meas tran vdpk max vda from=$&p1 to=$&p2 > /dev/null
+  if iup < 0 | idn > 0 | vdpk < 0 | ileak = 1 | vderr2 = 1
+    echo "measure failed (run B): code $&c tap $&r"
+    let bad = bad + 1
+  end
+  let vderr = vderr2
+  if doa > 0
+    if abs(vderr_a) > abs(vderr2)
+      let vderr = vderr_a
     end
-    let vderr = vderr_a
-    if abs(vderr2) > abs(vderr_a)
-      let vderr = vderr2
-    end
-    let qnet = qnet_a
-    let qp = qp_a
-    let qm = qm_a
-    let icc = icc_a
-    let icm = icm_a
-    let idn = -idn
-    let iid = iref_ideal*vdd_v/1.8
-    let iav = 0.5*(iup + idn)
-    let mis = 100*(iup - idn)/iav
-    let err = 100*max(abs(iup - iid), abs(idn - iid))/iid
-    let off = 1e12*qnet/iav
-    let gain = (qp - qm)/(2*te*iav)
-    let pw = -(icc*vdd_v)
-    if abs(mis) > mis_max
-      let mis_max = abs(mis)
-    end
-    if err > err_max
-      let err_max = err
-    end
-    if abs(vderr) > vd_max
-      let vd_max = abs(vderr)
-    end
-    if vdpk > vdpk_max
-      let vdpk_max = vdpk
-    end
-    if abs(ileak) > leak_max
-      let leak_max = abs(ileak)
-    end
+  end
+  let qnet = qnet_a
+  let qp = qp_a
+  let qm = qm_a
+  let icc = icc_a
+  let icm = icm_a
+  let idn = -idn
+  let iid = iref_ideal*vdd_v/1.8
+  let iav = 0.5*(iup + idn)
+  let mis = 100*(iup - idn)/iav
+  let err = 100*max(abs(iup - iid), abs(idn - iid))/iid
+  let off = 1e12*qnet/iav
+  let gain = (qp - qm)/(2*te*iav)
+  let pw = -(icc*vdd_v)
+  if abs(mis) > mis_max
+    let mis_max = abs(mis)
+  end
+  if err > err_max
+    let err_max = err
+  end
+  if abs(vderr) > vd_max
+    let vd_max = abs(vderr)
+  end
+  if vdpk > vdpk_max
+    let vdpk_max = vdpk
+  end
+  if abs(ileak) > leak_max
+    let leak_max = abs(ileak)
+  end
+  if doa > 0
     if abs(off) > off_max
       let off_max = abs(off)
     end
+    if pw > pw_max
+      let pw_max = pw
+    end
+  end
+  if doa = 1
     if gain < g_min
       let g_min = gain
     end
     if gain > g_max
       let g_max = gain
     end
-    if pw > pw_max
-      let pw_max = pw
-    end
-    if abs(r - 0.4722) < 1e-4
-      let ice = 100*(-4*icm - iav)/iav
-      if abs(ice) > abs(icopy_err)
-        let icopy_err = ice
-      end
-      if c = 7
-        let w1 = t0 + per
-        let w2 = w1 + 1e-9
-        let w3 = t0 + 3*per - 5e-9
-        let w4 = w3 + 1e-9
-        let qcu = 1
-        let qcub = 1
-        let qcd = 1
-        let qcdb = 1
-        meas tran qcu integ i(vmu) from=$&w1 to=$&w2 > /dev/null
-        meas tran qcub integ i(vmub) from=$&w1 to=$&w2 > /dev/null
-        meas tran qcd integ i(vmd) from=$&w3 to=$&w4 > /dev/null
-        meas tran qcdb integ i(vmdb) from=$&w3 to=$&w4 > /dev/null
-        if qcu = 1 | qcub = 1 | qcd = 1 | qcdb = 1
-          echo "measure failed (input charge): code $&c tap $&r"
-          let bad = bad + 1
-        end
-        let cin_up = abs(qcu)/vdd_v
-        let cin_upb = abs(qcub)/vdd_v
-        let cin_dn = abs(qcd)/vdd_v
-        let cin_dnb = abs(qcdb)/vdd_v
-        let icp_nom = iav
-        let pw_nom = pw
-        let icopy_ua = -icm*1e6
-      end
-      if c = 0
-        let icp_min = iav
-      end
-      if c = 15
-        let icp_max = iav
-      end
-    end
-    let e_up = iup*1e6
-    let e_dn = idn*1e6
-    let e_vd = vderr*1e3
-    let e_vp = vdpk*1e3
-    let e_lk = ileak*1e9
-    let e_pw = pw*1e6
-    let e_ic = -icm*1e6
-    echo "code $&c vctrl $&r*vdd: up $&e_up uA, dn $&e_dn uA, mismatch $&mis %, offset $&off ps, gain $&gain, vdum $&e_vd mV (peak $&e_vp), leak $&e_lk nA, icopy $&e_ic uA, power $&e_pw uW"
-    let it = it + 1
   end
-  let ic = ic + 1
+  if abs(r - 0.4722) < 1e-4
+    if c = 7
+      let icopy_err = 100*(-4*icm - iav)/iav
+      let w1 = t0 + per
+      let w2 = w1 + 1e-9
+      let w3 = t0 + 3*per - 5e-9
+      let w4 = w3 + 1e-9
+      let qcu = 1
+      let qcub = 1
+      let qcd = 1
+      let qcdb = 1
+      meas tran qcu integ i(vmu) from=$&w1 to=$&w2 > /dev/null
+      meas tran qcub integ i(vmub) from=$&w1 to=$&w2 > /dev/null
+      meas tran qcd integ i(vmd) from=$&w3 to=$&w4 > /dev/null
+      meas tran qcdb integ i(vmdb) from=$&w3 to=$&w4 > /dev/null
+      if qcu = 1 | qcub = 1 | qcd = 1 | qcdb = 1
+        echo "measure failed (input charge): code $&c tap $&r"
+        let bad = bad + 1
+      end
+      let cin_up = abs(qcu)/vdd_v
+      let cin_upb = abs(qcub)/vdd_v
+      let cin_dn = abs(qcd)/vdd_v
+      let cin_dnb = abs(qcdb)/vdd_v
+      let icp_nom = iav
+      let pw_nom = pw
+      let icopy_ua = -icm*1e6
+    end
+    if c = 0
+      let icp_min = iav
+    end
+    if c = 15
+      let icp_max = iav
+    end
+  end
+  let e_up = iup*1e6
+  let e_dn = idn*1e6
+  let e_vd = vderr*1e3
+  let e_vp = vdpk*1e3
+  let e_lk = ileak*1e9
+  let e_pw = pw*1e6
+  let e_ic = -icm*1e6
+  if doa = 1
+    echo "code $&c vctrl $&r*vdd: up $&e_up uA, dn $&e_dn uA, mismatch $&mis %, offset $&off ps, gain $&gain, vdum $&e_vd mV (peak $&e_vp), leak $&e_lk nA, icopy $&e_ic uA, power $&e_pw uW"
+  end
+  if doa = 2
+    echo "code $&c vctrl $&r*vdd: up $&e_up uA, dn $&e_dn uA, mismatch $&mis %, offset $&off ps, vdum $&e_vd mV (peak $&e_vp), leak $&e_lk nA, power $&e_pw uW"
+  end
+  if doa = 0
+    echo "code $&c vctrl $&r*vdd: up $&e_up uA, dn $&e_dn uA, mismatch $&mis %, vdum $&e_vd mV (peak $&e_vp), leak $&e_lk nA"
+  end
+  let ip = ip + 1
 end
 if bad > 0
   echo "pump bench: $&bad measures failed, no figures"

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {vcmon: clocked comparators of vctrl against vc_lo and vc_hi} 0 -260 0 0 0.4 0.4 {}
+T {vcmon: clocked comparators of vctrl against thresholds just outside vc_lo and vc_hi} 0 -260 0 0 0.4 0.4 {}
 C {ipin.sym} 0 -180 0 0 {name=p1 lab=vctrl}
 C {ipin.sym} 120 -180 0 0 {name=p2 lab=vc_lo}
 C {ipin.sym} 240 -180 0 0 {name=p3 lab=vc_hi}
@@ -75,10 +75,10 @@ C {lab_pin.sym} 980 200 0 0 {name=l40 sig_type=std_logic lab=vss}
 T {4/1: weak inversion gain, a few mv of mismatch} 1000 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1280 200 0 0 {name=M11 W=4 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1300 170 0 0 {name=l41 sig_type=std_logic lab=hcb}
-C {lab_pin.sym} 1260 200 0 0 {name=l42 sig_type=std_logic lab=vc_hi}
+C {lab_pin.sym} 1260 200 0 0 {name=l42 sig_type=std_logic lab=thi}
 C {lab_pin.sym} 1300 230 0 0 {name=l43 sig_type=std_logic lab=ht}
 C {lab_pin.sym} 1300 200 0 0 {name=l44 sig_type=std_logic lab=vss}
-T {matches the vctrl device} 1320 240 0 0 0.2 0.2 {}
+T {matches the vctrl device; gate at thi, above vc_hi} 1320 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 200 0 0 {name=M12 W=4 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 170 0 0 {name=l45 sig_type=std_logic lab=ha}
 C {lab_pin.sym} 1580 200 0 0 {name=l46 sig_type=std_logic lab=vdd}
@@ -265,10 +265,10 @@ C {lab_pin.sym} 1620 1200 0 0 {name=l166 sig_type=std_logic lab=lt}
 T {lvt 4/1: input near 0.4 v, weak inversion gain} 1640 1240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1400 0 0 {name=M41 W=4 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 1370 0 0 {name=l167 sig_type=std_logic lab=lt}
-C {lab_pin.sym} -20 1400 0 0 {name=l168 sig_type=std_logic lab=vc_lo}
+C {lab_pin.sym} -20 1400 0 0 {name=l168 sig_type=std_logic lab=tlo}
 C {lab_pin.sym} 20 1430 0 0 {name=l169 sig_type=std_logic lab=lcb}
 C {lab_pin.sym} 20 1400 0 0 {name=l170 sig_type=std_logic lab=lt}
-T {matches the vctrl device} 40 1440 0 0 0.2 0.2 {}
+T {matches the vctrl device; gate at tlo, below vc_lo} 40 1440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 320 1400 0 0 {name=M42 W=4 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 340 1370 0 0 {name=l171 sig_type=std_logic lab=lca}
 C {lab_pin.sym} 300 1400 0 0 {name=l172 sig_type=std_logic lab=vss}
@@ -567,3 +567,29 @@ C {lab_pin.sym} 1280 3630 0 0 {name=l366 sig_type=std_logic lab=vss}
 C {capa.sym} 1600 3600 0 0 {name=Cw42 value=2f m=1}
 C {lab_pin.sym} 1600 3570 0 0 {name=l367 sig_type=std_logic lab=vctrl}
 C {lab_pin.sym} 1600 3630 0 0 {name=l368 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_xhigh_po.sym} 0 3800 0 0 {name=R5 W=0.35 L=20 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 0 3770 0 0 {name=l369 sig_type=std_logic lab=thi}
+C {lab_pin.sym} 0 3830 0 0 {name=l370 sig_type=std_logic lab=vc_hi}
+C {lab_pin.sym} -20 3800 0 0 {name=l371 sig_type=std_logic lab=vss}
+T {1/16 of vdd - vc_hi: threshold 0.017 vdd above vc_hi, beyond the pair's offset} 40 3840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po.sym} 320 3800 0 0 {name=R6 W=0.35 L=300 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 320 3770 0 0 {name=l372 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 320 3830 0 0 {name=l373 sig_type=std_logic lab=thi}
+C {lab_pin.sym} 300 3800 0 0 {name=l374 sig_type=std_logic lab=vss}
+T {15 x r5: 0.3 ua, 1 mv on the tap} 360 3840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po.sym} 640 3800 0 0 {name=R7 W=0.35 L=20 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 640 3770 0 0 {name=l375 sig_type=std_logic lab=vc_lo}
+C {lab_pin.sym} 640 3830 0 0 {name=l376 sig_type=std_logic lab=tlo}
+C {lab_pin.sym} 620 3800 0 0 {name=l377 sig_type=std_logic lab=vss}
+T {1/13 of vc_lo: threshold 0.017 vdd below vc_lo} 680 3840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po.sym} 960 3800 0 0 {name=R8 W=0.35 L=240 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 960 3770 0 0 {name=l378 sig_type=std_logic lab=tlo}
+C {lab_pin.sym} 960 3830 0 0 {name=l379 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 940 3800 0 0 {name=l380 sig_type=std_logic lab=vss}
+T {12 x r7} 1000 3840 0 0 0.2 0.2 {}
+C {capa.sym} 1280 3800 0 0 {name=Cw43 value=2f m=1}
+C {lab_pin.sym} 1280 3770 0 0 {name=l381 sig_type=std_logic lab=thi}
+C {lab_pin.sym} 1280 3830 0 0 {name=l382 sig_type=std_logic lab=vss}
+C {capa.sym} 1600 3800 0 0 {name=Cw44 value=2f m=1}
+C {lab_pin.sym} 1600 3770 0 0 {name=l383 sig_type=std_logic lab=tlo}
+C {lab_pin.sym} 1600 3830 0 0 {name=l384 sig_type=std_logic lab=vss}

@@ -1,140 +1,200 @@
 MAPID design review
 ===================
 
-The plan was reviewed twice before design work, by reading and hand computation; nothing was simulated in
-either round. Each finding below has a failing case, a fix in the plan or the design, and the test or run that
-covers it. The state of each test is tracked in ``docs/review.md``; what is not built stands in
-``signoff/pending``.
+The plan was reviewed three times before the work it governs, by reading and hand computation; nothing was
+simulated in any round. Each finding below has a failing case, a fix in the plan or the design, and the test or
+run that covers it with its state. *Built* names the command that runs the test; *planned* names the part that
+it waits for. What is not met or not built stands in ``signoff/pending``. ``signoff sim signoff/mapid.toml
+BENCH --corner C`` runs one bench at one corner; ``signoff run signoff/mapid.toml`` runs every bench at the four
+corners.
 
 First round
 -----------
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 40 8 30 16
+   :widths: 6 34 8 26 26
 
    * - id
      - failing case
      - severity
      - fix
-     - test or run
+     - test or run, state
    * - DR-1
      - After trim the loop peaks 3.0 dB at the fast cold corner; the trim sees K_VCO only, and an NMOS V-I input
        leaves K_VCO near zero below 0.55 V.
      - high
      - Pump unit current k·VDD/R with the filter's resistor type; ζ 0.80 and ω_n 2π·0.95 MHz at tt; LVT or
        level-shifted V-I input; trim on the slope that brackets the target.
-     - rows bandwidth_low, bandwidth_high, peaking
+     - Built: rows bandwidth_low, bandwidth_high and peaking (bench ``model``); the ratiometric ``iref``
+       (bench ``bias``, row bias_iref_ratio); the LVT input (bench ``vco``, ``kvco_slope_ratio_pct``).
    * - DR-2
      - A comparator strobed at the reference edge reads the filtered error at 0.1 to 3.9 times its mean, so the
        boost toggles in lock.
      - high
      - Strobe about T/4 after the reference rises, retime on the inverted reference; forced boost at the
        acquisition events.
-     - controller bench (sample-to-mean ratio); row boost_off_in_lock
+     - Built: bench ``controller``, rows on the sample-to-mean ratio of both signs; row boost_off_in_lock
+       (bench ``loop``).
    * - DR-3
      - Windows of 0.25 and 0.5 ns are as small as the controller's offsets, so the boost sticks on.
      - medium
      - Windows 0.75 to 2 ns, offset at most 0.2 ns, a preamp, offsets from a fixed-seed mismatch run.
-     - controller mismatch samples
+     - Built: bench ``controller_lock``, row controller_lock_mismatch (fixed-seed samples at ±120 ps, comp_hi
+       low in each).
    * - DR-4
      - Controller current while the logic counts moves the forced vctrl by up to 0.25 V.
      - high
      - Boost held low and the OTA filter held at vcm while counting.
-     - cocotb case
+     - Built: bench ``logic``, cases boost_low_counting and boost_low_counting_loop.
    * - DR-5
      - A count target of N·W and a trim with an N term count N twice.
      - high
      - Target W; pump code from I_0·Δc_0/Δc with no N term.
-     - cocotb case; ``tests/unit/test_presets.py``
+     - Built: bench ``logic``, cases count_target, trim_code and trim_code_loop.
    * - DR-6
      - Counts at VC_MID alone refuse reachable range ends.
      - medium
      - End bands counted at VC_HI or VC_LO.
-     - cocotb case
+     - Built: bench ``logic``, case band_search with the band tables of the four corners, N = 14 to 22.
    * - DR-7
      - The bank's range cannot absorb the layout factor, and an unbounded ring outruns the prescaler.
      - high
      - Expected layout load on the ring nodes, top step at most 25 %, a V-I current ceiling, divider to the
        bound plus 10 %.
-     - vco bench (bounded maximum); divider bench
+     - Built: bench ``vco`` (``fbound_mhz``); bench ``divider`` at the bound it measures plus 10 %, with its row.
    * - DR-8
      - A lost reference discharges vctrl while lock still reads 1.
      - medium
      - Reference monitor in the FBCLK domain.
-     - cocotb case
+     - Built: bench ``logic``, case reference_loss.
    * - DR-9
      - An NDIV change that lands on the counter's reload divides by 31 once.
      - medium
      - P and S change on the falling reference edge and are taken at the counter's own reload.
-     - divider bench (code change at every instant)
+     - Built: bench ``divider``, row divider_mixed_loads; the logic moves P and S on the falling edge
+       (bench ``logic``, case one_step_relock).
    * - DR-10
      - The lock detector cannot see errors below N·f_ref/32.
      - medium
      - Lock also needs comp_hi low for 64 cycles and vctrl inside the window.
-     - cocotb case
+     - Built: bench ``logic``, case forced_band_off_target.
    * - DR-11
      - The controller's dumped current overloads the pump's amplifier.
      - high
      - The controller dumps into its own follower.
-     - controller bench (dump error)
+     - Built: bench ``dump``, row pump_dump_error.
    * - DR-12
      - A fixed controller gain with a trimmed pump leaves the boosted loop overdamped at the slow corner.
      - medium
      - Controller currents copied from the trimmed pump current.
-     - row lock_time
+     - Built: row lock_time (bench ``model``) at the four corners.
    * - DR-13
      - The lock-time budget leaves out the step of vctrl when the boost is removed.
      - medium
      - Boost held 16 cycles after each acquisition event, default window 1 ns, the model carries the step.
-     - rows lock_time and model_overshoot_agreement
+     - Built: rows lock_time and lock_speedup (bench ``model``), row model_overshoot_agreement (bench
+       ``loop``).
    * - DR-14
      - The transistor loop bench exceeds the CI budget.
      - medium
      - One-thread runs side by side, lengths by cycle counts, faults aimed at short benches.
-     - CI wall time in the README
+     - Built: ``.ci/run`` prints its wall time; the README gives the measured time.
    * - DR-15
      - The ring's jitter was budgeted at the nominal loop, not the worst.
      - medium
      - Ring budgeted at the worst loop corner, flicker corner at most 3 MHz, filtered base mirror.
-     - row jitter
+     - Planned: the noise bench (row jitter).
 
 Second round
 ------------
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 40 8 30 16
+   :widths: 6 34 8 26 26
 
    * - id
      - failing case
      - severity
      - fix
-     - test or run
+     - test or run, state
    * - R2-1
      - Two middle bands of 808 and 1002 MHz at VC_MID, the lower ending at 891 MHz: for 900 MHz the search picks
        the lower band by distance at VC_MID, the loop pins vctrl above VC_HI, and the search repeats forever.
      - high
      - Every chosen band is counted again at the preset on the target's side, and the neighbour is taken when
        the target lies beyond it.
-     - ``tests/unit/test_presets.py`` (reach); the loop bench's preset search; cocotb at every N (planned)
+     - Built: bench ``logic``, case reach_neighbour.
    * - R2-2
      - At the slow corner the lock point sits 28 mV below VC_HI; a normal 13 % overshoot holds vctrl above VC_HI
        for about ten cycles, restarts the search, and lock is never asserted.
      - high
      - Restart only after vc_low or vc_high has persisted 128 cycles; vcmon thresholds outside the search
        presets by more than the comparator offset.
-     - cocotb case and a model run at the slow corner (planned)
+     - Built: bench ``logic``, cases overshoot_scripted and overshoot_closed_loop; bench ``bias``, row on the
+       vcmon thresholds' distance outside the taps.
    * - R2-3
      - The window was fixed at 0.40 to 1.30 V for the benches while the ladder scales with VDD: at 1.71 V the
        real VC_HI is 1.235 V, 24 MHz lower on the top band, so N = 22 finds no band.
      - high
      - The window is the ladder's simulated taps at each corner's supply, in every bench and the model.
-     - loop bench counts through the real ladder and ``vcforce``; vco bench
+     - Built: benches ``vco``, ``model`` and ``loop`` take the ladder's simulated taps; the loop forces its
+       presets through the transistor ladder and ``vcforce``.
    * - R2-4
      - Locked at N = 14, a write of N = 15 leaves lock asserted through the transient, since no loss condition
        occurs.
      - medium
      - Lock is cleared and requalified on every accepted NDIV write, relock or loop opening, without the
        lost-lock sticky bit.
-     - cocotb check of lock after a one-step change (planned)
+     - Built: bench ``logic``, case one_step_relock.
+
+Revised plan
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, state
+   * - RV-1
+     - The frequency step of the agreement has no defined size: a lock from preset codes starts a few MHz to
+       ±50 MHz off, so its overshoot is mostly the hand-over bump.
+     - high
+     - The frequency step is the lock_time row's event: a one-step N change within the band, its NDIV write
+       forcing boost on, from the settled in-lock state; overshoot in % of the step.
+     - Built: bench ``loop``, run ``nstep`` (N 22 to 21), rows model_settling_agreement and
+       model_overshoot_agreement.
+   * - RV-2
+     - A 1 ns phase step engages boost for one sign only at tt (window +1.19/−0.88 ns), and a model with its own
+       FSM or seeded offsets takes another path than the transistors.
+     - high
+     - Phase step at most half the smaller measured window edge (plain loop), boost_on_cycles counted before the
+       steps; the model uses the corner's measured thresholds and takes boost_en, hold and codes from the
+       SystemVerilog.
+     - Built: bench ``loop``, run ``inlock`` (the step is half the smaller measured edge; the bench fails if
+       either loop turns boost on after it); the model has no FSM of its own (``model/cosim.py``).
+   * - RV-3
+     - The trim taken at fixed taps misses the slope where the loop locks: 3.27 dB of peaking at ff_cold, N = 14.
+     - high
+     - Count on the two neighbouring presets that bracket the target, trim window 2^12; the model takes K_VCO
+       and I_CP at each N's lock voltage.
+     - Built: rows bandwidth_low, bandwidth_high and peaking over N = 14 to 22 (bench ``model``); bench
+       ``logic``, cases trim_code and trim_code_loop.
+   * - RV-4
+     - The extraction arrives after bands and trim are set: the slow corner's top at 1191 MHz leaves 8 %.
+     - high
+     - The V-I repair raises the slow corner's top to at least 15 % over 1100 MHz on the schematic with stated
+       wire loads; the drawn ring re-centres the bank and moves bank_step_wide to the layout script.
+     - Built: row range_high and fault bank_step_wide (bench ``vco``). Planned: ring_range_high and
+       bank_strap_open with the drawn ring.
+   * - RV-5
+     - The CI budget does not close: the long loop runs fill 8 cores for about 45 minutes and each bench
+       measures the blocks again.
+     - medium
+     - Block measurements at most 3 minutes a corner; the settled start pays for the steps; the extracted
+       ring's speed measured before it enters CI; the README gives each long bench's share.
+     - Built: ``.ci/run`` wall time and core-minutes in the README.

@@ -35,10 +35,10 @@ TRIM_SLOPE_NOMINAL = 0.33 * TRIM_WINDOW
 # (11 + code) = TRIM_UNITS_SHARE * (tap_b - tap_a) / (count_b - count_a)
 TRIM_UNITS_SHARE = TRIM_I0 / ICP_UNIT * TRIM_SLOPE_NOMINAL * ICP_VDD_NOMINAL
 
-# V-I base filter settling after the bias starts, as measured on the oscillator (vco_base_settling);
+# V-I base filter settling after the bias starts, worst of the vco_settle bench over the corners (ss_hot);
 # the bias wait keeps 20 % above it
-VI_SETTLING_S = 160e-6
-BIAS_WAIT_CYCLES = math.ceil(1.2 * VI_SETTLING_S * F_REF)
+VI_SETTLING_S = 180e-6
+BIAS_WAIT_CYCLES = math.ceil(round(1.2 * VI_SETTLING_S * F_REF, 6))
 
 # vctrl settling at a preset before a count starts
 PRESET_SETTLE_CYCLES = 32

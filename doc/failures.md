@@ -98,10 +98,45 @@ Each note gives what failed, the cause and the fix, block by block, in the order
   loop's 1,290 transistors. The loop decks set `xtrtol=7` (the analog default), and the counter was redrawn
   with TSPC flops.
 - **Lowest band too high at ff_hot.** The first `signoff run` over the four corners (CI, 2026-12-22) read the
-  lowest band at 791.6 MHz at VC_LO at ff_hot (row range_low, at most 700 MHz); tt reads 540.8 MHz. The cause is
-  not studied yet: the corners come in the next issue, and the row stands in `signoff/pending` until then.
+  lowest band at 791.6 MHz at VC_LO at ff_hot (row range_low, at most 700 MHz); tt reads 540.8 MHz. The V-I's base
+  current copies the β-multiplier, whose current goes as 1/(μR²): with res_high_po low at ff and the mobility low
+  at hot it rose 58 % over tt, and the base carries 60 % of the ring's current at VC_LO. The β resistor is n+
+  diffusion (its +1600 ppm/K offsets the mobility: +24 % at ff_hot), a 1.5 MΩ bleed from `vbp` starts it at every
+  corner, the base mirror has 110 fingers, the degeneration is res_xhigh_po and the bank unit is 8 % larger.
+  ff_hot now reads 670.9 MHz (vco bench).
+- **Started in lock, read on a transient.** At ss_hot the feedback started 220 ps from the reference, undershot to
+  −160 ps and still moved 20 ps across the measuring window. The lock point was taken from one slope step, which
+  left the pump-off oscillator about 1 MHz off (150 ps of phase transient a MHz), and the reference was placed on
+  the feedback's edge at its source, 61 ps before its crossing at the PFD. The lock point is now found to 20 kHz
+  (a parabola through three runs, then slope steps), the reference's path delay is measured in the same run, and
+  the bench prints the phase drift across its window and fails above 5 ps.
+- **The oscillator drifts for microseconds from its operating point.** With the pump off, the output rose
+  0.2 MHz a cycle at first and was still rising after 12 cycles (ss_hot, band 7). The bank's bottom plates behind
+  off switches float on the switch's drain junction, which rectifies their swing and pumps them up by 50 mV in
+  8 cycles; the loop then tracks the drift.
 - **Loop bench hung in a folder with capitals in its path.** A CI run in a clone under `/tmp/ciclone.uRm2` left
   two of eight counting runs at each corner asleep for 20 minutes, and the other six ran to the end without the
   boost FSM. ngspice lower-cases the path given to d_cosim, so Icarus could not open the compiled FSM, and
   ngspice then either waited for ever or ran on. Each run folder now holds its own copy under a lower-case name,
   and the bench stops every run as soon as a log reports that the FSM could not be opened.
+
+## Logic (`mapid_ctrl`)
+
+- **Boost on for one cycle after a relock.** `boost_fsm` takes `counting` one edge late, so boost_en stayed high
+  for the first cycle of a new search. `mapid_ctrl` gates boost_en with the counting condition of the same cycle
+  (cocotb case boost_low_counting).
+- **Trim code on the model one above the arithmetic.** The model's open-loop path stored an FBCLK edge that the
+  divider delay pushed past the cycle's end as an absolute time and deferred it again on every later cycle, so
+  about 3 % of counts were lost and N = 14 at tt took band 2 and code 7 where the table gives band 1 and code 5.
+  Pending edges are kept relative to the next cycle, as in the closed-loop path (cocotb case trim_code_loop).
+
+## Output buffer, corners
+
+- **Duty at 52.99 % at ff_hot, 53.56 % under mismatch there.** Each edge of the three-stage buffer passed two
+  nfet edges and one pfet edge or the reverse, so its skew grew at hot, and the ring's slow-rise, fast-fall
+  waveform added a term that grew with frequency. The buffer has four stages, and a 2.1 MΩ pull on the midpoint of
+  the split feedback resistor cancels the waveform's share: 49.2–50.5 % at every corner, 48.6–51.1 % under
+  mismatch at tt and ff_hot.
+- **Wide bank step not caught by the overlap figure.** The vco bench's first run length assumed at least 355 MHz,
+  so the planted fault voided the run instead of failing band_overlap. The first estimate is 250 MHz with a
+  200 MHz floor.

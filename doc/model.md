@@ -13,6 +13,7 @@ codes and the boost timing that the model sees are the logic's own.
 | `model/parameters.py` | `Parameters` (JSON in and out), `Parameters.from_design(table)`, `measure(folder)` |
 | `model/blocks.py` | the three block decks that `measure` runs at the corner and their readers |
 | `model/response.py` | closed-loop transfer at a lock point: -3 dB bandwidth and peaking |
+| `model/plot_response.py` | the figure below, from the model bench's run folders |
 | `model/settling.py` | settling time and overshoot, the definition shared with the transistor loop |
 | `benches/model_bench.py` | the `model` bench |
 
@@ -30,9 +31,10 @@ both sides and moves no charge, so it is measured and reported but does not ente
 
     i_cp = UP * I_up(code, v) - DN * I_dn(code, v) + I_leak
 
-with I_up and I_dn measured for codes 0, 7 and 15 at VC_LO, VC_MID and VC_HI and interpolated linearly in code
-and vctrl, so each N's current is the one at its own lock voltage. The pump is off (I_leak alone) while
-cp_en is low.
+with I_up and I_dn measured for codes 0, 7 and 15 at VC_MID and for code 7 also at VC_LO and VC_HI, the other
+codes following code 7's change with vctrl, since a code only scales the sources behind the same output
+devices. Currents are interpolated linearly in code and vctrl, so each N's current is the one at its own lock
+voltage. The pump is off (I_leak alone) while cp_en is low.
 
 **Loop filter.** With v1 on C1 (behind R) and v2 = vctrl on C2, a constant current i over a step dt moves
 
@@ -77,13 +79,15 @@ with state (v1, v2, feedback phase) and A from the filter and the ring. Bandwidt
 ## Parameters
 
 Every figure below comes from the corner's own decks, run inside the bench that uses it (`measure(folder)`
-writes them under `folder/model_blocks`, two one-thread ngspice runs side by side, about 2 minutes of one
-core a corner). Nothing is cached or shared between benches.
+writes them under `folder/model_blocks`, two one-thread ngspice runs side by side: 34 s for the controller,
+76 s for the oscillator and 29 s for the pump and filter at tt, 2.3 minutes of one core). Nothing is
+cached or shared between benches.
 
 | parameter | deck | how |
 |---|---|---|
 | f(vctrl) of 8 bands, 7 points | `vco`: bias, V-I and ring | 16 periods counted at each of VC_LO, VC_T1, VC_MID, VC_T2, VC_HI and two midpoints, taps from the bias ladder's operating point |
-| I_up, I_dn (codes 0, 7, 15; three taps) | `pump`: bias, PFD and pump | plateau of 5 ns pulses, vctrl held at the tap, iref from the bias block |
+| I_up, I_dn (codes 0, 7, 15 at VC_MID; code 7 at VC_LO and VC_HI) | `pump`: bias, PFD and pump | plateau of 5 ns pulses, vctrl held at the tap, iref from the bias block |
+| I_ref of the controller | `pump` | icopy into an equal 4/1 device, times 4 |
 | I_leak | `pump` | mean current with cp_en low, worst of codes and taps |
 | t_rst, PFD delay | `pump` | widths of UP and DN at aligned edges; REF to UP |
 | R, C1, C2 | `pump`: lf | admittance at 1 kHz and 100 MHz |
@@ -116,3 +120,58 @@ window edge is resolved. Overshoot in % of each step makes the two steps compara
 across corners.
 
 ## Results
+
+Runs of 2026-12-22 (16:16 to 16:35), `signoff sim signoff/mapid.toml model --corner CORNER` on the schematic
+blocks, 4.3 to 4.6 minutes a corner, 18 co-simulations of the logic of them. These runs measured the pump at
+all three taps for every code (3.4 minutes of one core for the decks); the tt run of 16:37 with the shorter
+pump deck above gives the same figures.
+
+| corner | bw_min_mhz | bw_max_mhz | peaking_max_db | lock_time_us | lock_time_boost_off_us | lock_speedup |
+|---|---|---|---|---|---|---|
+| tt | 2.308 | 2.402 | 2.080 | 1.120 | 0.920 | 0.803 |
+| ss_hot | 2.160 | 2.637 | 1.733 | 1.420 | 1.160 | 0.817 |
+| ff_cold | 2.437 | 3.058 | 2.564 | 0.900 | 1.120 | 0.809 |
+| ff_hot | 2.483 | 2.567 | 2.354 | 0.900 | 1.220 | 0.841 |
+
+Bandwidth at ff_cold misses the specification's 2.8 MHz at N = 14, where the loop locks at 0.72 V on the
+bottom band with code 6 (an earlier run of the same day, before the oscillator's V-I changed, locked there at
+0.48 V and missed the 3 dB peaking instead, 3.03 dB). The lock speed-up misses 1.5 at every corner: the
+boosted loop is slower than the plain loop (below).
+
+![closed-loop response](model_response.png)
+
+The figure shows each corner's widest and narrowest N after the logic's trim, from the runs above.
+
+## Boosted lock
+
+On a step of N (22 to 21 at tt) the boost cuts the undershoot from 28 to 19 MHz, but the boosted loop then
+approaches the target on a tail of about 250 ns, close to R C1 = 270 ns, and is released after 23 cycles still
+about 4 MHz low. Removing I_c then steps vctrl by about I_c R (the hand-over bump), and the plain loop needs
+another 35 cycles for the last 4 to 5 MHz. The boost's proportional current enters the same node as the
+pump's, so it scales the loop gain as a larger pump would: omega_n grows 1.49 times but zeta grows with it,
+from 0.80 to 1.19, and the derivative adds damping. One closed-loop pole then lies near the filter's zero at
+1/(R C1), and its residue is the slow tail. The kp and kd codes and the hold length hardly move the lock time,
+since they leave that pole in place.
+
+Runs of the model with the logic through cocotb, N = 22 to 21, on the block parameters of the tt run of
+15:51 (the controller's reference then taken from the pump current, not from its copy), lock with boost and
+without:
+
+| change | boosted lock | speed-up |
+|---|---|---|
+| none (kp = 1, kd = 1, hold 16, switch 7 ns) | 1.08 us | 0.82 |
+| kp = 0, kd = 0 | 1.04 us | 0.85 |
+| kp = 3, kd = 3 | 1.06 us | 0.83 |
+| hold 4, 8 or 32 cycles | 1.06 to 1.08 us | 0.82 to 0.83 |
+| release slewed over 300 ns | 0.76 us | 1.16 |
+| R shunted to 0.67 R while boost is on | 0.58 us | 1.52 |
+| R shunted to 0.5 R, kp = 3 | 0.48 us | 1.83 |
+| R shunted to 0.5 R, kp = 3, release slewed over 300 ns | 0.44 us | 2.00 |
+
+Lowering R while the boost is on moves the filter's zero, and with it the slow pole, up in frequency, as the
+gear shift of a charge-pump loop does, and kp = 3 restores the damping (zeta about 0.72 at omega_n x 1.8).
+Over N = 14 to 22, on each corner's parameters of the same day, the last row gives boosted locks of 0.44 to 0.64 us at tt, 0.56 to 0.58 us at ss_hot, 0.48 to
+0.60 us at ff_cold and 0.68 to 0.78 us at ff_hot, and speed-ups of at least 1.44, 2.00, 1.46 and 1.06. The plain
+loop at ff_hot settles in 0.74 to 0.76 us at five of the nine N, so a ratio of 1.5 there needs a boosted lock
+near 0.5 us. These are model runs of a proposed circuit and are not yet in the design; `Loop(params,
+release_s=300e-9, boost_r=0.5)` with kp = 3 written to KPKD reproduces them.

@@ -1,0 +1,86 @@
+# Corner crossings
+
+CI judges every row at four corners (tt, ss_hot, ff_cold, ff_hot). The specification's ranges also allow
+corners between them, so each block's shortest bench is run once, outside CI, at four crossings. They are
+defined in `benches/crossings.toml`, which includes `signoff/mapid.toml` and adds only corners, so the
+benches, rows and limits are the same as in CI. The file lies outside `signoff/`, so `signoff run` never
+picks it up. `signoff sim` can set the supply and temperature of a corner (`--at`) but not its process or
+passives, hence the own corners.
+
+| crossing | process | VDD | temperature | res, cap | what it crosses |
+|---|---|---|---|---|---|
+| ss_cold | ss | 1.71 V | −40 °C | high | slow transistors, cold |
+| ff_hot_low | ff | 1.71 V | 125 °C | low | fast and hot at the low supply; the loop bench's count-run point |
+| ss_rc_low | ss | 1.71 V | 125 °C | low | slow transistors, fast passives |
+| ff_rc_high | ff | 1.89 V | −40 °C | high | fast transistors, slow passives |
+
+`make crossings` runs the list `CROSS_RUNS` (default `pfd pump divider bias vco buffer controller
+loop@ff_hot_low`), two simulations at a time and without mismatch samples, and leaves each bench's logs and
+tables in `build/crossings/BENCH/`. An entry `BENCH@CORNER` runs one crossing only. The target exits non-zero
+when a bench fails or misses a row, after running the rest.
+
+## Results of 2026-12-22
+
+All figures are from the schematic netlists. The working tree was copied at the start of each run (on top of
+commit 33f0c9a for the first two, 3d24dc6 for the third), so the blocks of other owners may differ between
+runs.
+
+- 15:47 UTC: `make crossings CROSS_RUNS="pfd pump divider vco buffer"` (the buffer run was stopped, as it
+  drew 30 mismatch samples a crossing; `--samples 0` was added to the target after it)
+- 16:10 UTC: `make crossings CROSS_RUNS="bias buffer"` (its bias results led to the two bench repairs below)
+- 16:35 UTC: `make crossings CROSS_RUNS=bias`, with the repaired bias bench
+
+The loop bench at ff_hot_low (`make crossings CROSS_RUNS=loop@ff_hot_low`, about 45 minutes) and the
+controller bench were not run in this pass.
+
+| row | limit | ss_cold | ff_hot_low | ss_rc_low | ff_rc_high |
+|---|---|---|---|---|---|
+| pfd_pulse_min (ps) | ≥ 150 | 306.3 | 237.2 | 307.1 | 187.5 |
+| pfd_dead_zone (ps/ps) | ≥ 0.8 | 1.050 | 1.050 | 1.050 | 1.059 |
+| pfd_updn_skew (ps) | ≤ 10 | 0.85 | 0.12 | 0.36 | 0.47 |
+| pfd_complementary_skew (ps) | ≤ 20 | 7.34 | 8.12 | 5.98 | 4.59 |
+| pump_mismatch (%) | ≤ 5 | 2.22 | 1.19 | 2.07 | 0.98 |
+| pump_code_law (%) | ≤ 10 | 2.95 | 1.80 | 2.82 | 1.64 |
+| pump_leakage (nA) | ≤ 20 | 0.24 | 0.43 | 0.29 | 0.14 |
+| pump_offset (ps) | ≤ 23 | 18.3 | 9.6 | **23.9 (missed)** | 5.6 |
+| divider_at_bound | = 1 | 1 (1424 MHz) | 1 (1735 MHz) | 1 (1610 MHz) | 1 (1668 MHz) |
+| divider_mixed_loads | 0 | 0 | 0 | 0 | 0 |
+| divider_code_taken | = 1 | 1 | 1 | 1 | 1 |
+| range_low (MHz) | ≤ 700 | 374.8 | 633.8 | 633.7 | 406.4 |
+| range_high (MHz) | ≥ 1100 | 1246.7 | 1533.5 | 1447.2 | 1410.9 |
+| band_overlap (MHz) | ≥ 20 | 106.9 | 123.7 | 56.6 | 154.9 |
+| bias_iref_ratio (%) | ≤ 2 | void (0.24) | 0.95 | 0.22 | 0.20 |
+| bias_startup | = 1 | void (1) | 1 | 1 | 1 |
+| vcmon_outside_taps (mV) | ≥ 20 | **void** | 28.6 | 28.6 | 31.0 |
+| duty_low (%) | ≥ 47 | 50.49 | 48.85 | 49.21 | 50.29 |
+| duty_high (%) | ≤ 53 | 51.20 | 48.99 | 49.64 | 50.76 |
+
+The bias bench's run at ss_cold is void, as a comparator output changed more than once (below); the values
+in brackets are what it printed. The divider's frequency in brackets is 1.1 times the ring's bounded maximum
+that the divider bench measured at that crossing; the vco bench's own bound agrees within 0.7 MHz at each (1294.7, 1578.4, 1464.1 and
+1516.4 MHz).
+
+## Findings
+
+The pump's aligned-edge offset misses its 23 ps share of the static phase budget at ss_rc_low (23.9 ps,
+code 15 with vctrl at VC_LO), as it does at the CI corner ss_hot; the pump bench feeds the pump from a fixed
+reference current, so ss_rc_low repeats ss_hot for the pump itself. The rest of the budget has room
+(leakage 0.4 nA of the 20 nA allowed, PFD skew under 1 ps), but the row stands as missed.
+
+Two bias bench faults showed at the crossings and were repaired before the third run. The forcing check took
+the tap's value before the switch closed as its reference, while vctrl still started 0.9 V away. At
+ff_hot_low the open switches leaked about 3 µA from vctrl, then near VDD, into the taps (12.8 mV on the mid
+tap's 4.1 kΩ), so the mid tap read 12.8 mV high, so a vctrl that had settled on its tap was reported 12.8 mV off. The reference is now the tap
+at the end of the run, when no current flows through the switch. At ss_cold the bias came back within 1 %
+of its current 29 cycles (577 ns) after `en` returned, later than the 22 cycles the bench allowed; the
+supply ramp is now 40 cycles and `en` returns 39 cycles before the end. Both times are well inside the
+sequencer's 64-cycle bias wait.
+
+At ss_cold the vc_high comparator of the window monitor changed three times, not once, on one ramp across
+its threshold (high at cycle 37, low at 40, high again, then low on the way down), so the bias bench voids
+its figures there, in all three runs. A 1 pF capacitor on the threshold node, which sits behind 110 kΩ, did
+not change it, nor the thresholds or hysteresis at ss_hot, and was taken out again. The cause is not found
+yet, and the block is listed as not working at this crossing.
+
+The off leakage of the preset switches into vctrl grows to microamperes only when vctrl is near a rail at
+the fast hot corners; inside the control window the bias bench reads at most 0.3 nA.
