@@ -20,7 +20,7 @@ package mapid_pkg;
     localparam int LOCK_WINDOW_LOG2 = 5;
     localparam int COUNT_BITS = 14;
     localparam int PRESET_SETTLE_CYCLES = 32;
-    localparam int BIAS_WAIT_CYCLES = 9600;
+    localparam int BIAS_WAIT_CYCLES = 10800;
 
     // trim: the code is the first for which (2 * (ICP_OFFSET_UNITS + code) + 1) * dc >= TRIM_NUMERATOR_pair
     localparam int ICP_OFFSET_UNITS = 11;
