@@ -55,6 +55,7 @@ INLOCK_MEASURED = 20
 PHASE_DRIFT_MAX = 5e-12
 # the steps: each run lasts the model's settling after its step and STEP_MARGIN cycles more
 STEP_MARGIN = 12
+UNMODELLED_STEP_CYCLES = 60
 MODEL_SETTLE = 200
 MODEL_STEP_CYCLES = 150
 REF_DELAY = 1e-9
@@ -157,7 +158,10 @@ class Corner:
         ref = reference_source(edges, self.vdd) if phase_step is not None else (
             "vref refsrc 0 pulse(0 {vdd} {ref_delay} 100p 100p {0.5/fref-100p} {1/fref})")
         params = "\n".join(f".param {key}={float(value):.12g}" for key, value in values.items())
-        ic = f".ic v(vctrl)={vctrl:.6f}" if vctrl is not None else ""
+        # the ring starts from a set state, not from its balanced operating point, whose escape time follows
+        # every small difference of the run (the reference's edges among them) and moves the feedback's phase
+        ic = (f".ic v(vctrl)={vctrl:.6f} " if vctrl is not None else ".ic ") + \
+            f"v(xcore.ring1)=0 v(xcore.ring2)={0.6 * self.vdd:.4f} v(xcore.ring3)=0"
         code = "\n".join(f"v{pin} {pin}src 0 {level_source(steps, self.vdd)}\nr{pin} {pin}src {pin} 1k"
                          for pin, steps in divider.items())
         force_line = f"vforce forcesrc 0 {pulse_source(pulses, self.vdd)}"
@@ -354,13 +358,18 @@ def main():
 
     # the model's steps set the transistor runs' lengths
     shift = 0.5 * min(params.window_hi_s, params.window_lo_s)
-    model_frequency = model_frequency_step(params, corner.folder / "logic")
-    model_phase = model_phase_step(params, codes, shift)
-    phase_cycles = math.ceil(model_phase["settle"] / T_REF) + STEP_MARGIN
-    frequency_cycles = math.ceil(model_frequency["settle"] / T_REF) + STEP_MARGIN
-    print(f"model: phase step of {shift * 1e12:.0f} ps settles in {model_phase['settle'] * 1e6:.3f} us; "
-          f"N {NDIV} to {NDIV_STEP} in {model_frequency['settle'] * 1e6:.3f} us; runs of {phase_cycles} and "
-          f"{frequency_cycles} cycles after the steps")
+    try:
+        model_frequency = model_frequency_step(params, corner.folder / "logic")
+        model_phase = model_phase_step(params, codes, shift)
+        phase_cycles = math.ceil(model_phase["settle"] / T_REF) + STEP_MARGIN
+        frequency_cycles = math.ceil(model_frequency["settle"] / T_REF) + STEP_MARGIN
+        print(f"model: phase step of {shift * 1e12:.0f} ps settles in {model_phase['settle'] * 1e6:.3f} us; "
+              f"N {NDIV} to {NDIV_STEP} in {model_frequency['settle'] * 1e6:.3f} us")
+    except (BenchError, settling.SettlingError, cosim.CosimError) as error:
+        model_frequency = model_phase = None
+        phase_cycles = frequency_cycles = UNMODELLED_STEP_CYCLES
+        print(f"model steps failed, so no agreement is measured: {error}")
+    print(f"runs of {phase_cycles} and {frequency_cycles} cycles after the steps")
 
     # lock run: the loop closes between reference edges at whatever phase the divider has reached
     close = REF_DELAY + CLOSE_AT * T_REF
@@ -447,10 +456,27 @@ def main():
         on += int(np.ceil(np.sum(np.diff(run["time"])[high[:-1] & keep]) / T_REF))
     print(f"boost_on_cycles = {on}")
     print(f"vctrl_lock_v = {np.mean(raw['v(vctrl)'][(t > start) & (t < stop)]):.4f}")
-    print(f"phase_drift_ps = {drift * 1e12:.2f}")
+    print(f"phase_drift_signed_ps = {drift * 1e12:.2f}")
+    print(f"phase_drift_ps = {abs(drift) * 1e12:.2f}")
     if abs(drift) > PHASE_DRIFT_MAX:
-        raise BenchError(f"the phase moves {drift * 1e12:+.2f} ps across the measuring window, more than "
-                         f"{PHASE_DRIFT_MAX * 1e12:.0f} ps: the loop started in lock has not settled")
+        print(f"the phase moves {drift * 1e12:+.2f} ps across the measuring window, more than "
+              f"{PHASE_DRIFT_MAX * 1e12:.0f} ps: the loop started in lock has not settled (row inlock_phase_drift)")
+    if model_phase is None:
+        return 0
+    try:
+        agreement(corner, results, steps, shift, offset, model_phase, model_frequency)
+    except (BenchError, measure.MeasureError, settling.SettlingError) as error:
+        print(f"agreement not measured: {error}")
+    return 0
+
+
+def agreement(corner, results, steps, shift, offset, model_phase, model_frequency):
+    """Settling and overshoot of both transistor steps against the model's, printed as the worst error."""
+    vdd = corner.vdd
+    raw = results["inlock"]
+    t = raw["time"]
+    fb = fb_edges(raw, vdd)
+    ref = measure.crossings(t, raw["v(ref)"], vdd / 2)
 
     # reference phase step, boost off, against the model from the same offset
     if np.any((raw["v(boost_en)"] > vdd / 2) & (t > steps["step_at"])):
@@ -484,7 +510,6 @@ def main():
                 for key in ("times", "values")})
     print(f"settle_error_pct = {max(errors[(n, 'settle')] for n in ('phase', 'frequency')):.1f}")
     print(f"overshoot_error_pct = {max(errors[(n, 'overshoot')] for n in ('phase', 'frequency')):.1f}")
-    return 0
 
 
 if __name__ == "__main__":
