@@ -11,7 +11,7 @@ LEAVES := pfd cp lf vco_ring vco_v2i outbuf divbuf prescaler23 pcounter bias \
 SCHEMATICS := $(wildcard $(LEAVES:%=cells/%.sch))
 NETLISTS := $(SCHEMATICS:cells/%.sch=build/cells/%.spice)
 
-.PHONY: all netlist logic lock test unit behavioural bench signoff clean
+.PHONY: all netlist logic lock speedup test unit behavioural bench signoff clean
 
 all: netlist logic
 
@@ -51,6 +51,10 @@ bench: all
 # the transistor loop at tt: locks and prints its figures
 lock: all
 	signoff sim $(CONFIG) loop --corner tt
+
+# the loop bench's lock run at tt with boost and with boost held off (outside CI)
+speedup: all
+	signoff sim $(CONFIG) speedup --corner tt
 
 unit: build/logic/boost_fsm_tb.vvp logic-check
 	python3 -m unittest discover -s tests/unit
