@@ -69,7 +69,7 @@ T {1 x 60 fF: top step 16 % (<= 25 %); band 0 at vc_lo 670 MHz at ff_hot, under 
 C {sky130_fd_pr/nfet_01v8.sym} 0 -150 0 0 {name=MS10
 W=2.2
 L=0.15
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -84,7 +84,7 @@ C {lab_pin.sym} 20 -180 0 0 {name=l15 lab=bp10}
 C {lab_pin.sym} -20 -150 0 0 {name=l16 lab=en0}
 C {lab_pin.sym} 20 -120 0 0 {name=l17 lab=vss}
 C {lab_pin.sym} 20 -150 0 0 {name=l18 lab=vss}
-T {1 x 2.2/0.15: R_on*C of a unit 10 ps; 4 fF left when off} 50 -170 0 0 0.2 0.2 {}
+T {1 x 2.2/0.15: R_on*C of a unit 10 ps; 2 fingers about one drain halve the plate's junction (off C)} 50 -170 0 0 0.2 0.2 {}
 C {capa.sym} 150 -150 0 0 {name=CW10 value=2f m=1}
 C {lab_pin.sym} 150 -180 0 0 {name=l19 lab=bp10}
 C {lab_pin.sym} 150 -120 0 0 {name=l20 lab=vss}
@@ -95,7 +95,7 @@ T {2 x 60 fF: top step 16 % (<= 25 %); band 0 at vc_lo 670 MHz at ff_hot, under 
 C {sky130_fd_pr/nfet_01v8.sym} 700 -150 0 0 {name=MS11
 W=2.2
 L=0.15
-nf=1
+nf=2
 mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -110,7 +110,7 @@ C {lab_pin.sym} 720 -180 0 0 {name=l23 lab=bp11}
 C {lab_pin.sym} 680 -150 0 0 {name=l24 lab=en1}
 C {lab_pin.sym} 720 -120 0 0 {name=l25 lab=vss}
 C {lab_pin.sym} 720 -150 0 0 {name=l26 lab=vss}
-T {2 x 2.2/0.15: R_on*C of a unit 10 ps; 4 fF left when off} 750 -170 0 0 0.2 0.2 {}
+T {2 x 2.2/0.15: R_on*C of a unit 10 ps; 2 fingers about one drain halve the plate's junction (off C)} 750 -170 0 0 0.2 0.2 {}
 C {capa.sym} 850 -150 0 0 {name=CW11 value=2f m=1}
 C {lab_pin.sym} 850 -180 0 0 {name=l27 lab=bp11}
 C {lab_pin.sym} 850 -120 0 0 {name=l28 lab=vss}
@@ -121,7 +121,7 @@ T {4 x 60 fF: top step 16 % (<= 25 %); band 0 at vc_lo 670 MHz at ff_hot, under 
 C {sky130_fd_pr/nfet_01v8.sym} 1400 -150 0 0 {name=MS12
 W=2.2
 L=0.15
-nf=1
+nf=2
 mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -136,7 +136,7 @@ C {lab_pin.sym} 1420 -180 0 0 {name=l31 lab=bp12}
 C {lab_pin.sym} 1380 -150 0 0 {name=l32 lab=en2}
 C {lab_pin.sym} 1420 -120 0 0 {name=l33 lab=vss}
 C {lab_pin.sym} 1420 -150 0 0 {name=l34 lab=vss}
-T {4 x 2.2/0.15: R_on*C of a unit 10 ps; 4 fF left when off} 1450 -170 0 0 0.2 0.2 {}
+T {4 x 2.2/0.15: R_on*C of a unit 10 ps; 2 fingers about one drain halve the plate's junction (off C)} 1450 -170 0 0 0.2 0.2 {}
 C {capa.sym} 1550 -150 0 0 {name=CW12 value=2f m=1}
 C {lab_pin.sym} 1550 -180 0 0 {name=l35 lab=bp12}
 C {lab_pin.sym} 1550 -120 0 0 {name=l36 lab=vss}
@@ -193,7 +193,7 @@ T {1 x 60 fF: top step 16 % (<= 25 %); band 0 at vc_lo 670 MHz at ff_hot, under 
 C {sky130_fd_pr/nfet_01v8.sym} 2400 -150 0 0 {name=MS20
 W=2.2
 L=0.15
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -208,7 +208,7 @@ C {lab_pin.sym} 2420 -180 0 0 {name=l51 lab=bp20}
 C {lab_pin.sym} 2380 -150 0 0 {name=l52 lab=en0}
 C {lab_pin.sym} 2420 -120 0 0 {name=l53 lab=vss}
 C {lab_pin.sym} 2420 -150 0 0 {name=l54 lab=vss}
-T {1 x 2.2/0.15: R_on*C of a unit 10 ps; 4 fF left when off} 2450 -170 0 0 0.2 0.2 {}
+T {1 x 2.2/0.15: R_on*C of a unit 10 ps; 2 fingers about one drain halve the plate's junction (off C)} 2450 -170 0 0 0.2 0.2 {}
 C {capa.sym} 2550 -150 0 0 {name=CW20 value=2f m=1}
 C {lab_pin.sym} 2550 -180 0 0 {name=l55 lab=bp20}
 C {lab_pin.sym} 2550 -120 0 0 {name=l56 lab=vss}
@@ -219,7 +219,7 @@ T {2 x 60 fF: top step 16 % (<= 25 %); band 0 at vc_lo 670 MHz at ff_hot, under 
 C {sky130_fd_pr/nfet_01v8.sym} 3100 -150 0 0 {name=MS21
 W=2.2
 L=0.15
-nf=1
+nf=2
 mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -234,7 +234,7 @@ C {lab_pin.sym} 3120 -180 0 0 {name=l59 lab=bp21}
 C {lab_pin.sym} 3080 -150 0 0 {name=l60 lab=en1}
 C {lab_pin.sym} 3120 -120 0 0 {name=l61 lab=vss}
 C {lab_pin.sym} 3120 -150 0 0 {name=l62 lab=vss}
-T {2 x 2.2/0.15: R_on*C of a unit 10 ps; 4 fF left when off} 3150 -170 0 0 0.2 0.2 {}
+T {2 x 2.2/0.15: R_on*C of a unit 10 ps; 2 fingers about one drain halve the plate's junction (off C)} 3150 -170 0 0 0.2 0.2 {}
 C {capa.sym} 3250 -150 0 0 {name=CW21 value=2f m=1}
 C {lab_pin.sym} 3250 -180 0 0 {name=l63 lab=bp21}
 C {lab_pin.sym} 3250 -120 0 0 {name=l64 lab=vss}
@@ -245,7 +245,7 @@ T {4 x 60 fF: top step 16 % (<= 25 %); band 0 at vc_lo 670 MHz at ff_hot, under 
 C {sky130_fd_pr/nfet_01v8.sym} 3800 -150 0 0 {name=MS22
 W=2.2
 L=0.15
-nf=1
+nf=2
 mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -260,7 +260,7 @@ C {lab_pin.sym} 3820 -180 0 0 {name=l67 lab=bp22}
 C {lab_pin.sym} 3780 -150 0 0 {name=l68 lab=en2}
 C {lab_pin.sym} 3820 -120 0 0 {name=l69 lab=vss}
 C {lab_pin.sym} 3820 -150 0 0 {name=l70 lab=vss}
-T {4 x 2.2/0.15: R_on*C of a unit 10 ps; 4 fF left when off} 3850 -170 0 0 0.2 0.2 {}
+T {4 x 2.2/0.15: R_on*C of a unit 10 ps; 2 fingers about one drain halve the plate's junction (off C)} 3850 -170 0 0 0.2 0.2 {}
 C {capa.sym} 3950 -150 0 0 {name=CW22 value=2f m=1}
 C {lab_pin.sym} 3950 -180 0 0 {name=l71 lab=bp22}
 C {lab_pin.sym} 3950 -120 0 0 {name=l72 lab=vss}
@@ -317,7 +317,7 @@ T {1 x 60 fF: top step 16 % (<= 25 %); band 0 at vc_lo 670 MHz at ff_hot, under 
 C {sky130_fd_pr/nfet_01v8.sym} 4800 -150 0 0 {name=MS30
 W=2.2
 L=0.15
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -332,7 +332,7 @@ C {lab_pin.sym} 4820 -180 0 0 {name=l87 lab=bp30}
 C {lab_pin.sym} 4780 -150 0 0 {name=l88 lab=en0}
 C {lab_pin.sym} 4820 -120 0 0 {name=l89 lab=vss}
 C {lab_pin.sym} 4820 -150 0 0 {name=l90 lab=vss}
-T {1 x 2.2/0.15: R_on*C of a unit 10 ps; 4 fF left when off} 4850 -170 0 0 0.2 0.2 {}
+T {1 x 2.2/0.15: R_on*C of a unit 10 ps; 2 fingers about one drain halve the plate's junction (off C)} 4850 -170 0 0 0.2 0.2 {}
 C {capa.sym} 4950 -150 0 0 {name=CW30 value=2f m=1}
 C {lab_pin.sym} 4950 -180 0 0 {name=l91 lab=bp30}
 C {lab_pin.sym} 4950 -120 0 0 {name=l92 lab=vss}
@@ -343,7 +343,7 @@ T {2 x 60 fF: top step 16 % (<= 25 %); band 0 at vc_lo 670 MHz at ff_hot, under 
 C {sky130_fd_pr/nfet_01v8.sym} 5500 -150 0 0 {name=MS31
 W=2.2
 L=0.15
-nf=1
+nf=2
 mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -358,7 +358,7 @@ C {lab_pin.sym} 5520 -180 0 0 {name=l95 lab=bp31}
 C {lab_pin.sym} 5480 -150 0 0 {name=l96 lab=en1}
 C {lab_pin.sym} 5520 -120 0 0 {name=l97 lab=vss}
 C {lab_pin.sym} 5520 -150 0 0 {name=l98 lab=vss}
-T {2 x 2.2/0.15: R_on*C of a unit 10 ps; 4 fF left when off} 5550 -170 0 0 0.2 0.2 {}
+T {2 x 2.2/0.15: R_on*C of a unit 10 ps; 2 fingers about one drain halve the plate's junction (off C)} 5550 -170 0 0 0.2 0.2 {}
 C {capa.sym} 5650 -150 0 0 {name=CW31 value=2f m=1}
 C {lab_pin.sym} 5650 -180 0 0 {name=l99 lab=bp31}
 C {lab_pin.sym} 5650 -120 0 0 {name=l100 lab=vss}
@@ -369,7 +369,7 @@ T {4 x 60 fF: top step 16 % (<= 25 %); band 0 at vc_lo 670 MHz at ff_hot, under 
 C {sky130_fd_pr/nfet_01v8.sym} 6200 -150 0 0 {name=MS32
 W=2.2
 L=0.15
-nf=1
+nf=2
 mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -384,7 +384,7 @@ C {lab_pin.sym} 6220 -180 0 0 {name=l103 lab=bp32}
 C {lab_pin.sym} 6180 -150 0 0 {name=l104 lab=en2}
 C {lab_pin.sym} 6220 -120 0 0 {name=l105 lab=vss}
 C {lab_pin.sym} 6220 -150 0 0 {name=l106 lab=vss}
-T {4 x 2.2/0.15: R_on*C of a unit 10 ps; 4 fF left when off} 6250 -170 0 0 0.2 0.2 {}
+T {4 x 2.2/0.15: R_on*C of a unit 10 ps; 2 fingers about one drain halve the plate's junction (off C)} 6250 -170 0 0 0.2 0.2 {}
 C {capa.sym} 6350 -150 0 0 {name=CW32 value=2f m=1}
 C {lab_pin.sym} 6350 -180 0 0 {name=l107 lab=bp32}
 C {lab_pin.sym} 6350 -120 0 0 {name=l108 lab=vss}
@@ -532,3 +532,174 @@ C {capa.sym} 3320 300 0 0 {name=CX7 value=5f m=1}
 C {lab_pin.sym} 3320 270 0 0 {name=l149 lab=en2}
 C {lab_pin.sym} 3320 330 0 0 {name=l150 lab=vss}
 T {wire loads: ictl and the enable lines run to three stages (5 fF); band lines 2 fF} 2600 220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -150 0 0 {name=MK10
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 320 -120 0 0 {name=l200 lab=bp10}
+C {lab_pin.sym} 280 -150 0 0 {name=l201 lab=en0}
+C {lab_pin.sym} 320 -180 0 0 {name=l202 lab=ictl}
+C {lab_pin.sym} 320 -150 0 0 {name=l203 lab=vdd}
+T {plate keeper 0.42/0.15, least size: on only while the switch is off; holds the plate near ictl (10-27 kohm over the corners: tau 0.6-1.8 ns on C, 2.5-7 ns on 4C) so the drain junction stays reversed and no longer pumps the plate; well at vdd} 350 -130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -150 0 0 {name=MK11
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1020 -120 0 0 {name=l204 lab=bp11}
+C {lab_pin.sym} 980 -150 0 0 {name=l205 lab=en1}
+C {lab_pin.sym} 1020 -180 0 0 {name=l206 lab=ictl}
+C {lab_pin.sym} 1020 -150 0 0 {name=l207 lab=vdd}
+T {plate keeper 0.42/0.15, least size: on only while the switch is off; holds the plate near ictl (10-27 kohm over the corners: tau 0.6-1.8 ns on C, 2.5-7 ns on 4C) so the drain junction stays reversed and no longer pumps the plate; well at vdd} 1050 -130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 -150 0 0 {name=MK12
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1720 -120 0 0 {name=l208 lab=bp12}
+C {lab_pin.sym} 1680 -150 0 0 {name=l209 lab=en2}
+C {lab_pin.sym} 1720 -180 0 0 {name=l210 lab=ictl}
+C {lab_pin.sym} 1720 -150 0 0 {name=l211 lab=vdd}
+T {plate keeper 0.42/0.15, least size: on only while the switch is off; holds the plate near ictl (10-27 kohm over the corners: tau 0.6-1.8 ns on C, 2.5-7 ns on 4C) so the drain junction stays reversed and no longer pumps the plate; well at vdd} 1750 -130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2700 -150 0 0 {name=MK20
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2720 -120 0 0 {name=l212 lab=bp20}
+C {lab_pin.sym} 2680 -150 0 0 {name=l213 lab=en0}
+C {lab_pin.sym} 2720 -180 0 0 {name=l214 lab=ictl}
+C {lab_pin.sym} 2720 -150 0 0 {name=l215 lab=vdd}
+T {plate keeper 0.42/0.15, least size: on only while the switch is off; holds the plate near ictl (10-27 kohm over the corners: tau 0.6-1.8 ns on C, 2.5-7 ns on 4C) so the drain junction stays reversed and no longer pumps the plate; well at vdd} 2750 -130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3400 -150 0 0 {name=MK21
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 3420 -120 0 0 {name=l216 lab=bp21}
+C {lab_pin.sym} 3380 -150 0 0 {name=l217 lab=en1}
+C {lab_pin.sym} 3420 -180 0 0 {name=l218 lab=ictl}
+C {lab_pin.sym} 3420 -150 0 0 {name=l219 lab=vdd}
+T {plate keeper 0.42/0.15, least size: on only while the switch is off; holds the plate near ictl (10-27 kohm over the corners: tau 0.6-1.8 ns on C, 2.5-7 ns on 4C) so the drain junction stays reversed and no longer pumps the plate; well at vdd} 3450 -130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4100 -150 0 0 {name=MK22
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 4120 -120 0 0 {name=l220 lab=bp22}
+C {lab_pin.sym} 4080 -150 0 0 {name=l221 lab=en2}
+C {lab_pin.sym} 4120 -180 0 0 {name=l222 lab=ictl}
+C {lab_pin.sym} 4120 -150 0 0 {name=l223 lab=vdd}
+T {plate keeper 0.42/0.15, least size: on only while the switch is off; holds the plate near ictl (10-27 kohm over the corners: tau 0.6-1.8 ns on C, 2.5-7 ns on 4C) so the drain junction stays reversed and no longer pumps the plate; well at vdd} 4150 -130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 5100 -150 0 0 {name=MK30
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 5120 -120 0 0 {name=l224 lab=bp30}
+C {lab_pin.sym} 5080 -150 0 0 {name=l225 lab=en0}
+C {lab_pin.sym} 5120 -180 0 0 {name=l226 lab=ictl}
+C {lab_pin.sym} 5120 -150 0 0 {name=l227 lab=vdd}
+T {plate keeper 0.42/0.15, least size: on only while the switch is off; holds the plate near ictl (10-27 kohm over the corners: tau 0.6-1.8 ns on C, 2.5-7 ns on 4C) so the drain junction stays reversed and no longer pumps the plate; well at vdd} 5150 -130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 5800 -150 0 0 {name=MK31
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 5820 -120 0 0 {name=l228 lab=bp31}
+C {lab_pin.sym} 5780 -150 0 0 {name=l229 lab=en1}
+C {lab_pin.sym} 5820 -180 0 0 {name=l230 lab=ictl}
+C {lab_pin.sym} 5820 -150 0 0 {name=l231 lab=vdd}
+T {plate keeper 0.42/0.15, least size: on only while the switch is off; holds the plate near ictl (10-27 kohm over the corners: tau 0.6-1.8 ns on C, 2.5-7 ns on 4C) so the drain junction stays reversed and no longer pumps the plate; well at vdd} 5850 -130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 6500 -150 0 0 {name=MK32
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 6520 -120 0 0 {name=l232 lab=bp32}
+C {lab_pin.sym} 6480 -150 0 0 {name=l233 lab=en2}
+C {lab_pin.sym} 6520 -180 0 0 {name=l234 lab=ictl}
+C {lab_pin.sym} 6520 -150 0 0 {name=l235 lab=vdd}
+T {plate keeper 0.42/0.15, least size: on only while the switch is off; holds the plate near ictl (10-27 kohm over the corners: tau 0.6-1.8 ns on C, 2.5-7 ns on 4C) so the drain junction stays reversed and no longer pumps the plate; well at vdd} 6550 -130 0 0 0.2 0.2 {}
