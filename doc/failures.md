@@ -113,12 +113,72 @@ Each note gives what failed, the cause and the fix, block by block, in the order
 - **The oscillator drifts for microseconds from its operating point.** With the pump off, the output rose
   0.2 MHz a cycle at first and was still rising after 12 cycles (ss_hot, band 7). The bank's bottom plates behind
   off switches float on the switch's drain junction, which rectifies their swing and pumps them up by 50 mV in
-  8 cycles; the loop then tracks the drift.
+  8 cycles; the loop then tracks the drift. A least-size pfet from `ictl`, gated by the switch's enable, holds
+  each off plate near the ring supply (τ at most 7 ns): the drift from the third 20 ns window on is at most
+  8.6 kHz a window at ss_hot and 10.3 kHz at tt (`benches/vco_startup.sp`), and the reversed junction raises the
+  top band at ss_hot by 19 MHz. The bank switches are folded into two fingers, which halves the drain on the
+  plate (9.6 MHz more).
+- **The feedback started 820 ps from the reference it was aligned to.** The ring started from its balanced
+  operating point, and the time it took to leave it followed every small difference of the run, the reference's
+  edges among them, so a run with the reference moved put the feedback elsewhere. The ring starts from a set state
+  (`.ic` on its three nodes): two runs with the reference 8.7 ns apart put the feedback within 0.3 ps.
+- **The doubled bank unit is no longer caught.** With the plate keepers and folded switches the least overlap
+  with every bank capacitor doubled reads 22.0 MHz at ss_hot, above the 20 MHz limit, so the planted fault
+  bank_step_wide escapes band_overlap. It stays in and is listed; a second fault, the 4C capacitor made 6C
+  (bank_top_step_wide), fails band_overlap at −26.2 MHz.
+- **Boost slows the lock it should speed up.** With boost the model locks in 1.08 µs after N 22 to 21 at tt and in
+  0.88 µs without (transistors from the lock deck: 1.113 and 0.913 µs). The boost's proportional current enters
+  vctrl like more pump current, so ω_n rises 1.49 times but ζ rises from 0.80 to 1.19 with it, and the derivative
+  adds more: one closed-loop pole sits near the filter zero 1/(R·C1) (270 ns), the loop creeps on that tail and
+  is released about 4 MHz low, and the hand-over bump adds 35 cycles. Not mended yet: the model gives 1.52 times
+  with R shunted to 0.67·R while boost is on, and 2.0 with R/2, kp 3 and a 300 ns slewed release.
 - **Loop bench hung in a folder with capitals in its path.** A CI run in a clone under `/tmp/ciclone.uRm2` left
   two of eight counting runs at each corner asleep for 20 minutes, and the other six ran to the end without the
   boost FSM. ngspice lower-cases the path given to d_cosim, so Icarus could not open the compiled FSM, and
   ngspice then either waited for ever or ran on. Each run folder now holds its own copy under a lower-case name,
   and the bench stops every run as soon as a log reports that the FSM could not be opened.
+
+## Controller, corners
+
+- **Window off centre, +1.19/−0.88 ns at tt.** The filter's dn switch was driven through the inverter and up's
+  through the pass gate, so dn's tail opened a gap at every pulse start (about 80 ps of extra dn charge a cycle),
+  and the threshold amplifier's native follower unbalanced its mirror (up to 8 mV at ff_hot). Both filter
+  switches are driven through the pass gate, the threshold amplifier has two stages, and its tail and ladder run on
+  I_CP/8 from `icopy`: +0.998/−0.986 ns at tt, centred within 0.025 ns at every corner.
+- **Window 1.5 ns at ff_hot.** ctrl_pd's gain falls 37 % from tt to ff_hot while the filter's is unchanged, so
+  the boost is about 30 % weak there and the window wide. Not mended yet: more degeneration in ctrl_pd changes the
+  controller's gains.
+- **Start failure at ff, 1.71 V, 125 °C ("trouble with node kd0").** res_xhigh_po's model turns negative across
+  a very large voltage, and the derivative resistor was the only DC path of its node, so the operating point found
+  a false solution (1.8·10⁹ V). The resistor is res_high_po of the same value; the same loop deck runs (889 MHz
+  at VC_LO).
+- **Controller bench voided at ff_hot.** res_xhigh_po's out-of-range error in the first operating-point step.
+  The controller decks set `noopiter`.
+- **comp_hi high at lock under mismatch.** ctrl_pd's output offset is 1 to 2 ns of error under mismatch (nine of
+  ten seeds); larger tails or sinks moved it less than 30 %. Not mended yet.
+- **vcmon thresholds on the presets (R2-2).** The comparators compared vctrl with the taps themselves. Ratiometric
+  dividers put each threshold 0.017·VDD outside its tap (28.6 to 31.0 mV at the four corners).
+- **vcmon chatter at ss, −40 °C.** The vc_high comparator changes three times on one ramp across its threshold at
+  that crossing. Not found yet.
+
+## Benches
+
+- **Coarser charge steps in the pump bench.** A 25 ps step moved the offset from 6 to 25 ps and the gain from 1.06
+  to 0.81. The net charge is a few percent of two 250 ps pulses, so the charge run keeps 5 ps steps and the bench
+  is shorter by fewer points instead.
+- **Bias bench compliance search empty at ff.** The ramp started above the pin voltage minus 50 mV; it starts at
+  0.3·VDD.
+- **Bias forcing read 12.8 mV off at ff, 1.71 V, 125 °C.** The reference was the tap before the switch closed,
+  while open switches leaked about 3 µA into it; the reference is the tap at the end of the run.
+- **Divider checked at a fixed 2.0 GHz.** The ff_cold bound plus 10 % is 2.1 GHz. The bench measures the ring's
+  bound at its corner and divides at 1.1 times that.
+- **Model bench failed at every corner after a port change.** `ctrl_wincomp` gained `icopy` and the model's
+  controller deck kept the old instance.
+- **Model's comparator thresholds.** The latch inputs had not settled within five-cycle levels (a 60 to 130 ns
+  lag of the preamp). The strobed inputs are fitted as a first-order lag of a straight line in the error over the
+  whole staircase.
+- **Bandwidth 3.07 MHz at ff_cold, N = 14.** The loop locks near 0.72 V on the bottom band, where the trim's two
+  presets misjudge the gain at the lock point. Not mended yet.
 
 ## Logic (`mapid_ctrl`)
 
