@@ -137,6 +137,36 @@ end
 """
 
 
+# one pump run and its measures, for each code and for each side of the window
+PUMP_RUN = """  reset
+  tran 40p $&tstop 0 40p
+  let vh = 0.5*v(vpfd)[0]
+  let iup = -1
+  let idn = 1
+  let ilk = 1
+  let u1 = t0 + 2*per + 1e-9
+  let u2 = t0 + 2*per + 4.5e-9
+  let d1 = t0 + 3*per - 4e-9
+  let d2 = t0 + 3*per - 0.5e-9
+  let l1 = t0 + 5*per - 15e-9
+  let l2 = t0 + 5*per + 5e-9
+  meas tran iup avg i(vc) from=$&u1 to=$&u2 > /dev/null
+  meas tran idn avg i(vc) from=$&d1 to=$&d2 > /dev/null
+  meas tran ilk avg i(vc) from=$&l1 to=$&l2 > /dev/null
+  let a1 = t0 + per - 2e-9
+  let a2 = t0 + 2*per - 2e-9
+  let icy = 1
+  meas tran icy avg i(vicd) from=$&a1 to=$&a2 > /dev/null
+  let wup = -1
+  let wdn = -1
+  let dly = -1
+  meas tran wup trig v(up) val=$&vh rise=2 targ v(up) val=$&vh fall=2 > /dev/null
+  meas tran wdn trig v(dn) val=$&vh rise=2 targ v(dn) val=$&vh fall=2 > /dev/null
+  meas tran dly trig v(ref) val=$&vh rise=2 targ v(up) val=$&vh rise=2 > /dev/null
+  echo "pump code $c share $r up $&iup dn $&idn leak $&ilk wup $&wup wdn $&wdn delay $&dly icopy $&icy"
+  destroy all
+"""
+
 PUMP_DECK = """MAPID model: pump currents, mismatch, leakage, PFD reset width and delay, loop filter
 * ref and fb through 300 ohm with 80 ps edges; cycles 0-1 aligned, 2 ref leads 5 ns, 3 fb leads 5 ns,
 * 4-5 aligned with cp_en low; vctrl held at a share of vdd; iref from the bias block; each code at VC_MID,
@@ -181,66 +211,12 @@ set r = @MID@
 alterparam vcr = @MID@
 foreach c @CODES@
   alterparam code = $c
-  reset
-  tran 40p $&tstop 0 40p
-  let vh = 0.5*v(vpfd)[0]
-  let iup = -1
-  let idn = 1
-  let ilk = 1
-  let u1 = t0 + 2*per + 1e-9
-  let u2 = t0 + 2*per + 4.5e-9
-  let d1 = t0 + 3*per - 4e-9
-  let d2 = t0 + 3*per - 0.5e-9
-  let l1 = t0 + 5*per - 15e-9
-  let l2 = t0 + 5*per + 5e-9
-  meas tran iup avg i(vc) from=$&u1 to=$&u2 > /dev/null
-  meas tran idn avg i(vc) from=$&d1 to=$&d2 > /dev/null
-  meas tran ilk avg i(vc) from=$&l1 to=$&l2 > /dev/null
-  let a1 = t0 + per - 2e-9
-  let a2 = t0 + 2*per - 2e-9
-  let icy = 1
-  meas tran icy avg i(vicd) from=$&a1 to=$&a2 > /dev/null
-  let wup = -1
-  let wdn = -1
-  let dly = -1
-  meas tran wup trig v(up) val=$&vh rise=2 targ v(up) val=$&vh fall=2 > /dev/null
-  meas tran wdn trig v(dn) val=$&vh rise=2 targ v(dn) val=$&vh fall=2 > /dev/null
-  meas tran dly trig v(ref) val=$&vh rise=2 targ v(up) val=$&vh rise=2 > /dev/null
-  echo "pump code $c share $r up $&iup dn $&idn leak $&ilk wup $&wup wdn $&wdn delay $&dly icopy $&icy"
-  destroy all
-end
+@PUMP_RUN@end
 set c = @CODE@
 alterparam code = @CODE@
 foreach r @SIDES@
   alterparam vcr = $r
-  reset
-  tran 40p $&tstop 0 40p
-  let vh = 0.5*v(vpfd)[0]
-  let iup = -1
-  let idn = 1
-  let ilk = 1
-  let u1 = t0 + 2*per + 1e-9
-  let u2 = t0 + 2*per + 4.5e-9
-  let d1 = t0 + 3*per - 4e-9
-  let d2 = t0 + 3*per - 0.5e-9
-  let l1 = t0 + 5*per - 15e-9
-  let l2 = t0 + 5*per + 5e-9
-  meas tran iup avg i(vc) from=$&u1 to=$&u2 > /dev/null
-  meas tran idn avg i(vc) from=$&d1 to=$&d2 > /dev/null
-  meas tran ilk avg i(vc) from=$&l1 to=$&l2 > /dev/null
-  let a1 = t0 + per - 2e-9
-  let a2 = t0 + 2*per - 2e-9
-  let icy = 1
-  meas tran icy avg i(vicd) from=$&a1 to=$&a2 > /dev/null
-  let wup = -1
-  let wdn = -1
-  let dly = -1
-  meas tran wup trig v(up) val=$&vh rise=2 targ v(up) val=$&vh fall=2 > /dev/null
-  meas tran wdn trig v(dn) val=$&vh rise=2 targ v(dn) val=$&vh fall=2 > /dev/null
-  meas tran dly trig v(ref) val=$&vh rise=2 targ v(up) val=$&vh rise=2 > /dev/null
-  echo "pump code $c share $r up $&iup dn $&idn leak $&ilk wup $&wup wdn $&wdn delay $&dly icopy $&icy"
-  destroy all
-end
+@PUMP_RUN@end
 reset
 ac dec 1 1k 100meg
 let ylf = -i(vlf)
@@ -377,7 +353,7 @@ def run_decks(folders):
 
 def write_all(folder, header, netlist):
     folder = Path(folder)
-    pump = PUMP_DECK
+    pump = PUMP_DECK.replace("@PUMP_RUN@", PUMP_RUN)
     for key, value in (("@T0@", f"{T0:.6g}"), ("@TREF@", f"{T_REF:.6g}"), ("@FBPWL@", pump_fb_pwl()),
                        ("@TOFF@", f"{T0 + 4 * T_REF - 5e-9:.6g}"), ("@CODES@", " ".join(map(str, PUMP_CODES))),
                        ("@MID@", f"{constants.TAPS['mid']}"), ("@CODE@", str(PUMP_MIDDLE_CODE)),
