@@ -28,6 +28,8 @@ First round
        level-shifted V-I input; trim on the slope that brackets the target.
      - Built: rows bandwidth_low, bandwidth_high and peaking (bench ``model``); the ratiometric ``iref``
        (bench ``bias``, row bias_iref_ratio); the LVT input (bench ``vco``, ``kvco_slope_ratio_pct``).
+       Missed in the CI run of 2026-12-22: bandwidth_high at ff_cold, N = 14 (3.07 MHz), and bias_iref_ratio at
+       ff_hot (3.5 %).
    * - DR-2
      - A comparator strobed at the reference edge reads the filtered error at 0.1 to 3.9 times its mean, so the
        boost toggles in lock.
@@ -41,7 +43,7 @@ First round
      - medium
      - Windows 0.75 to 2 ns, offset at most 0.2 ns, a preamp, offsets from a fixed-seed mismatch run.
      - Built: bench ``controller_lock``, row controller_lock_mismatch (fixed-seed samples at ±120 ps, comp_hi
-       low in each).
+       low in each). Missed: comp_hi reads high in nine of ten seeds (ctrl_pd's offset under mismatch).
    * - DR-4
      - Controller current while the logic counts moves the forced vctrl by up to 0.25 V.
      - high
@@ -94,7 +96,8 @@ First round
      - medium
      - Boost held 16 cycles after each acquisition event, default window 1 ns, the model carries the step.
      - Built: rows lock_time and lock_speedup (bench ``model``), row model_overshoot_agreement (bench
-       ``loop``).
+       ``loop``). lock_time is met (1.42 µs at ss_hot); lock_speedup (0.80 to 0.84) and the overshoot agreement
+       (36 to 53 %) are missed.
    * - DR-14
      - The transistor loop bench exceeds the CI budget.
      - medium
@@ -166,8 +169,8 @@ Revised plan
      - high
      - The frequency step is the lock_time row's event: a one-step N change within the band, its NDIV write
        forcing boost on, from the settled in-lock state; overshoot in % of the step.
-     - Built: bench ``loop``, run ``nstep`` (N 22 to 21), rows model_settling_agreement and
-       model_overshoot_agreement.
+     - Built: bench ``loop``, run ``nstep`` (N 22 to 21), rows model_settling_agreement (met, at most
+       12.1 %) and model_overshoot_agreement (missed: the model's overshoot is about half the transistors').
    * - RV-2
      - A 1 ns phase step engages boost for one sign only at tt (window +1.19/−0.88 ns), and a model with its own
        FSM or seeded offsets takes another path than the transistors.
@@ -189,12 +192,14 @@ Revised plan
      - high
      - The V-I repair raises the slow corner's top to at least 15 % over 1100 MHz on the schematic with stated
        wire loads; the drawn ring re-centres the bank and moves bank_step_wide to the layout script.
-     - Built: row range_high and fault bank_step_wide (bench ``vco``). Planned: ring_range_high and
-       bank_strap_open with the drawn ring.
+     - Built: row range_high (1232.5 MHz at ss_hot, 12 % over 1100 MHz, short of the 15 % wanted) and the
+       faults bank_step_wide (which the wider overlap no longer catches) and bank_top_step_wide (caught), bench
+       ``vco``. Planned: ring_range_high and bank_strap_open with the drawn ring.
    * - RV-5
      - The CI budget does not close: the long loop runs fill 8 cores for about 45 minutes and each bench
        measures the blocks again.
      - medium
      - Block measurements at most 3 minutes a corner; the settled start pays for the steps; the extracted
        ring's speed measured before it enters CI; the README gives each long bench's share.
-     - Built: ``.ci/run`` wall time and core-minutes in the README.
+     - Built: ``.ci/run`` prints its wall time and core-minutes; the README gives them. Missed: 97 minutes on
+       8 cores in the CI run of 2026-12-22, over the 75-minute budget.
