@@ -84,10 +84,10 @@ read while the reference is stopped.
 ## Start-up sequence
 
 Setting CTRL.enable raises `en` and starts the bias wait. The wait must be longer than the settling of the V-I
-base filter after the bias starts. That settling, about 160 µs as measured on the oscillator, is the constant
-`VI_SETTLING_S` in `model/constants.py`, and the wait `BIAS_WAIT_CYCLES` is 1.2 times it (9600 reference
-cycles). When the oscillator designer measures a new settling time, only `VI_SETTLING_S` changes and the package
-is generated again.
+base filter after the bias starts. That settling, 179.8 µs at ss_hot, the worst of the four corners (bench
+`vco_settle`: from the enable edge to the ring's current within 0.5 % of its final value), is the constant
+`VI_SETTLING_S` (180 µs) in `model/constants.py`, and the wait `BIAS_WAIT_CYCLES` is 1.2 times it (10 800
+reference cycles). A new measured settling changes only `VI_SETTLING_S`, and the package is generated again.
 
 After the wait, the band search runs (or, with CTRL.forced_band, the trim of the band in BAND), then the trim,
 and the loop closes: `vcsel` returns to 0, `cp_en` rises, boost is forced on and held for 16 cycles, and the
