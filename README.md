@@ -128,6 +128,8 @@ bandwidth at ff_cold for N = 14, the controller's window at ff_hot and under mis
 ss_hot for N = 18 and 20, and the parts that come later (noise bench, drawn ring, flow, integration kit,
 datasheet).
 
-`make lock` exits non-zero while model_overshoot_agreement is missed at tt (50.9 %). `make speedup` was not run
-in this session; the lock deck's pair measured before this design (2026-12-22, band 6, code 7) gave 1.113 µs with
-boost and 0.913 µs without.
+`make lock` exits non-zero while model_overshoot_agreement is missed at tt (50.9 %). `make speedup`, run on
+2026-12-22 on a clean clone of commit 5c9abc3 (run folders `boost` and `plain` under
+`build/signoff/mapid.sim.speedup/spec/speedup/tt`), locks the transistor loop from the same presets (band 6,
+code 6, start +52.7 MHz and +1.6 ns) in 1.053 µs with boost and in 0.873 µs with boost held off: a speed-up of
+0.83, where the specification's boosted damping and natural frequency should give about 1.9.
