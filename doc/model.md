@@ -126,6 +126,10 @@ blocks, 4.3 to 4.6 minutes a corner, 18 co-simulations of the logic of them. The
 all three taps for every code (3.4 minutes of one core for the decks); the tt run of 16:37 with the shorter
 pump deck above gives the same figures.
 
+These runs predate the last controller and ring changes. The clean-clone CI run of commit ea2d4f4 on the same
+day, with those changes, gave as worst figures bandwidth 2.16 to 3.07 MHz (ff_cold, N = 14, missed), peaking
+2.58 dB, lock 1.42 µs (ss_hot) and a speed-up of 0.80 to 0.84 (missed); the README's table holds them.
+
 | corner | bw_min_mhz | bw_max_mhz | peaking_max_db | lock_time_us | lock_time_boost_off_us | lock_speedup |
 |---|---|---|---|---|---|---|
 | tt | 2.308 | 2.402 | 2.080 | 1.120 | 0.920 | 0.803 |
