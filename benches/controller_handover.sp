@@ -21,10 +21,10 @@ vkeep keeps 0 {vdd}
 rkeep keeps bst_k 1k
 
 xv_r vpd vcm bst_r icopy vc_r vdd 0 ctrl_vi
-xlf_r vc_r 0 lf
+xlf_r vc_r bst_r vdd 0 lf
 cw_r vc_r 0 5f
 xv_k vpd vcm bst_k icopy vc_k vdd 0 ctrl_vi
-xlf_k vc_k 0 lf
+xlf_k vc_k bst_k vdd 0 lf
 cw_k vc_k 0 5f
 .ic v(vc_r)={vcmf*vdd} v(vc_k)={vcmf*vdd} v(xlf_r.nc)={vcmf*vdd} v(xlf_k.nc)={vcmf*vdd} v(xlf_r.nr)={vcmf*vdd} v(xlf_k.nr)={vcmf*vdd}
 

@@ -8,7 +8,7 @@ MAPID dump bench: the pump's vdum against vctrl with the controller at full curr
 xbias en vbn vbp iref vc_lo vc_t1 vc_mid vc_t2 vc_hi vdd 0 bias
 xpfd ref fb up upb dn dnb vdd 0 pfd
 xcp up upb dn dnb icp3 icp2 icp1 icp0 iref cp_en vctrl vdum icopy vdd 0 cp
-xlf vctrl 0 lf
+xlf vctrl boost_en vdd 0 lf
 xvi vpd vc_mid boost_en icopy vctrl vdd 0 ctrl_vi
 cup up 0 10f
 cdn dn 0 10f

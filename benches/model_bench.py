@@ -135,7 +135,8 @@ def main():
     except KeyError:
         raise BenchError("SIGNOFF_DIR is not set: run this bench through signoff") from None
     params = measure(folder)
-    print(f"blocks ({params.corner}, vdd {params.vdd:.3f} V): R {params.r_ohm / 1e3:.2f} kohm, "
+    print(f"blocks ({params.corner}, vdd {params.vdd:.3f} V): R {params.r_ohm / 1e3:.2f} kohm "
+          f"({min(params.r_boost_ohm) / 1e3:.2f} to {max(params.r_boost_ohm) / 1e3:.2f} kohm with boost on), "
           f"C1 {params.c1_f * 1e12:.2f} pF, C2 {params.c2_f * 1e12:.3f} pF, pump code 7 at VC_MID "
           f"{params.icp(7, params.taps['mid'] * params.vdd) * 1e6:.2f} uA (copy x4 {params.icopy(7) * 1e6:.2f} uA), leakage {params.leak_a * 1e9:.2f} nA, reset pulse "
           f"{params.t_reset_s * 1e12:.0f} ps")

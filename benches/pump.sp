@@ -64,7 +64,8 @@ xmc icd icopy 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 p
 vicd icd 0 {0.5*vdd}
 
 * loop filter on its own node, for the AC check
-xlf vlf 0 lf
+vlfsup vlfsup 0 {vdd}
+xlf vlf 0 vlfsup 0 lf
 vlf vlf 0 dc {0.4722*vdd} ac 1
 
 .option method=trap

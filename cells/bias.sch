@@ -146,13 +146,13 @@ C {lab_pin.sym} 1300 570 0 0 {name=l82 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1260 600 0 0 {name=l83 sig_type=std_logic lab=va}
 C {lab_pin.sym} 1300 630 0 0 {name=l84 sig_type=std_logic lab=da}
 C {lab_pin.sym} 1300 600 0 0 {name=l85 sig_type=std_logic lab=vdd}
-T {lvt 16/4: input near 0.4 v, gain and low offset} 1320 640 0 0 0.2 0.2 {}
+T {lvt 16/4: input near 0.6 v, gain and low offset} 1320 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 600 0 0 {name=M15 W=16 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1620 570 0 0 {name=l86 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 1580 600 0 0 {name=l87 sig_type=std_logic lab=vc_lo}
+C {lab_pin.sym} 1580 600 0 0 {name=l87 sig_type=std_logic lab=vreg}
 C {lab_pin.sym} 1620 630 0 0 {name=l88 sig_type=std_logic lab=g}
 C {lab_pin.sym} 1620 600 0 0 {name=l89 sig_type=std_logic lab=vdd}
-T {matches m14} 1640 640 0 0 0.2 0.2 {}
+T {matches m14; vreg = vdd/3 keeps the tail 0.28 v above g at ff, 1.98 v, 125 c (at vc_lo m15 left saturation)} 1640 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=M16 W=8 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 770 0 0 {name=l90 sig_type=std_logic lab=da}
 C {lab_pin.sym} -20 800 0 0 {name=l91 sig_type=std_logic lab=da}
@@ -203,7 +203,7 @@ C {sky130_fd_pr/res_high_po.sym} 640 1000 0 0 {name=R2 W=1.41 L=42.3 model=res_h
 C {lab_pin.sym} 640 970 0 0 {name=l120 sig_type=std_logic lab=va}
 C {lab_pin.sym} 640 1030 0 0 {name=l121 sig_type=std_logic lab=ri1}
 C {lab_pin.sym} 620 1000 0 0 {name=l122 sig_type=std_logic lab=vss}
-T {r_i 4 x 10k: 10 ua at vc_lo = 0.4 v} 680 1040 0 0 0.2 0.2 {}
+T {r_i 6 x 10k: 10 ua at vreg = 0.6 v} 680 1040 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 960 1000 0 0 {name=R3 W=1.41 L=42.3 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 960 970 0 0 {name=l123 sig_type=std_logic lab=ri1}
 C {lab_pin.sym} 960 1030 0 0 {name=l124 sig_type=std_logic lab=ri2}
@@ -216,7 +216,7 @@ C {lab_pin.sym} 1260 1000 0 0 {name=l128 sig_type=std_logic lab=vss}
 T {r_i unit} 1320 1040 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1600 1000 0 0 {name=R5 W=1.41 L=42.3 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1600 970 0 0 {name=l129 sig_type=std_logic lab=ri3}
-C {lab_pin.sym} 1600 1030 0 0 {name=l130 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1600 1030 0 0 {name=l130 sig_type=std_logic lab=ri4}
 C {lab_pin.sym} 1580 1000 0 0 {name=l131 sig_type=std_logic lab=vss}
 T {r_i unit} 1640 1040 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 1200 0 0 {name=R6 W=2.85 L=3.2 model=res_high_po spiceprefix=X mult=1}
@@ -336,11 +336,11 @@ C {lab_pin.sym} 1260 1800 0 0 {name=l200 sig_type=std_logic lab=vss}
 T {ladder unit} 1320 1840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1600 1800 0 0 {name=R29 W=2.85 L=3.2 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1600 1770 0 0 {name=l201 sig_type=std_logic lab=lad13}
-C {lab_pin.sym} 1600 1830 0 0 {name=l202 sig_type=std_logic lab=lad12}
+C {lab_pin.sym} 1600 1830 0 0 {name=l202 sig_type=std_logic lab=vreg}
 C {lab_pin.sym} 1580 1800 0 0 {name=l203 sig_type=std_logic lab=vss}
 T {ladder unit} 1640 1840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 2000 0 0 {name=R30 W=2.85 L=3.2 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 0 1970 0 0 {name=l204 sig_type=std_logic lab=lad12}
+C {lab_pin.sym} 0 1970 0 0 {name=l204 sig_type=std_logic lab=vreg}
 C {lab_pin.sym} 0 2030 0 0 {name=l205 sig_type=std_logic lab=lad11}
 C {lab_pin.sym} -20 2000 0 0 {name=l206 sig_type=std_logic lab=vss}
 T {ladder unit} 40 2040 0 0 0.2 0.2 {}
@@ -436,7 +436,7 @@ C {capa.sym} 1280 2600 0 0 {name=Cw10 value=2f m=1}
 C {lab_pin.sym} 1280 2570 0 0 {name=l262 sig_type=std_logic lab=lad11}
 C {lab_pin.sym} 1280 2630 0 0 {name=l263 sig_type=std_logic lab=vss}
 C {capa.sym} 1600 2600 0 0 {name=Cw11 value=2f m=1}
-C {lab_pin.sym} 1600 2570 0 0 {name=l264 sig_type=std_logic lab=lad12}
+C {lab_pin.sym} 1600 2570 0 0 {name=l264 sig_type=std_logic lab=vreg}
 C {lab_pin.sym} 1600 2630 0 0 {name=l265 sig_type=std_logic lab=vss}
 C {capa.sym} 0 2800 0 0 {name=Cw12 value=2f m=1}
 C {lab_pin.sym} 0 2770 0 0 {name=l266 sig_type=std_logic lab=lad13}
@@ -575,3 +575,19 @@ C {lab_pin.sym} 640 4370 0 0 {name=l354 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 640 4430 0 0 {name=l355 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 4400 0 0 {name=l356 sig_type=std_logic lab=vss}
 T {1.5 M static start-up: 0.4 uA through the vbp diode leaves no zero-current dc solution, so every operating point starts on} 680 4440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 960 4400 0 0 {name=R43 W=1.41 L=42.3 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 960 4370 0 0 {name=l357 sig_type=std_logic lab=ri4}
+C {lab_pin.sym} 960 4430 0 0 {name=l358 sig_type=std_logic lab=ri5}
+C {lab_pin.sym} 940 4400 0 0 {name=l359 sig_type=std_logic lab=vss}
+T {r_i unit} 1000 4440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1280 4400 0 0 {name=R44 W=1.41 L=42.3 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1280 4370 0 0 {name=l360 sig_type=std_logic lab=ri5}
+C {lab_pin.sym} 1280 4430 0 0 {name=l361 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1260 4400 0 0 {name=l362 sig_type=std_logic lab=vss}
+T {r_i unit} 1320 4440 0 0 0.2 0.2 {}
+C {capa.sym} 1600 4400 0 0 {name=Cw56 value=2f m=1}
+C {lab_pin.sym} 1600 4370 0 0 {name=l363 sig_type=std_logic lab=ri4}
+C {lab_pin.sym} 1600 4430 0 0 {name=l364 sig_type=std_logic lab=vss}
+C {capa.sym} 0 4600 0 0 {name=Cw57 value=2f m=1}
+C {lab_pin.sym} 0 4570 0 0 {name=l365 sig_type=std_logic lab=ri5}
+C {lab_pin.sym} 0 4630 0 0 {name=l366 sig_type=std_logic lab=vss}

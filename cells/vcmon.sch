@@ -37,12 +37,11 @@ C {lab_pin.sym} 940 0 0 0 {name=l14 sig_type=std_logic lab=refb}
 C {lab_pin.sym} 980 30 0 0 {name=l15 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 980 0 0 0 {name=l16 sig_type=std_logic lab=vss}
 T {1/2 um: drives the nmos latch} 1000 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1280 0 0 0 {name=M5 W=0.42 L=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1300 -30 0 0 {name=l17 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/res_xhigh_po.sym} 1280 0 0 0 {name=R9 W=0.35 L=90 model=res_xhigh_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1280 -30 0 0 {name=l17 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1260 0 0 0 {name=l18 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1300 30 0 0 {name=l19 sig_type=std_logic lab=nb}
-C {lab_pin.sym} 1300 0 0 0 {name=l20 sig_type=std_logic lab=vdd}
-T {0.42/20, gate at vss: about 0.55 ua, no bias pin needed} 1320 40 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1280 30 0 0 {name=l19 sig_type=std_logic lab=nb}
+T {510k, the loads' type: about 2 ua, so the load drop is a resistor ratio times vdd - vgs, 0.27 to 0.36 v at every corner} 1320 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=M6 W=1 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 -30 0 0 {name=l21 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 1580 0 0 0 {name=l22 sig_type=std_logic lab=nb}
@@ -95,7 +94,7 @@ C {sky130_fd_pr/res_xhigh_po.sym} 320 400 0 0 {name=R1 W=0.35 L=54 model=res_xhi
 C {lab_pin.sym} 320 370 0 0 {name=l53 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 320 430 0 0 {name=l54 sig_type=std_logic lab=ha}
 C {lab_pin.sym} 300 400 0 0 {name=l55 sig_type=std_logic lab=vss}
-T {400k: gain about 3, output 0.1 v below vdd} 360 440 0 0 0.2 0.2 {}
+T {300k: gain 5 to 9, output 0.3 v below vdd; nearer the rail the latch pair sits in triode and decides against its input} 360 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po.sym} 640 400 0 0 {name=R2 W=0.35 L=54 model=res_xhigh_po spiceprefix=X mult=1}
 C {lab_pin.sym} 640 370 0 0 {name=l56 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 640 430 0 0 {name=l57 sig_type=std_logic lab=hb}
@@ -285,7 +284,7 @@ C {sky130_fd_pr/res_xhigh_po.sym} 960 1400 0 0 {name=R3 W=0.35 L=54 model=res_xh
 C {lab_pin.sym} 960 1370 0 0 {name=l179 sig_type=std_logic lab=la}
 C {lab_pin.sym} 960 1430 0 0 {name=l180 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 940 1400 0 0 {name=l181 sig_type=std_logic lab=vss}
-T {matches r1: output 0.1 v above vss} 1000 1440 0 0 0.2 0.2 {}
+T {matches r1: output 0.3 v above vss} 1000 1440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po.sym} 1280 1400 0 0 {name=R4 W=0.35 L=54 model=res_xhigh_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1280 1370 0 0 {name=l182 sig_type=std_logic lab=lb}
 C {lab_pin.sym} 1280 1430 0 0 {name=l183 sig_type=std_logic lab=vss}

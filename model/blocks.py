@@ -200,8 +200,15 @@ vc vc 0 {vcr*vdd}
 xmc icd icopy 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
 + sa=0 sb=0 sd=0 mult=1 m=1
 vicd icd 0 {0.5*vdd}
-xlf vlf 0 lf
+vlfsup vlfsup 0 {vdd}
+xlf vlf 0 vlfsup 0 lf
 vlf vlf 0 dc {0.4722*vdd} ac 1
+xlfb1 vlfb1 vlfsup vlfsup 0 lf
+vlfb1 vlfb1 0 dc {@LO@*vdd} ac 1
+xlfb2 vlfb2 vlfsup vlfsup 0 lf
+vlfb2 vlfb2 0 dc {@MID@*vdd} ac 1
+xlfb3 vlfb3 vlfsup vlfsup 0 lf
+vlfb3 vlfb3 0 dc {@HI@*vdd} ac 1
 .option method=trap
 .control
 let per = @TREF@
@@ -226,6 +233,10 @@ let c2 = imag(ylf[nlf])/(2*pi*real(flf[nlf]))
 let r = 1/real(ylf[nlf])
 let c12 = imag(ylf[0])/(2*pi*real(flf[0]))
 echo "filter r $&r c12 $&c12 c2 $&c2"
+let rb1 = 1/real(-i(vlfb1)[nlf])
+let rb2 = 1/real(-i(vlfb2)[nlf])
+let rb3 = 1/real(-i(vlfb3)[nlf])
+echo "filter boost @LO@ $&rb1 @MID@ $&rb2 @HI@ $&rb3"
 .endc
 .end
 """
@@ -357,7 +368,8 @@ def write_all(folder, header, netlist):
     for key, value in (("@T0@", f"{T0:.6g}"), ("@TREF@", f"{T_REF:.6g}"), ("@FBPWL@", pump_fb_pwl()),
                        ("@TOFF@", f"{T0 + 4 * T_REF - 5e-9:.6g}"), ("@CODES@", " ".join(map(str, PUMP_CODES))),
                        ("@MID@", f"{constants.TAPS['mid']}"), ("@CODE@", str(PUMP_MIDDLE_CODE)),
-                       ("@SIDES@", f"{constants.TAPS['lo']} {constants.TAPS['hi']}")):
+                       ("@SIDES@", f"{constants.TAPS['lo']} {constants.TAPS['hi']}"),
+                       ("@LO@", f"{constants.TAPS['lo']}"), ("@HI@", f"{constants.TAPS['hi']}")):
         pump = pump.replace(key, value)
     up, dn, errors, t_off = control_waveforms()
     control = CONTROL_DECK
@@ -433,9 +445,17 @@ def parse_pump(text):
     r, c12, c2 = (float(x) for x in found.groups())
     if min(r, c12, c2) <= 0 or c12 <= c2:
         raise BlockError(f"pump deck: filter r {r}, c1 + c2 {c12}, c2 {c2} do not make sense")
+    found = re.search(rf"^filter boost {NUMBER} {NUMBER} {NUMBER} {NUMBER} {NUMBER} {NUMBER}\s*$", text, re.M)
+    if not found:
+        raise BlockError("pump deck: no loop filter figures with boost on")
+    shares_boost = [float(x) for x in found.groups()[0::2]]
+    r_boost = [float(x) for x in found.groups()[1::2]]
+    if any(np.diff(shares_boost) <= 0) or not all(0 < x < r for x in r_boost):
+        raise BlockError(f"pump deck: filter R with boost on {r_boost} at {shares_boost} of vdd, R {r}")
     worst_leak = max(leak, key=abs)
     return {"up": up, "dn": dn, "icopy": icopy, "leak": worst_leak, "t_reset": float(np.mean(widths)),
-            "t_pfd": float(np.mean(delays)), "r": r, "c1": c12 - c2, "c2": c2}
+            "t_pfd": float(np.mean(delays)), "r": r, "c1": c12 - c2, "c2": c2,
+            "r_boost_shares": shares_boost, "r_boost": r_boost}
 
 
 def controller_current(times, errors, params):

@@ -17,15 +17,11 @@ class Loop:
     the FSM, the hold and the codes live in the SystemVerilog only.
     """
 
-    def __init__(self, params: Parameters, vctrl=None, ndiv=None, release_s=None, boost_r=1.0):
-        """release_s: a slower time constant of the steering switch for the hand-over alone (a slewed release);
-        boost_r: the filter's R scaled by this while the switch is on (a shunt resistor, a proposed change)."""
+    def __init__(self, params: Parameters, vctrl=None, ndiv=None):
         self.params = params
         self.period = 1.0 / params.f_ref
         self.step = self.period / STEPS_PER_CYCLE
         self.tau_steer = params.tau_steer_s
-        self.tau_release = params.tau_steer_s if release_s is None else release_s
-        self.boost_r = boost_r
         self._tables()
 
         start = params.taps["mid"] * params.vdd if vctrl is None else float(vctrl)
@@ -91,7 +87,8 @@ class Loop:
     # loop filter: exact for a constant current over dt
     def _filter(self, v1, v2, current, dt):
         p = self.params
-        r = p.r_ohm * (1.0 + (self.boost_r - 1.0) * self.steer)
+        # the boost shunt's gates are slewed like the steering switch, so it follows the same state
+        r = p.r_ohm + (p.r_boost(v2) - p.r_ohm) * self.steer
         ctotal = p.c1_f + p.c2_f
         rate = 1.0 / (r * p.c1_f) + 1.0 / (r * p.c2_f)
         mean = (p.c1_f * v1 + p.c2_f * v2) / ctotal + current * dt / ctotal
@@ -294,8 +291,7 @@ class Loop:
                 self.x_filter, self.z_derivative = self._controller(self.x_filter, self.z_derivative, drive, dt)
             self.x_window += (vpd - self.x_window) * (1.0 - math.exp(-dt / p.tau_window_s))
             target = boost if t >= p.steer_delay_s else self.boost_before
-            tau = self.tau_release if target < self.steer else self.tau_steer
-            self.steer = target + (self.steer - target) * math.exp(-dt / tau)
+            self.steer = target + (self.steer - target) * math.exp(-dt / self.tau_steer)
             t = end
 
             if not strobed and t >= p.t_strobe_s - 1e-15:

@@ -16,13 +16,14 @@ PRESETS = constants.PRESETS
 # design values of the controller and of the delays, used where a table stands in for the blocks
 DESIGN = {
     "r_ohm": 15.8e3,
+    "r_boost_ohm": 0.65 * 15.8e3,
     "c1_f": 17e-12,
     "c2_f": 17e-12 / 20,
     "mismatch": 0.0,
     "leak_a": 0.0,
     "t_div_s": 0.6e-9,
     "t_reset_s": 0.2e-9,
-    "kp": 1.25,
+    "kp": 1.75,
     "kd": 3.7,
     "tau_ota_s": 15e3 * 1e-12,
     "tau_d_s": 10e-9,
@@ -61,6 +62,8 @@ class Parameters:
     icopy_a: list               # A, the pump's copy for the controller at each measured code (I_CP / 4 by design)
     leak_a: float               # A into vctrl with the pump off (negative: it discharges)
     r_ohm: float
+    r_boost_vctrl: list         # V, the points of the filter's R with boost on
+    r_boost_ohm: list           # ohm, R shunted while boost_en is high
     c1_f: float
     c2_f: float
     t_div_s: float              # VCO edge to FBCLK edge
@@ -108,6 +111,11 @@ class Parameters:
             value = getattr(self, name)
             if not np.isfinite(value) or value < 0:
                 raise ParameterError(f"{name} = {value} must not be negative")
+        rb = np.asarray(self.r_boost_ohm, dtype=float)
+        if rb.shape != (len(self.r_boost_vctrl),) or rb.size < 1 or np.any(rb <= 0) or np.any(rb > self.r_ohm) \
+                or np.any(np.diff(self.r_boost_vctrl) <= 0):
+            raise ParameterError(f"boost R {self.r_boost_ohm} at {self.r_boost_vctrl} V: positive, below R, "
+                                 "over rising points")
         if set(self.taps) != set(PRESETS):
             raise ParameterError(f"taps {sorted(self.taps)}, {PRESETS} expected")
 
@@ -158,7 +166,8 @@ class Parameters:
                    band_vctrl=[share * vdd for share in shares], band_f=band_f,
                    icp_codes=codes, icp_vctrl=[taps["lo"] * vdd, taps["hi"] * vdd], icp_up=icp, icp_dn=icp,
                    icopy_a=[row[0] / 4 for row in icp],
-                   leak_a=DESIGN["leak_a"], r_ohm=DESIGN["r_ohm"], c1_f=DESIGN["c1_f"], c2_f=DESIGN["c2_f"],
+                   leak_a=DESIGN["leak_a"], r_ohm=DESIGN["r_ohm"], r_boost_vctrl=[taps["lo"] * vdd, taps["hi"] * vdd],
+                   r_boost_ohm=[DESIGN["r_boost_ohm"]] * 2, c1_f=DESIGN["c1_f"], c2_f=DESIGN["c2_f"],
                    t_div_s=DESIGN["t_div_s"], t_pfd_s=0.0, t_reset_s=DESIGN["t_reset_s"],
                    kp=DESIGN["kp"], kd=DESIGN["kd"], tau_ota_s=DESIGN["tau_ota_s"], tau_d_s=DESIGN["tau_d_s"],
                    limit=DESIGN["limit"], limit_sink=DESIGN["limit"], window_hi_s=DESIGN["window_hi_s"], window_lo_s=DESIGN["window_lo_s"],
@@ -196,6 +205,11 @@ class Parameters:
         grid = np.linspace(self.band_vctrl[0], self.band_vctrl[-1], 2001)
         f = self._curve(band)(grid)
         return float(np.interp(target, f, grid))
+
+    # filter
+    def r_boost(self, vctrl):
+        """The filter's R with boost on, straight between the measured points and flat beyond them."""
+        return float(np.interp(vctrl, self.r_boost_vctrl, self.r_boost_ohm))
 
     # pump
     def pump(self, code, vctrl):
@@ -255,6 +269,7 @@ def measure(folder, header=None, netlist=None, vdd=None, corner=None):
                "icp_dn": "model_blocks/pump",
                "icopy_a": "model_blocks/pump: icopy into an equal 4/1 device at VC_MID", "leak_a": "model_blocks/pump: cp_en low, worst of codes and taps",
                "r_ohm": "model_blocks/pump: lf admittance at 100 MHz", "c1_f": "model_blocks/pump: lf at 1 kHz",
+               "r_boost_ohm": "model_blocks/pump: lf admittance at 100 MHz with boost_en high, at VC_LO, VC_MID, VC_HI",
                "c2_f": "model_blocks/pump: lf at 100 MHz", "t_reset_s": "model_blocks/pump: up and dn widths, aligned",
                "t_pfd_s": "model_blocks/pump: ref to up", "t_div_s": "design value (not measured)",
                "kp": "model_blocks/control: fit of the V/I current", "kd": "model_blocks/control: fit",
@@ -271,7 +286,8 @@ def measure(folder, header=None, netlist=None, vdd=None, corner=None):
                         band_f=band_f, icp_codes=list(blocks.PUMP_CODES), icp_vctrl=icp_vctrl,
                         icp_up=pumped["up"].tolist(), icp_dn=pumped["dn"].tolist(),
                         icopy_a=pumped["icopy"].tolist(), leak_a=pumped["leak"],
-                        r_ohm=pumped["r"], c1_f=pumped["c1"], c2_f=pumped["c2"], t_div_s=DESIGN["t_div_s"],
+                        r_ohm=pumped["r"], r_boost_vctrl=[x * vdd for x in pumped["r_boost_shares"]],
+                        r_boost_ohm=pumped["r_boost"], c1_f=pumped["c1"], c2_f=pumped["c2"], t_div_s=DESIGN["t_div_s"],
                         t_pfd_s=pumped["t_pfd"], t_reset_s=pumped["t_reset"], kp=ctrl["kp"], kd=ctrl["kd"],
                         tau_ota_s=ctrl["tau_ota"], tau_d_s=ctrl["tau_d"], limit=ctrl["limit"],
                         limit_sink=ctrl["limit_sink"],

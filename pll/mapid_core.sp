@@ -11,7 +11,7 @@ xmon vctrl vc_lo vc_hi ref vc_low vc_high vdd vss vcmon
 * phase detector, pump and filter
 xpfd ref fbclk up upb dn dnb vdd vss pfd
 xcp up upb dn dnb icp3 icp2 icp1 icp0 iref cp_en vctrl vdum icopy vdd vss cp
-xlf vctrl vss lf
+xlf vctrl boost_en vdd vss lf
 
 * oscillator and its buffers
 xv2i vctrl ictl vbp vdd vss vco_v2i

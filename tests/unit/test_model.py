@@ -71,6 +71,17 @@ class Params(unittest.TestCase):
         self.assertAlmostEqual(params.frequency(4, v) / 1e6, 1100, delta=0.01)
         self.assertIsNone(params.lock_vctrl(0, 22))
 
+    def test_boost_r_between_and_beyond_the_points(self):
+        record = json.loads(Parameters.from_design(table()).to_json())
+        record.update(r_boost_vctrl=[0.4, 1.2], r_boost_ohm=[9e3, 11e3])
+        params = Parameters.from_json(json.dumps(record))
+        self.assertAlmostEqual(params.r_boost(0.8), 10e3)
+        self.assertAlmostEqual(params.r_boost(0.1), 9e3)
+        self.assertAlmostEqual(params.r_boost(1.5), 11e3)
+        for bad in ([9e3, 16e3], [-9e3, 11e3], [9e3]):
+            with self.assertRaises(ParameterError):
+                Parameters.from_json(json.dumps(dict(record, r_boost_ohm=bad)))
+
     def test_garbled_or_missing_input_fails(self):
         record = json.loads(Parameters.from_design(table()).to_json())
         with self.assertRaises(ParameterError):
@@ -129,6 +140,18 @@ class Plant(unittest.TestCase):
             loop.reference_cycle(dict(LOGIC, boost_en=boost))
             gains.append(loop.v1 - start)
         self.assertGreater(gains[1], gains[0])
+
+    def test_boost_shunts_the_filter_resistor(self):
+        # a steady current's drop across R, I*R*C1/(C1 + C2): R with the switch off, R_boost with it on
+        share = self.params.c1_f / (self.params.c1_f + self.params.c2_f)
+        steps = []
+        for steer in (0.0, 1.0):
+            loop = Loop(self.params)
+            loop.steer = steer
+            v1, v2 = loop._filter(0.8, 0.8, 37e-6, 1e-6)
+            steps.append(v2 - v1)
+        self.assertAlmostEqual(steps[0] / (37e-6 * share * self.params.r_ohm), 1.0, places=3)
+        self.assertAlmostEqual(steps[1] / (37e-6 * share * self.params.r_boost(0.8)), 1.0, places=3)
 
     def test_forced_preset_counts_at_its_frequency(self):
         loop = Loop(self.params)

@@ -24,6 +24,7 @@ def pump_text(up=37e-6, dn=37e-6, leaks=(-2e-9, 5e-9, 1e-9, 0.5e-9, -1e-9), droo
         lines.append(f"pump code {code} share {share} up {up * scale:.6g} dn {-dn * scale:.6g} leak {leak:.4g} "
                      f"wup 2.1e-10 wdn 1.9e-10 delay 1.5e-10 icopy {-up * scale / 4:.6g}")
     lines.append("filter r 15800 c12 1.785e-11 c2 8.5e-13")
+    lines.append("filter boost 0.2222 9800 0.4722 10100 0.7222 10900")
     return "\n".join(lines) + "\n"
 
 
@@ -47,6 +48,8 @@ class Pump(unittest.TestCase):
         self.assertAlmostEqual(found["icopy"][k] * 1e6, 10.0, places=3)
         # code 15 at VC_HI takes code 7's droop there
         self.assertAlmostEqual(found["up"][2, 2] * 1e6, 40.0 * 26 / 18 * 0.9, places=3)
+        self.assertEqual(found["r_boost"], [9800.0, 10100.0, 10900.0])
+        self.assertEqual(found["r_boost_shares"], [0.2222, 0.4722, 0.7222])
 
     def test_worst_leakage_in_both_orders(self):
         self.assertAlmostEqual(blocks.parse_pump(pump_text(leaks=(-2e-9, 5e-9, 1e-9, 0, 0)))["leak"], 5e-9)
@@ -59,6 +62,14 @@ class Pump(unittest.TestCase):
             blocks.parse_pump("\n".join(pump_text().splitlines()[1:]))
         with self.assertRaises(blocks.BlockError):
             blocks.parse_pump(pump_text().replace("filter r", "filter x"))
+
+    def test_boost_r_missing_or_above_r_fails(self):
+        with self.assertRaises(blocks.BlockError):
+            blocks.parse_pump(pump_text().replace("filter boost", "filter bust"))
+        with self.assertRaises(blocks.BlockError):
+            blocks.parse_pump(pump_text().replace("10900", "16900"))
+        with self.assertRaises(blocks.BlockError):
+            blocks.parse_pump(pump_text().replace("10100", "-10100"))
 
 
 class Oscillator(unittest.TestCase):

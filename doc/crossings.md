@@ -82,5 +82,12 @@ its figures there, in all three runs. A 1 pF capacitor on the threshold node, wh
 not change it, nor the thresholds or hysteresis at ss_hot, and was taken out again. The cause is not found
 yet, and the block is listed as not working at this crossing.
 
+Later the same day (22:00 UTC, `signoff sim benches/crossings.toml bias --corner X --samples 0` at each
+crossing, on the working tree with the revised `bias` and `vcmon`, see `doc/failures.md`, References) the
+cause was found in the comparator's preamps, whose outputs sat within 0.2 V of the rail, and mended: the bias
+rows are met at all four crossings (iref ratio 0.158, 0.154, 0.118, 0.131 %; vcmon outside the taps 28.64,
+28.63, 28.64, 31.04 mV at ss_cold, ff_hot_low, ss_rc_low, ff_rc_high; start-up 1 at each). The table above
+keeps the earlier runs.
+
 The off leakage of the preset switches into vctrl grows to microamperes only when vctrl is near a rail at
 the fast hot corners; inside the control window the bias bench reads at most 0.3 nA.

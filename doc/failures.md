@@ -50,6 +50,17 @@ Each note gives what failed, the cause and the fix, block by block, in the order
   inputs are 1/0.15 and the preamps are cascoded.
 - **Standard transmission gates near mid-rail.** With the pfet threshold near 1 V a 1/0.15 gate is 18 kΩ at 1.0 V.
   The switches in `vcforce` are lvt.
+- **iref/VDD 3.5 % high at ff, 1.98 V, 125 °C.** The mirror gate follows VDD less a pfet Vsg, while the amplifier's
+  tail sat at vc_lo plus an lvt Vsg. At ff_hot the lvt input device had 0.12 V across it against 0.21 V of
+  saturation voltage, so the offset grew from 7 to 33 mV over the supply. The amplifier compares with the
+  ladder's VDD/3 node over six resistor units: 0.22 % at ff_hot, iref at tt −0.09 % (bias bench, four corners).
+- **vcmon chatter at ss, −40 °C.** The preamps ran on 0.5 µA from a gate-grounded pfet, so their outputs sat
+  within 0.2 V of the rail at a gain of 1 to 5, and the latch input pairs, in triode, decided against inputs of
+  up to ±30 mV. A 510 kΩ xhigh_po sets the preamp current, so the load drop is a resistor ratio (0.27–0.36 V,
+  gain 3–9): one change each way at the four corners and the four crossings (bias bench).
+- **vc_low changes three times on a fine ramp.** On a ramp of 0.32 mV a cycle (ten times finer than the bias
+  bench's), vc_low changes three times within 0.8 mV of its threshold at tt and ff_hot; the latch keeps about
+  2–3 mV of error from its last decision. Not mended yet.
 
 ## Controller (`ctrl_filter`, `ctrl_pd`, `ctrl_vi`, `ctrl_wincomp`)
 
@@ -126,12 +137,17 @@ Each note gives what failed, the cause and the fix, block by block, in the order
   with every bank capacitor doubled reads 22.0 MHz at ss_hot, above the 20 MHz limit, so the planted fault
   bank_step_wide escapes band_overlap. It stays in and is listed; a second fault, the 4C capacitor made 6C
   (bank_top_step_wide), fails band_overlap at −26.2 MHz.
-- **Boost slows the lock it should speed up.** With boost the model locks in 1.08 µs after N 22 to 21 at tt and in
+- **Boost slows the lock it should speed up.** With boost the model locked in 1.08 µs after N 22 to 21 at tt and in
   0.88 µs without (transistors from the lock deck: 1.113 and 0.913 µs). The boost's proportional current enters
-  vctrl like more pump current, so ω_n rises 1.49 times but ζ rises from 0.80 to 1.19 with it, and the derivative
-  adds more: one closed-loop pole sits near the filter zero 1/(R·C1) (270 ns), the loop creeps on that tail and
-  is released about 4 MHz low, and the hand-over bump adds 35 cycles. Not mended yet: the model gives 1.52 times
-  with R shunted to 0.67·R while boost is on, and 2.0 with R/2, kp 3 and a 300 ns slewed release.
+  vctrl like more pump current, so ω_n rose 1.49 times but ζ rose from 0.80 to 1.19 with it, and the derivative
+  added more: one closed-loop pole sat near the filter zero 1/(R·C1) (270 ns), the loop crept on that tail and
+  was released about 4 MHz low. Mend: while boost_en is high a pass gate with a 1.5 kΩ resistor shunts one half
+  of R (`lf`, R falls to 0.60 R, slewed like the steering switch), and the V/I's degeneration is 26 kΩ instead
+  of 41 kΩ (1.4 times the gain). Three settings were recorded in the model over N = 14…22 (CI run's blocks, then
+  the new blocks at tt and ss_hot): R at 0.65 R gave 1.23 (tt, N = 19) and 1.30 (ss_hot, N = 21) as worst speed-up,
+  0.55 R gave 1.07 (tt, N = 22), 0.60 R gave 1.53 to 1.90 at both corners. What limits it is the release: the
+  controller's current leaves I_c·R on vctrl when it is steered away, and where that bump crosses 500 kHz the
+  lock time restarts. A slewed release of 100 to 300 ns did not help in the model.
 - **Loop bench hung in a folder with capitals in its path.** A CI run in a clone under `/tmp/ciclone.uRm2` left
   two of eight counting runs at each corner asleep for 20 minutes, and the other six ran to the end without the
   boost FSM. ngspice lower-cases the path given to d_cosim, so Icarus could not open the compiled FSM, and
@@ -145,21 +161,28 @@ Each note gives what failed, the cause and the fix, block by block, in the order
   and the threshold amplifier's native follower unbalanced its mirror (up to 8 mV at ff_hot). Both filter
   switches are driven through the pass gate, the threshold amplifier has two stages, and its tail and ladder run on
   I_CP/8 from `icopy`: +0.998/−0.986 ns at tt, centred within 0.025 ns at every corner.
-- **Window 1.5 ns at ff_hot.** ctrl_pd's gain falls 37 % from tt to ff_hot while the filter's is unchanged, so
-  the boost is about 30 % weak there and the window wide. Not mended yet: more degeneration in ctrl_pd changes the
-  controller's gains.
+- **Window 1.5 ns at ff_hot.** ctrl_pd's gain fell 32 % from tt to ff_hot: 2/gm was about half of R_S while
+  res_xhigh_po holds its value hot and gm falls, and the 2/1 inputs had a low output resistance there. The inputs
+  are lvt 8/2, R_S and R_L are larger, the tails 3/1 at twice the current (gm·R_S near 6) and the sinks 76/2: gain
+  0.76 to 0.84 and window edges 0.95 to 1.04 ns at the four corners (controller bench), kp at ff_hot 41 % higher.
+- **Filter pole slowed by ctrl_pd's larger gates.** The OTA filter's time constant went from 19.8 to 26.3 ns and
+  the fitted kd rose 31 %. C_F is 0.63 pF instead of 1.0 pF and the derivative R_S 1.9 times larger: kp +4 % and
+  kd +3 % at tt against the earlier cells.
 - **Start failure at ff, 1.71 V, 125 °C ("trouble with node kd0").** res_xhigh_po's model turns negative across
   a very large voltage, and the derivative resistor was the only DC path of its node, so the operating point found
   a false solution (1.8·10⁹ V). The resistor is res_high_po of the same value; the same loop deck runs (889 MHz
   at VC_LO).
 - **Controller bench voided at ff_hot.** res_xhigh_po's out-of-range error in the first operating-point step.
   The controller decks set `noopiter`.
-- **comp_hi high at lock under mismatch.** ctrl_pd's output offset is 1 to 2 ns of error under mismatch (nine of
-  ten seeds); larger tails or sinks moved it less than 30 %. Not mended yet.
+- **comp_hi high at lock under mismatch.** Against a ±17 mV window at vpd the offsets are 21.5 mV rms from
+  ctrl_pd (its tails about 16 mV, its sinks 6.5 mV), about 9.5 mV from the common-mode path and 7.6 mV from the
+  threshold amplifier (DC sensitivity over ten seeds at tt). Three attempts: larger tails or sinks moved it less
+  than 30 %; the sizes of the window mend above left nine of ten seeds high (reads 0 to 6, controller_lock bench);
+  16 times the area of every ctrl_pd device leaves 8.3 mV, degeneration 18 mV, and a larger threshold amplifier is
+  kicked by the latch. Not mended: comparing vf with vfr (the filter's matched followers) in ctrl_wincomp
+  removed the ctrl_pd part in a DC run and is the proposed mend.
 - **vcmon thresholds on the presets (R2-2).** The comparators compared vctrl with the taps themselves. Ratiometric
   dividers put each threshold 0.017·VDD outside its tap (28.6 to 31.0 mV at the four corners).
-- **vcmon chatter at ss, −40 °C.** The vc_high comparator changes three times on one ramp across its threshold at
-  that crossing. Not found yet.
 
 ## Benches
 
@@ -200,3 +223,14 @@ Each note gives what failed, the cause and the fix, block by block, in the order
 - **Wide bank step not caught by the overlap figure.** The vco bench's first run length assumed at least 355 MHz,
   so the planted fault voided the run instead of failing band_overlap. The first estimate is 250 MHz with a
   200 MHz floor.
+
+## Charge pump, corners (`cp`)
+
+- **Aligned-edge offset 23.9 ps at ss_hot, code 15, VC_LO.** The 4-unit switches dropped 0.22 V (up at VC_HI) and
+  left the dn cascode in triode at VC_LO (Vds 0.10 V against Vdsat 0.19 V). The charge the sink drew during each
+  switching gap then sat on the DAC drain (about 270 fF, τ near 400 ps) and was repaid from vdum after the
+  pulse: the dn side gave 287 ps of charge for a 318 ps pulse. PFD skew (1 ps), current mismatch (−0.5 %), vdum
+  (under 0.7 ps) and switch injection (3–6 ps) were minor. The switches are 8 units (replica 2) and the vcn diode
+  is 0.65/4, so the DAC drain sits at 0.13–0.18 V: 15.95 ps at ss_hot, at most 8.9 ps elsewhere (pump bench, four
+  corners), code law within 0.73 % of before at tt. Drivers resized so that the new switch turns on before the
+  old one turns off were tried and dropped: they moved code 0 at VC_HI to −22 ps at tt.
