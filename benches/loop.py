@@ -54,7 +54,7 @@ INLOCK_SETTLE = 30
 INLOCK_MEASURED = 20
 PHASE_DRIFT_MAX = 5e-12
 # the steps: each run lasts the model's settling after its step and STEP_MARGIN cycles more
-STEP_MARGIN = 12
+STEP_MARGIN = 20
 UNMODELLED_STEP_CYCLES = 60
 MODEL_SETTLE = 200
 MODEL_STEP_CYCLES = 150

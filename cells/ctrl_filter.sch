@@ -174,10 +174,10 @@ C {lab_pin.sym} 1000 870 0 0 {name=l105 sig_type=std_logic lab=vfil}
 C {lab_pin.sym} 1000 930 0 0 {name=l106 sig_type=std_logic lab=vcmb}
 C {lab_pin.sym} 980 900 0 0 {name=l107 sig_type=std_logic lab=vss}
 T {15 k: I_CP*R_F/T = 28 mV per ns of error} 1060 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 900 0 0 {name=CF model=cap_mim_m3_1 W=17.5 L=17.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 900 0 0 {name=CF model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1500 870 0 0 {name=l108 sig_type=std_logic lab=vfil}
 C {lab_pin.sym} 1500 930 0 0 {name=l109 sig_type=std_logic lab=vcmb}
-T {0.63 pF: with the gate load of ctrl_pd on vf and vfr the pole stays near 8 MHz} 1560 830 0 0 0.2 0.2 {}
+T {1.0 pF: pole 10 MHz with R_F} 1560 830 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 900 0 0 {name=MH W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 870 0 0 {name=l110 sig_type=std_logic lab=vfil}
 C {lab_pin.sym} 1980 900 0 0 {name=l111 sig_type=std_logic lab=hold}

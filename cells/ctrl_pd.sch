@@ -20,12 +20,12 @@ C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=icopy}
 C {lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vss}
 T {I_CP/4 into the pfet diode} 60 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 0 0 0 {name=MB1 W=3 L=1 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 500 0 0 0 {name=MB1 W=1 L=1 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 -30 0 0 {name=l5 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 480 0 0 0 {name=l6 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 520 30 0 0 {name=l7 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 520 0 0 0 {name=l8 sig_type=std_logic lab=vdd}
-T {two 3/1 units, the tail unit is one of them: I_CP/8 a unit} 560 -70 0 0 0.2 0.2 {}
+T {four 1/1 units, the tail unit is one of them} 560 -70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=MIkp0n W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 -30 0 0 {name=l9 sig_type=std_logic lab=kp0b}
 C {lab_pin.sym} 980 0 0 0 {name=l10 sig_type=std_logic lab=kp0}
@@ -74,35 +74,35 @@ C {lab_pin.sym} 480 300 0 0 {name=l38 sig_type=std_logic lab=kd1}
 C {lab_pin.sym} 520 330 0 0 {name=l39 sig_type=std_logic lab=kd1b}
 C {lab_pin.sym} 520 300 0 0 {name=l40 sig_type=std_logic lab=vdd}
 T {code select} 560 230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 300 0 0 {name=MTp3a W=3 L=1 nf=1 mult=3 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 300 0 0 {name=MTp3a W=1 L=1 nf=1 mult=3 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 270 0 0 {name=l41 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 980 300 0 0 {name=l42 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 1020 330 0 0 {name=l43 sig_type=std_logic lab=sp3a}
 C {lab_pin.sym} 1020 300 0 0 {name=l44 sig_type=std_logic lab=vdd}
 T {split tail, 3 units} 1060 230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 300 0 0 {name=MTp3b W=3 L=1 nf=1 mult=3 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 300 0 0 {name=MTp3b W=1 L=1 nf=1 mult=3 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 270 0 0 {name=l45 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1480 300 0 0 {name=l46 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 1520 330 0 0 {name=l47 sig_type=std_logic lab=sp3b}
 C {lab_pin.sym} 1520 300 0 0 {name=l48 sig_type=std_logic lab=vdd}
 T {split tail, 3 units} 1560 230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 300 0 0 {name=MIp3a W=8 L=2 nf=1 mult=3 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 300 0 0 {name=MIp3a W=2 L=1 nf=1 mult=3 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2020 270 0 0 {name=l49 sig_type=std_logic lab=sp3a}
 C {lab_pin.sym} 1980 300 0 0 {name=l50 sig_type=std_logic lab=vf}
 C {lab_pin.sym} 2020 330 0 0 {name=l51 sig_type=std_logic lab=vpdn}
 C {lab_pin.sym} 2020 300 0 0 {name=l52 sig_type=std_logic lab=sp3a}
-T {lvt 8/2, body tied: gm R_S near 6 and a high r_o, so the gain is R_L/R_S at every corner} 2060 230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2500 300 0 0 {name=MIp3b W=8 L=2 nf=1 mult=3 model=pfet_01v8_lvt spiceprefix=X}
+T {lvt pair, body tied: input near 0.85 V} 2060 230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2500 300 0 0 {name=MIp3b W=2 L=1 nf=1 mult=3 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2520 270 0 0 {name=l53 sig_type=std_logic lab=sp3b}
 C {lab_pin.sym} 2480 300 0 0 {name=l54 sig_type=std_logic lab=vfr}
 C {lab_pin.sym} 2520 330 0 0 {name=l55 sig_type=std_logic lab=vpd}
 C {lab_pin.sym} 2520 300 0 0 {name=l56 sig_type=std_logic lab=sp3b}
 T {vfr side drives vpd} 2560 230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 3000 300 0 0 {name=RSp3 W=1 L=38.3 model=res_xhigh_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po.sym} 3000 300 0 0 {name=RSp3 W=1 L=19.15 model=res_xhigh_po spiceprefix=X mult=1}
 C {lab_pin.sym} 3000 270 0 0 {name=l57 sig_type=std_logic lab=sp3a}
 C {lab_pin.sym} 3000 330 0 0 {name=l58 sig_type=std_logic lab=sp3b}
 C {lab_pin.sym} 2980 300 0 0 {name=l59 sig_type=std_logic lab=vss}
-T {76.6 k: 3 units of 230 k degeneration} 3060 230 0 0 0.2 0.2 {}
+T {38.3 k: 3 units of 115 k degeneration} 3060 230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3500 300 0 0 {name=MXp2e W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3520 270 0 0 {name=l60 sig_type=std_logic lab=vf}
 C {lab_pin.sym} 3480 300 0 0 {name=l61 sig_type=std_logic lab=kp0}
@@ -115,35 +115,35 @@ C {lab_pin.sym} -20 600 0 0 {name=l65 sig_type=std_logic lab=kp0b}
 C {lab_pin.sym} 20 630 0 0 {name=l66 sig_type=std_logic lab=xp2}
 C {lab_pin.sym} 20 600 0 0 {name=l67 sig_type=std_logic lab=vss}
 T {unit balanced, current kept} 60 530 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 600 0 0 {name=MTp2a W=3 L=1 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 500 600 0 0 {name=MTp2a W=1 L=1 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 570 0 0 {name=l68 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 480 600 0 0 {name=l69 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 520 630 0 0 {name=l70 sig_type=std_logic lab=sp2a}
 C {lab_pin.sym} 520 600 0 0 {name=l71 sig_type=std_logic lab=vdd}
 T {split tail, 2 units} 560 530 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 600 0 0 {name=MTp2b W=3 L=1 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 600 0 0 {name=MTp2b W=1 L=1 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 570 0 0 {name=l72 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 980 600 0 0 {name=l73 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 1020 630 0 0 {name=l74 sig_type=std_logic lab=sp2b}
 C {lab_pin.sym} 1020 600 0 0 {name=l75 sig_type=std_logic lab=vdd}
 T {split tail, 2 units} 1060 530 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 600 0 0 {name=MIp2a W=8 L=2 nf=1 mult=2 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 600 0 0 {name=MIp2a W=2 L=1 nf=1 mult=2 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1520 570 0 0 {name=l76 sig_type=std_logic lab=sp2a}
 C {lab_pin.sym} 1480 600 0 0 {name=l77 sig_type=std_logic lab=xp2}
 C {lab_pin.sym} 1520 630 0 0 {name=l78 sig_type=std_logic lab=vpdn}
 C {lab_pin.sym} 1520 600 0 0 {name=l79 sig_type=std_logic lab=sp2a}
-T {lvt 8/2, body tied: gm R_S near 6 and a high r_o, so the gain is R_L/R_S at every corner} 1560 530 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 600 0 0 {name=MIp2b W=8 L=2 nf=1 mult=2 model=pfet_01v8_lvt spiceprefix=X}
+T {lvt pair, body tied: input near 0.85 V} 1560 530 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 600 0 0 {name=MIp2b W=2 L=1 nf=1 mult=2 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2020 570 0 0 {name=l80 sig_type=std_logic lab=sp2b}
 C {lab_pin.sym} 1980 600 0 0 {name=l81 sig_type=std_logic lab=vfr}
 C {lab_pin.sym} 2020 630 0 0 {name=l82 sig_type=std_logic lab=vpd}
 C {lab_pin.sym} 2020 600 0 0 {name=l83 sig_type=std_logic lab=sp2b}
 T {vfr side drives vpd} 2060 530 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 2500 600 0 0 {name=RSp2 W=1 L=57.5 model=res_xhigh_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po.sym} 2500 600 0 0 {name=RSp2 W=1 L=28.75 model=res_xhigh_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2500 570 0 0 {name=l84 sig_type=std_logic lab=sp2a}
 C {lab_pin.sym} 2500 630 0 0 {name=l85 sig_type=std_logic lab=sp2b}
 C {lab_pin.sym} 2480 600 0 0 {name=l86 sig_type=std_logic lab=vss}
-T {115 k: 2 units} 2560 530 0 0 0.2 0.2 {}
+T {57.5 k: 2 units} 2560 530 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3000 600 0 0 {name=MXp4e W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3020 570 0 0 {name=l87 sig_type=std_logic lab=vf}
 C {lab_pin.sym} 2980 600 0 0 {name=l88 sig_type=std_logic lab=kp1}
@@ -156,35 +156,35 @@ C {lab_pin.sym} 3480 600 0 0 {name=l92 sig_type=std_logic lab=kp1b}
 C {lab_pin.sym} 3520 630 0 0 {name=l93 sig_type=std_logic lab=xp4}
 C {lab_pin.sym} 3520 600 0 0 {name=l94 sig_type=std_logic lab=vss}
 T {unit balanced, current kept} 3560 530 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 900 0 0 {name=MTp4a W=3 L=1 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 900 0 0 {name=MTp4a W=1 L=1 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 870 0 0 {name=l95 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 900 0 0 {name=l96 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 20 930 0 0 {name=l97 sig_type=std_logic lab=sp4a}
 C {lab_pin.sym} 20 900 0 0 {name=l98 sig_type=std_logic lab=vdd}
 T {split tail, 4 units} 60 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 900 0 0 {name=MTp4b W=3 L=1 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 500 900 0 0 {name=MTp4b W=1 L=1 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 870 0 0 {name=l99 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 480 900 0 0 {name=l100 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 520 930 0 0 {name=l101 sig_type=std_logic lab=sp4b}
 C {lab_pin.sym} 520 900 0 0 {name=l102 sig_type=std_logic lab=vdd}
 T {split tail, 4 units} 560 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 900 0 0 {name=MIp4a W=8 L=2 nf=1 mult=4 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 900 0 0 {name=MIp4a W=2 L=1 nf=1 mult=4 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1020 870 0 0 {name=l103 sig_type=std_logic lab=sp4a}
 C {lab_pin.sym} 980 900 0 0 {name=l104 sig_type=std_logic lab=xp4}
 C {lab_pin.sym} 1020 930 0 0 {name=l105 sig_type=std_logic lab=vpdn}
 C {lab_pin.sym} 1020 900 0 0 {name=l106 sig_type=std_logic lab=sp4a}
-T {lvt 8/2, body tied: gm R_S near 6 and a high r_o, so the gain is R_L/R_S at every corner} 1060 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 900 0 0 {name=MIp4b W=8 L=2 nf=1 mult=4 model=pfet_01v8_lvt spiceprefix=X}
+T {lvt pair, body tied: input near 0.85 V} 1060 830 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 900 0 0 {name=MIp4b W=2 L=1 nf=1 mult=4 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1520 870 0 0 {name=l107 sig_type=std_logic lab=sp4b}
 C {lab_pin.sym} 1480 900 0 0 {name=l108 sig_type=std_logic lab=vfr}
 C {lab_pin.sym} 1520 930 0 0 {name=l109 sig_type=std_logic lab=vpd}
 C {lab_pin.sym} 1520 900 0 0 {name=l110 sig_type=std_logic lab=sp4b}
 T {vfr side drives vpd} 1560 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 2000 900 0 0 {name=RSp4 W=1 L=28.76 model=res_xhigh_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po.sym} 2000 900 0 0 {name=RSp4 W=1 L=14.38 model=res_xhigh_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2000 870 0 0 {name=l111 sig_type=std_logic lab=sp4a}
 C {lab_pin.sym} 2000 930 0 0 {name=l112 sig_type=std_logic lab=sp4b}
 C {lab_pin.sym} 1980 900 0 0 {name=l113 sig_type=std_logic lab=vss}
-T {57.5 k: 4 units} 2060 830 0 0 0.2 0.2 {}
+T {28.75 k: 4 units} 2060 830 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2500 900 0 0 {name=CD model=cap_mim_m3_1 W=15.5 L=15.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2500 870 0 0 {name=l114 sig_type=std_logic lab=vf}
 C {lab_pin.sym} 2500 930 0 0 {name=l115 sig_type=std_logic lab=vd}
@@ -194,35 +194,35 @@ C {lab_pin.sym} 3000 870 0 0 {name=l116 sig_type=std_logic lab=vd}
 C {lab_pin.sym} 3000 930 0 0 {name=l117 sig_type=std_logic lab=vfr}
 C {lab_pin.sym} 2980 900 0 0 {name=l118 sig_type=std_logic lab=vss}
 T {15.9 k: tau_D about 10 ns with the follower outputs; high_po, since vd has no other dc path and xhigh_po's voltage term turns negative far out, which gave the operating point a false root} 3060 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3500 900 0 0 {name=MTd3a W=3 L=1 nf=1 mult=6 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3500 900 0 0 {name=MTd3a W=1 L=1 nf=1 mult=6 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3520 870 0 0 {name=l119 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 3480 900 0 0 {name=l120 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 3520 930 0 0 {name=l121 sig_type=std_logic lab=sd3a}
 C {lab_pin.sym} 3520 900 0 0 {name=l122 sig_type=std_logic lab=vdd}
 T {split tail, 6 units} 3560 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=MTd3b W=3 L=1 nf=1 mult=6 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=MTd3b W=1 L=1 nf=1 mult=6 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1170 0 0 {name=l123 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 1200 0 0 {name=l124 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 20 1230 0 0 {name=l125 sig_type=std_logic lab=sd3b}
 C {lab_pin.sym} 20 1200 0 0 {name=l126 sig_type=std_logic lab=vdd}
 T {split tail, 6 units} 60 1130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 1200 0 0 {name=MId3a W=8 L=2 nf=1 mult=3 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 1200 0 0 {name=MId3a W=2 L=1 nf=1 mult=3 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 520 1170 0 0 {name=l127 sig_type=std_logic lab=sd3a}
 C {lab_pin.sym} 480 1200 0 0 {name=l128 sig_type=std_logic lab=vd}
 C {lab_pin.sym} 520 1230 0 0 {name=l129 sig_type=std_logic lab=vpdn}
 C {lab_pin.sym} 520 1200 0 0 {name=l130 sig_type=std_logic lab=sd3a}
-T {lvt 8/2, body tied: gm R_S near 6 and a high r_o, so the gain is R_L/R_S at every corner} 560 1130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 1200 0 0 {name=MId3b W=8 L=2 nf=1 mult=3 model=pfet_01v8_lvt spiceprefix=X}
+T {lvt pair, body tied: input near 0.85 V} 560 1130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 1200 0 0 {name=MId3b W=2 L=1 nf=1 mult=3 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1020 1170 0 0 {name=l131 sig_type=std_logic lab=sd3b}
 C {lab_pin.sym} 980 1200 0 0 {name=l132 sig_type=std_logic lab=vfr}
 C {lab_pin.sym} 1020 1230 0 0 {name=l133 sig_type=std_logic lab=vpd}
 C {lab_pin.sym} 1020 1200 0 0 {name=l134 sig_type=std_logic lab=sd3b}
 T {vfr side drives vpd} 1060 1130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 1500 1200 0 0 {name=RSd3 W=1 L=19.6 model=res_xhigh_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po.sym} 1500 1200 0 0 {name=RSd3 W=1 L=5.15 model=res_xhigh_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1500 1170 0 0 {name=l135 sig_type=std_logic lab=sd3a}
 C {lab_pin.sym} 1500 1230 0 0 {name=l136 sig_type=std_logic lab=sd3b}
 C {lab_pin.sym} 1480 1200 0 0 {name=l137 sig_type=std_logic lab=vss}
-T {39 k: 3 units of 118 k} 1560 1130 0 0 0.2 0.2 {}
+T {10.3 k: 3 units of 31 k} 1560 1130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 1200 0 0 {name=MXd2e W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 1170 0 0 {name=l138 sig_type=std_logic lab=vd}
 C {lab_pin.sym} 1980 1200 0 0 {name=l139 sig_type=std_logic lab=kd0}
@@ -235,35 +235,35 @@ C {lab_pin.sym} 2480 1200 0 0 {name=l143 sig_type=std_logic lab=kd0b}
 C {lab_pin.sym} 2520 1230 0 0 {name=l144 sig_type=std_logic lab=xd2}
 C {lab_pin.sym} 2520 1200 0 0 {name=l145 sig_type=std_logic lab=vss}
 T {unit balanced, current kept} 2560 1130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3000 1200 0 0 {name=MTd2a W=3 L=1 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 1200 0 0 {name=MTd2a W=1 L=1 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3020 1170 0 0 {name=l146 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2980 1200 0 0 {name=l147 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 3020 1230 0 0 {name=l148 sig_type=std_logic lab=sd2a}
 C {lab_pin.sym} 3020 1200 0 0 {name=l149 sig_type=std_logic lab=vdd}
 T {split tail, 4 units} 3060 1130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3500 1200 0 0 {name=MTd2b W=3 L=1 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3500 1200 0 0 {name=MTd2b W=1 L=1 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3520 1170 0 0 {name=l150 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 3480 1200 0 0 {name=l151 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 3520 1230 0 0 {name=l152 sig_type=std_logic lab=sd2b}
 C {lab_pin.sym} 3520 1200 0 0 {name=l153 sig_type=std_logic lab=vdd}
 T {split tail, 4 units} 3560 1130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1500 0 0 {name=MId2a W=8 L=2 nf=1 mult=2 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1500 0 0 {name=MId2a W=2 L=1 nf=1 mult=2 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 1470 0 0 {name=l154 sig_type=std_logic lab=sd2a}
 C {lab_pin.sym} -20 1500 0 0 {name=l155 sig_type=std_logic lab=xd2}
 C {lab_pin.sym} 20 1530 0 0 {name=l156 sig_type=std_logic lab=vpdn}
 C {lab_pin.sym} 20 1500 0 0 {name=l157 sig_type=std_logic lab=sd2a}
-T {lvt 8/2, body tied: gm R_S near 6 and a high r_o, so the gain is R_L/R_S at every corner} 60 1430 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 1500 0 0 {name=MId2b W=8 L=2 nf=1 mult=2 model=pfet_01v8_lvt spiceprefix=X}
+T {lvt pair, body tied: input near 0.85 V} 60 1430 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 1500 0 0 {name=MId2b W=2 L=1 nf=1 mult=2 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 520 1470 0 0 {name=l158 sig_type=std_logic lab=sd2b}
 C {lab_pin.sym} 480 1500 0 0 {name=l159 sig_type=std_logic lab=vfr}
 C {lab_pin.sym} 520 1530 0 0 {name=l160 sig_type=std_logic lab=vpd}
 C {lab_pin.sym} 520 1500 0 0 {name=l161 sig_type=std_logic lab=sd2b}
 T {vfr side drives vpd} 560 1430 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 1000 1500 0 0 {name=RSd2 W=1 L=29.5 model=res_xhigh_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po.sym} 1000 1500 0 0 {name=RSd2 W=1 L=7.75 model=res_xhigh_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1000 1470 0 0 {name=l162 sig_type=std_logic lab=sd2a}
 C {lab_pin.sym} 1000 1530 0 0 {name=l163 sig_type=std_logic lab=sd2b}
 C {lab_pin.sym} 980 1500 0 0 {name=l164 sig_type=std_logic lab=vss}
-T {59 k: 2 units} 1060 1430 0 0 0.2 0.2 {}
+T {15.5 k: 2 units} 1060 1430 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 1500 0 0 {name=MXd4e W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 1470 0 0 {name=l165 sig_type=std_logic lab=vd}
 C {lab_pin.sym} 1480 1500 0 0 {name=l166 sig_type=std_logic lab=kd1}
@@ -276,57 +276,57 @@ C {lab_pin.sym} 1980 1500 0 0 {name=l170 sig_type=std_logic lab=kd1b}
 C {lab_pin.sym} 2020 1530 0 0 {name=l171 sig_type=std_logic lab=xd4}
 C {lab_pin.sym} 2020 1500 0 0 {name=l172 sig_type=std_logic lab=vss}
 T {unit balanced, current kept} 2060 1430 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2500 1500 0 0 {name=MTd4a W=3 L=1 nf=1 mult=8 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2500 1500 0 0 {name=MTd4a W=1 L=1 nf=1 mult=8 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2520 1470 0 0 {name=l173 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2480 1500 0 0 {name=l174 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 2520 1530 0 0 {name=l175 sig_type=std_logic lab=sd4a}
 C {lab_pin.sym} 2520 1500 0 0 {name=l176 sig_type=std_logic lab=vdd}
 T {split tail, 8 units} 2560 1430 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3000 1500 0 0 {name=MTd4b W=3 L=1 nf=1 mult=8 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 1500 0 0 {name=MTd4b W=1 L=1 nf=1 mult=8 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3020 1470 0 0 {name=l177 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2980 1500 0 0 {name=l178 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 3020 1530 0 0 {name=l179 sig_type=std_logic lab=sd4b}
 C {lab_pin.sym} 3020 1500 0 0 {name=l180 sig_type=std_logic lab=vdd}
 T {split tail, 8 units} 3060 1430 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3500 1500 0 0 {name=MId4a W=8 L=2 nf=1 mult=4 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3500 1500 0 0 {name=MId4a W=2 L=1 nf=1 mult=4 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3520 1470 0 0 {name=l181 sig_type=std_logic lab=sd4a}
 C {lab_pin.sym} 3480 1500 0 0 {name=l182 sig_type=std_logic lab=xd4}
 C {lab_pin.sym} 3520 1530 0 0 {name=l183 sig_type=std_logic lab=vpdn}
 C {lab_pin.sym} 3520 1500 0 0 {name=l184 sig_type=std_logic lab=sd4a}
-T {lvt 8/2, body tied: gm R_S near 6 and a high r_o, so the gain is R_L/R_S at every corner} 3560 1430 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1800 0 0 {name=MId4b W=8 L=2 nf=1 mult=4 model=pfet_01v8_lvt spiceprefix=X}
+T {lvt pair, body tied: input near 0.85 V} 3560 1430 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1800 0 0 {name=MId4b W=2 L=1 nf=1 mult=4 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 1770 0 0 {name=l185 sig_type=std_logic lab=sd4b}
 C {lab_pin.sym} -20 1800 0 0 {name=l186 sig_type=std_logic lab=vfr}
 C {lab_pin.sym} 20 1830 0 0 {name=l187 sig_type=std_logic lab=vpd}
 C {lab_pin.sym} 20 1800 0 0 {name=l188 sig_type=std_logic lab=sd4b}
 T {vfr side drives vpd} 60 1730 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 500 1800 0 0 {name=RSd4 W=1 L=14.75 model=res_xhigh_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po.sym} 500 1800 0 0 {name=RSd4 W=1 L=3.88 model=res_xhigh_po spiceprefix=X mult=1}
 C {lab_pin.sym} 500 1770 0 0 {name=l189 sig_type=std_logic lab=sd4a}
 C {lab_pin.sym} 500 1830 0 0 {name=l190 sig_type=std_logic lab=sd4b}
 C {lab_pin.sym} 480 1800 0 0 {name=l191 sig_type=std_logic lab=vss}
-T {29.5 k: 4 units} 560 1730 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 1000 1800 0 0 {name=RLp W=1 L=41.72 model=res_xhigh_po spiceprefix=X mult=1}
+T {7.75 k: 4 units} 560 1730 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po.sym} 1000 1800 0 0 {name=RLp W=1 L=28 model=res_xhigh_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1000 1770 0 0 {name=l192 sig_type=std_logic lab=vpd}
 C {lab_pin.sym} 1000 1830 0 0 {name=l193 sig_type=std_logic lab=h}
 C {lab_pin.sym} 980 1800 0 0 {name=l194 sig_type=std_logic lab=vss}
-T {R_L 83 k: K_P 0.83 at kp = 1} 1060 1730 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 1500 1800 0 0 {name=RLn W=1 L=41.72 model=res_xhigh_po spiceprefix=X mult=1}
+T {R_L 56 k: K_P 0.9 at kp = 1} 1060 1730 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po.sym} 1500 1800 0 0 {name=RLn W=1 L=28 model=res_xhigh_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1500 1770 0 0 {name=l195 sig_type=std_logic lab=vpdn}
 C {lab_pin.sym} 1500 1830 0 0 {name=l196 sig_type=std_logic lab=h}
 C {lab_pin.sym} 1480 1800 0 0 {name=l197 sig_type=std_logic lab=vss}
-T {R_L 83 k, its midpoint h is the output common mode} 1560 1730 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 1800 0 0 {name=MKp W=76 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {R_L 56 k, its midpoint h is the output common mode} 1560 1730 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 1800 0 0 {name=MKp W=27 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 1770 0 0 {name=l198 sig_type=std_logic lab=vpd}
 C {lab_pin.sym} 1980 1800 0 0 {name=l199 sig_type=std_logic lab=ncm}
 C {lab_pin.sym} 2020 1830 0 0 {name=l200 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2020 1800 0 0 {name=l201 sig_type=std_logic lab=vss}
-T {sinks the 124 uA of the half tails, long for output resistance; 76/2 puts ncm on the cmfb diode} 2060 1730 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2500 1800 0 0 {name=MKn W=76 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {sinks the 62 uA of the half tails} 2060 1730 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 1800 0 0 {name=MKn W=27 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2520 1770 0 0 {name=l202 sig_type=std_logic lab=vpdn}
 C {lab_pin.sym} 2480 1800 0 0 {name=l203 sig_type=std_logic lab=ncm}
 C {lab_pin.sym} 2520 1830 0 0 {name=l204 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2520 1800 0 0 {name=l205 sig_type=std_logic lab=vss}
-T {sinks the 124 uA of the half tails, long for output resistance; 76/2 puts ncm on the cmfb diode} 2560 1730 0 0 0.2 0.2 {}
+T {sinks the 62 uA of the half tails} 2560 1730 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_03v3_nvt.sym} 3000 1800 0 0 {name=MR W=10 L=0.6 nf=1 mult=1 model=nfet_03v3_nvt spiceprefix=X}
 C {lab_pin.sym} 3020 1770 0 0 {name=l206 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2980 1800 0 0 {name=l207 sig_type=std_logic lab=h}
@@ -339,7 +339,7 @@ C {lab_pin.sym} 3480 1800 0 0 {name=l211 sig_type=std_logic lab=icopy}
 C {lab_pin.sym} 3520 1830 0 0 {name=l212 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3520 1800 0 0 {name=l213 sig_type=std_logic lab=vss}
 T {same I_CP/2 as the filter followers} 3560 1730 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2100 0 0 {name=MCt W=3 L=1 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2100 0 0 {name=MCt W=1 L=1 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 2070 0 0 {name=l214 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 2100 0 0 {name=l215 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 20 2130 0 0 {name=l216 sig_type=std_logic lab=sc}

@@ -25,7 +25,7 @@ overlap or pump current across the window use the simulated tap voltages, never 
 |---|---|---|
 | `pfd` | ref fb up upb dn dnb vdd vss | two flops with D = 1 and a NAND reset through a delay; `up` when `ref` leads |
 | `cp` | up upb dn dnb icp3 icp2 icp1 icp0 iref cp_en vctrl vdum icopy vdd vss | I_CP = (11 + code) × iref / 5, so 22 to 52 µA in 2 µA steps at 1.8 V; sources always on, steered between `vctrl` and `vdum`; `cp_en` low steers both to `vdum` |
-| `lf` | vctrl vss | R = 15.8 kΩ in series with C1 = 17 pF, C2 = C1/20 from `vctrl` to `vss` |
+| `lf` | vctrl boost_en vdd vss | R = 15.8 kΩ in series with C1 = 17 pF, C2 = C1/20 from `vctrl` to `vss`; while `boost_en` is high a pass gate and 1.5 kΩ shunt one half of R, so R is 0.6 R (9.4 to 9.6 kΩ at tt), slewed like the controller's steering switch |
 | `vco_v2i` | vctrl ictl vbias vdd vss | converts `vctrl` to the ring's current at `ictl`; `vbias` is `vbp` |
 | `vco_ring` | ictl band2 band1 band0 out1 out2 out3 vdd vss | three starved stages; band code 0 is the lowest frequency and 7 the highest; a bank plate whose switch is off is held near `ictl` by a keeper pfet |
 | `outbuf` | in out vdd vss | from ring node `out1` to `clkout` (100 fF) |
@@ -37,7 +37,7 @@ overlap or pump current across the window use the simulated tap voltages, never 
 | `vcmon` | vctrl vc_lo vc_hi ref vc_low vc_high vdd vss | clocked comparators against thresholds 0.017·VDD outside the taps (ratiometric dividers): `vc_low` below `vc_lo`, `vc_high` above `vc_hi` |
 | `ctrl_filter` | up dn hold icopy vcm vf vfr vdd vss | OTA filter of UP minus DOWN into R_F ∥ C_F, NMOS follower to `vf`, duplicate follower of `vcm` to `vfr`; `hold` clamps the filter at `vcm` |
 | `ctrl_pd` | vf vfr kp1 kp0 kd1 kd0 icopy vpd vdd vss | proportional and lossy-derivative transconductors summed into R_L at `vpd` |
-| `ctrl_vi` | vpd vcm boost_en icopy vctrl vdd vss | V/I converter bounded to ±3 I_CP, steered into `vctrl` while `boost_en` is high and into its own dump follower otherwise |
+| `ctrl_vi` | vpd vcm boost_en icopy vctrl vdd vss | V/I converter (26 kΩ degeneration) bounded to ±3 I_CP, steered into `vctrl` while `boost_en` is high and into its own dump follower otherwise |
 | `ctrl_wincomp` | vpd vcm win1 win0 ref comp_hi icopy vdd vss | preamp and two latches against `vcm` ± V_win, strobed about T/4 after `ref` rises and retimed on the inverted `ref`; windows 0.75, 1, 1.5 and 2 ns for codes 0 to 3; the threshold amplifier and ladder run on I_CP/8 from `icopy`, so the window in ns follows neither corner nor trim |
 
 ## Loads

@@ -161,13 +161,16 @@ Each note gives what failed, the cause and the fix, block by block, in the order
   and the threshold amplifier's native follower unbalanced its mirror (up to 8 mV at ff_hot). Both filter
   switches are driven through the pass gate, the threshold amplifier has two stages, and its tail and ladder run on
   I_CP/8 from `icopy`: +0.998/−0.986 ns at tt, centred within 0.025 ns at every corner.
-- **Window 1.5 ns at ff_hot.** ctrl_pd's gain fell 32 % from tt to ff_hot: 2/gm was about half of R_S while
-  res_xhigh_po holds its value hot and gm falls, and the 2/1 inputs had a low output resistance there. The inputs
-  are lvt 8/2, R_S and R_L are larger, the tails 3/1 at twice the current (gm·R_S near 6) and the sinks 76/2: gain
-  0.76 to 0.84 and window edges 0.95 to 1.04 ns at the four corners (controller bench), kp at ff_hot 41 % higher.
-- **Filter pole slowed by ctrl_pd's larger gates.** The OTA filter's time constant went from 19.8 to 26.3 ns and
-  the fitted kd rose 31 %. C_F is 0.63 pF instead of 1.0 pF and the derivative R_S 1.9 times larger: kp +4 % and
-  kd +3 % at tt against the earlier cells.
+- **Window 1.5 ns at ff_hot.** ctrl_pd's gain falls 32 % from tt to ff_hot: 2/gm is about half of R_S while
+  res_xhigh_po holds its value hot and gm falls, and the 2/1 inputs have a low output resistance there. A ctrl_pd
+  with lvt 8/2 inputs, larger R_S and R_L, 3/1 tails at twice the current (gm·R_S near 6), 76/2 sinks and C_F cut
+  to 0.63 pF held the edges at 0.95 to 1.04 ns at the four corners (controller bench), kp +4 % at tt and +41 % at
+  ff_hot. In the clean-clone CI run of commit 815102e (2026-12-22, 22:40 to 23:55) the transistor loop with that
+  ctrl_pd, the V/I at 1.4 times and the R shunt limit-cycled with boost on at tt, ff_cold and ff_hot (±40 MHz at
+  about 7 MHz, boost never released, no lock), while the same loop with the earlier ctrl_pd had locked at tt in
+  0.713 µs (loop bench, 22:36). Its derivative pairs clip four times later, so the boost's large-signal current
+  changed though its small-signal gains did not; the model, fitted on small steps, did not show it. The earlier
+  ctrl_pd and ctrl_filter are back, and the window at ff_hot (1.3 ns) stands missed.
 - **Start failure at ff, 1.71 V, 125 °C ("trouble with node kd0").** res_xhigh_po's model turns negative across
   a very large voltage, and the derivative resistor was the only DC path of its node, so the operating point found
   a false solution (1.8·10⁹ V). The resistor is res_high_po of the same value; the same loop deck runs (889 MHz
@@ -233,4 +236,6 @@ Each note gives what failed, the cause and the fix, block by block, in the order
   (under 0.7 ps) and switch injection (3–6 ps) were minor. The switches are 8 units (replica 2) and the vcn diode
   is 0.65/4, so the DAC drain sits at 0.13–0.18 V: 15.95 ps at ss_hot, at most 8.9 ps elsewhere (pump bench, four
   corners), code law within 0.73 % of before at tt. Drivers resized so that the new switch turns on before the
-  old one turns off were tried and dropped: they moved code 0 at VC_HI to −22 ps at tt.
+  old one turns off were tried and dropped: they moved code 0 at VC_HI to −22 ps at tt. In the CI run of commit
+  815102e the loop started in lock drifted 8.3 ps across its window at tt (2.3 ps before, limit 5) with this pump
+  and the revised ctrl_pd; the two were not separated, so the earlier pump is back and pump_offset stands missed.

@@ -42,6 +42,8 @@ voltage. The pump is off (I_leak alone) while cp_en is low.
     d = v2 - v1                               to   d e^(-a dt) + i / (C2 a) (1 - e^(-a dt)),   a = 1/(R C1) + 1/(R C2)
 
 which is the exact solution, so the charge of every pulse lands on C2 first and spreads to C1 through R.
+While boost is on, `lf`'s shunt lowers R to the measured R_b(vctrl); its gates are slewed by the same RC as the
+controller's steering switch, so the model moves R with the same state s (below): R = R + (R_b − R) s.
 While vcsel selects a preset, vctrl is held at its tap and C1 follows it through R.
 
 **Ring and divider.** Each band's f(vctrl) is a monotone cubic through the seven measured points over the
@@ -91,6 +93,7 @@ cached or shared between benches.
 | I_leak | `pump` | mean current with cp_en low, worst of codes and taps |
 | t_rst, PFD delay | `pump` | widths of UP and DN at aligned edges; REF to UP |
 | R, C1, C2 | `pump`: lf | admittance at 1 kHz and 100 MHz |
+| R_b at VC_LO, VC_MID, VC_HI | `pump`: lf with boost_en high | admittance at 100 MHz, straight between the taps |
 | k_p, k_d, tau_ota, tau_d, tau_s, t_sd | `control`: filter, PD, V-I, comparator | cycle means of the V-I current over a staircase of steady errors (0, ±0.8, ±1.4 ns) and a release of boost_en, fitted by the model's own equations |
 | window edges, tau_w | `control` | strobed latch inputs over the staircase, fitted as a lag of a straight line in the error; each edge is that line's zero |
 | t_s | `control` | the latch clock's rise after REF |
@@ -177,5 +180,20 @@ gear shift of a charge-pump loop does, and kp = 3 restores the damping (zeta abo
 Over N = 14 to 22, on each corner's parameters of the same day, the last row gives boosted locks of 0.44 to 0.64 us at tt, 0.56 to 0.58 us at ss_hot, 0.48 to
 0.60 us at ff_cold and 0.68 to 0.78 us at ff_hot, and speed-ups of at least 1.44, 2.00, 1.46 and 1.06. The plain
 loop at ff_hot settles in 0.74 to 0.76 us at five of the nine N, so a ratio of 1.5 there needs a boosted lock
-near 0.5 us. These are model runs of a proposed circuit and are not yet in the design; `Loop(params,
-release_s=300e-9, boost_r=0.5)` with kp = 3 written to KPKD reproduces them.
+near 0.5 us.
+
+A kp code above 1 raises vpd and so narrows the comparator's window in ns, which the model's thresholds (held
+at the measured window in ns for every code) do not follow; the design raises the V/I's gain instead (26 kΩ
+degeneration for 41 kΩ, 1.4 times kp and kd at the V/I, with vpd and the window unchanged) and shunts R to
+about 0.6 R while boost is on (`lf`). Model runs of N = 14…22 with the logic through cocotb, on the blocks of
+the tt and ss_hot runs of 21:42 to 22:05 (V/I at 1.4 times, R_b set in the parameters), worst speed-up over N:
+
+| R_b / R | tt | ss_hot | what limits it |
+|---|---|---|---|
+| 0.65 | 1.23 (N = 19) | 1.30 (N = 21) | a slow tail, then the release bump crosses 500 kHz |
+| 0.55 | 1.07 (N = 22) | 1.63 | the release bump |
+| 0.60 | 1.53 | 1.61 | |
+
+`lf` is drawn for 0.60 (9.4 to 9.6 kΩ of 15.7 kΩ at tt over the window). The same runs with the shunt at 0.65
+gave 1.33 at ff_cold and 0.86 at ff_hot, where ctrl_pd's gain was then 32 % low; the controller's gain now tracks
+at every corner, and the CI run's model bench gives the figures of the built design.
