@@ -28,8 +28,8 @@ First round
        level-shifted V-I input; trim on the slope that brackets the target.
      - Built: rows bandwidth_low, bandwidth_high and peaking (bench ``model``); the ratiometric ``iref``
        (bench ``bias``, row bias_iref_ratio); the LVT input (bench ``vco``, ``kvco_slope_ratio_pct``).
-       Missed in the CI run of 2026-12-22: bandwidth_high at ff_cold, N = 14 (3.07 MHz), and bias_iref_ratio at
-       ff_hot (3.5 %).
+       Missed in the CI run of 2026-12-22: bandwidth_high at ff_cold, N = 14 (3.07 MHz). bias_iref_ratio, missed
+       there at ff_hot (3.5 %), is met since the amplifier regulates at VDD/3 (0.22 %, bias bench).
    * - DR-2
      - A comparator strobed at the reference edge reads the filtered error at 0.1 to 3.9 times its mean, so the
        boost toggles in lock.
@@ -43,7 +43,8 @@ First round
      - medium
      - Windows 0.75 to 2 ns, offset at most 0.2 ns, a preamp, offsets from a fixed-seed mismatch run.
      - Built: bench ``controller_lock``, row controller_lock_mismatch (fixed-seed samples at ±120 ps, comp_hi
-       low in each). Missed: comp_hi reads high in nine of ten seeds (ctrl_pd's offset under mismatch).
+       low in each). Missed after three recorded attempts: comp_hi reads high in nine of ten seeds (ctrl_pd's
+       offset under mismatch, about 23 mV rms at vpd against a 17 mV window); comparing vf with vfr is planned.
    * - DR-4
      - Controller current while the logic counts moves the forced vctrl by up to 0.25 V.
      - high
@@ -96,8 +97,10 @@ First round
      - medium
      - Boost held 16 cycles after each acquisition event, default window 1 ns, the model carries the step.
      - Built: rows lock_time and lock_speedup (bench ``model``), row model_overshoot_agreement (bench
-       ``loop``). lock_time is met (1.42 µs at ss_hot); lock_speedup (0.80 to 0.84) and the overshoot agreement
-       (36 to 53 %) are missed.
+       ``loop``); R shunted to 0.6 R while boost is on (``lf``) and the V/I at 1.4 times its gain, so the boosted
+       loop's damping stays near the plain loop's. lock_time is met (1.06 µs at ff_hot, model), the transistor
+       lock from presets takes 0.673 to 0.813 µs; lock_speedup (0.86 to 1.63) and the agreement rows are missed
+       (figures in the README).
    * - DR-14
      - The transistor loop bench exceeds the CI budget.
      - medium
@@ -201,5 +204,6 @@ Revised plan
      - medium
      - Block measurements at most 3 minutes a corner; the settled start pays for the steps; the extracted
        ring's speed measured before it enters CI; the README gives each long bench's share.
-     - Built: ``.ci/run`` prints its wall time and core-minutes; the README gives them. Missed: 97 minutes on
-       8 cores in the CI run of 2026-12-22, over the 75-minute budget.
+     - Built: ``.ci/run`` prints its wall time and core-minutes; the README gives them; each step run lasts the
+       model's settling and 20 cycles. Missed: 89 minutes on 8 cores in the CI run of commit 76aeaad, over
+       the 75-minute budget.

@@ -195,5 +195,7 @@ the tt and ss_hot runs of 21:42 to 22:05 (V/I at 1.4 times, R_b set in the param
 | 0.60 | 1.53 | 1.61 | |
 
 `lf` is drawn for 0.60 (9.4 to 9.6 kΩ of 15.7 kΩ at tt over the window). The same runs with the shunt at 0.65
-gave 1.33 at ff_cold and 0.86 at ff_hot, where ctrl_pd's gain was then 32 % low; the controller's gain now tracks
-at every corner, and the CI run's model bench gives the figures of the built design.
+gave 1.33 at ff_cold and 0.86 at ff_hot, where ctrl_pd's gain is 32 % low. A ctrl_pd whose gain tracked the
+corners gave 1.61, 1.63, 1.35 and 1.29 at tt, ss_hot, ff_cold and ff_hot in the model bench of the CI run of
+commit 815102e, but the transistor loop limit-cycled with it (`doc/failures.md`), a large-signal effect that the
+model's small-step fit of the controller does not hold; it was taken back.
