@@ -39,7 +39,7 @@ C {sky130_fd_pr/res_xhigh_po.sym} 2000 0 0 0 {name=RG W=1 L=13 model=res_xhigh_p
 C {lab_pin.sym} 2000 -30 0 0 {name=l17 sig_type=std_logic lab=t1}
 C {lab_pin.sym} 2000 30 0 0 {name=l18 sig_type=std_logic lab=t2}
 C {lab_pin.sym} 1980 0 0 0 {name=l19 sig_type=std_logic lab=vss}
-T {26 k: 1.4 times the first 41 k's gain, with R shunted to 0.65 R during boost (model: lock_speedup)} 2060 -70 0 0 0.2 0.2 {}
+T {26 k: 1.4 times the first 41 k's gain, with R shunted to 0.6 R during boost (model: lock_speedup)} 2060 -70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2500 0 0 0 {name=MP1 W=16 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2520 -30 0 0 {name=l20 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2480 0 0 0 {name=l21 sig_type=std_logic lab=g1}

@@ -28,7 +28,7 @@ First round
        level-shifted V-I input; trim on the slope that brackets the target.
      - Built: rows bandwidth_low, bandwidth_high and peaking (bench ``model``); the ratiometric ``iref``
        (bench ``bias``, row bias_iref_ratio); the LVT input (bench ``vco``, ``kvco_slope_ratio_pct``).
-       Missed in the CI run of 2026-12-22: bandwidth_high at ff_cold, N = 14 (3.07 MHz). bias_iref_ratio, missed
+       Missed in the CI run of 76aeaad: bandwidth_high at ff_cold, N = 14 (3.06 MHz) and at tt, N = 19 (2.81 MHz). bias_iref_ratio, missed
        there at ff_hot (3.5 %), is met since the amplifier regulates at VDD/3 (0.22 %, bias bench).
    * - DR-2
      - A comparator strobed at the reference edge reads the filtered error at 0.1 to 3.9 times its mean, so the

@@ -170,7 +170,7 @@ Each note gives what failed, the cause and the fix, block by block, in the order
   about 7 MHz, boost never released, no lock), while the same loop with the earlier ctrl_pd had locked at tt in
   0.713 µs (loop bench, 22:36). Its derivative pairs clip four times later, so the boost's large-signal current
   changed though its small-signal gains did not; the model, fitted on small steps, did not show it. The earlier
-  ctrl_pd and ctrl_filter are back, and the window at ff_hot (1.3 ns) stands missed.
+  ctrl_pd and ctrl_filter are back, and the window at ff_hot (1.49/1.51 ns, CI run of 76aeaad) stands missed.
 - **Start failure at ff, 1.71 V, 125 °C ("trouble with node kd0").** res_xhigh_po's model turns negative across
   a very large voltage, and the derivative resistor was the only DC path of its node, so the operating point found
   a false solution (1.8·10⁹ V). The resistor is res_high_po of the same value; the same loop deck runs (889 MHz
@@ -205,6 +205,10 @@ Each note gives what failed, the cause and the fix, block by block, in the order
   whole staircase.
 - **Bandwidth 3.07 MHz at ff_cold, N = 14.** The loop locks near 0.72 V on the bottom band, where the trim's two
   presets misjudge the gain at the lock point. Not mended yet.
+
+- **The filter's R with boost on read 14.8 kΩ at VC_LO (0.95 R) in the model's pump deck.** The deck has no node
+  named vdd (its supplies are vpfd, vcp and vddb), so the new `lf` pins on vdd floated and the shunt was half off;
+  a deck of `lf` alone read 10.2 kΩ. The pump deck and the pump bench give `lf` a supply of their own (vlfsup).
 
 ## Logic (`mapid_ctrl`)
 
