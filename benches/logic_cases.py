@@ -56,35 +56,70 @@ def reaching_bands(table, ndiv):
     return [band for band, row in enumerate(table["f_mhz"]) if row[0] <= target <= row[-1]]
 
 
+def trim_pairs(counts, window, margin=0.0, slack=0.0):
+    """The preset pairs (lower, upper index into PRESETS) the trim takes its count step from, for counts at the
+    five presets: the walk from VC_MID stops at the first count past the window (end presets included), and at
+    an end preset the lock point's share f of the way from the inner preset picks the inner pair, VC_MID to the
+    end or the outer pair (constants.TRIM_NEAR_INNER, TRIM_NEAR_BOTH). margin moves every count; a comparison
+    within slack counts of its boundary gives both pairs."""
+    upward = counts[2] + margin < window
+    index = 2
+    walked = [2]
+    while True:
+        nxt = index + 1 if upward else index - 1
+        walked.append(nxt)
+        if upward and (counts[nxt] + margin >= window or nxt == 4):
+            break
+        if not upward and (counts[nxt] + margin <= window or nxt == 0):
+            break
+        index = nxt
+    outer = tuple(sorted(walked[-2:]))
+    if len(walked) == 2:
+        return [outer]
+    inner = tuple(sorted(walked[:2]))
+    both = tuple(sorted((walked[0], walked[2])))
+    short = abs(window - (counts[walked[1]] + margin))
+    step = abs(counts[walked[2]] - counts[walked[1]])
+    pairs = []
+    for near, pair in ((constants.TRIM_NEAR_INNER, inner), (constants.TRIM_NEAR_BOTH, both)):
+        if near * short < step - slack * near:
+            return pairs + [pair]
+        if near * short < step + slack * near:
+            pairs.append(pair)
+    return pairs + [outer]
+
+
+def trim_units(counts, pair):
+    """(11 + code) wanted from the count step of a pair: TRIM_UNITS_SHARE * (tap step) / (count step)."""
+    lower, upper = pair
+    step = counts[upper] - counts[lower]
+    share = constants.TAPS[constants.PRESETS[upper]] - constants.TAPS[constants.PRESETS[lower]]
+    return constants.TRIM_UNITS_SHARE * share / step, step
+
+
+def nearest_code(units):
+    return min(max(math.ceil(units - constants.ICP_OFFSET_UNITS - 0.5), 0), constants.ICP_CODES - 1)
+
+
 def expected_codes(table, band, ndiv):
-    """Pump codes from the count step between the two presets that bracket the lock point (the end pair at an
-    end). A count within a count or two of the window may fall on either side of it, and a count's own
-    quantisation may move a code that lies near a rounding boundary, so every code those allow is returned."""
+    """Pump codes from the count step of the preset pair nearest the lock point (the end pair at an end). A
+    count within a count or two of the window or of a pair boundary may fall on either side of it, and a count's
+    own quantisation may move a code that lies near a rounding boundary, so every code those allow is returned."""
     window = constants.TRIM_WINDOW
     counts = [table_count(table, band, tap, ndiv, window) for tap in constants.PRESETS]
     codes = set()
     nominal = None
     for margin in (0.0, -1.5, 1.5):
-        upward = counts[2] + margin < window
-        index = 2
-        while True:
-            nxt = index + 1 if upward else index - 1
-            if upward and (counts[nxt] + margin >= window or nxt == 4):
-                break
-            if not upward and (counts[nxt] + margin <= window or nxt == 0):
-                break
-            index = nxt
-        lower, upper = sorted((index, nxt))
-        step = counts[upper] - counts[lower]
-        share = constants.TAPS[constants.PRESETS[upper]] - constants.TAPS[constants.PRESETS[lower]]
-        units = constants.TRIM_UNITS_SHARE * share / step
-        spread = units * 2.0 / step
-        for shift in (0.0, -spread, spread):
-            code = math.ceil(units + shift - constants.ICP_OFFSET_UNITS - 0.5)
-            codes.add(min(max(code, 0), constants.ICP_CODES - 1))
-        if nominal is None:
-            nominal = (min(max(math.ceil(units - constants.ICP_OFFSET_UNITS - 0.5), 0), constants.ICP_CODES - 1),
-                       units)
+        for pair in trim_pairs(counts, window, margin, slack=0.0 if margin == 0.0 else 2.0):
+            units, step = trim_units(counts, pair)
+            if step <= 0:
+                codes.add(constants.ICP_CODES - 1)
+                continue
+            spread = units * 2.0 / step
+            for shift in (0.0, -spread, spread):
+                codes.add(nearest_code(units + shift))
+            if nominal is None:
+                nominal = (nearest_code(units), units)
     return nominal, codes
 
 
@@ -540,10 +575,60 @@ def case_boost_off_mode(folder):
     return [("boost_off_mode", on == 0, f"{on} cycles with boost_en high in boost-off mode")]
 
 
+# the trim's pair nearest the lock point, on forced bands whose gain bends towards the end presets
+
+# each band's frequency over VC_MID's at the seven points: the outer steps have 0.58 of the inner slope
+TRIM_BEND = (0.8669, 0.905, 0.9386, 1.0, 1.0614, 1.098, 1.1331)
+# (VC_MID frequency in MHz for 900 MHz at N = 18, the pair the lock point asks for): bracketed next to
+# VC_MID, then f = 0.2, 0.42 and 0.75 of the way from the inner to the end preset, downward and upward
+TRIM_ZONES = ((927.8, (1, 2)), (973.7, (1, 2)), (990.6, (0, 2)), (1017.2, (0, 1)),
+              (873.8, (2, 3)), (836.7, (2, 3)), (824.5, (2, 4)), (807.0, (3, 4)))
+
+
+def trim_zone_table():
+    return {"corner": "trim zones", "vdd": 1.8, "vctrl_share_of_vdd": [0.2222, 0.3056, 0.3889, 0.4722, 0.5556,
+                                                                         0.6389, 0.7222],
+            "f_mhz": [[round(mid * rel, 3) for rel in TRIM_BEND] for mid, _ in TRIM_ZONES]}
+
+
+def case_trim_pairs(folder):
+    ndiv = 18
+    table = trim_zone_table()
+    script = [("reset", 4), ("write", ADDR["ndiv"], ndiv)]
+    for band in range(len(TRIM_ZONES)):
+        ctrl = CTRL_ENABLE | CTRL_FORCED_BAND | (CTRL_RELOCK if band else 0)
+        script += [("mark", f"begin {band}"), ("write", ADDR["band"], band), ("write", ADDR["ctrl"], ctrl),
+                   ("wait", 2), ("until", "cp_en == 1 and vcsel == 0", START_CYCLES), ("mark", f"end {band}"),
+                   ("wait", 1)]
+    result = cosim.run(TablePlant(table), script, folder, name="trim_pairs")
+    trace = result["trace"]
+    window = constants.TRIM_WINDOW
+    problems, codes = [], []
+    for band, (_, pair) in enumerate(TRIM_ZONES):
+        counts = [table_count(table, band, tap, ndiv, window) for tap in constants.PRESETS]
+        pairs = trim_pairs(counts, window)
+        if pairs != [pair]:
+            problems.append(f"band {band}: the table asks for {pairs}, the case for {pair}")
+            continue
+        (code, units), allowed = expected_codes(table, band, ndiv)
+        others = {nearest_code(trim_units(counts, other)[0]) for other in ((1, 2), (0, 2), (0, 1)) + ((2, 3), (2, 4), (3, 4))
+                  if other != pair and (other[0] < 2) == (pair[0] < 2)}
+        if allowed & others:
+            problems.append(f"band {band}: codes {sorted(allowed)} do not tell {pair} from the other pairs "
+                            f"({sorted(others)})")
+        part = segment(trace, result["marks"][f"begin {band}"], result["marks"][f"end {band}"] + 1)
+        icp = int(trace["icp"][part][-1]) if "end " + str(band) in result["marks"] else -1
+        codes.append(str(icp))
+        if icp not in allowed:
+            problems.append(f"band {band}: code {icp}, pair {pair} gives {code} ({units:.2f} units)")
+    return [("trim_pairs", not problems,
+             "; ".join(problems) or f"codes {' '.join(codes)} from the pairs nearest the lock point")]
+
+
 CASES = [("band_table", corner) for corner in CORNERS] + [
     ("no_band", None), ("ndiv_range", None), ("reference_loss", None), ("reset_mid_sequence", None),
     ("writes_while_running", None), ("forced_band_off_target", None), ("one_step", None), ("overshoot", None),
-    ("reach_neighbour", None), ("boost_release", None), ("boost_off_mode", None)]
+    ("reach_neighbour", None), ("boost_release", None), ("boost_off_mode", None), ("trim_pairs", None)]
 
 
 def run_case(case, folder):

@@ -11,9 +11,9 @@ PACKAGE = ROOT / "logic/mapid_pkg.sv"
 
 
 def trim_numerators():
-    """2 * TRIM_UNITS_SHARE * (tap step) for each pair of neighbouring presets, lo-t1 first."""
-    taps = [c.TAPS[name] for name in c.PRESETS]
-    return [round(2 * c.TRIM_UNITS_SHARE * (upper - lower)) for lower, upper in zip(taps, taps[1:])]
+    """2 * TRIM_UNITS_SHARE * (tap step) for each pair of c.TRIM_PAIRS: the neighbours lo-t1 to t2-hi, then
+    lo-mid and mid-hi."""
+    return [round(2 * c.TRIM_UNITS_SHARE * (c.TAPS[upper] - c.TAPS[lower])) for lower, upper in c.TRIM_PAIRS]
 
 
 def text():
@@ -47,6 +47,10 @@ def text():
     ]
     for pair, numerator in enumerate(numerators):
         lines.append(f"    localparam int TRIM_NUMERATOR_{pair} = {numerator};")
+    lines += [
+        f"    localparam int TRIM_NEAR_INNER = {c.TRIM_NEAR_INNER};",
+        f"    localparam int TRIM_NEAR_BOTH = {c.TRIM_NEAR_BOTH};",
+    ]
     lines += [
         "",
         f"    localparam int BOOST_HOLD_CYCLES = {c.BOOST_HOLD_CYCLES};",

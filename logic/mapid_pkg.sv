@@ -25,10 +25,14 @@ package mapid_pkg;
     // trim: the code is the first for which (2 * (ICP_OFFSET_UNITS + code) + 1) * dc >= TRIM_NUMERATOR_pair
     localparam int ICP_OFFSET_UNITS = 11;
     localparam int ICP_CODES = 16;
-    localparam int TRIM_NUMERATOR_0 = 15007;
-    localparam int TRIM_NUMERATOR_1 = 7499;
-    localparam int TRIM_NUMERATOR_2 = 7508;
-    localparam int TRIM_NUMERATOR_3 = 14998;
+    localparam int TRIM_NUMERATOR_0 = 14601;
+    localparam int TRIM_NUMERATOR_1 = 7296;
+    localparam int TRIM_NUMERATOR_2 = 7305;
+    localparam int TRIM_NUMERATOR_3 = 14592;
+    localparam int TRIM_NUMERATOR_4 = 21897;
+    localparam int TRIM_NUMERATOR_5 = 21897;
+    localparam int TRIM_NEAR_INNER = 3;
+    localparam int TRIM_NEAR_BOTH = 2;
 
     localparam int BOOST_HOLD_CYCLES = 16;
     localparam int BOOST_RELEASE_CYCLES = 3;

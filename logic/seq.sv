@@ -44,6 +44,8 @@ module seq
     assign en = state != STATE_OFF;
     assign cp_en = closed;
     assign no_band = state == STATE_NO_BAND;
+    // the trimmed code loads at the edge that closes the loop, so the pump never runs a cycle on the old code
+    assign icp_load = enable && !restart && state == STATE_TRIM && started && trim_done;
 
     always_comb begin
         case (state)
@@ -63,14 +65,12 @@ module seq
             abort <= 1'b0;
             boost_force <= 1'b0;
             requalify <= 1'b0;
-            icp_load <= 1'b0;
         end else begin
             search_start <= 1'b0;
             trim_start <= 1'b0;
             abort <= 1'b0;
             boost_force <= 1'b0;
             requalify <= 1'b0;
-            icp_load <= 1'b0;
 
             if (!enable) begin
                 state <= STATE_OFF;
@@ -120,7 +120,6 @@ module seq
                             end
                         end else if (trim_done) begin
                             started <= 1'b0;
-                            icp_load <= 1'b1;
                             state <= STATE_CLOSE;
                             timer <= WAIT_BITS'(BOOST_HOLD_CYCLES - 1);
                             boost_force <= 1'b1;

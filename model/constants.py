@@ -27,13 +27,20 @@ ICP_CODES = 16
 ICP_VDD_NOMINAL = 1.8
 
 # trim: the nominal loop wants I_0 at the nominal count slope dc_0/dV_0 of a trim window
-# (K_VCO/N = 0.33 f_ref per volt at 1.8 V)
-TRIM_I0 = 37e-6
+# (K_VCO/N = 0.33 f_ref per volt at 1.8 V); I_0 centres the codes of the four corners' oscillators in 2..13
+TRIM_I0 = 36e-6
 TRIM_SLOPE_NOMINAL = 0.33 * TRIM_WINDOW
 
 # the pump current and the ladder both scale with VDD, so the trim works in shares of VDD:
 # (11 + code) = TRIM_UNITS_SHARE * (tap_b - tap_a) / (count_b - count_a)
 TRIM_UNITS_SHARE = TRIM_I0 / ICP_UNIT * TRIM_SLOPE_NOMINAL * ICP_VDD_NOMINAL
+
+# preset pairs the trim may take its count step from: the neighbours, then VC_MID to each end preset
+TRIM_PAIRS = (("lo", "t1"), ("t1", "mid"), ("mid", "t2"), ("t2", "hi"), ("lo", "mid"), ("mid", "hi"))
+# a lock point between the inner and the end preset, a share f of the way, takes the inner pair below
+# f = 1/TRIM_NEAR_INNER, VC_MID to the end preset below f = 1/TRIM_NEAR_BOTH and the outer pair beyond
+TRIM_NEAR_INNER = 3
+TRIM_NEAR_BOTH = 2
 
 # V-I base filter settling after the bias starts, worst of the vco_settle bench over the corners (ss_hot);
 # the bias wait keeps 20 % above it

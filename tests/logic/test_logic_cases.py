@@ -22,16 +22,17 @@ def codes(slope):
 
 class ExpectedCode(unittest.TestCase):
     def test_nominal_slope_gives_the_nominal_current(self):
+        # I_0 = 36 uA at the nominal slope: 18 units, code 7
         code, units, allowed = codes(NOMINAL)
-        self.assertAlmostEqual(units, 18.7, delta=0.1)
-        self.assertIn(code, (7, 8))
+        self.assertAlmostEqual(units, 18.2, delta=0.1)
+        self.assertEqual(code, 7)
         self.assertLessEqual(len(allowed), 2)
 
     def test_steeper_slope_lowers_the_code(self):
         steep, _, _ = codes(1.5 * NOMINAL)
         shallow, _, _ = codes(0.75 * NOMINAL)
         self.assertEqual(steep, 1)
-        self.assertEqual(shallow, 14)
+        self.assertEqual(shallow, 13)
 
     def test_codes_clip(self):
         self.assertEqual(codes(4 * NOMINAL)[0], 0)
@@ -41,6 +42,46 @@ class ExpectedCode(unittest.TestCase):
         table = synthetic_table([550, 620, 710, 808, 1002, 1150, 1300, 1450])
         self.assertEqual(logic_cases.reaching_bands(table, 18), [4])
         self.assertEqual(logic_cases.reaching_bands(table, 16), [3])
+
+
+# counts at lo, t1, mid, t2, hi against the trim window 4096
+class TrimPairs(unittest.TestCase):
+    def pairs(self, counts, margin=0.0, slack=0.0):
+        return logic_cases.trim_pairs(counts, 4096, margin, slack)
+
+    def test_bracket_next_to_mid(self):
+        self.assertEqual(self.pairs([3700, 3900, 4200, 4400, 4700]), [(1, 2)])
+        self.assertEqual(self.pairs([3500, 3700, 4000, 4200, 4500]), [(2, 3)])
+
+    def test_end_preset_near_the_inner_one_takes_the_inner_pair(self):
+        # f = 104 / 400 downward, 96 / 400 upward
+        self.assertEqual(self.pairs([3800, 4200, 4400, 4600, 4900]), [(1, 2)])
+        self.assertEqual(self.pairs([3300, 3500, 3800, 4000, 4400]), [(2, 3)])
+
+    def test_end_preset_near_half_way_takes_mid_to_the_end(self):
+        # f = 154 / 400
+        self.assertEqual(self.pairs([3850, 4250, 4400, 4600, 4900]), [(0, 2)])
+        self.assertEqual(self.pairs([3300, 3500, 3800, 3942, 4342]), [(2, 4)])
+
+    def test_end_preset_far_takes_the_outer_pair(self):
+        # f = 204 / 400, and a target beyond the end preset
+        self.assertEqual(self.pairs([3900, 4300, 4500, 4700, 5000]), [(0, 1)])
+        self.assertEqual(self.pairs([4200, 4400, 4600, 4800, 5000]), [(0, 1)])
+        self.assertEqual(self.pairs([3300, 3500, 3700, 3800, 4000]), [(3, 4)])
+
+    def test_a_boundary_within_slack_gives_both_pairs(self):
+        # 3 * 133 = 399 against 400
+        self.assertEqual(self.pairs([3829, 4229, 4400, 4600, 4900], slack=2.0), [(1, 2), (0, 2)])
+
+    def test_units_from_a_pair(self):
+        # 36 uA / 2 uA * 0.33 * 4096 * 1.8 * (1/12 share) / 200 counts
+        counts = [3800, 4000, 4200, 4400, 4600]
+        units, step = logic_cases.trim_units(counts, (1, 2))
+        self.assertEqual(step, 200)
+        self.assertAlmostEqual(units, 18 * 0.33 * 4096 * 1.8 * (0.4722 - 0.3889) / 200, delta=0.01)
+        self.assertAlmostEqual(units, 18.24, delta=0.02)
+        units_both, _ = logic_cases.trim_units(counts, (0, 2))
+        self.assertAlmostEqual(units_both, units * (0.4722 - 0.2222) / (0.4722 - 0.3889) * 200 / 400, delta=0.01)
 
 
 def trace(**columns):

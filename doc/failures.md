@@ -219,6 +219,18 @@ Each note gives what failed, the cause and the fix, block by block, in the order
   divider delay pushed past the cycle's end as an absolute time and deferred it again on every later cycle, so
   about 3 % of counts were lost and N = 14 at tt took band 2 and code 7 where the table gives band 1 and code 5.
   Pending edges are kept relative to the next cycle, as in the closed-loop path (cocotb case trim_code_loop).
+- **Trim on the last two presets.** A lock point just past VC_T1 or VC_T2 took the outer pair of presets, which
+  spans the gain's bend towards the end of the window (the gain at VC_LO is about 0.5 of its peak at tt and
+  ff_cold, 0.8 at VC_HI at ss_hot and ff_hot): tt N = 19 read 276 MHz/V against 340 at its lock point and took
+  code 10 for 6 (2.81 MHz), ff_cold N = 14 read 3.06 MHz, and ss_hot took codes 14 and 15 (model bench, CI run of
+  76aeaad). The trim now takes the pair nearest the lock point from the share f of the last step that lies past
+  the inner preset (the inner pair below 1/3, VC_MID to the end preset below 1/2, the outer pair beyond), and
+  I_0 is 36 uA for 37, which centres the codes in 2 to 13: bandwidth 2.04 to 2.53 MHz at the four corners (model
+  bench, 2026-12-23; cocotb case trim_pairs).
+- **The loop closed one cycle before the trimmed code loaded.** `seq` registered `icp_load`, so `regs` took the
+  code one edge after `cp_en` rose and the pump ran a cycle on the previous code. It stayed hidden while the
+  trimmed code equalled the reset code 7; trim_code_loop caught it once I_0 moved. `icp_load` is now
+  combinational with the state change that closes the loop.
 
 ## Output buffer, corners
 

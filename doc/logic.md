@@ -123,17 +123,53 @@ write starts a new search.
 
 The trim counts the chosen band at VC_MID in a 2^12-cycle window and then walks preset by preset towards the
 target (VC_T2 and VC_HI when the VC_MID count is below W, VC_T1 and VC_LO otherwise) until a count passes W or
-the end preset is reached. The two presets last counted bracket the lock point, end bands included (RV-3).
+the end preset is reached (RV-3). The count step it divides is that of the preset pair nearest the lock point:
+
+- the lock point lies between VC_MID and the next preset: that pair;
+- it lies between that preset (the inner one) and the end preset, a share f = |c_inner − W| / |c_end − c_inner|
+  of the way: the inner pair (VC_MID and the inner preset) below f = 1/3, VC_MID to the end preset below
+  f = 1/2, and the two outer presets beyond, end bands included.
+
+The outer steps span twice the inner ones, and each band's gain falls towards the ends of the window (in the
+model bench of the CI run of commit 76aeaad, to about 0.5 of its peak at VC_LO at tt and ff_cold and 0.8 at
+VC_HI at ss_hot and ff_hot), so the secant of the outer pair misjudges a lock point near the inner preset.
+There, tt N = 19 locked 9 mV below VC_T1, where band 5's gain is 340 MHz/V; the outer pair read 276 MHz/V,
+the trim chose code 10 for 6, and the bandwidth was 2.81 MHz. The inner pair reads 349 MHz/V there. The
+comparisons are 3·|c_inner − W| < |c_end − c_inner| and 2·|c_inner − W| < |c_end − c_inner|
+(`TRIM_NEAR_INNER`, `TRIM_NEAR_BOTH`).
 
 The pump current and the ladder both scale with VDD, so the trim works in shares of VDD. The wanted current in
 units of 2 µA·VDD/1.8 is
 
 units = (I_0 / 2 µA) · (Δc_0/ΔV_0) · 1.8 V · Δtap / Δc
 
-with I_0 = 37 µA, Δc_0/ΔV_0 = 0.33·2^12 counts per volt (K_VCO/N = 0.33·f_ref per volt), Δtap the difference of
-the two presets as shares of VDD and Δc the count step between them. There is no N term, since FBCLK counts
+with I_0 = 36 µA, Δc_0/ΔV_0 = 0.33·2^12 counts per volt (K_VCO/N = 0.33·f_ref per volt), Δtap the difference of
+the pair's presets as shares of VDD and Δc the count step between them. There is no N term, since FBCLK counts
 already carry 1/N (DR-5). The code is the one nearest units − 11, clipped to 0…15, found by accumulation without
 a divider. A band whose count does not rise gets code 15.
+
+The trim holds I_CP·K_VCO/N, so the bandwidth follows the pump's own spread and R, which it cannot see; their
+product stays within a few % over the corners (the pump reads 0.83 of its code law at ss_hot and 1.20 at
+ff_cold, R 1.19 and 0.84 of tt's). The codes must cover the spread of N/(K_VCO·VDD), 1.89 to 1 over N = 14…22
+and the four corners, from ff_cold N = 14 on the bottom band to ss_hot N = 18 near the top of band 5. I_0 = 36 µA
+centres it in codes 2…13, two codes inside the range at each end (`pump_trim_range`), with under 2.5 % of
+current to spare at each end: from the counts of the runs below, 12.76 units against 12.5 at ff_cold N = 14 and
+24.12 against 24.5 at ss_hot N = 18 (the pair VC_MID to VC_HI there).
+
+Runs of 2026-12-23, `signoff sim signoff/mapid.toml model --corner CORNER --out /tmp/trim/CORNER`, codes and
+bandwidth after the trim for N = 14 to 22:
+
+| corner | codes | bandwidth, MHz | peaking, dB | lock with boost, µs | speed-up |
+|---|---|---|---|---|---|
+| tt | 5 6 5 5 6 5 6 7 6 | 2.19 to 2.32 | 2.17 | 0.58 | 1.59 |
+| ss_hot | 9 10 9 10 13 10 12 10 12 | 2.04 to 2.23 | 1.81 | 0.72 | 1.61 |
+| ff_cold | 2 3 3 3 3 3 3 3 3 | 2.40 to 2.53 | 2.60 | 0.88 | 1.32 |
+| ff_hot | 8 8 9 9 8 8 9 8 9 | 2.32 to 2.42 | 2.48 | 1.08 | 0.84 |
+
+Against the CI run of 76aeaad (last pair, I_0 = 37 µA) the widest bandwidth falls from 3.06 to 2.53 MHz, the
+codes from 3…15 to 2…13, and the worst lock time of each corner moves by one reference cycle at most (20 ns).
+The former outliers lock slower with their lower codes (ff_cold N = 14 0.42 to 0.82 µs, tt N = 19 0.46 to
+0.56 µs), inside the worst of their corners.
 
 ## Lock and relock
 
@@ -194,6 +230,7 @@ the oscillator changes.
 | writes_while_running | band table | KP, KD and WIN follow; NDIV during the search restarts it |
 | forced_band_off_target | Loop | a forced band about 20 MHz off target never locks (DR-10) |
 | one_step_relock, boost_low_counting_loop, trim_code_loop | Loop | an NDIV step clears lock without lost-lock, holds boost 16 cycles and locks again (R2-4); in the same run, boost low while counting and the trim code against the arithmetic from the model's own curves |
+| trim_pairs | eight forced bands whose gain bends to 0.58 of the inner slope towards the end presets | at N = 18, the code of the pair nearest the lock point: next to VC_MID, and a share 0.2, 0.42 and 0.75 of the way from the inner to the end preset, each way; the case fails when its codes could not tell the pairs apart |
 | overshoot_scripted, overshoot_closed_loop | scripted vcmon; Loop on a band table whose N = 18 lock point lies 0.5 mV under VC_HI | 100 cycles above VC_HI keep the band, 148 start a search; the overshoot of a one-step change crosses VC_HI and the loop locks again without a search (R2-2) |
 | reach_neighbour | two middle bands of 808 and 1002 MHz at VC_MID | the lower band, ending at 891 MHz, gives way to the upper for 900 MHz (R2-1) |
 | boost_release_three | scripted comparator | boost off exactly after three cycles inside the window, restarted by a new excursion, held 16 at the close |
