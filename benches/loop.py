@@ -2,7 +2,8 @@
 
 Measures the blocks, takes the band and pump code from the logic run around the corner's band table, then
 runs, as separate one-thread ngspice runs, the lock from those presets with a phase error and the loop
-started in lock at N = 22 with a reference phase step, and again with a one-step N change.
+started in lock at N = 22 up to just before its steps; from the state that run ends in, one run takes a
+reference phase step and another a one-step N change.
 """
 
 import math
@@ -53,7 +54,9 @@ LOCK_POINT_ROUNDS = 3
 INLOCK_SETTLE = 30
 INLOCK_MEASURED = 20
 PHASE_DRIFT_MAX = 5e-12
-# the steps: each run lasts the model's settling after its step and STEP_MARGIN cycles more
+# the steps: each run lasts the model's settling after its step and STEP_MARGIN cycles more; both start
+# from the settled run's state FORK_LEAD cycles before the step, with the reference low and no edge near
+FORK_LEAD = 0.25
 STEP_MARGIN = 20
 UNMODELLED_STEP_CYCLES = 60
 MODEL_SETTLE = 200
@@ -85,34 +88,103 @@ def bits(value, width):
     return [(value >> k) & 1 for k in reversed(range(width))]
 
 
-def pwl(points):
+def pwl(points, origin=0.0):
+    """A PWL source of (time, value) points; a run that starts at origin sees the value there at 0 s."""
+    if origin > 0:
+        times, values = zip(*points)
+        points = [(0.0, float(np.interp(origin, times, values)))] + \
+            [(t - origin, v) for t, v in points if t > origin]
     return "pwl(" + " ".join(f"{t:.12g} {v:.6g}" for t, v in points) + ")"
 
 
-def level_source(steps, vdd):
+def level_source(steps, vdd, origin=0.0):
     """A code pin: (time, bit) steps, each move taking 100 ps."""
     points = [(0.0, vdd * steps[0][1])]
     for time, bit in steps[1:]:
         points += [(time, points[-1][1]), (time + EDGE, vdd * bit)]
-    return pwl(points)
+    return pwl(points, origin)
 
 
-def pulse_source(starts, vdd):
+def pulse_source(starts, vdd, origin=0.0):
     """One reference period high from each start; 0 V when there is none."""
     points = [(0.0, 0.0)]
     for start in sorted(starts):
         if start <= points[-1][0]:
             raise BenchError("boost force pulses overlap")
         points += [(start, 0.0), (start + EDGE, vdd), (start + T_REF, vdd), (start + T_REF + EDGE, 0.0)]
-    return pwl(points)
+    return pwl(points, origin)
 
 
-def reference_source(edges, vdd):
+def reference_source(edges, vdd, origin=0.0):
     """The reference as a PWL source rising at each of edges, high for half a period."""
     points = [(0.0, 0.0)]
     for edge in edges:
         points += [(edge, 0.0), (edge + EDGE, vdd), (edge + T_REF / 2, vdd), (edge + T_REF / 2 + EDGE, 0.0)]
-    return "vref refsrc 0 " + pwl(points)
+    return "vref refsrc 0 " + pwl(points, origin)
+
+
+# nodes that the bench's own sources drive: their sources set them in a continued run too
+SOURCE_NODE = re.compile(r"^(\w+src|x\w+\.src|vddcore|vdrive)$")
+STATE_LINE = re.compile(r"^\.ic\s+v\(([^()\s]+)\)\s*=\s*(\S+)\s*$", re.IGNORECASE)
+STATE_TIME = re.compile(r"^\*\s*Recorded at simulation time:\s*(\S+)", re.IGNORECASE)
+STATE_NEEDED = ("vctrl", "fbclk", "clkout", "xcore.ring1", "xcore.ring2", "xcore.ring3")
+
+
+def read_state(path, at):
+    """Node voltages of a run's last time point, written by ngspice's wrnodev, as .ic lines for a continued run.
+
+    The file must be recorded at time at (to 10 ppm, its six digits), hold a finite value for each node
+    in STATE_NEEDED and nothing but comments and .ic lines; the bench's source nodes are left to their sources.
+    """
+    path = Path(path)
+    if not path.exists():
+        raise BenchError(f"{path}: no state was written")
+    values = {}
+    recorded = None
+    for line in path.read_text(errors="replace").splitlines():
+        if not line.strip():
+            continue
+        stamp = STATE_TIME.match(line)
+        if stamp:
+            recorded = float(stamp.group(1))
+            continue
+        if line.startswith("*"):
+            continue
+        found = STATE_LINE.match(line)
+        if not found:
+            raise BenchError(f"{path}: not a node voltage: {line[:60]}")
+        try:
+            value = float(found.group(2))
+        except ValueError:
+            value = math.nan
+        if not math.isfinite(value):
+            raise BenchError(f"{path}: {found.group(1)} is not finite")
+        values[found.group(1).lower()] = value
+    if recorded is None or abs(recorded - at) > 1e-5 * at:
+        raise BenchError(f"{path}: recorded at {recorded} s, not at the fork {at:.6g} s")
+    missing = [node for node in STATE_NEEDED if node not in values]
+    if missing:
+        raise BenchError(f"{path}: no voltage for {', '.join(missing)}")
+    return "\n".join(f".ic v({node})={value:.10g}" for node, value in values.items()
+                     if not SOURCE_NODE.match(node))
+
+
+def stitched(before, after, origin):
+    """One record of a run and its continuation from origin; the continuation's first point is the state."""
+    if set(before) != set(after):
+        raise BenchError("a run and its continuation save different vectors")
+    if abs(before["time"][-1] - origin) > 1e-6 * origin or after["time"][0] != 0.0:
+        raise BenchError(f"the continuation does not start where its run ends ({before['time'][-1]:.6g} s)")
+    return {name: np.concatenate((before[name], after[name][1:] + (origin if name == "time" else 0.0)))
+            for name in before}
+
+
+def fsm_reset_state(raw, vdd, fork):
+    """True when the boost FSM holds its reset state at fork: boost_en and comp_hi low over the last cycle."""
+    last = raw["time"] >= fork - T_REF
+    if not np.any(last):
+        return False
+    return bool(np.all(raw["v(boost_en)"][last] < vdd / 2) and np.all(raw["v(comp_hi)"][last] < vdd / 2))
 
 
 class Corner:
@@ -130,17 +202,25 @@ class Corner:
     codes = {"kp": constants.KP_DEFAULT, "kd": constants.KD_DEFAULT, "win": constants.WIN_DEFAULT}
 
     def deck(self, name, band, icp, preset, cp_on, force, close, ref_delay, cycles, vctrl=None,
-             phase_step=None, ndiv_step=None, boost=True):
+             phase_step=None, ndiv_step=None, boost=True, listed=False, origin=0.0, state=None, save_state=False):
         """One run folder; phase_step = (time, shift) moves every later reference edge, ndiv_step = (time, N)
-        writes a new N at time: P and S move on the next falling reference edge, which also forces boost on."""
+        writes a new N at time: P and S move on the next falling reference edge, which also forces boost on.
+
+        listed gives the reference as a list of edges. A continued run starts at origin of the same timeline
+        from state (.ic lines) and runs to cycles; its FSM starts from reset. save_state writes the last
+        time point's node voltages to state.ic.
+        """
         p, s = divmod(NDIV, 2)
-        values = {"vdd": self.vdd, "fref": F_REF, "ref_delay": ref_delay, "t_close": close,
-                  "cp_pre": 1 if cp_on else 0}
+        values = {"vdd": self.vdd, "fref": F_REF, "ref_delay": ref_delay}
         for prefix, value, width in (("b", band, 3), ("i", icp, 4), ("kp", self.codes["kp"], 2),
-                                     ("kd", self.codes["kd"], 2), ("w", self.codes["win"], 2),
-                                     ("sel", constants.VCSEL[preset], 3)):
+                                     ("kd", self.codes["kd"], 2), ("w", self.codes["win"], 2)):
             for k, bit in enumerate(bits(value, width)):
                 values[f"{prefix}{width - 1 - k}"] = bit
+        # loop close: preset released, pump on, OTA filter released
+        closing = {f"sel{2 - k}": [(0.0, bit), (close, 0)] for k, bit in enumerate(bits(constants.VCSEL[preset], 3))}
+        closing["cpen"] = [(0.0, 1 if cp_on else 0), (close, 1)]
+        closing["hold"] = [(0.0, 0 if cp_on else 1), (close, 0)]
+        node = {"cpen": "cp_en", "hold": "hold", "sel2": "vcsel2", "sel1": "vcsel1", "sel0": "vcsel0"}
         pulses = [close] if force else []
         divider = {pin: [(0.0, level)] for pin, level in zip(("p3", "p2", "p1", "p0"), bits(p, 4))}
         divider["s"] = [(0.0, s)]
@@ -155,29 +235,39 @@ class Corner:
         edges = ref_delay + T_REF * np.arange(int(np.ceil(cycles)) + 1)
         if phase_step is not None:
             edges = np.where(edges >= phase_step[0], edges + phase_step[1], edges)
-        ref = reference_source(edges, self.vdd) if phase_step is not None else (
+        if origin > 0 and (state is None or not listed):
+            raise BenchError("a continued run needs a state and a listed reference")
+        ref = reference_source(edges, self.vdd, origin) if phase_step is not None or listed else (
             "vref refsrc 0 pulse(0 {vdd} {ref_delay} 100p 100p {0.5/fref-100p} {1/fref})")
         params = "\n".join(f".param {key}={float(value):.12g}" for key, value in values.items())
         # the ring starts from a set state, not from its balanced operating point, whose escape time follows
         # every small difference of the run (the reference's edges among them) and moves the feedback's phase
-        ic = (f".ic v(vctrl)={vctrl:.6f} " if vctrl is not None else ".ic ") + \
+        ic = state if state is not None else (f".ic v(vctrl)={vctrl:.6f} " if vctrl is not None else ".ic ") + \
             f"v(xcore.ring1)=0 v(xcore.ring2)={0.6 * self.vdd:.4f} v(xcore.ring3)=0"
-        code = "\n".join(f"v{pin} {pin}src 0 {level_source(steps, self.vdd)}\nr{pin} {pin}src {pin} 1k"
+        code = "\n".join(f"v{pin} {pin}src 0 {level_source(steps, self.vdd, origin)}\nr{pin} {pin}src {pin} 1k"
                          for pin, steps in divider.items())
-        force_line = f"vforce forcesrc 0 {pulse_source(pulses, self.vdd)}"
+        sources = {pin: f"v{pin} {pin}src 0 {level_source(steps, self.vdd, origin)}" for pin, steps in closing.items()}
+        resistors = {pin: f"r{pin} {pin}src {node[pin]} 1k" for pin in closing}
+        levels = "\n".join([sources[pin] for pin in ("sel2", "sel1", "sel0")] +
+                           [resistors[pin] for pin in ("sel2", "sel1", "sel0")] +
+                           [sources["cpen"], resistors["cpen"], sources["hold"], resistors["hold"]])
+        force_line = f"vforce forcesrc 0 {pulse_source(pulses, self.vdd, origin)}"
         tmax = 1 / (STEPS_PER_CYCLE * F_TARGET)
+        stop = cycles * T_REF - origin
         text = TEMPLATE.read_text()
         for field, value in (("@ROOT@", str(ROOT)), ("@PARAMS@", params), ("@IC@", ic), ("@REF@", ref),
-                             ("@DIVIDER_CODE@", code), ("@FORCE@", force_line),
+                             ("@DIVIDER_CODE@", code), ("@CLOSE@", levels), ("@FORCE@", force_line),
                              ("@BOOST_OFF@", "d_pulldown" if boost else "d_pullup"),
                              ("@FSM_VVP@", FSM_VVP.name), ("@TSTEP@", f"{tmax / 2:.4g}"),
-                             ("@TSTOP@", f"{cycles * T_REF:.6g}"), ("@TMAX@", f"{tmax:.4g}")):
+                             ("@TSTOP@", f"{stop:.12g}"), ("@TMAX@", f"{tmax:.4g}"),
+                             ("@STATE@", "wrnodev state.ic" if save_state else "")):
             text = text.replace(field, value)
         title, _, body = text.partition("\n")
         folder = self.folder / name
         folder.mkdir(parents=True, exist_ok=True)
         (folder / "run.sp").write_text(f"{title}\n.include {self.header}\n.include {self.netlist}\n{body}")
-        (folder / "tstop").write_text(f"{cycles * T_REF:.6g}\n")
+        (folder / "tstop").write_text(f"{stop:.6g}\n")
+        (folder / "state.ic").unlink(missing_ok=True)
         (folder / ".spiceinit").write_text(SPICEINIT)
         # ngspice lower-cases the d_cosim path, so the FSM is read from the run folder under a lower-case name
         shutil.copyfile(FSM_VVP, folder / FSM_VVP.name)
@@ -388,12 +478,25 @@ def main():
         close = start + CLOSE_AT * T_REF
         settled = math.ceil(CLOSE_AT) + INLOCK_SETTLE + INLOCK_MEASURED
         step_at = start + settled * T_REF
-        steps.update(close=close, window=(step_at - INLOCK_MEASURED * T_REF, step_at), step_at=step_at)
+        fork = step_at - FORK_LEAD * T_REF
+        steps.update(close=close, window=(fork - INLOCK_MEASURED * T_REF, fork), step_at=step_at, fork=fork)
+
+        # the measuring window, then the state at the fork
+        settle = corner.deck("settle", band, icp, "off", False, False, close, start, fork / T_REF, vctrl=v,
+                             listed=True, save_state=True)
+        (results["settle"],) = corner.run([settle])
+        if not fsm_reset_state(results["settle"], vdd, fork):
+            raise BenchError("boost_en or comp_hi is high in the cycle before the fork: the FSM cannot restart "
+                             "from reset there")
+        state = read_state(settle / "state.ic", fork)
+
+        # the two steps side by side from that state
         phase = corner.deck("inlock", band, icp, "off", False, False, close, start, settled + phase_cycles,
-                            vctrl=v, phase_step=(step_at - T_REF / 4, shift))
+                            phase_step=(fork, shift), listed=True, origin=fork, state=state)
         frequency = corner.deck("nstep", band, icp, "off", False, False, close, start, settled + frequency_cycles,
-                                vctrl=v, ndiv_step=(step_at, NDIV_STEP))
-        results["inlock"], results["nstep"] = corner.run([phase, frequency])
+                                ndiv_step=(step_at, NDIV_STEP), listed=True, origin=fork, state=state)
+        runs = corner.run([phase, frequency])
+        results["inlock"], results["nstep"] = (stitched(results["settle"], run, fork) for run in runs)
 
     def lock():
         (results["lock"],) = corner.run([lock_folder])
@@ -437,9 +540,12 @@ def main():
         print(f"lock_time_us = {lock * 1e6:.3f}")
 
     # started in lock at N = 22: the measuring window before the steps
-    raw = results["inlock"]
+    raw = results["settle"]
     t = raw["time"]
     start, stop = steps["window"]
+    if abs(t[-1] - stop) > 1e-12:
+        raise BenchError(f"the settled run ends at {t[-1]:.9g} s, not at the fork {stop:.9g} s")
+    stop = min(stop, t[-1])
     fb = fb_edges(raw, vdd)
     ref = measure.crossings(t, raw["v(ref)"], vdd / 2)
     out = measure.crossings(t, raw["v(clkout)"], vdd / 2)
@@ -449,11 +555,9 @@ def main():
     print(f"phase_error_ps = {abs(offset) * 1e12:.1f}")
     print(f"spur_dbc = {measure.spur_dbc(out, F_REF, start, stop):.1f}")
     print(f"power_mw = {measure.average_power(t, -raw['i(vcore)'], vdd, start, stop) * 1e3:.3f}")
-    on = 0
-    for run in (results["inlock"], results["nstep"]):
-        high = run["v(boost_en)"] > vdd / 2
-        keep = (run["time"][:-1] >= steps["close"]) & (run["time"][:-1] < steps["step_at"])
-        on += int(np.ceil(np.sum(np.diff(run["time"])[high[:-1] & keep]) / T_REF))
+    high = raw["v(boost_en)"] > vdd / 2
+    keep = raw["time"][:-1] >= steps["close"]
+    on = int(np.ceil(np.sum(np.diff(t)[high[:-1] & keep]) / T_REF))
     print(f"boost_on_cycles = {on}")
     print(f"vctrl_lock_v = {np.mean(raw['v(vctrl)'][(t > start) & (t < stop)]):.4f}")
     print(f"phase_drift_signed_ps = {drift * 1e12:.2f}")
@@ -481,7 +585,7 @@ def agreement(corner, results, steps, shift, offset, model_phase, model_frequenc
     # reference phase step, boost off, against the model from the same offset
     if np.any((raw["v(boost_en)"] > vdd / 2) & (t > steps["step_at"])):
         raise BenchError("boost turned on after the phase step: the plain loop cannot be compared")
-    moved = ref[np.searchsorted(ref, steps["step_at"] - T_REF / 4)]
+    moved = ref[np.searchsorted(ref, steps["fork"])]
     transistor_phase = phase_figures(ref, fb, shift, moved, offset)
 
     # one-step N change with boost forced on by the write, against the model

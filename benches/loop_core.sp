@@ -1,5 +1,5 @@
 MAPID transistor loop: the analog core with the boost FSM through d_cosim
-* benches/loop.py fills the @NAME@ fields: codes, close time, reference phase, initial vctrl and length
+* benches/loop.py fills the @NAME@ fields: codes, close time, reference phase, initial state and length
 
 .include @ROOT@/pll/divider.sp
 .include @ROOT@/pll/controller.sp
@@ -46,17 +46,8 @@ xw0 win0 code level={vdd*w0}
 * divider code: P and S move on a falling reference edge, as the logic moves them
 @DIVIDER_CODE@
 
-* loop close at t_close: preset released, pump on, OTA filter released
-vsel2 sel2src 0 pwl(0 {vdd*sel2} {t_close} {vdd*sel2} {t_close+100p} 0)
-vsel1 sel1src 0 pwl(0 {vdd*sel1} {t_close} {vdd*sel1} {t_close+100p} 0)
-vsel0 sel0src 0 pwl(0 {vdd*sel0} {t_close} {vdd*sel0} {t_close+100p} 0)
-rsel2 sel2src vcsel2 1k
-rsel1 sel1src vcsel1 1k
-rsel0 sel0src vcsel0 1k
-vcpen cpensrc 0 pwl(0 {vdd*cp_pre} {t_close} {vdd*cp_pre} {t_close+100p} {vdd})
-rcpen cpensrc cp_en 1k
-vhold holdsrc 0 pwl(0 {vdd*(1-cp_pre)} {t_close} {vdd*(1-cp_pre)} {t_close+100p} 0)
-rhold holdsrc hold 1k
+* loop close: preset released, pump on, OTA filter released
+@CLOSE@
 
 * boost FSM, clocked by the reference; forced on for one cycle at the close and at an NDIV write
 vrstn rstnsrc 0 pwl(0 0 1n 0 1.1n {vdd})
@@ -82,5 +73,6 @@ set filetype=binary
 save v(ref) v(fbclk) v(clkout) v(vctrl) v(boost_en) v(comp_hi) i(vcore)
 tran @TSTEP@ @TSTOP@ 0 @TMAX@
 write run.raw
+@STATE@
 .endc
 .end

@@ -23,7 +23,7 @@ from model.loop import Loop  # noqa: E402
 from model.parameters import measure  # noqa: E402
 
 NDIVS = range(constants.NDIV_MIN, constants.NDIV_MAX + 1)
-WORKERS = 2
+WORKERS = 3
 LOCK_WAIT = 4000
 STEP_CYCLES = 200
 

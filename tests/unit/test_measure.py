@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "benches"))
+import loop  # noqa: E402
 import measure  # noqa: E402
 
 
@@ -188,6 +189,100 @@ class Power(unittest.TestCase):
         t = np.linspace(0, 100e-9, 101)
         with self.assertRaises(measure.MeasureError):
             measure.average_power(t, np.ones_like(t), 1.8, 50e-9, 200e-9)
+
+
+STATE = """* Intermediate Transient Solution
+* Circuit: test
+* Recorded at simulation time: 1.08135e-06
+.ic v(vctrl) = 0.722826
+.ic v(fbclk) = 8.18449e-05
+.ic v(clkout) = 1.7913
+.ic v(xcore.ring1) = 0.25
+.ic v(xcore.ring2) = -1.5e-03
+.ic v(xcore.ring3) = 1.8
+.ic v(refsrc) = 0
+.ic v(xb2.src) = 1.8
+.ic v(vddcore) = 1.8
+.ic v(boostsrc) = 0
+.ic v(xcore.xpump.src) = 0.4
+"""
+
+
+class State(unittest.TestCase):
+    def read(self, text, at=1.0813478e-06):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "state.ic"
+            path.write_text(text)
+            return loop.read_state(path, at)
+
+    def test_node_voltages_without_source_nodes(self):
+        lines = self.read(STATE).splitlines()
+        self.assertIn(".ic v(vctrl)=0.722826", lines)
+        self.assertIn(".ic v(xcore.ring2)=-0.0015", lines)
+        self.assertIn(".ic v(xcore.xpump.src)=0.4", lines)
+        self.assertEqual(len(lines), 7)
+        self.assertFalse(any(node in " ".join(lines) for node in ("refsrc", "xb2.src", "vddcore", "boostsrc")))
+
+    def test_state_of_another_time_fails(self):
+        with self.assertRaises(loop.BenchError):
+            self.read(STATE, at=1.0813478e-06 + 20e-9)
+        with self.assertRaises(loop.BenchError):
+            self.read(STATE.replace("* Recorded at simulation time: 1.08135e-06\n", ""))
+
+    def test_garbled_or_missing_state_fails(self):
+        with self.assertRaises(loop.BenchError):
+            self.read(STATE.replace(".ic v(fbclk) = 8.18449e-05", ".ic v(fbclk) = "))
+        with self.assertRaises(loop.BenchError):
+            self.read(STATE.replace(".ic v(vctrl) = 0.722826\n", ""))
+        with self.assertRaises(loop.BenchError):
+            self.read(STATE.replace("0.722826", "nan"))
+        with self.assertRaises(loop.BenchError):
+            self.read(STATE.replace("0.722826", "0.72x"))
+        with self.assertRaises(loop.BenchError):
+            loop.read_state(Path(tempfile.gettempdir()) / "no_such_folder" / "state.ic", 1e-6)
+
+
+class Continuation(unittest.TestCase):
+    def test_source_seen_from_the_origin(self):
+        text = loop.pwl([(0.0, 0.0), (10e-9, 0.0), (10.1e-9, 1.8), (20e-9, 1.8)], origin=10.05e-9)
+        values = [float(x) for x in text[4:-1].split()]
+        self.assertEqual(values[:2], [0.0, 0.9])
+        self.assertAlmostEqual(values[2], 0.05e-9, delta=1e-18)
+        self.assertAlmostEqual(values[4], 9.95e-9, delta=1e-18)
+        self.assertEqual(loop.pwl([(0.0, 1.8), (5e-9, 0.0)], origin=8e-9), "pwl(0 0)")
+        self.assertEqual(loop.pwl([(0.0, 1.8), (5e-9, 0.0)]), "pwl(0 1.8 5e-09 0)")
+
+    def test_stitched_record_in_one_timeline(self):
+        before = {"time": np.array([0.0, 1e-9, 2e-9]), "v(a)": np.array([0.0, 1.0, 2.0])}
+        after = {"time": np.array([0.0, 1e-9]), "v(a)": np.array([2.0, 3.0])}
+        joined = loop.stitched(before, after, 2e-9)
+        self.assertEqual(list(joined["v(a)"]), [0.0, 1.0, 2.0, 3.0])
+        self.assertAlmostEqual(joined["time"][-1], 3e-9, delta=1e-21)
+
+    def test_continuation_elsewhere_fails(self):
+        before = {"time": np.array([0.0, 1e-9, 2e-9]), "v(a)": np.zeros(3)}
+        with self.assertRaises(loop.BenchError):
+            loop.stitched(before, {"time": np.array([0.0, 1e-9]), "v(a)": np.zeros(2)}, 3e-9)
+        with self.assertRaises(loop.BenchError):
+            loop.stitched(before, {"time": np.array([0.0, 1e-9]), "v(b)": np.zeros(2)}, 2e-9)
+
+    def test_fsm_restarts_only_when_idle(self):
+        t = np.linspace(0, 100e-9, 1001)
+        low = np.zeros_like(t)
+        pulse = np.where((t > 70e-9) & (t < 90e-9), 1.8, 0.0)
+        early = np.where(t < 50e-9, 1.8, 0.0)
+        self.assertTrue(loop.fsm_reset_state({"time": t, "v(boost_en)": early, "v(comp_hi)": low}, 1.8, 100e-9))
+        self.assertFalse(loop.fsm_reset_state({"time": t, "v(boost_en)": pulse, "v(comp_hi)": low}, 1.8, 100e-9))
+        self.assertFalse(loop.fsm_reset_state({"time": t, "v(boost_en)": low, "v(comp_hi)": pulse}, 1.8, 100e-9))
+
+
+class LockRun(unittest.TestCase):
+    def test_run_too_short_shows_no_lock(self):
+        period = 22 / 1.1e9
+        edges = np.cumsum([period * 1.01] * 30 + [period] * 39)
+        self.assertIsNone(measure.lock_time(edges, 22, 1.1e9, 500e3, 0.0, 40))
+        edges = np.cumsum([period * 1.01] * 30 + [period] * 41)
+        self.assertAlmostEqual(measure.lock_time(edges, 22, 1.1e9, 500e3, 0.0, 40), 30 * period * 1.01, delta=1e-15)
 
 
 if __name__ == "__main__":
