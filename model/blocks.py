@@ -33,7 +33,9 @@ F_REF = constants.F_REF
 T_REF = 1 / F_REF
 
 # controller staircase: (error in ns, cycles); the latch differentials are read at the last strobe of each level
-CONTROL_LEVELS = ((0.0, 5), (0.8, 5), (1.4, 5), (0.0, 4), (-0.8, 5), (-1.4, 5))
+CONTROL_LEVELS = ((0.0, 5), (0.8, 6), (1.4, 5), (0.0, 4), (-0.8, 5), (-1.4, 5))
+# boost_en rises this long after the reference edge that opens the first nonzero level
+TURN_ON = 6e-9
 RELEASE_CYCLES = 4
 RESET_WIDTH = 0.14e-9
 EDGE = 60e-12
@@ -137,6 +139,31 @@ end
 """
 
 
+LOAD_DECK = """MAPID model: capacitance on vctrl beyond the loop filter and the pump, at VC_MID
+* the oscillator's V-I with the ring's supply node held, vcmon and vcforce with no preset selected
+vbsup vddb 0 {vdd}
+vsup vdd 0 {vdd}
+ven en 0 {vdd}
+vref ref 0 0
+xbias en vbn vbp iref vc_lo vc_t1 vc_mid vc_t2 vc_hi vddb 0 bias
+xiref iref iref 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+xvi vctrl ictl vbp vdd 0 vco_v2i
+vring ictl 0 1.2
+xmon vctrl vc_lo vc_hi ref monlo monhi vdd 0 vcmon
+xforce 0 0 0 vc_lo vc_t1 vc_mid vc_t2 vc_hi vctrl vdd 0 vcforce
+vc vctrl 0 dc {@MID@*vdd} ac 1
+.control
+ac dec 1 1meg 100meg
+let n = length(frequency) - 1
+let cl = imag(-i(vc)[n])/(2*pi*real(frequency[n]))
+let cl1 = imag(-i(vc)[0])/(2*pi*real(frequency[0]))
+echo "load c $&cl low $&cl1"
+.endc
+.end
+"""
+
+
 # one pump run and its measures, for each code and for each side of the window
 PUMP_RUN = """  reset
   tran 40p $&tstop 0 40p
@@ -196,7 +223,7 @@ xpfd ref fb up upb dn dnb vpfd 0 pfd
 cup up 0 10f
 cdn dn 0 10f
 xcp up upb dn dnb icp3 icp2 icp1 icp0 iref cp_en vc vdum icopy vcp 0 cp
-vc vc 0 {vcr*vdd}
+vc vc 0 dc {vcr*vdd} ac 1
 xmc icd icopy 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
 + sa=0 sb=0 sd=0 mult=1 m=1
 vicd icd 0 {0.5*vdd}
@@ -237,6 +264,8 @@ let rb1 = 1/real(-i(vlfb1)[nlf])
 let rb2 = 1/real(-i(vlfb2)[nlf])
 let rb3 = 1/real(-i(vlfb3)[nlf])
 echo "filter boost @LO@ $&rb1 @MID@ $&rb2 @HI@ $&rb3"
+let cpump = imag(-i(vc)[nlf])/(2*pi*real(flf[nlf]))
+echo "filter pump output $&cpump"
 .endc
 .end
 """
@@ -256,7 +285,7 @@ vref sref 0 pulse(0 {vdd} @T0@ 60p 60p {@TREF@/2-60p} @TREF@)
 rref sref ref 300
 vup sup 0 pwl(@UPPWL@)
 vdn sdn 0 pwl(@DNPWL@)
-vbo sbo 0 pwl(0 {vdd} @TOFF@ {vdd} {@TOFF@+100p} 0)
+vbo sbo 0 pwl(0 0 @TON@ 0 {@TON@+100p} {vdd} @TOFF@ {vdd} {@TOFF@+100p} 0)
 rup sup up 300
 rdn sdn dn 300
 rbo sbo boost_en 300
@@ -274,6 +303,13 @@ xvh hi vcm hi icopy vch vdd 0 ctrl_vi
 vch vch 0 {0.4722*vdd}
 xvl lo vcm hi icopy vcl vdd 0 ctrl_vi
 vcl vcl 0 {0.4722*vdd}
+* the V/I at zero input with its output held at VC_LO, VC_MID and VC_HI: its idle current against vctrl
+xvi1 vcm vcm hi icopy vi1 vdd 0 ctrl_vi
+vi1 vi1 0 {@LO@*vdd}
+xvi2 vcm vcm hi icopy vi2 vdd 0 ctrl_vi
+vi2 vi2 0 {@MID@*vdd}
+xvi3 vcm vcm hi icopy vi3 vdd 0 ctrl_vi
+vi3 vi3 0 {@HI@*vdd}
 .option method=trap
 .control
 set wr_singlescale
@@ -283,6 +319,10 @@ let ihi = i(vch)
 let ilo = i(vcl)
 let iref = i(vdd)
 echo "bound hi $&ihi lo $&ilo"
+let idle1 = i(vi1)
+let idle2 = i(vi2)
+let idle3 = i(vi3)
+echo "idle @LO@ $&idle1 @MID@ $&idle2 @HI@ $&idle3"
 tran 20p @TSTOP@ 0 100p
 let dh = v(xw.ohb) - v(xw.oha)
 let dl = v(xw.ola) - v(xw.olb)
@@ -300,7 +340,8 @@ def _pwl(points):
 
 
 def control_waveforms(vdd_word="{vdd}"):
-    """up, dn and boost_en stimulus of the controller deck: a staircase of steady errors, then boost released."""
+    """up, dn and boost_en stimulus of the controller deck: boost turned on at the first nonzero level of a
+    staircase of steady errors, then released."""
     up = [(0.0, 0)]
     dn = [(0.0, 0)]
     errors = []
@@ -314,7 +355,8 @@ def control_waveforms(vdd_word="{vdd}"):
         for wave, start in ((up, ref), (dn, fb)):
             wave += [(start, 0), (start + EDGE, vdd_word), (stop, vdd_word), (stop + EDGE, 0)]
     t_off = T0 + (len(errors) - RELEASE_CYCLES) * T_REF + 6e-9
-    return _pwl(up), _pwl(dn), errors, t_off
+    t_on = T0 + CONTROL_LEVELS[0][1] * T_REF + TURN_ON
+    return _pwl(up), _pwl(dn), errors, t_on, t_off
 
 
 def pump_fb_pwl():
@@ -371,16 +413,19 @@ def write_all(folder, header, netlist):
                        ("@SIDES@", f"{constants.TAPS['lo']} {constants.TAPS['hi']}"),
                        ("@LO@", f"{constants.TAPS['lo']}"), ("@HI@", f"{constants.TAPS['hi']}")):
         pump = pump.replace(key, value)
-    up, dn, errors, t_off = control_waveforms()
+    up, dn, errors, t_on, t_off = control_waveforms()
     control = CONTROL_DECK
     for key, value in (("@T0@", f"{T0:.6g}"), ("@TREF@", f"{T_REF:.6g}"), ("@UPPWL@", up), ("@DNPWL@", dn),
-                       ("@TOFF@", f"{t_off:.6g}"), ("@TSTOP@", f"{T0 + len(errors) * T_REF:.6g}"),
+                       ("@TON@", f"{t_on:.6g}"), ("@TOFF@", f"{t_off:.6g}"),
+                       ("@LO@", f"{constants.TAPS['lo']}"), ("@MID@", f"{constants.TAPS['mid']}"),
+                       ("@HI@", f"{constants.TAPS['hi']}"), ("@TSTOP@", f"{T0 + len(errors) * T_REF:.6g}"),
                        ("@DATA@", "control.txt")):
         control = control.replace(key, value)
     # the longest first, so the two slots finish together
     return [write_deck(folder / "control", control, header, netlist),
             write_deck(folder / "vco", VCO_DECK, header, netlist),
-            write_deck(folder / "pump", pump, header, netlist)]
+            write_deck(folder / "pump", pump, header, netlist),
+            write_deck(folder / "load", LOAD_DECK.replace("@MID@", f"{constants.TAPS['mid']}"), header, netlist)]
 
 
 NUMBER = r"([-+0-9.eE]+)"
@@ -452,19 +497,49 @@ def parse_pump(text):
     r_boost = [float(x) for x in found.groups()[1::2]]
     if any(np.diff(shares_boost) <= 0) or not all(0 < x < r for x in r_boost):
         raise BlockError(f"pump deck: filter R with boost on {r_boost} at {shares_boost} of vdd, R {r}")
+    found = re.search(rf"^filter pump output {NUMBER}\s*$", text, re.M)
+    if not found or not 0 < float(found.group(1)) < c2:
+        raise BlockError(f"pump deck: no pump output capacitance below C2 ({found and found.group(1)})")
+    c_pump = float(found.group(1))
     worst_leak = max(leak, key=abs)
     return {"up": up, "dn": dn, "icopy": icopy, "leak": worst_leak, "t_reset": float(np.mean(widths)),
-            "t_pfd": float(np.mean(delays)), "r": r, "c1": c12 - c2, "c2": c2,
+            "t_pfd": float(np.mean(delays)), "r": r, "c1": c12 - c2, "c2": c2, "c_pump": c_pump,
             "r_boost_shares": shares_boost, "r_boost": r_boost}
+
+
+def parse_load(text):
+    """Capacitance of the other blocks on vctrl: the same at 1 and 100 MHz, since they are gates and junctions."""
+    found = re.search(rf"^load c {NUMBER} low {NUMBER}\s*$", text, re.M)
+    if not found:
+        raise BlockError("load deck: no vctrl capacitance")
+    high, low = float(found.group(1)), float(found.group(2))
+    if not 0 < high < 5e-12 or abs(low - high) > 0.2 * high:
+        raise BlockError(f"load deck: vctrl capacitance {high:.3g} F at 100 MHz, {low:.3g} F at 1 MHz")
+    return high
 
 
 def controller_current(times, errors, params):
     """The model's V/I current on a time grid for a train of steady errors (one a cycle from T0).
 
-    params: (offset A, kp, kd, tau_ota, tau_d, tau_steer, steer delay, I_CP, t_off), currents per I_CP/T of mean
-    error; boost_en falls at t_off and the switch follows after the delay.
+    params: (offset A, kp, kd, tau_ota, tau_d, tau_steer, release delay, turn-on delay, I_CP, t_on, t_off), currents
+    per I_CP/T of mean error; boost_en rises at t_on and falls at t_off, and the switch follows each after its delay.
     """
-    offset, kp, kd, tau_o, tau_d, tau_s, delay, reference, t_off = params
+    offset, kp, kd, tau_o, tau_d, tau_s, delay, delay_on, reference, t_on, t_off = params
+    drive = controller_drive(times, errors, kp, kd, tau_o, tau_d)
+    out = np.empty(times.size)
+    for k, t in enumerate(times):
+        if t < t_on + delay_on:
+            steer = 0.0
+        elif t < t_off + delay:
+            steer = 1.0 - np.exp(-(t - t_on - delay_on) / tau_s)
+        else:
+            steer = (1.0 - np.exp(-(t_off + delay - t_on - delay_on) / tau_s)) * np.exp(-(t - t_off - delay) / tau_s)
+        out[k] = steer * (offset + reference * drive[k] / T_REF)
+    return out
+
+
+def controller_drive(times, errors, kp, kd, tau_o, tau_d):
+    """k_p x + k_d y of the model's OTA filter and derivative on a time grid, for one steady error a cycle."""
     if abs(tau_o - tau_d) < 1e-3 * tau_d:
         tau_o = 1.001 * tau_d
     x = z = 0.0
@@ -484,9 +559,24 @@ def controller_current(times, errors, params):
         gain = (x - drive) * tau_o / (tau_o - tau_d)
         z = drive + gain * eo + (z - drive - gain) * ed
         x = drive + (x - drive) * eo
-        steer = 1.0 if t < t_off + delay else np.exp(-(t - t_off - delay) / tau_s)
-        out[k] = steer * (offset + reference * (kp * x + kd * (x - z)) / T_REF)
+        out[k] = kp * x + kd * (x - z)
     return out
+
+
+def parse_idle(text, vdd, reference):
+    """The V/I's output current at zero input against its output voltage, as (V, A relative to VC_MID): the
+    fit's offset holds at VC_MID, where the staircase runs."""
+    found = re.search(rf"^idle {NUMBER} {NUMBER} {NUMBER} {NUMBER} {NUMBER} {NUMBER}\s*$", text, re.M)
+    if not found:
+        raise BlockError("controller deck: no V/I idle current")
+    shares = [float(x) for x in found.groups()[0::2]]
+    idle = [float(x) for x in found.groups()[1::2]]
+    if np.any(np.diff(shares) <= 0) or max(abs(x) for x in idle) >= 0.5 * reference:
+        raise BlockError(f"controller deck: V/I idle current {idle} A at {shares} of vdd")
+    middle = int(np.argmin([abs(share - constants.TAPS["mid"]) for share in shares]))
+    if abs(shares[middle] - constants.TAPS["mid"]) > 1e-3:
+        raise BlockError(f"controller deck: no V/I idle current at VC_MID among {shares}")
+    return [share * vdd for share in shares], [x - idle[middle] for x in idle]
 
 
 def _cycle_index(level):
@@ -506,6 +596,8 @@ def parse_control(text, data_path, vdd):
     if limit <= 0 or limit_sink <= 0:
         raise BlockError(f"controller deck: the V/I bound has the wrong sign ({limit:.3g}, {-limit_sink:.3g} I_CP)")
 
+    idle_vctrl, idle = parse_idle(text, vdd, reference)
+
     try:
         data = np.loadtxt(data_path, skiprows=1)
     except (OSError, ValueError) as error:
@@ -513,7 +605,7 @@ def parse_control(text, data_path, vdd):
     if data.ndim != 2 or data.shape[1] < 6:
         raise BlockError("controller deck: waveform columns missing")
     t, current, high, low, clock, ref = data[:, :6].T
-    _, _, errors, t_off = control_waveforms()
+    _, _, errors, t_on, t_off = control_waveforms()
     if t[-1] < T0 + (len(errors) - 0.5) * T_REF:
         raise BlockError("controller deck: the run stopped early")
 
@@ -590,19 +682,49 @@ def parse_control(text, data_path, vdd):
     measured = np.array([mean_current(k) for k in range(len(errors))])
 
     def residual(x):
-        offset, kp, kd, tau_o, tau_d, tau_s, delay = x
+        offset, kp, kd, tau_o, tau_d, tau_s, delay, delay_on = x
         model = controller_current(grid, errors, (offset, kp, kd, tau_o * 1e-9, tau_d * 1e-9, tau_s * 1e-9,
-                                                  delay * 1e-9, reference, t_off))
+                                                  delay * 1e-9, delay_on * 1e-9, reference, t_on, t_off))
         return (np.bincount(cycle_of, weights=model, minlength=len(errors)) / counts - measured) / reference
 
-    start = (steady[0], kp_steady, 2.0, 15.0, 10.0, 20.0, 20.0)
-    fit = least_squares(residual, start, bounds=([-reference, 0, 0, 1, 1, 1, 0],
-                                                 [reference, 20, 50, 200, 200, 500, 100]),
-                        x_scale=(reference, 1, 1, 10, 10, 10, 10), max_nfev=400)
+    start = (steady[0], kp_steady, 2.0, 15.0, 10.0, 20.0, 20.0, 40.0)
+    fit = least_squares(residual, start, bounds=([-reference, 0, 0, 1, 1, 1, 0, 0],
+                                                 [reference, 20, 50, 200, 200, 500, 100, 150]),
+                        x_scale=(reference, 1, 1, 10, 10, 10, 10, 10), max_nfev=400)
     if not fit.success:
         raise BlockError(f"controller deck: the fit did not converge ({fit.message})")
-    offset, kp, kd, tau_o, tau_d, tau_s, delay = fit.x
+    offset, kp, kd, tau_o, tau_d, tau_s, delay, delay_on = fit.x
     rms = float(np.sqrt(np.mean(fit.fun ** 2)))
+
+    # the model lags the latch input behind its own k_p x + k_d y, so the lag is fitted against that drive:
+    # the lag against the error above also holds the OTA filter's and would count it twice
+    from scipy.signal import lfilter
+
+    drive = controller_drive(grid, errors, kp, kd, tau_o * 1e-9, tau_d * 1e-9)
+    strobe_index = np.searchsorted(grid, ref_edges[:steps] + t_strobe)
+
+    def lag_strobed(tau):
+        keep = np.exp(-(grid[1] - grid[0]) / tau)
+        lagged_drive, _ = lfilter([1 - keep], [1, -keep], drive, zi=[keep * drive[0]])
+        return lagged_drive[strobe_index]
+
+    def latch_lag(vector, sign):
+        samples = np.array([strobed(vector, k) for k in range(steps)])
+        scale = max(np.ptp(samples), 1e-3)
+
+        def misfit(x):
+            a, b, tau = x
+            return a + b * lag_strobed(tau * 1e-9) * 1e9 - samples
+
+        fit = least_squares(misfit, (samples[0], sign * scale, 40.0), bounds=([-5, -10, 1], [5, 10, 500]))
+        lag_rms = np.sqrt(np.mean(fit.fun ** 2))
+        if not fit.success or lag_rms > 0.05 * scale or fit.x[1] * sign <= 0:
+            raise BlockError(f"controller deck: the latch input does not follow k_p x + k_d y (misfit {lag_rms:.3g} V)")
+        return fit.x[2] * 1e-9
+
+    tau_hi = latch_lag(high, 1.0)
+    tau_lo = latch_lag(low, -1.0)
     return {"kp": float(kp), "kd": float(kd), "tau_ota": tau_o * 1e-9, "tau_d": tau_d * 1e-9,
-            "tau_steer": tau_s * 1e-9, "steer_delay": delay * 1e-9, "limit": limit, "limit_sink": limit_sink, "window_hi": window_hi, "window_lo": window_lo,
+            "tau_steer": tau_s * 1e-9, "steer_delay": delay * 1e-9, "steer_on_delay": delay_on * 1e-9,
+            "idle_vctrl": idle_vctrl, "idle": [float(offset + current) / reference for current in idle], "limit": limit, "limit_sink": limit_sink, "window_hi": window_hi, "window_lo": window_lo,
             "t_strobe": t_strobe, "tau_window": 0.5 * (tau_hi + tau_lo), "kp_steady": float(kp_steady), "offset_a": float(offset), "fit_rms": rms}

@@ -31,9 +31,12 @@ class Loop:
         self.z_derivative = 0.0
         self.x_window = 0.0
         self.steer = 0.0
+        self.steer_goal = 0.0
         self.boost_before = 0.0
+        self.boost_age = math.inf
         self.phase = 0.0
         self.ndiv_period = ndiv
+        self.ratio_open = False
         self.up = False
         self.dn = False
         self.reset_at = None
@@ -110,12 +113,12 @@ class Loop:
         return x_new, z_new
 
     def _controller_current(self, logic, x, z):
-        """Current of the V/I before the steering switch, bounded by the limit."""
+        """Current of the V/I before the steering switch, bounded by the limit; its idle current follows vctrl."""
         p = self.params
         reference = self._pump_table(logic["icp"])[3]
         kp = p.kp * KP_SCALE[logic["kp"]]
         kd = p.kd * KD_SCALE[logic["kd"]]
-        current = reference * (kp * x + kd * (x - z)) / self.period
+        current = reference * ((kp * x + kd * (x - z)) / self.period + p.vi_idle(self.v2))
         return min(max(current, -p.limit_sink * reference), p.limit * reference), kp * x + kd * (x - z)
 
     def _window(self, logic):
@@ -155,6 +158,10 @@ class Loop:
         ndiv = 2 * int(logic["p"]) + int(logic["s"])
         if self.ndiv_period is None:
             self.ndiv_period = ndiv
+        if self.ratio_open:
+            # the period that began at the last FBCLK edge takes the ratio that held at that edge
+            self.ndiv_period = ndiv
+            self.ratio_open = False
         edges = []
         comp_hi = False
         forced = int(logic["vcsel"])
@@ -163,7 +170,8 @@ class Loop:
             preset = p.taps[PRESETS[forced - 1]] * p.vdd
             edges = self._open_loop(band, preset, ndiv)
             self.x_filter = self.z_derivative = self.x_window = 0.0
-            self.steer = self.boost_before = 0.0
+            self.steer = self.steer_goal = self.boost_before = 0.0
+            self.boost_age = math.inf
             self.up = self.dn = False
             self.reset_at = None
         else:
@@ -198,8 +206,8 @@ class Loop:
                 break
             t += remaining
             phase = 0.0
-            self.ndiv_period = ndiv
             edge = t + p.t_div_s
+            self._reload(ndiv, edge)
             if edge < self.period:
                 edges_now.append(edge)
             else:
@@ -215,6 +223,11 @@ class Loop:
         boost = 1.0 if logic["boost_en"] else 0.0
         high, low = self._window(logic)
         period = self.period
+        if boost != self.boost_before:
+            self.boost_age = 0.0
+        # the switch moves once its slewed gates pass their threshold: a delay of its own in each direction
+        delay = p.steer_on_delay_s if boost else p.steer_delay_s
+        turn = delay - self.boost_age
 
         events = sorted(self.pending)
         self.pending = []
@@ -243,7 +256,7 @@ class Loop:
             # the next boundary
             end = min(t + self.step, period)
             for mark in ([self.reset_at] if self.reset_at is not None else []) + events[:1] + \
-                    ([p.t_strobe_s] if not strobed else []) + [p.steer_delay_s]:
+                    ([p.t_strobe_s] if not strobed else []) + [turn]:
                 if t + 1e-15 < mark < end:
                     end = mark
             dt = end - t
@@ -279,7 +292,7 @@ class Loop:
                 events.append(edge)
                 events.sort()
                 self.phase = self.phase + advance - self.ndiv_period
-                self.ndiv_period = ndiv
+                self._reload(ndiv, edge)
             else:
                 self.phase += advance
 
@@ -290,8 +303,9 @@ class Loop:
             else:
                 self.x_filter, self.z_derivative = self._controller(self.x_filter, self.z_derivative, drive, dt)
             self.x_window += (vpd - self.x_window) * (1.0 - math.exp(-dt / p.tau_window_s))
-            target = boost if t >= p.steer_delay_s else self.boost_before
-            self.steer = target + (self.steer - target) * math.exp(-dt / self.tau_steer)
+            if t >= turn - 1e-15:
+                self.steer_goal = boost
+            self.steer = self.steer_goal + (self.steer - self.steer_goal) * math.exp(-dt / self.tau_steer)
             t = end
 
             if not strobed and t >= p.t_strobe_s - 1e-15:
@@ -307,7 +321,17 @@ class Loop:
         if self.reset_at is not None:
             self.reset_at -= period
         self.boost_before = boost
+        self.boost_age += period
         return sorted(edges), comp_hi
+
+    def _reload(self, ndiv, edge):
+        """P and S of the next period, as the counter takes them just after the FBCLK edge.
+
+        The logic moves P and S on the falling REF edge, and a cycle's logic shows them from there to the next
+        falling edge, so an edge at or after T/2 takes the ratio of the next cycle's logic.
+        """
+        self.ndiv_period = ndiv
+        self.ratio_open = edge >= 0.5 * self.period
 
     def _pfd_edge(self, side, t):
         if side == "up":
@@ -326,6 +350,7 @@ class Loop:
             raise ValueError(f"band {band} does not reach N = {ndiv} inside the window")
         self.v1 = self.v2 = v
         self.ndiv_period = ndiv
+        self.ratio_open = False
         f = self.frequency(band, v)
         self.pending = []
         # FBCLK rises t_div after the divider's crossing
@@ -336,7 +361,8 @@ class Loop:
             self.phase = -f * lead
             self.pending = [phase_error_s]
         self.x_filter = self.z_derivative = self.x_window = 0.0
-        self.steer = 0.0
+        self.steer = self.steer_goal = 0.0
+        self.boost_age = math.inf
         self.up = self.dn = False
         self.reset_at = None
         return v

@@ -32,6 +32,7 @@ DESIGN = {
     "window_lo_s": 1.0e-9,
     "tau_window_s": 1 / (2 * np.pi * 5e6),
     "steer_delay_s": 0.0,
+    "steer_on_delay_s": 0.0,
     "t_strobe_s": 5e-9,
     "tau_steer_s": 50e-9,
 }
@@ -75,12 +76,15 @@ class Parameters:
     tau_d_s: float
     limit: float                # V/I bound over I_CP, sourcing into vctrl
     limit_sink: float           # the same, sinking
+    vi_idle_vctrl: list         # V, the points of the V/I's idle current
+    vi_idle_share: list         # the V/I's output current over I_CP at zero error, at each point
     window_hi_s: float          # steady mean error that sets comp_hi, ref leading, win code 1
     window_lo_s: float          # the same with fb leading (a magnitude)
     tau_window_s: float
     t_strobe_s: float
     tau_steer_s: float
-    steer_delay_s: float        # boost_en edge to the start of the switch's transition
+    steer_delay_s: float        # boost_en falling to the start of the switch's transition
+    steer_on_delay_s: float     # the same for boost_en rising
     sources: dict = dataclasses.field(default_factory=dict)
 
     def __post_init__(self):
@@ -107,7 +111,7 @@ class Parameters:
             value = getattr(self, name)
             if not np.isfinite(value) or value <= 0:
                 raise ParameterError(f"{name} = {value} must be positive")
-        for name in ("kp", "kd", "t_div_s", "t_pfd_s", "t_reset_s", "t_strobe_s", "steer_delay_s"):
+        for name in ("kp", "kd", "t_div_s", "t_pfd_s", "t_reset_s", "t_strobe_s", "steer_delay_s", "steer_on_delay_s"):
             value = getattr(self, name)
             if not np.isfinite(value) or value < 0:
                 raise ParameterError(f"{name} = {value} must not be negative")
@@ -115,6 +119,11 @@ class Parameters:
         if rb.shape != (len(self.r_boost_vctrl),) or rb.size < 1 or np.any(rb <= 0) or np.any(rb > self.r_ohm) \
                 or np.any(np.diff(self.r_boost_vctrl) <= 0):
             raise ParameterError(f"boost R {self.r_boost_ohm} at {self.r_boost_vctrl} V: positive, below R, "
+                                 "over rising points")
+        idle = np.asarray(self.vi_idle_share, dtype=float)
+        if idle.shape != (len(self.vi_idle_vctrl),) or idle.size < 1 or not np.all(np.isfinite(idle)) \
+                or np.any(np.abs(idle) >= min(self.limit, self.limit_sink)) or np.any(np.diff(self.vi_idle_vctrl) <= 0):
+            raise ParameterError(f"V/I idle current {self.vi_idle_share} at {self.vi_idle_vctrl} V: finite, inside the bound, "
                                  "over rising points")
         if set(self.taps) != set(PRESETS):
             raise ParameterError(f"taps {sorted(self.taps)}, {PRESETS} expected")
@@ -162,6 +171,7 @@ class Parameters:
         sources["icp_up"] = sources["icp_dn"] = "the pump's code law in model/constants.py"
         sources["band_f"] = f"band table of corner {table.get('corner', '?')}"
         sources["taps"] = "band table's vctrl points"
+        sources["vi_idle_share"] = "design value: no idle current"
         return cls(corner=str(table.get("corner", "design")), vdd=vdd, f_ref=float(constants.F_REF), taps=taps,
                    band_vctrl=[share * vdd for share in shares], band_f=band_f,
                    icp_codes=codes, icp_vctrl=[taps["lo"] * vdd, taps["hi"] * vdd], icp_up=icp, icp_dn=icp,
@@ -170,9 +180,11 @@ class Parameters:
                    r_boost_ohm=[DESIGN["r_boost_ohm"]] * 2, c1_f=DESIGN["c1_f"], c2_f=DESIGN["c2_f"],
                    t_div_s=DESIGN["t_div_s"], t_pfd_s=0.0, t_reset_s=DESIGN["t_reset_s"],
                    kp=DESIGN["kp"], kd=DESIGN["kd"], tau_ota_s=DESIGN["tau_ota_s"], tau_d_s=DESIGN["tau_d_s"],
-                   limit=DESIGN["limit"], limit_sink=DESIGN["limit"], window_hi_s=DESIGN["window_hi_s"], window_lo_s=DESIGN["window_lo_s"],
+                   limit=DESIGN["limit"], limit_sink=DESIGN["limit"],
+                   vi_idle_vctrl=[taps["lo"] * vdd, taps["hi"] * vdd], vi_idle_share=[0.0, 0.0], window_hi_s=DESIGN["window_hi_s"], window_lo_s=DESIGN["window_lo_s"],
                    tau_window_s=DESIGN["tau_window_s"], t_strobe_s=DESIGN["t_strobe_s"],
-                   tau_steer_s=DESIGN["tau_steer_s"], steer_delay_s=DESIGN["steer_delay_s"], sources=sources)
+                   tau_steer_s=DESIGN["tau_steer_s"], steer_delay_s=DESIGN["steer_delay_s"],
+                   steer_on_delay_s=DESIGN["steer_on_delay_s"], sources=sources)
 
     # oscillator
     def _curve(self, band):
@@ -210,6 +222,11 @@ class Parameters:
     def r_boost(self, vctrl):
         """The filter's R with boost on, straight between the measured points and flat beyond them."""
         return float(np.interp(vctrl, self.r_boost_vctrl, self.r_boost_ohm))
+
+    # controller
+    def vi_idle(self, vctrl):
+        """The V/I's output current at zero error over I_CP, straight between the measured points, flat beyond."""
+        return float(np.interp(vctrl, self.vi_idle_vctrl, self.vi_idle_share))
 
     # pump
     def pump(self, code, vctrl):
@@ -254,11 +271,13 @@ def measure(folder, header=None, netlist=None, vdd=None, corner=None):
             raise ParameterError(f"{path} does not exist")
 
     root = Path(folder).resolve() / "model_blocks"
-    control, vco, pump = blocks.write_all(root, header.resolve(), netlist.resolve())
-    control_log, vco_log, pump_log = blocks.run_decks([control, vco, pump])
+    control, vco, pump, load = blocks.write_all(root, header.resolve(), netlist.resolve())
+    control_log, vco_log, pump_log, load_log = blocks.run_decks([control, vco, pump, load])
 
     taps, band_vctrl, band_f = blocks.parse_vco(vco_log, vdd)
     pumped = blocks.parse_pump(pump_log)
+    # vctrl's own capacitance: lf's C2, the pump's output and the blocks that read vctrl
+    c_vctrl = pumped["c2"] + pumped["c_pump"] + blocks.parse_load(load_log)
     ctrl = blocks.parse_control(control_log, control / "control.txt", vdd)
 
     # the pump's points are the design shares; the ladder's own taps may differ slightly
@@ -270,7 +289,8 @@ def measure(folder, header=None, netlist=None, vdd=None, corner=None):
                "icopy_a": "model_blocks/pump: icopy into an equal 4/1 device at VC_MID", "leak_a": "model_blocks/pump: cp_en low, worst of codes and taps",
                "r_ohm": "model_blocks/pump: lf admittance at 100 MHz", "c1_f": "model_blocks/pump: lf at 1 kHz",
                "r_boost_ohm": "model_blocks/pump: lf admittance at 100 MHz with boost_en high, at VC_LO, VC_MID, VC_HI",
-               "c2_f": "model_blocks/pump: lf at 100 MHz", "t_reset_s": "model_blocks/pump: up and dn widths, aligned",
+               "c2_f": "model_blocks/pump: lf at 100 MHz, plus the pump's output there and model_blocks/load: "
+                       "the oscillator's V-I, vcmon and vcforce on vctrl", "t_reset_s": "model_blocks/pump: up and dn widths, aligned",
                "t_pfd_s": "model_blocks/pump: ref to up", "t_div_s": "design value (not measured)",
                "kp": "model_blocks/control: fit of the V/I current", "kd": "model_blocks/control: fit",
                "tau_ota_s": "model_blocks/control: fit", "tau_d_s": "model_blocks/control: fit",
@@ -279,20 +299,24 @@ def measure(folder, header=None, netlist=None, vdd=None, corner=None):
                "window_hi_s": "model_blocks/control: latch sign change, ref leading",
                "window_lo_s": "model_blocks/control: latch sign change, fb leading",
                "t_strobe_s": "model_blocks/control: strobe clock after ref",
-               "tau_window_s": "model_blocks/control: lag of the latch inputs",
+               "tau_window_s": "model_blocks/control: lag of the latch inputs behind the model's k_p x + k_d y",
                "steer_delay_s": "model_blocks/control: fit of the release",
+               "steer_on_delay_s": "model_blocks/control: fit of the turn-on",
+               "vi_idle_share": "model_blocks/control: V/I at zero input with its output at VC_LO, VC_MID, VC_HI, "
+                                "plus the fit's offset",
                "controller_fit": {k: ctrl[k] for k in ("kp_steady", "offset_a", "fit_rms")}}
     params = Parameters(corner=corner, vdd=vdd, f_ref=float(constants.F_REF), taps=taps, band_vctrl=band_vctrl,
                         band_f=band_f, icp_codes=list(blocks.PUMP_CODES), icp_vctrl=icp_vctrl,
                         icp_up=pumped["up"].tolist(), icp_dn=pumped["dn"].tolist(),
                         icopy_a=pumped["icopy"].tolist(), leak_a=pumped["leak"],
                         r_ohm=pumped["r"], r_boost_vctrl=[x * vdd for x in pumped["r_boost_shares"]],
-                        r_boost_ohm=pumped["r_boost"], c1_f=pumped["c1"], c2_f=pumped["c2"], t_div_s=DESIGN["t_div_s"],
+                        r_boost_ohm=pumped["r_boost"], c1_f=pumped["c1"], c2_f=c_vctrl, t_div_s=DESIGN["t_div_s"],
                         t_pfd_s=pumped["t_pfd"], t_reset_s=pumped["t_reset"], kp=ctrl["kp"], kd=ctrl["kd"],
                         tau_ota_s=ctrl["tau_ota"], tau_d_s=ctrl["tau_d"], limit=ctrl["limit"],
-                        limit_sink=ctrl["limit_sink"],
+                        limit_sink=ctrl["limit_sink"], vi_idle_vctrl=ctrl["idle_vctrl"], vi_idle_share=ctrl["idle"],
                         window_hi_s=ctrl["window_hi"], window_lo_s=ctrl["window_lo"],
                         tau_window_s=ctrl["tau_window"], t_strobe_s=ctrl["t_strobe"],
-                        tau_steer_s=ctrl["tau_steer"], steer_delay_s=ctrl["steer_delay"], sources=sources)
+                        tau_steer_s=ctrl["tau_steer"], steer_delay_s=ctrl["steer_delay"],
+                        steer_on_delay_s=ctrl["steer_on_delay"], sources=sources)
     params.to_json(root / "parameters.json")
     return params

@@ -82,6 +82,19 @@ class Params(unittest.TestCase):
             with self.assertRaises(ParameterError):
                 Parameters.from_json(json.dumps(dict(record, r_boost_ohm=bad)))
 
+    def test_idle_current_between_and_beyond_the_points(self):
+        record = json.loads(Parameters.from_design(table()).to_json())
+        record.update(vi_idle_vctrl=[0.4, 1.2], vi_idle_share=[0.1, -0.1])
+        params = Parameters.from_json(json.dumps(record))
+        self.assertAlmostEqual(params.vi_idle(0.6), 0.05)
+        self.assertAlmostEqual(params.vi_idle(1.0), -0.05)
+        self.assertAlmostEqual(params.vi_idle(0.1), 0.1)
+        self.assertAlmostEqual(params.vi_idle(1.5), -0.1)
+        for bad in ({"vi_idle_share": [0.1]}, {"vi_idle_share": [0.1, 9.0]}, {"vi_idle_vctrl": [1.2, 0.4]},
+                    {"steer_on_delay_s": -1e-9}):
+            with self.assertRaises(ParameterError):
+                Parameters.from_json(json.dumps(dict(record, **bad)))
+
     def test_garbled_or_missing_input_fails(self):
         record = json.loads(Parameters.from_design(table()).to_json())
         with self.assertRaises(ParameterError):
@@ -152,6 +165,59 @@ class Plant(unittest.TestCase):
             steps.append(v2 - v1)
         self.assertAlmostEqual(steps[0] / (37e-6 * share * self.params.r_ohm), 1.0, places=3)
         self.assertAlmostEqual(steps[1] / (37e-6 * share * self.params.r_boost(0.8)), 1.0, places=3)
+
+    def test_new_ratio_from_the_edge_after_the_falling_reference(self):
+        # the logic shows a new P and S from the cycle after the falling REF edge that moved them: an FBCLK edge
+        # before T/2 opens a period of its own cycle's ratio, an edge after T/2 one of the next cycle's
+        twenty_one = dict(LOGIC, p=10, s=1, cp_en=0)
+        twenty_two = dict(LOGIC, cp_en=0)
+        for lead, first, second, period in ((5e-9, twenty_one, twenty_two, 21), (15e-9, twenty_one, twenty_two, 22),
+                                            (5e-9, twenty_two, twenty_one, 22), (15e-9, twenty_two, twenty_one, 21)):
+            loop = Loop(self.params)
+            loop.start_locked(4, 22, lead)
+            f = self.params.frequency(4, loop.v2)
+            edges = loop.reference_cycle(first)["fb_edges"]
+            edges += [20e-9 + t for t in loop.reference_cycle(second)["fb_edges"]]
+            self.assertAlmostEqual((edges[1] - edges[0]) * f, period, delta=1e-3)
+
+    def test_locked_ratio_change_takes_effect_at_the_next_edge(self):
+        # in lock the edge sits at the rising REF edge, so the cycle that first shows N = 21 divides by 21
+        loop = Loop(self.params)
+        loop.start_locked(4, 22, 0.0)
+        for _ in range(3):
+            loop.reference_cycle(LOGIC)
+        edges = loop.reference_cycle(dict(LOGIC, p=10, s=1))["fb_edges"]
+        self.assertEqual(len(edges), 2)
+        self.assertAlmostEqual((edges[1] - edges[0]) * 1100e6, 21, delta=0.01)
+
+    def test_idle_current_enters_with_the_boost(self):
+        # zero error, boost steered on: the V/I's idle current alone moves the filter's charge
+        record = json.loads(self.params.to_json())
+        moves = []
+        for share, boost in ((0.05, 1), (-0.05, 1), (0.05, 0)):
+            params = Parameters.from_json(json.dumps(dict(record, vi_idle_share=[share, share])))
+            loop = Loop(params)
+            start = loop.start_locked(4, 22, 0.0)
+            loop.steer = loop.boost_before = boost
+            loop.reference_cycle(dict(LOGIC, boost_en=boost))
+            charge = params.c1_f * (loop.v1 - start) + params.c2_f * (loop.v2 - start)
+            moves.append(charge / (params.icopy(7) * 20e-9))
+        self.assertAlmostEqual(moves[0], 0.05, delta=0.005)
+        self.assertAlmostEqual(moves[1], -0.05, delta=0.005)
+        self.assertAlmostEqual(moves[2], 0.0, delta=0.005)
+
+    def test_switch_waits_for_its_delay_each_way(self):
+        record = json.loads(self.params.to_json())
+        params = Parameters.from_json(json.dumps(dict(record, steer_on_delay_s=50e-9, steer_delay_s=5e-9,
+                                                      tau_steer_s=10e-9)))
+        loop = Loop(params)
+        loop.start_locked(4, 22, 0.0)
+        steer = [loop.reference_cycle(dict(LOGIC, boost_en=1))["steer"] for _ in range(12)]
+        self.assertEqual(steer[:2], [0.0, 0.0])
+        self.assertAlmostEqual(steer[2], 1 - math.exp(-1), delta=1e-6)
+        self.assertGreater(steer[-1], 0.999)
+        released = loop.reference_cycle(LOGIC)["steer"]
+        self.assertAlmostEqual(released, steer[-1] * math.exp(-1.5), delta=1e-6)
 
     def test_forced_preset_counts_at_its_frequency(self):
         loop = Loop(self.params)

@@ -1,3 +1,4 @@
+import math
 import os
 import sys
 import tempfile
@@ -25,6 +26,7 @@ def pump_text(up=37e-6, dn=37e-6, leaks=(-2e-9, 5e-9, 1e-9, 0.5e-9, -1e-9), droo
                      f"wup 2.1e-10 wdn 1.9e-10 delay 1.5e-10 icopy {-up * scale / 4:.6g}")
     lines.append("filter r 15800 c12 1.785e-11 c2 8.5e-13")
     lines.append("filter boost 0.2222 9800 0.4722 10100 0.7222 10900")
+    lines.append("filter pump output 4.7e-14")
     return "\n".join(lines) + "\n"
 
 
@@ -50,6 +52,7 @@ class Pump(unittest.TestCase):
         self.assertAlmostEqual(found["up"][2, 2] * 1e6, 40.0 * 26 / 18 * 0.9, places=3)
         self.assertEqual(found["r_boost"], [9800.0, 10100.0, 10900.0])
         self.assertEqual(found["r_boost_shares"], [0.2222, 0.4722, 0.7222])
+        self.assertAlmostEqual(found["c_pump"] * 1e15, 47.0, places=6)
 
     def test_worst_leakage_in_both_orders(self):
         self.assertAlmostEqual(blocks.parse_pump(pump_text(leaks=(-2e-9, 5e-9, 1e-9, 0, 0)))["leak"], 5e-9)
@@ -63,6 +66,12 @@ class Pump(unittest.TestCase):
         with self.assertRaises(blocks.BlockError):
             blocks.parse_pump(pump_text().replace("filter r", "filter x"))
 
+    def test_pump_output_capacitance_missing_or_garbled_fails(self):
+        for bad in (pump_text().replace("filter pump output", "filter pump outlet"),
+                    pump_text().replace("4.7e-14", "-4.7e-14"), pump_text().replace("4.7e-14", "4.7e-12")):
+            with self.assertRaises(blocks.BlockError):
+                blocks.parse_pump(bad)
+
     def test_boost_r_missing_or_above_r_fails(self):
         with self.assertRaises(blocks.BlockError):
             blocks.parse_pump(pump_text().replace("filter boost", "filter bust"))
@@ -70,6 +79,16 @@ class Pump(unittest.TestCase):
             blocks.parse_pump(pump_text().replace("10900", "16900"))
         with self.assertRaises(blocks.BlockError):
             blocks.parse_pump(pump_text().replace("10100", "-10100"))
+
+
+class Load(unittest.TestCase):
+    def test_known_answer(self):
+        self.assertAlmostEqual(blocks.parse_load("load c 2.8e-13 low 2.9e-13\n") * 1e15, 280.0, places=6)
+
+    def test_missing_negative_or_frequency_dependent_fails(self):
+        for bad in ("", "load c -2.8e-13 low -2.8e-13\n", "load c 2.8e-13 low 5.6e-13\n", "load c 2.8e-13\n"):
+            with self.assertRaises(blocks.BlockError):
+                blocks.parse_load(bad)
 
 
 class Oscillator(unittest.TestCase):
@@ -91,12 +110,42 @@ class Controller(unittest.TestCase):
         errors = [1e-9] * 30
         grid = np.arange(blocks.T0, blocks.T0 + 30 * blocks.T_REF, 0.1e-9)
         reference = 37e-6
-        current = blocks.controller_current(grid, errors, (0.0, 1.25, 2.0, 15e-9, 10e-9, 20e-9, 0.0, reference, 1.0))
+        current = blocks.controller_current(grid, errors,
+                                            (0.0, 1.25, 2.0, 15e-9, 10e-9, 20e-9, 0.0, 0.0, reference, 0.0, 1.0))
         last = grid > grid[-1] - blocks.T_REF
         self.assertAlmostEqual(np.mean(current[last]) / (1.25 * reference * 1e-9 / blocks.T_REF), 1.0, delta=0.02)
         negative = blocks.controller_current(grid, [-e for e in errors],
-                                             (0.0, 1.25, 2.0, 15e-9, 10e-9, 20e-9, 0.0, reference, 1.0))
+                                             (0.0, 1.25, 2.0, 15e-9, 10e-9, 20e-9, 0.0, 0.0, reference, 0.0, 1.0))
         self.assertAlmostEqual(np.mean(negative[last]), -np.mean(current[last]), delta=1e-9)
+
+    def test_switch_turns_on_after_its_delay_and_off_after_its_own(self):
+        errors = [1e-9] * 30
+        grid = np.arange(blocks.T0, blocks.T0 + 30 * blocks.T_REF, 0.1e-9)
+        reference = 37e-6
+        t_on, t_off = blocks.T0 + 5 * blocks.T_REF, blocks.T0 + 20 * blocks.T_REF
+        always = blocks.controller_current(grid, errors, (0.0, 1.25, 2.0, 15e-9, 10e-9, 5e-9, 0.0, 0.0, reference,
+                                                          0.0, 1.0))
+        gated = blocks.controller_current(grid, errors, (0.0, 1.25, 2.0, 15e-9, 10e-9, 5e-9, 8e-9, 50e-9, reference,
+                                                         t_on, t_off))
+        self.assertTrue(np.all(gated[grid < t_on + 50e-9] == 0.0))
+        settled = (grid > t_on + 90e-9) & (grid < t_off + 8e-9)
+        self.assertAlmostEqual(np.mean(gated[settled]) / np.mean(always[settled]), 1.0, delta=1e-3)
+        # off 8 ns after boost_en falls, within 5 ns
+        index = np.searchsorted(grid, t_off + 8e-9 + 5e-9)
+        self.assertAlmostEqual(gated[index] / always[index], math.exp(-1), delta=0.02)
+        self.assertLess(abs(gated[-1]), 1e-3 * abs(always[-1]))
+
+    def test_idle_current_known_answer_and_garbled(self):
+        text = "idle 0.2222 3.1e-06 0.4722 1e-07 0.7222 -2.9e-06\n"
+        vctrl, idle = blocks.parse_idle(text, 1.8, 36e-6)
+        self.assertAlmostEqual(vctrl[0], 0.2222 * 1.8)
+        self.assertAlmostEqual(idle[0] * 1e6, 3.0)
+        self.assertAlmostEqual(idle[1], 0.0)
+        self.assertAlmostEqual(idle[2] * 1e6, -3.0)
+        for bad in (text.replace("idle", "idel"), text.replace("0.7222", "0.1222"),
+                    text.replace("-2.9e-06", "-2.9e-05"), text.replace("0.4722", "0.4000")):
+            with self.assertRaises(blocks.BlockError):
+                blocks.parse_idle(bad, 1.8, 36e-6)
 
     def test_missing_waveform_fails(self):
         with tempfile.TemporaryDirectory() as folder:

@@ -42,14 +42,20 @@ voltage. The pump is off (I_leak alone) while cp_en is low.
     d = v2 - v1                               to   d e^(-a dt) + i / (C2 a) (1 - e^(-a dt)),   a = 1/(R C1) + 1/(R C2)
 
 which is the exact solution, so the charge of every pulse lands on C2 first and spreads to C1 through R.
-While boost is on, `lf`'s shunt lowers R to the measured R_b(vctrl); its gates are slewed by the same RC as the
+C2 is all the capacitance on vctrl, not only `lf`'s shunt capacitor: the gate of the oscillator's V-I, the
+pump's output and vcmon and vcforce add about 40 % to it, which lowers the pump's proportional step and the
+loop's phase margin. While boost is on, `lf`'s shunt lowers R to the measured R_b(vctrl); its gates are slewed by the same RC as the
 controller's steering switch, so the model moves R with the same state s (below): R = R + (R_b − R) s.
 While vcsel selects a preset, vctrl is held at its tap and C1 follows it through R.
 
 **Ring and divider.** Each band's f(vctrl) is a monotone cubic through the seven measured points over the
 window, continued straight beyond it. The divider's phase advances by the integral of f over each step
-(Simpson's rule on the exact v2), and an FBCLK edge follows t_div after the phase reaches N, when P and S
-are taken for the next period. K_VCO at any N is the slope of the cubic at that N's lock voltage.
+(Simpson's rule on the exact v2), and an FBCLK edge follows t_div after the phase reaches N. The counter
+takes P and S for the next period just after that edge. The logic moves P and S on the falling REF edge, so
+an edge in the first half of a cycle opens a period of that cycle's ratio and an edge in the second half one
+of the next cycle's. In lock the edge sits at the rising REF edge, so an NDIV write divides by the new N from
+the first edge after the falling REF edge that moved P and S, as the transistor divider does. K_VCO at any N
+is the slope of the cubic at that N's lock voltage.
 
 **Controller.** x is the OTA filter's output in seconds of mean phase error. Its transconductor is a pump of
 I_max into R_F || C_F, so during a PFD pulse it slews at full current and the cycle mean of x is the mean
@@ -57,12 +63,18 @@ phase error:
 
     tau_ota dx/dt = T (UP - DN) - x          (x = 0 while hold is high)
     tau_d   dz/dt = x - z,   y = x - z       (lossy derivative)
-    I_c = I_ref (k_p x + k_d y) / T,  bounded to [-L_sink I_ref, L_src I_ref]
-    i_vctrl = s I_c,   s -> boost_en with the switch's delay t_sd and time constant tau_s
+    I_c = I_ref ((k_p x + k_d y) / T + i_0(vctrl)),  bounded to [-L_sink I_ref, L_src I_ref]
+    i_vctrl = s I_c,   tau_s ds/dt = b - s,   b = boost_en delayed by t_on when it rises and by t_sd when it falls
 
-where I_ref is the trimmed pump current at VC_MID (the controller's currents are copies of it). Removing s
-takes I_c out of vctrl, whose voltage then steps by about I_c R: the hand-over bump. The kp and kd codes add
-pairs of 3, 2 and 4 units, so codes 0 to 3 give 3/5, 1, 7/5 and 9/5 of the gain measured at code 1.
+where I_ref is the trimmed pump current at VC_MID (the controller's currents are copies of it). i_0 is the
+V/I's output current at zero error in units of I_ref. Its output mirrors see vctrl on their drains, so i_0
+falls as vctrl rises, through zero near VC_MID (about +0.09 at VC_LO and -0.08 at VC_HI at tt). Far from
+VC_MID the boosted loop therefore settles with a small phase error that balances i_0, and the release takes
+i_0 out of vctrl as well. Removing s takes I_c out of vctrl, whose voltage then steps by about I_c R: the
+hand-over bump. The steering switch's gates are slewed by an RC, and the current changes path when they
+cross, so the turn-on waits t_on (about 50 ns, 2.5 reference cycles) while the release starts after a few
+ns. The shunt of `lf` has gates slewed the same way and follows the same s. The kp and kd codes add pairs of
+3, 2 and 4 units, so codes 0 to 3 give 3/5, 1, 7/5 and 9/5 of the gain measured at code 1.
 
 **Window comparator.** The latch input w follows k_p x + k_d y with the preamplifier's lag tau_w and is
 read at the strobe t_s after REF. Its thresholds are the measured steady phase errors at which each latch
@@ -81,9 +93,9 @@ with state (v1, v2, feedback phase) and A from the filter and the ring. Bandwidt
 ## Parameters
 
 Every figure below comes from the corner's own decks, run inside the bench that uses it (`measure(folder)`
-writes them under `folder/model_blocks`, two one-thread ngspice runs side by side: 34 s for the controller,
-76 s for the oscillator and 29 s for the pump and filter at tt, 2.3 minutes of one core). Nothing is
-cached or shared between benches.
+writes them under `folder/model_blocks`, four one-thread ngspice runs, two side by side: 53 s for the
+controller, 87 s for the oscillator, 35 s for the pump and filter and 2 s for the load on vctrl at tt, 89 s of
+wall time on a machine shared with other runs). Nothing is cached or shared between benches.
 
 | parameter | deck | how |
 |---|---|---|
@@ -92,10 +104,13 @@ cached or shared between benches.
 | I_ref of the controller | `pump` | icopy into an equal 4/1 device, times 4 |
 | I_leak | `pump` | mean current with cp_en low, worst of codes and taps |
 | t_rst, PFD delay | `pump` | widths of UP and DN at aligned edges; REF to UP |
-| R, C1, C2 | `pump`: lf | admittance at 1 kHz and 100 MHz |
+| R, C1 | `pump`: lf | admittance at 1 kHz and 100 MHz |
+| C2 | `pump` and `load` | lf's shunt capacitor at 100 MHz, plus the pump's output, the oscillator's V-I, vcmon and vcforce on vctrl at VC_MID (0.33 pF beside lf's 0.87 pF at tt) |
 | R_b at VC_LO, VC_MID, VC_HI | `pump`: lf with boost_en high | admittance at 100 MHz, straight between the taps |
-| k_p, k_d, tau_ota, tau_d, tau_s, t_sd | `control`: filter, PD, V-I, comparator | cycle means of the V-I current over a staircase of steady errors (0, ±0.8, ±1.4 ns) and a release of boost_en, fitted by the model's own equations |
-| window edges, tau_w | `control` | strobed latch inputs over the staircase, fitted as a lag of a straight line in the error; each edge is that line's zero |
+| k_p, k_d, tau_ota, tau_d, tau_s, t_sd, t_on | `control`: filter, PD, V-I, comparator | cycle means of the V-I current over a staircase of steady errors (0, ±0.8, ±1.4 ns), with boost_en rising 6 ns into the first nonzero level and falling at the end, fitted by the model's own equations |
+| i_0 at VC_LO, VC_MID, VC_HI | `control` | the V-I alone with vpd at vcm and its output held at each tap (operating point), taken relative to VC_MID and added to the fit's offset at zero error |
+| window edges | `control` | strobed latch inputs over the staircase, fitted as a lag of a straight line in the error; each edge is that line's zero |
+| tau_w | `control` | the same strobed inputs fitted as a lag of the model's own k_p x + k_d y, so that the OTA filter's lag is not counted twice |
 | t_s | `control` | the latch clock's rise after REF |
 | L_src, L_sink | `control` | the V-I with vpd at VDD and at 0 V |
 | t_div | design value, 0.6 ns | not measured yet; a fixed delay of the feedback edge shifts the static phase, not the dynamics |
@@ -148,6 +163,70 @@ boosted loop is slower than the plain loop (below).
 ![closed-loop response](model_response.png)
 
 The figure shows each corner's widest and narrowest N after the logic's trim, from the runs above.
+
+Runs of 2026-12-23 (04:27 to 04:52), the same command with the large-signal model of the next section (the
+divider's reload, the steering switch's turn-on, the V/I's idle current and the load on vctrl), on the
+schematic blocks and logic of commit 76aeaad, 4.6 to 6.6 minutes a corner on a shared machine:
+
+| corner | bw_min_mhz | bw_max_mhz | peaking_max_db | lock_time_us | lock_time_boost_off_us | lock_speedup |
+|---|---|---|---|---|---|---|
+| tt | 2.231 | 2.430 | 2.283 | 1.020 | 0.880 | 0.843 |
+| ss_hot | 2.181 | 2.720 | 1.863 | 0.960 | 1.120 | 1.167 |
+| ff_cold | 2.411 | 3.069 | 2.745 | 0.980 | 1.120 | 1.125 |
+| ff_hot | 2.393 | 2.501 | 2.580 | 1.160 | 1.220 | 0.800 |
+
+The CI run of 76aeaad gave speed-ups of 1.59, 1.63, 1.33 and 0.86 with the model before those changes. The
+corrected model agrees with the transistors' N step within 12 % (next section), and the transistors' boosted
+N step at tt, 1.03 µs, is itself slower than the model's plain loop, 0.86 µs at N = 22. The boosted locks
+spread widely over N at one corner (0.58 to 0.96 µs at ss_hot) while the plain ones do not (1.10 to 1.12 µs).
+
+## Agreement with the transistor loop
+
+The loop bench runs the transistor loop started in lock through a reference phase step (boost off) and a
+one-step N change, 22 to 21, whose NDIV write forces boost on, and compares them with the same steps of the
+model. Against the transistor runs of the clean-clone CI run of commit 76aeaad (the tt N step from a
+rerun of its deck 1.76 µs long, since the CI run ended 0.96 µs after the step, still outside 500 kHz), the
+model before and after the changes below gives the table that follows. The model's figures come from the
+loop bench's own step functions on parameters that `measure` took from each corner's decks on 2026-12-23,
+with the logic of commit 76aeaad through cocotb. The transistors' phase step at tt is read from the CI run's
+started-in-lock run by the bench's own definitions.
+
+| corner | step | transistors | model before | model after |
+|---|---|---|---|---|
+| tt | phase | 0.750 µs, 22.9 % | 0.810 µs, 21.6 % | 0.810 µs, 22.9 % |
+| tt | N | 1.030 µs, 28.6 % | 0.570 µs, 21.7 % | 1.030 µs, 25.8 % |
+| ss_hot | phase | 1.050 µs, 21.2 % | 0.990 µs, 18.1 % | 0.970 µs, 19.4 % |
+| ss_hot | N | 0.850 µs, 24.4 % | 0.650 µs, 19.6 % | 0.950 µs, 26.5 % |
+| ff_cold | phase | 0.650 µs, 27.6 % | 0.670 µs, 25.3 % | 0.670 µs, 26.6 % |
+| ff_cold | N | 0.850 µs, 30.9 % | 0.770 µs, 26.0 % | 0.850 µs, 32.4 % |
+| ff_hot | phase | 0.690 µs, 27.2 % | 0.690 µs, 23.6 % | 0.690 µs, 25.0 % |
+| ff_hot | N | 0.930 µs, 32.9 % | 0.850 µs, 27.0 % | 0.910 µs, 27.9 % |
+
+The worst settling difference is now 11.8 % (ss_hot) and the worst overshoot difference 15.2 % (ff_hot).
+Four effects, each missing from the model before, account for the change:
+
+- The model's divider took the new ratio one period late. It read P and S at the phase crossing, 0.6 ns
+  before the FBCLK edge, from the cycle that was still showing the old ratio, so the model's step began
+  0.95 ns of phase (one output cycle) smaller than the transistors'.
+- The steering switch turns on about 50 ns after boost_en rises (t_on), not after the release's few ns, so
+  the controller adds nothing for the first two to three cycles after the NDIV write and the phase error
+  grows further (3.2 ns at tt against 2.3 ns).
+- The V/I's idle current i_0 follows vctrl. After a step down vctrl sits 0.25 to 0.35 V below VC_MID and the
+  V/I sources about 2 µA with no error, which the boosted loop balances with a standing phase error and
+  which leaves vctrl at the release. That is the dip of 2 to 3 MHz two cycles after the release.
+- C2 is 40 % larger than `lf`'s capacitor alone, which deepens the undershoot and slows the tail.
+
+Two differences remain. The transistors' undershoot is still 1 to 3 MHz deeper at tt and ff_hot. A rerun of
+the tt N step that records `lf`'s internal nodes shows its shunt taking 60 to 120 ns after boost_en rises to
+lower R (7.9 kΩ to 1.6 kΩ for the half it shunts), later and more gradually than the steering switch, and
+the steering switch's own turn-on spreads over two cycles where the model's takes one. The model's boost is
+also released two to four cycles after the transistors' (tt and ss_hot). The comparator's staircase never
+returns a latch input from a large fb-leading error, and a controller deck driven by the tt loop's own error
+sequence fits a lag of 57 ns where the staircase gives 65 ns, and the transistors' latch trips two cycles
+before the model's on that sequence. A staircase that also returns from -1.4 ns fails its own fit at ss_hot (misfit 26 mV), so it was not
+kept. The N step's settling is also fragile at tt, where both tails approach the 500 kHz edge slowly. A
+0.3 MHz change of the model's tail moved its settling between 0.75 and 1.03 µs while these effects were
+added one at a time.
 
 ## Boosted lock
 
