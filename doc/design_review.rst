@@ -189,7 +189,9 @@ Revised plan
      - Count on the two neighbouring presets that bracket the target, trim window 2^12; the model takes K_VCO
        and I_CP at each N's lock voltage.
      - Built: rows bandwidth_low, bandwidth_high and peaking over N = 14 to 22 (bench ``model``); bench
-       ``logic``, cases trim_code and trim_code_loop.
+       ``logic``, cases trim_code, trim_code_loop and trim_pairs. The bracketing pair of the end presets spans
+       the gain's bend, so the trim takes the pair nearest the lock point (``doc/logic.md``): bandwidth 2.07 to
+       2.53 MHz at the four corners (model bench, 2026-12-23).
    * - RV-4
      - The extraction arrives after bands and trim are set: the slow corner's top at 1191 MHz leaves 8 %.
      - high
@@ -205,5 +207,6 @@ Revised plan
      - Block measurements at most 3 minutes a corner; the settled start pays for the steps; the extracted
        ring's speed measured before it enters CI; the README gives each long bench's share.
      - Built: ``.ci/run`` prints its wall time and core-minutes; the README gives them; each step run lasts the
-       model's settling and 20 cycles. Missed: 89 minutes on 8 cores in the CI run of commit 76aeaad, over
+       model's settling and 20 cycles; the started-in-lock run is simulated once up to its steps and both
+       steps continue from its state (``wrnodev``; 0.84 ps from the uninterrupted runs at tt). Missed: 89 minutes on 8 cores in the CI run of commit 76aeaad, over
        the 75-minute budget.

@@ -153,6 +153,25 @@ Each note gives what failed, the cause and the fix, block by block, in the order
   boost FSM. ngspice lower-cases the path given to d_cosim, so Icarus could not open the compiled FSM, and
   ngspice then either waited for ever or ran on. Each run folder now holds its own copy under a lower-case name,
   and the bench stops every run as soon as a log reports that the FSM could not be opened.
+- **The model's N step settled in 0.57 us at tt where the transistors took 1.03 us** (ss_hot missed settling
+  agreement by 23.5 %, CI run of 76aeaad; the tt transistor step from a rerun of that deck for 1.76 us). Cause:
+  the model's divider took the new N one period late, it turned the steering switch on in 3 ns where its slewed
+  gates take about 50 ns, it had no V/I idle current following vctrl (+0.090, +0.002, -0.082 of I_ref at VC_LO,
+  VC_MID, VC_HI at tt), its C2 left out 0.33 pF of the other blocks on vctrl, and the window's lag was fitted
+  against an error that already held the OTA filter's lag. Fix: each is in the model, measured by the control
+  deck (turn-on fit, idle operating points), the pump deck and a new load deck; against the CI run's transistor
+  traces both steps agree within 11.8 % in settling and 15.2 % in overshoot at the four corners. Still off: the
+  model releases boost 2 to 4 cycles after the transistors, and undershoots 1 to 3 MHz less at tt and ff_hot; a
+  control-deck staircase that returns from -1.4 ns failed its lag fit at ss_hot (misfit 26 mV) and was dropped.
+- **The boost does not speed up an N step.** With the model above, lock_speedup reads 0.84 (tt), 1.16 (ss_hot),
+  1.14 (ff_cold) and 1.04 (ff_hot) (model bench, 2026-12-23), and the transistors agree: their tt N step
+  settles in 1.03 us, the plain loop in 0.86 us. The V/I's idle current follows vctrl through its output pair's
+  drain conductance, so while boost is on it pushes the filter off the lock point, and its loss at the release
+  dips the output 2 to 3 MHz. In the model at tt a flat idle current gives 1.57 to 1.63 over N = 15, 19, 22, half
+  of today's slope 1.29 to 1.30, a quarter 1.42 to 1.43 (the steering's 50 ns turn-on made at most 0.3 of that
+  difference); at ff_hot a flat idle current gives only 1.09 to 1.16, where ctrl_pd's low gain holds it. Mend
+  proposed, not built: a V/I output with at least five times the output resistance over 0.4 to 1.3 V (regulated
+  cascodes, since plain ones have no headroom at VC_HI and ss_hot), and a ctrl_pd whose gain tracks at ff_hot.
 
 ## Controller, corners
 
@@ -255,3 +274,8 @@ Each note gives what failed, the cause and the fix, block by block, in the order
   old one turns off were tried and dropped: they moved code 0 at VC_HI to −22 ps at tt. In the CI run of commit
   815102e the loop started in lock drifted 8.3 ps across its window at tt (2.3 ps before, limit 5) with this pump
   and the revised ctrl_pd; the two were not separated, so the earlier pump is back and pump_offset stands missed.
+  Separated on 2026-12-23: that pump alone, with today's controller, read 15.95 ps at ss_hot and at most 8.9 ps
+  elsewhere in the pump bench, but the loop started in lock at tt sat at -23.3 ps (-15.5 ps with the earlier
+  pump) and moved 5.13 ps across its window (limit 5; `signoff sim signoff/mapid.toml loop --corner tt` on a
+  copy of commit 7bdffdf with that `cp`), so the pump's aligned-edge offset does not predict the loop's static
+  phase error and the earlier pump stays. Second attempt recorded.
