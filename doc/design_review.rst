@@ -173,7 +173,8 @@ Revised plan
      - The frequency step is the lock_time row's event: a one-step N change within the band, its NDIV write
        forcing boost on, from the settled in-lock state; overshoot in % of the step.
      - Built: bench ``loop``, run ``nstep`` (N 22 to 21), rows model_settling_agreement (met, at most
-       12.1 %) and model_overshoot_agreement (missed: the model's overshoot is about half the transistors').
+       11.8 % at ss_hot) and model_overshoot_agreement (met, at most 15.7 % at ff_hot), CI run of commit
+       c5525cd.
    * - RV-2
      - A 1 ns phase step engages boost for one sign only at tt (window +1.19/−0.88 ns), and a model with its own
        FSM or seeded offsets takes another path than the transistors.
@@ -208,5 +209,5 @@ Revised plan
        ring's speed measured before it enters CI; the README gives each long bench's share.
      - Built: ``.ci/run`` prints its wall time and core-minutes; the README gives them; each step run lasts the
        model's settling and 20 cycles; the started-in-lock run is simulated once up to its steps and both
-       steps continue from its state (``wrnodev``; 0.84 ps from the uninterrupted runs at tt). Missed: 89 minutes on 8 cores in the CI run of commit 76aeaad, over
+       steps continue from its state (``wrnodev``; 0.84 ps from the uninterrupted runs at tt). Missed: 85 minutes on 8 cores in the CI run of commit c5525cd, over
        the 75-minute budget.

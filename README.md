@@ -22,7 +22,7 @@ REF --> PFD --UP/DN--> CP ------+--> VCTRL --> V-I --> 3-stage ring + 3-bit bank
 
 ## Results
 
-Every figure below comes from the CI run of 2026-12-22/23 on a clean clone of commit 76aeaad (`.ci/run`, which
+Every figure below comes from the CI run of 2026-12-23 on a clean clone of commit c5525cd (`.ci/run`, which
 calls `signoff run signoff/mapid.toml`; runs under `build/signoff/mapid/spec/BENCH/CORNER`). Transistor figures
 are from the schematic (transistors with junction areas and estimated wire loads); model figures are from the
 sampled loop model with its parameters measured at the same corner. No layout is drawn yet. Each figure is the
@@ -33,30 +33,30 @@ worst of the four corners (tt, ss_hot, ff_cold, ff_hot) unless a corner is named
 | range_low | 671.5 MHz (ff_hot) | ≤ 700 MHz | schematic | `vco` |
 | range_high | 1232.5 MHz (ss_hot) | ≥ 1100 MHz | schematic | `vco` |
 | band_overlap | 72.8 MHz (ss_hot) | ≥ 20 MHz | schematic | `vco` |
-| bandwidth_low | 2.15 MHz (ss_hot) | ≥ 1.4 MHz | model | `model` |
-| bandwidth_high | **3.06 MHz (ff_cold, N = 14), 2.81 MHz (tt, N = 19), missed** | ≤ 2.8 MHz | model | `model` |
-| peaking | 2.59 dB (ff_cold) | ≤ 3 dB | model | `model` |
-| lock_time (N step within a band, boost on) | 1.06 µs (ff_hot) | ≤ 1.5 µs | model | `model` |
-| lock_speedup (project row) | **0.86 (ff_hot), 1.33 (ff_cold), missed**; 1.59 (tt), 1.63 (ss_hot) | ≥ 1.5 | model | `model` |
-| spur | −65.2 dBc (ss_hot) | ≤ −32 dBc | schematic, started in lock | `loop`, run `inlock` |
-| static_phase_error | 23.9 ps (ss_hot) | ≤ 120 ps | schematic, started in lock | `loop`, run `inlock` |
-| inlock_phase_drift (project row) | 4.23 ps (ff_cold) | ≤ 5 ps | schematic | `loop`, run `inlock` |
+| bandwidth_low | 2.07 MHz (ss_hot) | ≥ 1.4 MHz | model | `model` |
+| bandwidth_high | 2.53 MHz (ff_cold) | ≤ 2.8 MHz | model | `model` |
+| peaking | 2.76 dB (ff_cold) | ≤ 3 dB | model | `model` |
+| lock_time (N step within a band, boost on) | 1.20 µs (ff_hot) | ≤ 1.5 µs | model | `model` |
+| lock_speedup (project row) | **0.84 (tt), 1.04 (ff_hot), 1.14 (ff_cold), 1.16 (ss_hot), missed** | ≥ 1.5 | model | `model` |
+| spur | −65.4 dBc (ss_hot) | ≤ −32 dBc | schematic, started in lock | `loop`, run `settle` |
+| static_phase_error | 23.9 ps (ss_hot) | ≤ 120 ps | schematic, started in lock | `loop`, run `settle` |
+| inlock_phase_drift (project row) | 4.23 ps (ff_cold) | ≤ 5 ps | schematic | `loop`, run `settle` |
 | lock from preset codes with a phase error | 0.813 µs (ff_cold); 0.673 µs at tt | ≤ 5 µs | schematic | `loop`, run `lock` |
-| power at 1100 MHz | 5.455 mW (tt) | ≤ 14 mW | schematic | `loop`, run `inlock` |
-| boost_off_in_lock | 0 cycles | 0 | schematic | `loop`, runs `inlock`, `nstep` |
-| model_settling_agreement | **23.5 % (ss_hot); tt not measured, missed** (8.6 and 9.4 % at ff_hot, ff_cold) | ≤ 20 % | model against schematic | `loop`, runs `inlock`, `nstep` |
-| model_overshoot_agreement | **tt not measured, missed**; 19.7 % (ss_hot), 15.9 and 17.8 % at ff_cold, ff_hot | ≤ 20 % | model against schematic | `loop`, run `nstep` |
+| power at 1100 MHz | 5.455 mW (tt) | ≤ 14 mW | schematic | `loop`, run `settle` |
+| boost_off_in_lock | 0 cycles | 0 | schematic | `loop`, run `settle` |
+| model_settling_agreement | 11.8 % (ss_hot) | ≤ 20 % | model against schematic | `loop`, runs `inlock`, `nstep` |
+| model_overshoot_agreement | 15.7 % (ff_hot) | ≤ 20 % | model against schematic | `loop`, runs `inlock`, `nstep` |
 | duty, nominal | 49.26 to 50.50 % | 47 to 53 % | schematic | `buffer` |
 | duty, 30 mismatch samples at tt | 49.60 to 50.84 % | 47 to 53 % | schematic | `buffer` |
-| logic_failures | 0 of 39 cases | 0 | RTL | `logic` |
+| logic_failures | 0 of 40 cases | 0 | RTL | `logic` |
 | jitter | not built | ≤ 12 ps | | the noise bench comes with the drawn ring |
 
 The block rows of the project's own (PFD, pump, divider, bias, vcmon, controller) and their figures are in the
 same run's report; those missed are listed in `signoff/pending`. The model's closed-loop response at the four
-corners is in `doc/model_response.png` (made by the model bench runs of 2026-12-22 16:16 to 16:35, before the
-last controller and ring changes), and both agreement steps at the worst corner, model over transistors, in
-`doc/steps_ff_cold.png` (`python3 benches/plot_steps.py` on the loop/ff_cold run of the CI run of commit ea2d4f4,
-before the boost's R shunt).
+corners is in `doc/model_response.png` (`python3 model/plot_response.py` on the model bench runs of that CI run),
+and both agreement steps at the worst corner, model over transistors, in `doc/steps_ff_hot.png`
+(`python3 benches/plot_steps.py` on its loop/ff_hot run; the model's first period after the write reads high
+because the bench labels it with the ratio of the period before, which no figure counts).
 
 ![lock transient](doc/lock_transient.png)
 
@@ -111,29 +111,31 @@ The project needs these tools, all present on the build machine:
 
 ## Status
 
-The CI run of commit 76aeaad (2026-12-22 23:55 to 01:28 on 2026-12-23, clean clone, empty HOME) ended `SIGNOFF OPEN` (exit 0):
-every miss is listed in `signoff/pending`. It took 89 minutes on 8 cores (655 core-minutes), over the
-project's 75-minute budget (row `ci_time`): the specification's benches took 79 minutes, of which the loop
-bench's three transistor runs a corner (lock from presets, 103 cycles; started in lock with the phase step, 108
-to 124 cycles; the N step, 103 to 117 cycles, each step run lasting the model's settling and 20 cycles more) ran
-about 65 minutes side by side with the other benches, and the planted faults about 10 minutes after them.
+The CI run of commit c5525cd (2026-12-23 05:59 to 07:25, clean clone, empty HOME) ended `SIGNOFF OPEN` (exit 0):
+every miss is listed in `signoff/pending`. It took 85 minutes on 8 cores (645 core-minutes), over the
+project's 75-minute budget (key `ci_time`): the specification's benches took 77 minutes and the planted faults 9
+after them. Of the 77, the loop bench took about 75 side by side with the others: at each corner the lock from
+presets (100 cycles after the close) runs beside the started-in-lock run (54 cycles), whose state then starts the
+phase step and the N step side by side (61 to 72 cycles, each the model's settling and 20 cycles more). Simulating
+the shared 54 cycles once saved about 10 % of the processor time but not the wall time, since the two steps wait
+for the settled run.
 
-Met at every corner: range, overlap, lock from presets (0.673 to 0.813 µs, against 0.85 to 1.17 µs before the
-boost's R shunt), spur, static phase error, power, duty under mismatch, boost off in lock, the phase drift of the
-started-in-lock window, bandwidth_low, peaking and lock_time; the logic passes all 39 cocotb cases, its reset
-test and synthesis; the bias cell's iref ratio is now met at ff_hot. Open, each with its reason in
-`signoff/pending`: the boost's speed-up in the model (1.59 at tt, 1.63 at ss_hot, but 1.33 at ff_cold and 0.86 at
-ff_hot, where ctrl_pd's gain is low), both agreement rows (the transistor N step at tt was still outside 500 kHz
-when its run ended; settling 23.5 % at ss_hot), bandwidth_high at ff_cold for N = 14 and at tt for N = 19, the
-controller's window at ff_hot (1.49/1.51 ns) and under mismatch, the pump's offset at ss_hot (23.9 ps), the pump's
-top trim code at ss_hot, and the parts that come later (noise bench, drawn ring, flow, integration kit,
-datasheet).
+Met at every corner: range, overlap, bandwidth (2.07 to 2.53 MHz after the trim on the pair of presets nearest
+the lock point), peaking, lock_time, lock from presets (0.673 to 0.813 µs), spur, static phase error, power,
+duty under mismatch, boost off in lock, the phase drift of the started-in-lock window, and both agreement rows
+between the model and the transistors (the model now holds the steering's turn-on delay, the V/I's idle current
+against vctrl, the divider's timing and the other blocks' load on vctrl); the logic passes all 40 cocotb cases,
+its reset test and synthesis; the planted faults fsm_early_release, pump_ratio and bank_top_step_wide are caught.
+The loop bench at tt, which `make lock` runs (`signoff sim signoff/mapid.toml loop --corner tt` on a clone of the
+commit before c5525cd, whose benches and circuit are the same), met every one of its rows. Open, each with its
+reason in `signoff/pending`: the boost's speed-up on an N step (0.84 at tt to 1.16 at ss_hot in the model, which
+now matches the transistors: the V/I's idle current follows vctrl and ctrl_pd's gain is low at ff_hot), the
+controller's window at ff_hot (1.49/1.51 ns) and under mismatch, the pump's offset at ss_hot (23.9 ps), the fault
+bank_step_wide, and the parts that come later (noise bench, drawn ring, flow, integration kit, datasheet).
 
-A revised ctrl_pd held the window at 0.95 to 1.04 ns at every corner and a revised pump cut the offset to 16 ps,
-but in the CI run of commit 815102e (same evening) the boosted transistor loop limit-cycled with that ctrl_pd at
-tt, ff_cold and ff_hot, and the loop started in lock drifted 8.3 ps at tt; both cells were taken back
-(`doc/failures.md`).
-
-`make lock` exits non-zero while an agreement row is missed at tt. `make speedup` was last run on 2026-12-22 on a
-clean clone of commit 5c9abc3, before the R shunt: 1.053 µs with boost and 0.873 µs with boost held off at tt
-(0.83). It was not run on this commit; the loop bench's lock run of this CI run locks with boost in 0.673 µs at tt.
+`make speedup` (2026-12-23, clean clone of commit e2f7382: today's circuit; the trim has changed since, but gives the same band
+and code at tt, N = 22): the transistor loop locks
+from its presets at tt in 0.673 µs with boost and in 0.873 µs with boost held off, a speed-up of 1.30 for a lock
+from presets; on a one-step N change the boost does not help (the model's lock_speedup row, above, and the
+transistors' N step of the loop bench, which settles in 1.03 µs at tt against 0.86 µs for the plain loop in the
+model).
