@@ -160,7 +160,8 @@ Each note gives what failed, the cause and the fix, block by block, in the order
   VC_MID, VC_HI at tt), its C2 left out 0.33 pF of the other blocks on vctrl, and the window's lag was fitted
   against an error that already held the OTA filter's lag. Fix: each is in the model, measured by the control
   deck (turn-on fit, idle operating points), the pump deck and a new load deck; against the CI run's transistor
-  traces both steps agree within 11.8 % in settling and 15.2 % in overshoot at the four corners. Still off: the
+  traces both steps agree within 11.8 % in settling and 15.2 % in overshoot at the four corners (11.8 and
+  15.7 % in the loop bench of the CI run of c5525cd). Still off: the
   model releases boost 2 to 4 cycles after the transistors, and undershoots 1 to 3 MHz less at tt and ff_hot; a
   control-deck staircase that returns from -1.4 ns failed its lag fit at ss_hot (misfit 26 mV) and was dropped.
 - **The boost does not speed up an N step.** With the model above, lock_speedup reads 0.84 (tt), 1.16 (ss_hot),

@@ -203,6 +203,9 @@ started-in-lock run by the bench's own definitions.
 | ff_hot | N | 0.930 µs, 32.9 % | 0.850 µs, 27.0 % | 0.910 µs, 27.9 % |
 
 The worst settling difference is now 11.8 % (ss_hot) and the worst overshoot difference 15.2 % (ff_hot).
+In the loop bench of the clean-clone CI run of commit c5525cd (trim on the nearest pair, so ff_hot takes pump
+code 9 for 10) the rows read at most 11.8 % (settling, ss_hot) and 15.7 % (overshoot, ff_hot); the transistors'
+tt N step settles in 1.030 µs there, the model's in 1.030 µs.
 Four effects, each missing from the model before, account for the change:
 
 - The model's divider took the new ratio one period late. It read P and S at the phase crossing, 0.6 ns
