@@ -48,9 +48,14 @@ CORNER ?= tt
 bench: all
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# the transistor loop at tt: locks and prints its figures
+# the transistor loop at tt: locks and prints its figures; the bench's own log is shown as it runs
+LOCK_OUT := build/signoff/lock
 lock: all
-	signoff sim $(CONFIG) loop --corner tt
+	@rm -rf $(LOCK_OUT); log=$(LOCK_OUT)/spec/loop/tt/command.log; \
+	signoff sim $(CONFIG) loop --corner tt --out $(LOCK_OUT) & pid=$$!; \
+	while kill -0 $$pid 2>/dev/null && [ ! -f $$log ]; do sleep 1; done; \
+	[ ! -f $$log ] || tail --pid=$$pid -n +1 -f $$log; \
+	wait $$pid
 
 # the loop bench's lock run at tt with boost and with boost held off (outside CI)
 speedup: all

@@ -1,9 +1,10 @@
 """Bench loop: the whole transistor PLL at one corner, and the sampled model against it.
 
 Measures the blocks, takes the band and pump code from the logic run around the corner's band table, then
-runs, as separate one-thread ngspice runs, the lock from those presets with a phase error and the loop
-started in lock at N = 22 up to just before its steps; from the state that run ends in, one run takes a
-reference phase step and another a one-step N change.
+runs the transistor loop as one-thread ngspice runs side by side: the lock from those presets with a phase
+error, and the loop started in lock at N = 22, which settles, is measured, and then takes a reference phase
+step; a third run continues the started-in-lock state with a one-step N change. Each run is driven through
+ngspice's pipe, so it halts every few cycles to report its progress and ends as soon as its purpose is met.
 """
 
 import math
@@ -42,8 +43,13 @@ STEPS_PER_CYCLE = 50
 COUNT_SETTLE = 30e-9
 COUNT_EDGES_MIN = 10
 CLOSE_AT = 3.35
-LOCK_CYCLES = 100
-LOCK_CYCLES_AFTER = 40
+# lock from presets: the run ends once the lock is seen to hold (measure.lock_held: LOCK_HOLD cycles inside
+# 500 kHz, boost released for as long, and the error past its peak by LOCK_TURN cycles), or when the lock
+# row's 5 us have passed without it
+LOCK_HOLD = 10
+LOCK_TURN = 3
+LOCK_LIMIT = 5e-6
+LOCK_FIRST = 30
 # started in lock: a frequency error of 1 MHz at the close moves the phase by about 150 ps, so the lock
 # point is found to 20 kHz; static phase error and spur are read after INLOCK_SETTLE cycles, and the
 # phase may move at most PHASE_DRIFT_MAX across the measuring window
@@ -54,15 +60,20 @@ LOCK_POINT_ROUNDS = 3
 INLOCK_SETTLE = 30
 INLOCK_MEASURED = 20
 PHASE_DRIFT_MAX = 5e-12
-# the steps: each run lasts the model's settling after its step and STEP_MARGIN cycles more; both start
-# from the settled run's state FORK_LEAD cycles before the step, with the reference low and no edge near
+# the steps: the phase step follows the measuring window in the same run; the N step continues the same
+# state from the start of the window in a run of its own, so the two steps run side by side. Each lasts
+# the model's settling over (1 - AGREEMENT): a transistor settling up to that long still meets the 20 %
+# agreement bound, and STEP_TAIL cycles more show the band held after it
+AGREEMENT = 0.2
+STEP_TAIL = 2
 FORK_LEAD = 0.25
-STEP_MARGIN = 20
 UNMODELLED_STEP_CYCLES = 60
 MODEL_SETTLE = 200
 MODEL_STEP_CYCLES = 150
 REF_DELAY = 1e-9
 EDGE = 100e-12
+# a long run halts this often to print its progress
+PROGRESS_CYCLES = 10
 
 
 # as signoff runs its own decks: the kit symbols' junction expressions need ngbehavior=hsa
@@ -202,13 +213,12 @@ class Corner:
     codes = {"kp": constants.KP_DEFAULT, "kd": constants.KD_DEFAULT, "win": constants.WIN_DEFAULT}
 
     def deck(self, name, band, icp, preset, cp_on, force, close, ref_delay, cycles, vctrl=None,
-             phase_step=None, ndiv_step=None, boost=True, listed=False, origin=0.0, state=None, save_state=False):
+             phase_step=None, ndiv_step=None, boost=True, listed=False, origin=0.0, state=None):
         """One run folder; phase_step = (time, shift) moves every later reference edge, ndiv_step = (time, N)
         writes a new N at time: P and S move on the next falling reference edge, which also forces boost on.
 
         listed gives the reference as a list of edges. A continued run starts at origin of the same timeline
-        from state (.ic lines) and runs to cycles; its FSM starts from reset. save_state writes the last
-        time point's node voltages to state.ic.
+        from state (.ic lines) and runs to cycles; its FSM starts from reset.
         """
         p, s = divmod(NDIV, 2)
         values = {"vdd": self.vdd, "fref": F_REF, "ref_delay": ref_delay}
@@ -258,53 +268,141 @@ class Corner:
         for field, value in (("@ROOT@", str(ROOT)), ("@PARAMS@", params), ("@IC@", ic), ("@REF@", ref),
                              ("@DIVIDER_CODE@", code), ("@CLOSE@", levels), ("@FORCE@", force_line),
                              ("@BOOST_OFF@", "d_pulldown" if boost else "d_pullup"),
-                             ("@FSM_VVP@", FSM_VVP.name), ("@TSTEP@", f"{tmax / 2:.4g}"),
-                             ("@TSTOP@", f"{stop:.12g}"), ("@TMAX@", f"{tmax:.4g}"),
-                             ("@STATE@", "wrnodev state.ic" if save_state else "")):
+                             ("@FSM_VVP@", FSM_VVP.name)):
             text = text.replace(field, value)
         title, _, body = text.partition("\n")
         folder = self.folder / name
         folder.mkdir(parents=True, exist_ok=True)
         (folder / "run.sp").write_text(f"{title}\n.include {self.header}\n.include {self.netlist}\n{body}")
-        (folder / "tstop").write_text(f"{stop:.6g}\n")
-        (folder / "state.ic").unlink(missing_ok=True)
+        (folder / "tran").write_text(f"tran {tmax / 2:.4g} {stop:.12g} 0 {tmax:.4g}\n")
+        for stale in ("state.ic", "run.raw"):
+            (folder / stale).unlink(missing_ok=True)
         (folder / ".spiceinit").write_text(SPICEINIT)
         # ngspice lower-cases the d_cosim path, so the FSM is read from the run folder under a lower-case name
         shutil.copyfile(FSM_VVP, folder / FSM_VVP.name)
         return folder
 
     def run(self, folders):
-        """Runs decks side by side, one thread each; any failure fails the bench."""
-        env = dict(os.environ, OMP_NUM_THREADS="1")
-        jobs = []
-        for folder in folders:
-            log = open(folder / "run.log", "w")
-            jobs.append((folder, log, subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder,
-                                                       stdout=log, stderr=subprocess.STDOUT, env=env)))
-        # a d_cosim that cannot load the FSM can leave ngspice waiting for ever, so its message stops every run
-        while any(job.poll() is None for _, _, job in jobs):
-            for folder, _, job in jobs:
-                if FSM_FAILURE in (folder / "run.log").read_text(errors="replace"):
-                    for _, _, other in jobs:
-                        other.kill()
-                    raise BenchError(f"ngspice could not load the boost FSM in {folder}")
-            time.sleep(1)
-        results = []
-        for folder, log, job in jobs:
-            job.wait()
-            log.close()
-            errors = [line for line in (folder / "run.log").read_text(errors="replace").splitlines()
-                      if line.lstrip().lower().startswith("error") and not OVERFLOW_NOTE.search(line)]
-            if FSM_FAILURE in (folder / "run.log").read_text(errors="replace"):
-                raise BenchError(f"ngspice could not load the boost FSM in {folder}")
-            if job.returncode != 0 or errors:
-                raise BenchError(f"ngspice failed in {folder}: {errors[:1] or job.returncode}")
-            raw = measure.read_raw(folder / "run.raw")
-            stop = float((folder / "tstop").read_text())
-            if raw["time"][-1] < 0.999 * stop:
-                raise BenchError(f"{folder}: the run stopped at {raw['time'][-1]:.4g} s of {stop:.4g} s")
-            results.append(raw)
+        """Runs decks to their end side by side, one thread each; any failure fails the bench."""
+        results = [None] * len(folders)
+        failures = []
+
+        def one(k, folder):
+            try:
+                with Simulation(folder) as simulation:
+                    results[k] = simulation.advance(math.inf)
+            except BenchError as error:
+                failures.append(str(error))
+
+        threads = [threading.Thread(target=one, args=(k, folder)) for k, folder in enumerate(folders)]
+        for thread in threads:
+            thread.start()
+        for thread in threads:
+            thread.join()
+        if failures:
+            raise BenchError("; ".join(failures))
         return results
+
+
+class Simulation:
+    """One ngspice run driven through its pipe (ngspice -p), a single process from start to end.
+
+    advance() simulates up to a time and returns the record so far: the transient halts there (stop when),
+    and resume takes it on, so the boost FSM in d_cosim keeps its state. A halt lands on the first time
+    point past the requested time. Errors, an FSM that cannot load, a process that exits and a transient
+    that ends early all fail the run.
+    """
+
+    POLL_S = 0.5
+
+    def __init__(self, folder, label=None, origin=0.0):
+        self.folder = Path(folder)
+        self.label = label
+        self.origin = origin
+        self.tran = (self.folder / "tran").read_text().strip()
+        self.length = float(self.tran.split()[2])
+        self.started = time.monotonic()
+        self.running = False
+        self.marks = 0
+        self.log = open(self.folder / "run.log", "w")
+        self.read_to = 0
+        self.text = ""
+        env = dict(os.environ, OMP_NUM_THREADS="1")
+        self.process = subprocess.Popen(["ngspice", "-p", "run.sp"], cwd=self.folder, stdin=subprocess.PIPE,
+                                        stdout=self.log, stderr=subprocess.STDOUT, env=env, text=True)
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        self.close()
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.flush()
+                self.process.wait(timeout=60)
+            except (BrokenPipeError, OSError, subprocess.TimeoutExpired):
+                self.process.kill()
+                self.process.wait()
+        self.log.close()
+
+    def _new_output(self):
+        with open(self.folder / "run.log", errors="replace") as log:
+            log.seek(self.read_to)
+            text = log.read()
+            self.read_to = log.tell()
+        self.text += text
+        return text
+
+    def command(self, *lines):
+        """Sends lines and waits until ngspice has carried them out."""
+        self.marks += 1
+        mark = f"loop-bench-mark-{self.marks}"
+        try:
+            self.process.stdin.write("\n".join(lines + (f"echo {mark}",)) + "\n")
+            self.process.stdin.flush()
+        except (BrokenPipeError, OSError):
+            raise BenchError(f"ngspice in {self.folder} has exited") from None
+        while True:
+            self._new_output()
+            if FSM_FAILURE in self.text:
+                self.process.kill()
+                raise BenchError(f"ngspice could not load the boost FSM in {self.folder}")
+            if re.search(rf"^{mark}\s*$", self.text, re.MULTILINE):
+                break
+            if self.process.poll() is not None:
+                raise BenchError(f"ngspice in {self.folder} exited with {self.process.returncode}")
+            time.sleep(self.POLL_S)
+        errors = [line for line in self.text.splitlines()
+                  if line.lstrip().lower().startswith("error") and not OVERFLOW_NOTE.search(line)]
+        if errors:
+            raise BenchError(f"ngspice failed in {self.folder}: {errors[0].strip()}")
+
+    def advance(self, until):
+        """Simulates to until (seconds of this run's own time) or to the run's end; returns the record."""
+        lines = ["delete all"]
+        if until < self.length:
+            lines.append(f"stop when time > {until:.12g}")
+        lines += ["resume" if self.running else self.tran, "write run.raw"]
+        self.running = True
+        self.command(*lines)
+        raw = measure.read_raw(self.folder / "run.raw")
+        reached = raw["time"][-1]
+        if reached < min(until, 0.999 * self.length):
+            raise BenchError(f"{self.folder}: the run stopped at {reached:.4g} s of {min(until, self.length):.4g} s")
+        if self.label:
+            done = (self.origin + reached) / T_REF
+            total = (self.origin + self.length) / T_REF
+            print(f"{self.label}: cycle {done:.0f} of at most {total:.0f}, "
+                  f"{(time.monotonic() - self.started) / 60:.1f} min", flush=True)
+        return raw
+
+    def save_state(self, raw):
+        """The node voltages at the record's last point, as .ic lines for a continued run."""
+        self.command("wrnodev state.ic")
+        return read_state(self.folder / "state.ic", raw["time"][-1])
 
 
 def fb_edges(raw, vdd):
@@ -430,9 +528,45 @@ def phase_figures(ref, fb, shift, moved, before):
     return {"settle": settle, "overshoot": overshoot, "times": times, "values": offsets, "event": event}
 
 
+def step_cycles(model_settle):
+    """Cycles after a step: the model's settling over 1 - AGREEMENT, and STEP_TAIL more."""
+    return math.ceil(model_settle / T_REF / (1 - AGREEMENT)) + STEP_TAIL
+
+
+def lock_run(corner, folder, close, label):
+    """The lock from presets, halted every PROGRESS_CYCLES until the lock holds or the lock row's time is out.
+
+    The deck's length is close + LOCK_LIMIT and LOCK_HOLD cycles more. Returns the record.
+    """
+    vdd = corner.vdd
+    with Simulation(folder, label) as simulation:
+        until = close + LOCK_FIRST * T_REF
+        while True:
+            raw = simulation.advance(until)
+            t = raw["time"]
+            if t[-1] >= 0.999 * simulation.length:
+                return raw
+            fb = fb_edges(raw, vdd)
+            freqs, ends = measure.cycle_frequencies(fb, NDIV)
+            after = ends > close
+            released = t > t[-1] - LOCK_HOLD * T_REF
+            if (np.count_nonzero(after) and np.all(raw["v(boost_en)"][released] < vdd / 2) and
+                    measure.lock_held(freqs[after], F_TARGET, LOCK_TOL_HZ, LOCK_HOLD, LOCK_TURN)):
+                return raw
+            until = t[-1] + PROGRESS_CYCLES * T_REF
+
+
+def lock_cycles(close):
+    """The lock run's deck length in cycles: the lock row's limit after the close, and the hold after it."""
+    return (close + LOCK_LIMIT) / T_REF + LOCK_HOLD
+
+
 def main():
+    # a line at a time, so that make lock can show the log while the runs go on
+    sys.stdout.reconfigure(line_buffering=True)
     corner = Corner()
     vdd = corner.vdd
+    began = time.monotonic()
 
     # blocks, and the codes from the logic around their band table
     params = measure_blocks(corner.folder)
@@ -440,7 +574,7 @@ def main():
     band, icp = codes["band"], codes["icp"]
     corner.codes = codes
     print(f"presets from the logic: band {band}, pump code {icp} ({constants.pump_current(icp, vdd) * 1e6:.0f} uA), "
-          f"kp {codes['kp']}, kd {codes['kd']}, window {codes['win']}, P {NDIV // 2}, S {NDIV % 2}")
+          f"kp {codes['kp']}, kd {codes['kd']}, window {codes['win']}, P {NDIV // 2}, S {NDIV % 2}", flush=True)
     v_estimate = params.lock_vctrl(band, NDIV)
     if v_estimate is None:
         raise BenchError(f"band {band} does not reach {F_TARGET / 1e6:.0f} MHz in the measured table")
@@ -451,55 +585,76 @@ def main():
     try:
         model_frequency = model_frequency_step(params, corner.folder / "logic")
         model_phase = model_phase_step(params, codes, shift)
-        phase_cycles = math.ceil(model_phase["settle"] / T_REF) + STEP_MARGIN
-        frequency_cycles = math.ceil(model_frequency["settle"] / T_REF) + STEP_MARGIN
+        phase_cycles = step_cycles(model_phase["settle"])
+        frequency_cycles = step_cycles(model_frequency["settle"])
         print(f"model: phase step of {shift * 1e12:.0f} ps settles in {model_phase['settle'] * 1e6:.3f} us; "
               f"N {NDIV} to {NDIV_STEP} in {model_frequency['settle'] * 1e6:.3f} us")
     except (BenchError, settling.SettlingError, cosim.CosimError) as error:
         model_frequency = model_phase = None
         phase_cycles = frequency_cycles = UNMODELLED_STEP_CYCLES
         print(f"model steps failed, so no agreement is measured: {error}")
-    print(f"runs of {phase_cycles} and {frequency_cycles} cycles after the steps")
+    print(f"transistor runs of {phase_cycles} and {frequency_cycles} cycles after the steps "
+          f"({(time.monotonic() - began) / 60:.1f} min)", flush=True)
 
     # lock run: the loop closes between reference edges at whatever phase the divider has reached
     close = REF_DELAY + CLOSE_AT * T_REF
-    lock_folder = corner.deck("lock", band, icp, "mid", False, True, close, REF_DELAY, CLOSE_AT + LOCK_CYCLES)
+    lock_folder = corner.deck("lock", band, icp, "mid", False, True, close, REF_DELAY, lock_cycles(close))
     results = {}
     steps = {}
 
     def in_lock():
         v, check_raw, error = lock_point(corner, band, icp, v_estimate, slope)
-        print(f"started in lock: vctrl {v:.5f} V, {error / 1e3:+.1f} kHz with the pump off")
+        print(f"started in lock: vctrl {v:.5f} V, {error / 1e3:+.1f} kHz with the pump off", flush=True)
 
         # the pump turns on after the divider's first periods, between the strobe and the reference's
         # falling edge (a change on that edge stalls ngspice)
         start = measure.aligned_delay(measure.crossings(check_raw["time"], check_raw["v(ref)"], vdd / 2),
                                       fb_edges(check_raw, vdd)[-1], T_REF)
         close = start + CLOSE_AT * T_REF
-        settled = math.ceil(CLOSE_AT) + INLOCK_SETTLE + INLOCK_MEASURED
-        step_at = start + settled * T_REF
+        settled = math.ceil(CLOSE_AT) + INLOCK_SETTLE
+        ndiv_at = start + settled * T_REF
+        step_at = ndiv_at + INLOCK_MEASURED * T_REF
         fork = step_at - FORK_LEAD * T_REF
-        steps.update(close=close, window=(fork - INLOCK_MEASURED * T_REF, fork), step_at=step_at, fork=fork)
+        steps.update(close=close, window=(fork - INLOCK_MEASURED * T_REF, fork), step_at=step_at, fork=fork,
+                     ndiv_at=ndiv_at)
 
-        # the measuring window, then the state at the fork
-        settle = corner.deck("settle", band, icp, "off", False, False, close, start, fork / T_REF, vctrl=v,
-                             listed=True, save_state=True)
-        (results["settle"],) = corner.run([settle])
-        if not fsm_reset_state(results["settle"], vdd, fork):
-            raise BenchError("boost_en or comp_hi is high in the cycle before the fork: the FSM cannot restart "
-                             "from reset there")
-        state = read_state(settle / "state.ic", fork)
+        # one run: settling, the measuring window, then the phase step
+        settle = corner.deck("settle", band, icp, "off", False, False, close, start,
+                             step_at / T_REF + phase_cycles, vctrl=v, phase_step=(fork, shift), listed=True)
+        with Simulation(settle, "started in lock, then the phase step") as simulation:
+            # the N step continues this state from the start of the measuring window
+            until = ndiv_at - FORK_LEAD * T_REF
+            raw = simulation.advance(min(until, close + PROGRESS_CYCLES * T_REF))
+            while raw["time"][-1] < until:
+                raw = simulation.advance(min(until, raw["time"][-1] + PROGRESS_CYCLES * T_REF))
+            if not fsm_reset_state(raw, vdd, raw["time"][-1]):
+                raise BenchError("boost_en or comp_hi is high in the cycle before the N step's fork: the FSM "
+                                 "cannot restart from reset there")
+            origin = float(raw["time"][-1])
+            state = simulation.save_state(raw)
+            results["fork"] = raw
+            frequency = corner.deck("nstep", band, icp, "off", False, False, close, start,
+                                    ndiv_at / T_REF + frequency_cycles,
+                                    ndiv_step=(ndiv_at, NDIV_STEP), listed=True, origin=origin, state=state)
+            nstep = threading.Thread(target=guarded(lambda: n_step(frequency, origin), "N step"))
+            nstep.start()
+            try:
+                while raw["time"][-1] < simulation.length * 0.999:
+                    raw = simulation.advance(raw["time"][-1] + PROGRESS_CYCLES * T_REF)
+            finally:
+                nstep.join()
+            results["settle"] = results["inlock"] = raw
 
-        # the two steps side by side from that state
-        phase = corner.deck("inlock", band, icp, "off", False, False, close, start, settled + phase_cycles,
-                            phase_step=(fork, shift), listed=True, origin=fork, state=state)
-        frequency = corner.deck("nstep", band, icp, "off", False, False, close, start, settled + frequency_cycles,
-                                ndiv_step=(step_at, NDIV_STEP), listed=True, origin=fork, state=state)
-        runs = corner.run([phase, frequency])
-        results["inlock"], results["nstep"] = (stitched(results["settle"], run, fork) for run in runs)
+    def n_step(folder, origin):
+        with Simulation(folder, "N step", origin=origin) as simulation:
+            raw = simulation.advance(PROGRESS_CYCLES * T_REF)
+            while raw["time"][-1] < simulation.length * 0.999:
+                raw = simulation.advance(raw["time"][-1] + PROGRESS_CYCLES * T_REF)
+        results["nstep"] = stitched(results["fork"], raw, origin)
 
     def lock():
-        (results["lock"],) = corner.run([lock_folder])
+        results["lock"] = lock_run(corner, lock_folder, close, "lock from presets")
+        report_lock(results["lock"], params, band, close, vdd)
 
     failures = []
 
@@ -519,33 +674,10 @@ def main():
     if failures:
         raise BenchError("; ".join(failures))
 
-    # lock from presets
-    raw = results["lock"]
-    t = raw["time"]
-    fb = fb_edges(raw, vdd)
-    ref = measure.crossings(t, raw["v(ref)"], vdd / 2)
-    after = fb[fb > close]
-    start_error = measure.pair_offsets(ref, after[:1], T_REF)
-    lock = measure.lock_time(fb, NDIV, F_TARGET, LOCK_TOL_HZ, close, LOCK_CYCLES_AFTER)
-    freqs, _ = measure.cycle_frequencies(after, NDIV)
-    print(f"lock run: start {(params.frequency(band, constants.TAPS['mid'] * vdd) - F_TARGET) / 1e6:+.1f} MHz "
-          f"(table), phase {start_error[0] * 1e9 if start_error.size else float('nan'):+.2f} ns, "
-          f"first cycle {freqs[0] / 1e6:.1f} MHz")
-    releases = measure.crossings(t, raw["v(boost_en)"], vdd / 2, rising=False)
-    if releases.size:
-        print(f"boost_release_us = {(releases[-1] - close) * 1e6:.3f}")
-    if lock is None:
-        print(f"not locked: the last {LOCK_CYCLES_AFTER} cycles of the lock run are not all within 500 kHz")
-    else:
-        print(f"lock_time_us = {lock * 1e6:.3f}")
-
-    # started in lock at N = 22: the measuring window before the steps
+    # started in lock at N = 22: the measuring window before the phase step
     raw = results["settle"]
     t = raw["time"]
     start, stop = steps["window"]
-    if abs(t[-1] - stop) > 1e-12:
-        raise BenchError(f"the settled run ends at {t[-1]:.9g} s, not at the fork {stop:.9g} s")
-    stop = min(stop, t[-1])
     fb = fb_edges(raw, vdd)
     ref = measure.crossings(t, raw["v(ref)"], vdd / 2)
     out = measure.crossings(t, raw["v(clkout)"], vdd / 2)
@@ -556,7 +688,7 @@ def main():
     print(f"spur_dbc = {measure.spur_dbc(out, F_REF, start, stop):.1f}")
     print(f"power_mw = {measure.average_power(t, -raw['i(vcore)'], vdd, start, stop) * 1e3:.3f}")
     high = raw["v(boost_en)"] > vdd / 2
-    keep = raw["time"][:-1] >= steps["close"]
+    keep = (t[:-1] >= steps["close"]) & (t[:-1] < stop)
     on = int(np.ceil(np.sum(np.diff(t)[high[:-1] & keep]) / T_REF))
     print(f"boost_on_cycles = {on}")
     print(f"vctrl_lock_v = {np.mean(raw['v(vctrl)'][(t > start) & (t < stop)]):.4f}")
@@ -565,13 +697,35 @@ def main():
     if abs(drift) > PHASE_DRIFT_MAX:
         print(f"the phase moves {drift * 1e12:+.2f} ps across the measuring window, more than "
               f"{PHASE_DRIFT_MAX * 1e12:.0f} ps: the loop started in lock has not settled (row inlock_phase_drift)")
-    if model_phase is None:
-        return 0
-    try:
-        agreement(corner, results, steps, shift, offset, model_phase, model_frequency)
-    except (BenchError, measure.MeasureError, settling.SettlingError) as error:
-        print(f"agreement not measured: {error}")
+    if model_phase is not None:
+        try:
+            agreement(corner, results, steps, shift, offset, model_phase, model_frequency)
+        except (BenchError, measure.MeasureError, settling.SettlingError) as error:
+            print(f"agreement not measured: {error}")
+    print(f"loop bench: {(time.monotonic() - began) / 60:.1f} min")
     return 0
+
+
+def report_lock(raw, params, band, close, vdd):
+    """The lock run's figures, printed as soon as it ends."""
+    t = raw["time"]
+    fb = fb_edges(raw, vdd)
+    ref = measure.crossings(t, raw["v(ref)"], vdd / 2)
+    after = fb[fb > close]
+    start_error = measure.pair_offsets(ref, after[:1], T_REF)
+    lock = measure.lock_time(fb, NDIV, F_TARGET, LOCK_TOL_HZ, close, LOCK_HOLD)
+    freqs, _ = measure.cycle_frequencies(after, NDIV)
+    print(f"lock run: start {(params.frequency(band, constants.TAPS['mid'] * vdd) - F_TARGET) / 1e6:+.1f} MHz "
+          f"(table), phase {start_error[0] * 1e9 if start_error.size else float('nan'):+.2f} ns, "
+          f"first cycle {freqs[0] / 1e6:.1f} MHz, {(t[-1] - close) / T_REF:.0f} cycles after the close")
+    releases = measure.crossings(t, raw["v(boost_en)"], vdd / 2, rising=False)
+    if releases.size:
+        print(f"boost_release_us = {(releases[-1] - close) * 1e6:.3f}")
+    if lock is None:
+        print(f"not locked: {LOCK_LIMIT * 1e6:g} us after the close, the last {LOCK_HOLD} cycles of the lock run "
+              f"are not all within 500 kHz", flush=True)
+    else:
+        print(f"lock_time_us = {lock * 1e6:.3f}", flush=True)
 
 
 def agreement(corner, results, steps, shift, offset, model_phase, model_frequency):
@@ -591,7 +745,7 @@ def agreement(corner, results, steps, shift, offset, model_phase, model_frequenc
     # one-step N change with boost forced on by the write, against the model
     raw = results["nstep"]
     fb = fb_edges(raw, vdd)
-    event = steps["step_at"] + T_REF / 2
+    event = steps["ndiv_at"] + T_REF / 2
     ratios = np.where(np.concatenate(([0.0], fb[:-1])) > event, NDIV_STEP, NDIV)
     transistor_frequency = step_figures(fb, ratios, event)
 

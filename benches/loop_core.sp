@@ -1,5 +1,5 @@
 MAPID transistor loop: the analog core with the boost FSM through d_cosim
-* benches/loop.py fills the @NAME@ fields: codes, close time, reference phase, initial state and length
+* benches/loop.py fills the @NAME@ fields: codes, close time, reference phase and initial state
 
 .include @ROOT@/pll/divider.sp
 .include @ROOT@/pll/controller.sp
@@ -67,12 +67,10 @@ rboost boostsrc boost_en 1k
 * klu: the same time points as the sparse solver, edges within 0.03 ps, 13 % less time
 .option xtrtol=7 klu
 
+* the bench drives the transient through ngspice's pipe: tran, its halts, write and wrnodev
 .control
 set num_threads=1
 set filetype=binary
 save v(ref) v(fbclk) v(clkout) v(vctrl) v(boost_en) v(comp_hi) i(vcore)
-tran @TSTEP@ @TSTOP@ 0 @TMAX@
-write run.raw
-@STATE@
 .endc
 .end

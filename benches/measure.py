@@ -94,6 +94,25 @@ def lock_time(fb_edges, ndiv, target_hz, tol_hz, start, min_cycles_after):
     return ends[last] - start
 
 
+def lock_held(freqs, target_hz, tol_hz, hold, turn, ratio=0.8):
+    """True when the cycles after the last one outside target +- tol show a lock that stays.
+
+    At least hold cycles lie inside, and their error has passed its largest value: that peak lies turn or more
+    cycles before the end and each of the last turn cycles is within ratio of it. After a peak inside the band
+    the next swing of a damped loop is smaller, so the run can end there.
+    """
+    freqs = np.asarray(freqs, dtype=float)
+    if freqs.size == 0 or not np.all(np.isfinite(freqs)) or hold < 1 or turn < 1 or not 0 < ratio < 1:
+        raise MeasureError("lock_held: no finite cycles, or a hold, turn or ratio out of range")
+    error = np.abs(freqs - target_hz)
+    outside = np.nonzero(error > tol_hz)[0]
+    inside = error[outside[-1] + 1:] if outside.size else error
+    if inside.size < max(hold, turn + 1):
+        return False
+    peak = int(np.argmax(inside))
+    return inside.size - 1 - peak >= turn and bool(np.all(inside[-turn:] <= ratio * inside[peak]))
+
+
 def pair_offsets(ref_edges, fb_edges, period):
     """fb edge minus its nearest reference edge, for each fb edge within half a period of one."""
     return paired_edges(ref_edges, fb_edges, period)[1]

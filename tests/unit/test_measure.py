@@ -108,6 +108,45 @@ class LockTime(unittest.TestCase):
         self.assertIsNone(measure.lock_time(edges, 11, 1.1e9, 500e3, 0.0, 50))
 
 
+class LockHeld(unittest.TestCase):
+    target = 1.1e9
+
+    def held(self, errors_khz, hold=10, turn=3):
+        return measure.lock_held(self.target + 1e3 * np.asarray(errors_khz, dtype=float), self.target, 500e3,
+                                 hold, turn)
+
+    def test_overshoot_inside_the_band_then_receding(self):
+        rising = [-900, -600, -300, -100, 50, 150, 250, 330, 380, 392, 380, 360, 340, 320]
+        self.assertFalse(self.held(rising))
+        self.assertTrue(self.held(rising + [300, 290, 280]))
+
+    def test_still_rising_is_not_held(self):
+        self.assertFalse(self.held([-900] + list(range(0, 480, 30))))
+
+    def test_monotonic_approach_is_held_after_hold_cycles(self):
+        falling = [-900, -450, -400, -350, -300, -250, -200, -150, -100, -60, -30]
+        self.assertFalse(self.held(falling[:10]))
+        self.assertTrue(self.held(falling))
+
+    def test_a_new_excursion_restarts_the_count(self):
+        errors = [-900] + [-100] * 12 + [600] + [-100, -90, -80]
+        self.assertFalse(self.held(errors))
+        self.assertTrue(self.held(errors + [-70] * 7))
+
+    def test_sign_of_the_error_does_not_matter(self):
+        rising = [900, 300, 100, -50, -150, -250, -330, -380, -392, -380, -360, -300, -290, -280]
+        self.assertTrue(self.held(rising))
+        self.assertTrue(self.held([-x for x in rising]))
+
+    def test_garbled_input_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.lock_held([], self.target, 500e3, 10, 3)
+        with self.assertRaises(measure.MeasureError):
+            measure.lock_held([self.target, math.nan], self.target, 500e3, 10, 3)
+        with self.assertRaises(measure.MeasureError):
+            measure.lock_held([self.target] * 20, self.target, 500e3, 10, 3, ratio=1.5)
+
+
 class StaticPhase(unittest.TestCase):
     def test_sign_follows_the_lagging_edge(self):
         ref = clock_edges(20e-9, 40, 5e-9)
