@@ -52,7 +52,9 @@ LOCK_LIMIT = 5e-6
 LOCK_FIRST = 30
 # started in lock: a frequency error of 1 MHz at the close moves the phase by about 150 ps, so the lock
 # point is found to 20 kHz; static phase error and spur are read after INLOCK_SETTLE cycles, and the
-# phase may move at most PHASE_DRIFT_MAX across the measuring window
+# phase may move at most PHASE_DRIFT_MAX across the measuring window. The phase reaches its static offset
+# about 18 cycles after the close (tt) and then creeps by 2 to 4 ps as the bias and the residual lock-point
+# error settle, which a shorter settling would put into the window (4.23 ps at ff_cold with 30 cycles)
 POINT_CYCLES = 4
 LOCK_POINT_SPAN = 0.01
 LOCK_POINT_TOL_HZ = 20e3
