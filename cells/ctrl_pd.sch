@@ -98,11 +98,11 @@ C {lab_pin.sym} 2480 300 0 0 {name=l54 sig_type=std_logic lab=vfr}
 C {lab_pin.sym} 2520 330 0 0 {name=l55 sig_type=std_logic lab=vpd}
 C {lab_pin.sym} 2520 300 0 0 {name=l56 sig_type=std_logic lab=sp3b}
 T {vfr side drives vpd} 2560 230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 3000 300 0 0 {name=RSp3 W=1 L=19.15 model=res_xhigh_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 3000 300 0 0 {name=RSp3 W=0.35 L=39.83 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 3000 270 0 0 {name=l57 sig_type=std_logic lab=sp3a}
 C {lab_pin.sym} 3000 330 0 0 {name=l58 sig_type=std_logic lab=sp3b}
 C {lab_pin.sym} 2980 300 0 0 {name=l59 sig_type=std_logic lab=vss}
-T {38.3 k: 3 units of 115 k degeneration} 3060 230 0 0 0.2 0.2 {}
+T {40.6 k: 3 units of 122 k; high_po of the old xhigh_po value, so gain (R_L over R_S) and clipping stay} 3060 230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3500 300 0 0 {name=MXp2e W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3520 270 0 0 {name=l60 sig_type=std_logic lab=vf}
 C {lab_pin.sym} 3480 300 0 0 {name=l61 sig_type=std_logic lab=kp0}
@@ -139,11 +139,11 @@ C {lab_pin.sym} 1980 600 0 0 {name=l81 sig_type=std_logic lab=vfr}
 C {lab_pin.sym} 2020 630 0 0 {name=l82 sig_type=std_logic lab=vpd}
 C {lab_pin.sym} 2020 600 0 0 {name=l83 sig_type=std_logic lab=sp2b}
 T {vfr side drives vpd} 2060 530 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 2500 600 0 0 {name=RSp2 W=1 L=28.75 model=res_xhigh_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2500 600 0 0 {name=RSp2 W=0.35 L=60.26 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2500 570 0 0 {name=l84 sig_type=std_logic lab=sp2a}
 C {lab_pin.sym} 2500 630 0 0 {name=l85 sig_type=std_logic lab=sp2b}
 C {lab_pin.sym} 2480 600 0 0 {name=l86 sig_type=std_logic lab=vss}
-T {57.5 k: 2 units} 2560 530 0 0 0.2 0.2 {}
+T {60.9 k: 2 units, high_po as R_L} 2560 530 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3000 600 0 0 {name=MXp4e W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3020 570 0 0 {name=l87 sig_type=std_logic lab=vf}
 C {lab_pin.sym} 2980 600 0 0 {name=l88 sig_type=std_logic lab=kp1}
@@ -180,11 +180,11 @@ C {lab_pin.sym} 1480 900 0 0 {name=l108 sig_type=std_logic lab=vfr}
 C {lab_pin.sym} 1520 930 0 0 {name=l109 sig_type=std_logic lab=vpd}
 C {lab_pin.sym} 1520 900 0 0 {name=l110 sig_type=std_logic lab=sp4b}
 T {vfr side drives vpd} 1560 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 2000 900 0 0 {name=RSp4 W=1 L=14.38 model=res_xhigh_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2000 900 0 0 {name=RSp4 W=0.35 L=29.67 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2000 870 0 0 {name=l111 sig_type=std_logic lab=sp4a}
 C {lab_pin.sym} 2000 930 0 0 {name=l112 sig_type=std_logic lab=sp4b}
 C {lab_pin.sym} 1980 900 0 0 {name=l113 sig_type=std_logic lab=vss}
-T {28.75 k: 4 units} 2060 830 0 0 0.2 0.2 {}
+T {30.5 k: 4 units, high_po as R_L} 2060 830 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2500 900 0 0 {name=CD model=cap_mim_m3_1 W=15.5 L=15.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2500 870 0 0 {name=l114 sig_type=std_logic lab=vf}
 C {lab_pin.sym} 2500 930 0 0 {name=l115 sig_type=std_logic lab=vd}
@@ -218,11 +218,11 @@ C {lab_pin.sym} 980 1200 0 0 {name=l132 sig_type=std_logic lab=vfr}
 C {lab_pin.sym} 1020 1230 0 0 {name=l133 sig_type=std_logic lab=vpd}
 C {lab_pin.sym} 1020 1200 0 0 {name=l134 sig_type=std_logic lab=sd3b}
 T {vfr side drives vpd} 1060 1130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 1500 1200 0 0 {name=RSd3 W=1 L=5.15 model=res_xhigh_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1500 1200 0 0 {name=RSd3 W=0.35 L=10.03 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1500 1170 0 0 {name=l135 sig_type=std_logic lab=sd3a}
 C {lab_pin.sym} 1500 1230 0 0 {name=l136 sig_type=std_logic lab=sd3b}
 C {lab_pin.sym} 1480 1200 0 0 {name=l137 sig_type=std_logic lab=vss}
-T {10.3 k: 3 units of 31 k} 1560 1130 0 0 0.2 0.2 {}
+T {10.9 k: 3 units of 33 k, high_po as R_L} 1560 1130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 1200 0 0 {name=MXd2e W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 1170 0 0 {name=l138 sig_type=std_logic lab=vd}
 C {lab_pin.sym} 1980 1200 0 0 {name=l139 sig_type=std_logic lab=kd0}
@@ -259,11 +259,11 @@ C {lab_pin.sym} 480 1500 0 0 {name=l159 sig_type=std_logic lab=vfr}
 C {lab_pin.sym} 520 1530 0 0 {name=l160 sig_type=std_logic lab=vpd}
 C {lab_pin.sym} 520 1500 0 0 {name=l161 sig_type=std_logic lab=sd2b}
 T {vfr side drives vpd} 560 1430 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 1000 1500 0 0 {name=RSd2 W=1 L=7.75 model=res_xhigh_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1000 1500 0 0 {name=RSd2 W=0.35 L=15.56 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1000 1470 0 0 {name=l162 sig_type=std_logic lab=sd2a}
 C {lab_pin.sym} 1000 1530 0 0 {name=l163 sig_type=std_logic lab=sd2b}
 C {lab_pin.sym} 980 1500 0 0 {name=l164 sig_type=std_logic lab=vss}
-T {15.5 k: 2 units} 1060 1430 0 0 0.2 0.2 {}
+T {16.4 k: 2 units, high_po as R_L} 1060 1430 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 1500 0 0 {name=MXd4e W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 1470 0 0 {name=l165 sig_type=std_logic lab=vd}
 C {lab_pin.sym} 1480 1500 0 0 {name=l166 sig_type=std_logic lab=kd1}
@@ -300,21 +300,21 @@ C {lab_pin.sym} -20 1800 0 0 {name=l186 sig_type=std_logic lab=vfr}
 C {lab_pin.sym} 20 1830 0 0 {name=l187 sig_type=std_logic lab=vpd}
 C {lab_pin.sym} 20 1800 0 0 {name=l188 sig_type=std_logic lab=sd4b}
 T {vfr side drives vpd} 60 1730 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 500 1800 0 0 {name=RSd4 W=1 L=3.88 model=res_xhigh_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 500 1800 0 0 {name=RSd4 W=0.35 L=7.32 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 500 1770 0 0 {name=l189 sig_type=std_logic lab=sd4a}
 C {lab_pin.sym} 500 1830 0 0 {name=l190 sig_type=std_logic lab=sd4b}
 C {lab_pin.sym} 480 1800 0 0 {name=l191 sig_type=std_logic lab=vss}
-T {7.75 k: 4 units} 560 1730 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 1000 1800 0 0 {name=RLp W=1 L=28 model=res_xhigh_po spiceprefix=X mult=1}
+T {8.25 k: 4 units, high_po as R_L} 560 1730 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1000 1800 0 0 {name=RLp W=0.35 L=58.66 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1000 1770 0 0 {name=l192 sig_type=std_logic lab=vpd}
 C {lab_pin.sym} 1000 1830 0 0 {name=l193 sig_type=std_logic lab=h}
 C {lab_pin.sym} 980 1800 0 0 {name=l194 sig_type=std_logic lab=vss}
-T {R_L 56 k: K_P 0.9 at kp = 1} 1060 1730 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 1500 1800 0 0 {name=RLn W=1 L=28 model=res_xhigh_po spiceprefix=X mult=1}
+T {R_L 59.3 k: K_P 0.9 at kp = 1; high_po, one material with R_S, so the gain is their ratio} 1060 1730 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1500 1800 0 0 {name=RLn W=0.35 L=58.66 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1500 1770 0 0 {name=l195 sig_type=std_logic lab=vpdn}
 C {lab_pin.sym} 1500 1830 0 0 {name=l196 sig_type=std_logic lab=h}
 C {lab_pin.sym} 1480 1800 0 0 {name=l197 sig_type=std_logic lab=vss}
-T {R_L 56 k, its midpoint h is the output common mode} 1560 1730 0 0 0.2 0.2 {}
+T {R_L 59.3 k, its midpoint h is the output common mode} 1560 1730 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 1800 0 0 {name=MKp W=27 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 1770 0 0 {name=l198 sig_type=std_logic lab=vpd}
 C {lab_pin.sym} 1980 1800 0 0 {name=l199 sig_type=std_logic lab=ncm}

@@ -39,7 +39,7 @@ C {sky130_fd_pr/res_xhigh_po.sym} 2000 0 0 0 {name=RG W=1 L=13 model=res_xhigh_p
 C {lab_pin.sym} 2000 -30 0 0 {name=l17 sig_type=std_logic lab=t1}
 C {lab_pin.sym} 2000 30 0 0 {name=l18 sig_type=std_logic lab=t2}
 C {lab_pin.sym} 1980 0 0 0 {name=l19 sig_type=std_logic lab=vss}
-T {26 k: 1.4 times the first 41 k's gain, with R shunted to 0.6 R during boost (model: lock_speedup)} 2060 -70 0 0 0.2 0.2 {}
+T {26 k: 1.4 times the first 41 k's gain, with R shunted to 0.6 R during boost (model: lock_speedup); stays xhigh_po: its flat model holds the V/I's gain and source bound at ff_hot, where a high_po of the same value loses 5.5 and 4 % (lock_speedup 1.04 to 1.02)} 2060 -70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2500 0 0 0 {name=MP1 W=16 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2520 -30 0 0 {name=l20 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2480 0 0 0 {name=l21 sig_type=std_logic lab=g1}
@@ -100,20 +100,20 @@ C {lab_pin.sym} 2980 300 0 0 {name=l57 sig_type=std_logic lab=enb0}
 C {lab_pin.sym} 3020 330 0 0 {name=l58 sig_type=std_logic lab=en0}
 C {lab_pin.sym} 3020 300 0 0 {name=l59 sig_type=std_logic lab=vdd}
 T {boost_en buffer} 3060 230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 3500 300 0 0 {name=RSe W=0.35 L=35 model=res_xhigh_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 3500 300 0 0 {name=RSe W=0.35 L=254.25 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 3500 270 0 0 {name=l60 sig_type=std_logic lab=en0}
 C {lab_pin.sym} 3500 330 0 0 {name=l61 sig_type=std_logic lab=en_s}
 C {lab_pin.sym} 3480 300 0 0 {name=l62 sig_type=std_logic lab=vss}
-T {200 k with 0.25 pF: 50 ns slew} 3560 230 0 0 0.2 0.2 {}
+T {254 k high_po with 0.25 pF: 50 ns slew, its own 4 fF at en_s counted, so tt is as before} 3560 230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 600 0 0 {name=CSe model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 570 0 0 {name=l63 sig_type=std_logic lab=en_s}
 C {lab_pin.sym} 0 630 0 0 {name=l64 sig_type=std_logic lab=vss}
 T {0.25 pF} 60 530 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 500 600 0 0 {name=RSb W=0.35 L=35 model=res_xhigh_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 500 600 0 0 {name=RSb W=0.35 L=254.25 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 500 570 0 0 {name=l65 sig_type=std_logic lab=enb0}
 C {lab_pin.sym} 500 630 0 0 {name=l66 sig_type=std_logic lab=en_sb}
 C {lab_pin.sym} 480 600 0 0 {name=l67 sig_type=std_logic lab=vss}
-T {200 k, same slew for the complement} 560 530 0 0 0.2 0.2 {}
+T {254 k, same slew for the complement} 560 530 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 600 0 0 {name=CSb model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1000 570 0 0 {name=l68 sig_type=std_logic lab=en_sb}
 C {lab_pin.sym} 1000 630 0 0 {name=l69 sig_type=std_logic lab=vss}
@@ -184,11 +184,11 @@ C {lab_pin.sym} 2480 900 0 0 {name=l111 sig_type=std_logic lab=icopy}
 C {lab_pin.sym} 2520 930 0 0 {name=l112 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2520 900 0 0 {name=l113 sig_type=std_logic lab=vss}
 T {class a bias 13 I_CP/4, above 3 I_CP} 2560 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 3000 900 0 0 {name=RFz W=1 L=3 model=res_xhigh_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 3000 900 0 0 {name=RFz W=0.35 L=5.45 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 3000 870 0 0 {name=l114 sig_type=std_logic lab=o1}
 C {lab_pin.sym} 3000 930 0 0 {name=l115 sig_type=std_logic lab=fz}
 C {lab_pin.sym} 2980 900 0 0 {name=l116 sig_type=std_logic lab=vss}
-T {6 k nulling resistor} 3060 830 0 0 0.2 0.2 {}
+T {6.4 k nulling resistor, high_po} 3060 830 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3500 900 0 0 {name=CFc model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
 C {lab_pin.sym} 3500 870 0 0 {name=l117 sig_type=std_logic lab=fz}
 C {lab_pin.sym} 3500 930 0 0 {name=l118 sig_type=std_logic lab=dump}

@@ -78,20 +78,20 @@ C {lab_pin.sym} 1480 600 0 0 {name=l39 lab=enb0}
 C {lab_pin.sym} 1520 630 0 0 {name=l40 lab=en0}
 C {lab_pin.sym} 1520 600 0 0 {name=l41 lab=vdd}
 T {boost_en buffer} 1560 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 0 900 0 0 {name=RGe W=0.35 L=35 model=res_xhigh_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 900 0 0 {name=RGe W=0.35 L=254.25 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 870 0 0 {name=l42 lab=en0}
 C {lab_pin.sym} 0 930 0 0 {name=l43 lab=en_s}
 C {lab_pin.sym} -20 900 0 0 {name=l44 lab=vss}
-T {200 k with 0.25 pF: the steering switch's 50 ns slew, so the shunt follows the boost current} 60 950 0 0 0.2 0.2 {}
+T {254 k high_po with 0.25 pF: the steering switch's 50 ns slew (ctrl_vi's RSe), so the shunt follows the boost current} 60 950 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 500 900 0 0 {name=CGe model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
 C {lab_pin.sym} 500 870 0 0 {name=l45 lab=en_s}
 C {lab_pin.sym} 500 930 0 0 {name=l46 lab=vss}
 T {0.25 pF} 560 950 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 1000 900 0 0 {name=RGb W=0.35 L=35 model=res_xhigh_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1000 900 0 0 {name=RGb W=0.35 L=254.25 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1000 870 0 0 {name=l47 lab=enb0}
 C {lab_pin.sym} 1000 930 0 0 {name=l48 lab=en_sb}
 C {lab_pin.sym} 980 900 0 0 {name=l49 lab=vss}
-T {200 k, same slew for the complement} 1060 950 0 0 0.2 0.2 {}
+T {254 k, same slew for the complement} 1060 950 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 900 0 0 {name=CGb model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1500 870 0 0 {name=l50 lab=en_sb}
 C {lab_pin.sym} 1500 930 0 0 {name=l51 lab=vss}
