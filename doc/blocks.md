@@ -36,8 +36,8 @@ overlap or pump current across the window use the simulated tap voltages, never 
 | `vcforce` | vcsel2 vcsel1 vcsel0 vc_lo vc_t1 vc_mid vc_t2 vc_hi vctrl vdd vss | holds `vctrl` at a preset: code 1 `vc_lo`, 2 `vc_t1`, 3 `vc_mid`, 4 `vc_t2`, 5 `vc_hi`; 0, 6 and 7 release it |
 | `vcmon` | vctrl vc_lo vc_hi ref vc_low vc_high vdd vss | clocked comparators against thresholds 0.017·VDD outside the taps (ratiometric dividers): `vc_low` below `vc_lo`, `vc_high` above `vc_hi` |
 | `ctrl_filter` | up dn hold icopy vcm vf vfr vdd vss | OTA filter of UP minus DOWN into R_F ∥ C_F, NMOS follower to `vf`, duplicate follower of `vcm` to `vfr`; `hold` clamps the filter at `vcm` |
-| `ctrl_pd` | vf vfr kp1 kp0 kd1 kd0 icopy vpd vdd vss | proportional and lossy-derivative transconductors summed into R_L at `vpd` |
-| `ctrl_vi` | vpd vcm boost_en icopy vctrl vdd vss | V/I converter (26 kΩ degeneration) bounded to ±3 I_CP, steered into `vctrl` while `boost_en` is high and into its own dump follower otherwise |
+| `ctrl_pd` | vf vfr kp1 kp0 kd1 kd0 icopy vpd vdd vss | proportional and lossy-derivative transconductors summed into R_L at `vpd`; degeneration R_S, load R_L and derivative R_D are `res_high_po`, so the gain is a ratio of one material |
+| `ctrl_vi` | vpd vcm boost_en icopy vctrl vdd vss | V/I converter (26 kΩ `res_xhigh_po` degeneration, whose flat model holds the gain at ff_hot) bounded to ±3 I_CP, steered into `vctrl` while `boost_en` is high and into its own dump follower otherwise |
 | `ctrl_wincomp` | vpd vcm win1 win0 ref comp_hi icopy vdd vss | preamp and two latches against `vcm` ± V_win, strobed about T/4 after `ref` rises and retimed on the inverted `ref`; windows 0.75, 1, 1.5 and 2 ns for codes 0 to 3; the threshold amplifier and ladder run on I_CP/8 from `icopy`, so the window in ns follows neither corner nor trim |
 
 ## Loads

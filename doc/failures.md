@@ -204,6 +204,18 @@ Each note gives what failed, the cause and the fix, block by block, in the order
   16 times the area of every ctrl_pd device leaves 8.3 mV, degeneration 18 mV, and a larger threshold amplifier is
   kicked by the latch. Not mended: comparing vf with vfr (the filter's matched followers) in ctrl_wincomp
   removed the ctrl_pd part in a DC run and is the proposed mend.
+- **V/I weaker at ff_hot with a high_po degeneration.** Moving the controller's res_xhigh_po to res_high_po
+  (a plain resistor, cheaper in the loop deck) at the xhigh_po values of tt left every figure at tt as it was,
+  but with RG in `ctrl_vi` also moved, kp fell from 1.193 to 1.127, the V/I's source bound from 2.76 to
+  2.64 I_CP, and the model's lock_speedup from 1.043 to 1.021 at ff_hot (model bench). ngspice applies no
+  temperature coefficient to the kit's xhigh_po, whose body is an expression (ff_cold and ff_hot read the same
+  value), while high_po rises 9 % from −40 to 125 °C. The V/I's gain is R_F (high_po) over RG, so the flat RG
+  had raised it at hot. Sizing RG for ff_hot instead raises kp by 5.5 % and the bound by 4.4 % at tt. Fix: RG stays
+  xhigh_po. The other 19 are high_po at W = 0.35 µm, which keeps their substrate capacitance near the old one.
+  The slewing RCs count the new resistor's own 4 fF. The controller, dump and model rows read as before at the
+  four corners (window centring 0.15 ps wider at ff_cold, the ff_hot window 1.47/1.49 ns for 1.49/1.51), and the
+  controller's model deck takes 25 s instead of 48 s at tt. The mismatch draws of controller_lock differ with the
+  new devices, so its samples are other dies: 27 of 40 high against 35 before.
 - **vcmon thresholds on the presets (R2-2).** The comparators compared vctrl with the taps themselves. Ratiometric
   dividers put each threshold 0.017·VDD outside its tap (28.6 to 31.0 mV at the four corners).
 
