@@ -47,7 +47,7 @@ cc_m comp_m 0 10f
 
 * the first plain newton step from zero throws res_xhigh_po's voltage term out of range in some
 * mismatch samples (ngspice recovers, but the error voids the run): start from gmin stepping
-.option method=trap noopiter
+.option method=trap noopiter klu
 .control
 set num_threads=1
 tran 20p 202n 0 100p
