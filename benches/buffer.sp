@@ -7,7 +7,9 @@ MAPID buffer bench: ring node out1 -> outbuf -> clkout (100 fF); duty over the r
 * Each band is its own transient from the operating point (ring1 started at 0 V): ns cycles of settling
 * (oscillator start and the ac coupling), then duty at the vdd/2 crossings of clkout over nm whole
 * cycles, checked to agree between the two halves of the window. Run length from a low frequency
-* estimate of the band (0.7 x typical), step from a high one (>= 100 steps a cycle).
+* estimate of the band (0.7 x typical), step from a high one (>= 50 steps a cycle).
+* At tt, 20 cycles of settling put the duty within 0.003 % of 30, and 50 steps a cycle within 0.06 % of
+* 200 (100 gave 0.014 %).
 * Figures: duty_b{0,4,7}_pct, f_b{0,4,7}_mhz, duty_min_pct, duty_max_pct, and power_mw of outbuf (its
 * own supply, the 100 fF load included) at 1100 MHz, linear in frequency between the two bands about it.
 
@@ -44,7 +46,7 @@ cw_vctrl vctrl 0 5f
 
 .control
 set num_threads=1
-let ns = 30
+let ns = 20
 let nm = 10
 let ok = 1
 let dmin = 100
@@ -71,7 +73,7 @@ while i < 3
   alterparam bb0 = $&b0
   reset
   let tstop = (ns+nm+4)/(0.7*ftyp[i]*1e6)
-  let tmax = 1/(100*1.3*ftyp[i]*1e6)
+  let tmax = 1/(50*1.3*ftyp[i]*1e6)
   tran $&tmax $&tstop 0 $&tmax
   set tp = $curplot
   let th = v(vddb)[0]/2
