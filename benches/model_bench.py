@@ -34,13 +34,12 @@ class BenchError(RuntimeError):
 
 def step_target(params, band, ndiv):
     """The one-step change within the band: N + 1 where the band reaches it, else N - 1."""
-    for other in (ndiv + 1, ndiv - 1):
-        if constants.NDIV_MIN <= other <= constants.NDIV_MAX and params.lock_vctrl(band, other) is not None:
-            return other
-    return None
+    return params.step_target(band, ndiv)
 
 
 def script(ndiv, other):
+    """Calibrate, lock, the step to other with boost, back, the step with boost off; other may be an expression
+    that the co-simulation evaluates at the step (the band is the logic's own by then)."""
     ctrl = cosim.ADDR["ctrl"]
     divide = cosim.ADDR["ndiv"]
     calibrate = constants.BIAS_WAIT_CYCLES + 40 * constants.BAND_WINDOW + 4 * constants.TRIM_WINDOW + 2000
@@ -52,7 +51,7 @@ def script(ndiv, other):
         ("mark", "closed"),
         ("until", "lock == 1", LOCK_WAIT),
         ("mark", "locked"),
-        ("write", divide, other),
+        ("write", divide, other, "other"),
         ("mark", "step_on"),
         ("wait", STEP_CYCLES),
         ("write", divide, ndiv),
@@ -104,21 +103,23 @@ def worst(values, pick):
 
 
 def run_ndiv(params, ndiv, folder, build_dir):
-    """One co-simulation: calibrate, lock, the step with boost, back, the step with boost off."""
-    probe = cosim.calibrate(Loop(params), ndiv, folder / f"n{ndiv}_cal", build_dir=build_dir)
-    if probe["no_band"] or not probe["closed"]:
-        raise BenchError(f"N = {ndiv}: the logic found no band ({probe['events'][-3:]})")
-    band, code = probe["band"], probe["icp"]
-    other = step_target(params, band, ndiv)
-    if other is None:
-        raise BenchError(f"N = {ndiv}: band {band} reaches neither neighbour of N")
-    result = cosim.run(Loop(params), script(ndiv, other), folder / f"n{ndiv}", build_dir=build_dir,
-                       name=f"n{ndiv}")
+    """One co-simulation: calibrate, lock, the step with boost, back, the step with boost off; the step's target
+    follows the band that the logic closed the loop in."""
+    result = cosim.run(Loop(params), script(ndiv, f"plant.params.step_target(band, {ndiv})"), folder / f"n{ndiv}",
+                       build_dir=build_dir, name=f"n{ndiv}")
+    trace = result["trace"]
+    marks = result["marks"]
+    # the cycle that closed the loop (or found no band)
+    closed = marks["closed"] - 1
+    if int(trace["state"][closed]) == cosim.STATE["no_band"] or int(trace["cp_en"][closed]) != 1:
+        raise BenchError(f"N = {ndiv}: the logic found no band ({result['events'][-3:]})")
     timeouts = [event for event in result["events"] if "timeout" in event]
     if timeouts:
         raise BenchError(f"N = {ndiv}: {timeouts[0]}")
-    trace = result["trace"]
-    marks = result["marks"]
+    band = int(trace["band"][closed])
+    other = result["written"]["other"]
+    if other != step_target(params, band, ndiv):
+        raise BenchError(f"N = {ndiv}: the step went to {other}, not to the target of band {band}")
     if int(trace["band"][-1]) != band:
         raise BenchError(f"N = {ndiv}: the band moved from {band} to {int(trace['band'][-1])}")
     plain = response.loop_response(params, band, ndiv, int(trace["icp"][marks["locked"]]))

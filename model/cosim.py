@@ -4,7 +4,9 @@ A plant has reference_cycle(logic) -> {"fb_edges": [...], "comp_hi": bool, "vc_l
 further numeric entries of its answer (vctrl, f_mhz, ...) are kept in the trace.
 
 A script is a list of steps:
-    ("write", addr, data)        bus write, one cycle
+    ("write", addr, data[, label])  bus write, one cycle; data may be a Python expression over the trace fields
+                                 and the plant (plant), evaluated when the write starts; the value goes to
+                                 written[label]
     ("read", addr, label)        bus read, one cycle; the value goes to reads[label]
     ("wait", cycles)
     ("until", condition, cycles) until the condition (a Python expression over the trace fields) holds
@@ -63,7 +65,7 @@ def build(folder):
 
 
 def run(plant, script, folder, build_dir=None, name="job"):
-    """Runs the script with the plant closed around mapid_ctrl; returns trace, reads, marks and events."""
+    """Runs the script with the plant closed around mapid_ctrl; returns trace, reads, written, marks and events."""
     from cocotb_tools.runner import get_runner
 
     folder = Path(folder).resolve()
@@ -192,6 +194,7 @@ class _Harness:
         self.rows = []
         self.extra = {}
         self.reads = {}
+        self.written = {}
         self.marks = {}
         self.events = []
         self.record = {}
@@ -308,7 +311,15 @@ class _Harness:
                     await self.reference_cycle()
                 self.dut.rst_n.value = 1
             elif kind == "write":
-                self.bus = ("write", step[1], step[2])
+                data = step[2]
+                if isinstance(data, str):
+                    data = eval(data, {}, dict(self.record, plant=self.plant))
+                if isinstance(data, bool) or not isinstance(data, (int, np.integer)) or data < 0:
+                    raise CosimError(f"cycle {self.cycle}: the write of {step[2]!r} to {step[1]} gave {data!r}, "
+                                     "not a register value")
+                if len(step) == 4:
+                    self.written[step[3]] = int(data)
+                self.bus = ("write", step[1], int(data))
                 await self.reference_cycle()
             elif kind == "read":
                 self.bus = ("read", step[1], 0, step[2])
@@ -317,9 +328,10 @@ class _Harness:
                 for _ in range(step[1]):
                     await self.reference_cycle()
             elif kind == "until":
+                condition = compile(step[1], "<until>", "eval")
                 for _ in range(step[2]):
                     await self.reference_cycle()
-                    if eval(step[1], {}, dict(self.record)):
+                    if eval(condition, {}, dict(self.record)):
                         break
                 else:
                     self.events.append(f"cycle {self.cycle}: timeout waiting for {step[1]}")
@@ -345,7 +357,8 @@ class _Harness:
                 columns[key] = np.array([values.get(int(c), np.nan) for c in cycles])
         np.savez_compressed(folder / f"{name}.trace.npz", **columns)
         (folder / f"{name}.result.json").write_text(json.dumps(
-            {"reads": self.reads, "marks": self.marks, "events": self.events, "error": error}))
+            {"reads": self.reads, "written": self.written, "marks": self.marks, "events": self.events,
+             "error": error}))
 
 
 if cocotb is not None:

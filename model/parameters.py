@@ -1,5 +1,6 @@
 """Parameters of the sampled loop at one corner, and their measurement on the corner's blocks."""
 
+import bisect
 import dataclasses
 import json
 from pathlib import Path
@@ -46,6 +47,21 @@ WIN_SCALE = (0.75, 1.0, 1.5, 2.0)
 
 class ParameterError(ValueError):
     pass
+
+
+def straight(x, xs, ys):
+    """np.interp of one value with the same arithmetic, without numpy's cost on a scalar (the plant asks for
+    it several times a step): straight between the points, flat beyond them."""
+    x = float(x)
+    if x > xs[-1]:
+        return float(ys[-1])
+    if x < xs[0]:
+        return float(ys[0])
+    j = bisect.bisect_right(xs, x) - 1
+    if j == len(xs) - 1 or x == xs[j]:
+        return float(ys[j])
+    slope = (ys[j + 1] - ys[j]) / (xs[j + 1] - xs[j])
+    return float(slope * (x - xs[j]) + ys[j])
 
 
 @dataclasses.dataclass
@@ -218,15 +234,22 @@ class Parameters:
         f = self._curve(band)(grid)
         return float(np.interp(target, f, grid))
 
+    def step_target(self, band, ndiv):
+        """The one-step change of N within a band: N + 1 where the band reaches it, else N - 1, else None."""
+        for other in (ndiv + 1, ndiv - 1):
+            if constants.NDIV_MIN <= other <= constants.NDIV_MAX and self.lock_vctrl(band, other) is not None:
+                return other
+        return None
+
     # filter
     def r_boost(self, vctrl):
         """The filter's R with boost on, straight between the measured points and flat beyond them."""
-        return float(np.interp(vctrl, self.r_boost_vctrl, self.r_boost_ohm))
+        return straight(vctrl, self.r_boost_vctrl, self.r_boost_ohm)
 
     # controller
     def vi_idle(self, vctrl):
         """The V/I's output current at zero error over I_CP, straight between the measured points, flat beyond."""
-        return float(np.interp(vctrl, self.vi_idle_vctrl, self.vi_idle_share))
+        return straight(vctrl, self.vi_idle_vctrl, self.vi_idle_share)
 
     # pump
     def pump(self, code, vctrl):

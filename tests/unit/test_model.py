@@ -71,6 +71,14 @@ class Params(unittest.TestCase):
         self.assertAlmostEqual(params.frequency(4, v) / 1e6, 1100, delta=0.01)
         self.assertIsNone(params.lock_vctrl(0, 22))
 
+    def test_step_target_within_the_band(self):
+        # band 4 spans 920 to 1280 MHz, band 7 1220 to 1580 MHz
+        params = Parameters.from_design(table())
+        self.assertEqual(params.step_target(4, 20), 21)
+        self.assertEqual(params.step_target(4, 22), 21)
+        self.assertEqual(params.step_target(0, 14), 15)
+        self.assertIsNone(params.step_target(7, 22))
+
     def test_boost_r_between_and_beyond_the_points(self):
         record = json.loads(Parameters.from_design(table()).to_json())
         record.update(r_boost_vctrl=[0.4, 1.2], r_boost_ohm=[9e3, 11e3])
