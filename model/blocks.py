@@ -1,4 +1,8 @@
-"""Short block decks of the corner for the model's parameters: oscillator bands, pump and filter, controller.
+"""Short block decks of the corner for the model's parameters: oscillator bands, pump, controller, and the
+operating points and admittances (load on vctrl, loop filter, the V/I's bound and idle current) in one deck.
+
+The operating points stay out of the transients: a V/I held at its bound or at zero input beside the controller
+cost three times the controller's own transient there.
 
 Each deck includes the corner's header and the leaf netlist and runs as its own one-thread ngspice in its own
 folder, two side by side. Every figure is read back and checked; a missing or failed one stops the run.
@@ -139,8 +143,11 @@ end
 """
 
 
-LOAD_DECK = """MAPID model: capacitance on vctrl beyond the loop filter and the pump, at VC_MID
-* the oscillator's V-I with the ring's supply node held, vcmon and vcforce with no preset selected
+LOAD_DECK = """MAPID model: capacitance on vctrl beyond the loop filter and the pump, the loop filter, the V/I's bound and idle current
+* the oscillator's V-I with the ring's supply node held, vcmon and vcforce with no preset selected, at VC_MID
+* lf alone on its own supply, boost off at VC_MID and boost on at VC_LO, VC_MID and VC_HI
+* the controller's V/I at the ends of vpd (its bound) and at zero input with its output held at VC_LO, VC_MID
+* and VC_HI (its idle current against vctrl), icopy from I_CP/4 of code 7 into the pump's 4/1 diode
 vbsup vddb 0 {vdd}
 vsup vdd 0 {vdd}
 ven en 0 {vdd}
@@ -153,12 +160,56 @@ vring ictl 0 1.2
 xmon vctrl vc_lo vc_hi ref monlo monhi vdd 0 vcmon
 xforce 0 0 0 vc_lo vc_t1 vc_mid vc_t2 vc_hi vctrl vdd 0 vcforce
 vc vctrl 0 dc {@MID@*vdd} ac 1
+vlfsup vlfsup 0 {vdd}
+xlf vlf 0 vlfsup 0 lf
+vlf vlf 0 dc {0.4722*vdd} ac 1
+xlfb1 vlfb1 vlfsup vlfsup 0 lf
+vlfb1 vlfb1 0 dc {@LO@*vdd} ac 1
+xlfb2 vlfb2 vlfsup vlfsup 0 lf
+vlfb2 vlfb2 0 dc {@MID@*vdd} ac 1
+xlfb3 vlfb3 vlfsup vlfsup 0 lf
+vlfb3 vlfb3 0 dc {@HI@*vdd} ac 1
+vvcm vcm 0 {0.4722*vdd}
+ibias vdd icopy {9e-6*vdd/1.8}
+xmd icopy icopy 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+vlo lo 0 0
+vhi hi 0 {vdd}
+xvh hi vcm hi icopy vch vdd 0 ctrl_vi
+vch vch 0 {0.4722*vdd}
+xvl lo vcm hi icopy vcl vdd 0 ctrl_vi
+vcl vcl 0 {0.4722*vdd}
+xvi1 vcm vcm hi icopy vi1 vdd 0 ctrl_vi
+vi1 vi1 0 {@LO@*vdd}
+xvi2 vcm vcm hi icopy vi2 vdd 0 ctrl_vi
+vi2 vi2 0 {@MID@*vdd}
+xvi3 vcm vcm hi icopy vi3 vdd 0 ctrl_vi
+vi3 vi3 0 {@HI@*vdd}
 .control
+op
+let ihi = i(vch)
+let ilo = i(vcl)
+echo "bound hi $&ihi lo $&ilo"
+let idle1 = i(vi1)
+let idle2 = i(vi2)
+let idle3 = i(vi3)
+echo "idle @LO@ $&idle1 @MID@ $&idle2 @HI@ $&idle3"
 ac dec 1 1meg 100meg
 let n = length(frequency) - 1
 let cl = imag(-i(vc)[n])/(2*pi*real(frequency[n]))
 let cl1 = imag(-i(vc)[0])/(2*pi*real(frequency[0]))
 echo "load c $&cl low $&cl1"
+ac dec 1 1k 100meg
+let ylf = -i(vlf)
+let flf = frequency
+let nlf = length(flf) - 1
+let c2 = imag(ylf[nlf])/(2*pi*real(flf[nlf]))
+let r = 1/real(ylf[nlf])
+let c12 = imag(ylf[0])/(2*pi*real(flf[0]))
+echo "filter r $&r c12 $&c12 c2 $&c2"
+let rb1 = 1/real(-i(vlfb1)[nlf])
+let rb2 = 1/real(-i(vlfb2)[nlf])
+let rb3 = 1/real(-i(vlfb3)[nlf])
+echo "filter boost @LO@ $&rb1 @MID@ $&rb2 @HI@ $&rb3"
 .endc
 .end
 """
@@ -194,10 +245,10 @@ PUMP_RUN = """  reset
   destroy all
 """
 
-PUMP_DECK = """MAPID model: pump currents, mismatch, leakage, PFD reset width and delay, loop filter
+PUMP_DECK = """MAPID model: pump currents, mismatch, leakage, PFD reset width and delay, the pump's output capacitance
 * ref and fb through 300 ohm with 80 ps edges; cycles 0-1 aligned, 2 ref leads 5 ns, 3 fb leads 5 ns,
 * 4-5 aligned with cp_en low; vctrl held at a share of vdd; iref from the bias block; each code at VC_MID,
-* the middle code also at VC_LO and VC_HI
+* the middle code also at VC_LO and VC_HI; each run ends with the leakage window
 .param code=7 vcr=0.4722
 .param b3 = {floor(code/8)}
 .param b2 = {floor(code/4) - 2*floor(code/8)}
@@ -227,20 +278,11 @@ vc vc 0 dc {vcr*vdd} ac 1
 xmc icd icopy 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
 + sa=0 sb=0 sd=0 mult=1 m=1
 vicd icd 0 {0.5*vdd}
-vlfsup vlfsup 0 {vdd}
-xlf vlf 0 vlfsup 0 lf
-vlf vlf 0 dc {0.4722*vdd} ac 1
-xlfb1 vlfb1 vlfsup vlfsup 0 lf
-vlfb1 vlfb1 0 dc {@LO@*vdd} ac 1
-xlfb2 vlfb2 vlfsup vlfsup 0 lf
-vlfb2 vlfb2 0 dc {@MID@*vdd} ac 1
-xlfb3 vlfb3 vlfsup vlfsup 0 lf
-vlfb3 vlfb3 0 dc {@HI@*vdd} ac 1
 .option method=trap
 .control
 let per = @TREF@
 let t0 = @T0@
-let tstop = t0 + 6*per - 1e-9
+let tstop = t0 + 5*per + 6e-9
 set r = @MID@
 alterparam vcr = @MID@
 foreach c @CODES@
@@ -253,27 +295,18 @@ foreach r @SIDES@
 @PUMP_RUN@end
 reset
 ac dec 1 1k 100meg
-let ylf = -i(vlf)
-let flf = frequency
-let nlf = length(flf) - 1
-let c2 = imag(ylf[nlf])/(2*pi*real(flf[nlf]))
-let r = 1/real(ylf[nlf])
-let c12 = imag(ylf[0])/(2*pi*real(flf[0]))
-echo "filter r $&r c12 $&c12 c2 $&c2"
-let rb1 = 1/real(-i(vlfb1)[nlf])
-let rb2 = 1/real(-i(vlfb2)[nlf])
-let rb3 = 1/real(-i(vlfb3)[nlf])
-echo "filter boost @LO@ $&rb1 @MID@ $&rb2 @HI@ $&rb3"
-let cpump = imag(-i(vc)[nlf])/(2*pi*real(flf[nlf]))
+let nlf = length(frequency) - 1
+let cpump = imag(-i(vc)[nlf])/(2*pi*real(frequency[nlf]))
 echo "filter pump output $&cpump"
 .endc
 .end
 """
 
 
-CONTROL_DECK = """MAPID model: controller gains, poles, bound, steering and window thresholds at kp = kd = win = 1
+CONTROL_DECK = """MAPID model: controller gains, poles, steering and window thresholds at kp = kd = win = 1
 * up and dn as the pfd gives them for a staircase of steady phase errors (300 ohm, 60 ps edges); vctrl held at
 * vcm by a source, which reads the V/I's current; icopy from I_CP/4 of code 7 into the pump's 4/1 diode
+* (the V/I's bound and idle current are operating points, read in the load deck)
 vdd vdd 0 {vdd}
 vvcm vcm 0 {0.4722*vdd}
 ibias vdd icopy {9e-6*vdd/1.8}
@@ -298,31 +331,10 @@ cc comp 0 10f
 cwf vf 0 2f
 cwr vfr 0 2f
 cwp vpd 0 5f
-* the V/I at the ends of vpd: its bound
-xvh hi vcm hi icopy vch vdd 0 ctrl_vi
-vch vch 0 {0.4722*vdd}
-xvl lo vcm hi icopy vcl vdd 0 ctrl_vi
-vcl vcl 0 {0.4722*vdd}
-* the V/I at zero input with its output held at VC_LO, VC_MID and VC_HI: its idle current against vctrl
-xvi1 vcm vcm hi icopy vi1 vdd 0 ctrl_vi
-vi1 vi1 0 {@LO@*vdd}
-xvi2 vcm vcm hi icopy vi2 vdd 0 ctrl_vi
-vi2 vi2 0 {@MID@*vdd}
-xvi3 vcm vcm hi icopy vi3 vdd 0 ctrl_vi
-vi3 vi3 0 {@HI@*vdd}
 .option method=trap
 .control
 set wr_singlescale
 set wr_vecnames
-op
-let ihi = i(vch)
-let ilo = i(vcl)
-let iref = i(vdd)
-echo "bound hi $&ihi lo $&ilo"
-let idle1 = i(vi1)
-let idle2 = i(vi2)
-let idle3 = i(vi3)
-echo "idle @LO@ $&idle1 @MID@ $&idle2 @HI@ $&idle3"
 tran 20p @TSTOP@ 0 100p
 let dh = v(xw.ohb) - v(xw.oha)
 let dl = v(xw.ola) - v(xw.olb)
@@ -422,10 +434,14 @@ def write_all(folder, header, netlist):
                        ("@DATA@", "control.txt")):
         control = control.replace(key, value)
     # the longest first, so the two slots finish together
+    load = LOAD_DECK
+    for key, value in (("@LO@", f"{constants.TAPS['lo']}"), ("@MID@", f"{constants.TAPS['mid']}"),
+                       ("@HI@", f"{constants.TAPS['hi']}")):
+        load = load.replace(key, value)
     return [write_deck(folder / "control", control, header, netlist),
             write_deck(folder / "vco", VCO_DECK, header, netlist),
             write_deck(folder / "pump", pump, header, netlist),
-            write_deck(folder / "load", LOAD_DECK.replace("@MID@", f"{constants.TAPS['mid']}"), header, netlist)]
+            write_deck(folder / "load", load, header, netlist)]
 
 
 NUMBER = r"([-+0-9.eE]+)"
@@ -568,14 +584,14 @@ def parse_idle(text, vdd, reference):
     fit's offset holds at VC_MID, where the staircase runs."""
     found = re.search(rf"^idle {NUMBER} {NUMBER} {NUMBER} {NUMBER} {NUMBER} {NUMBER}\s*$", text, re.M)
     if not found:
-        raise BlockError("controller deck: no V/I idle current")
+        raise BlockError("load deck: no V/I idle current")
     shares = [float(x) for x in found.groups()[0::2]]
     idle = [float(x) for x in found.groups()[1::2]]
     if np.any(np.diff(shares) <= 0) or max(abs(x) for x in idle) >= 0.5 * reference:
-        raise BlockError(f"controller deck: V/I idle current {idle} A at {shares} of vdd")
+        raise BlockError(f"load deck: V/I idle current {idle} A at {shares} of vdd")
     middle = int(np.argmin([abs(share - constants.TAPS["mid"]) for share in shares]))
     if abs(shares[middle] - constants.TAPS["mid"]) > 1e-3:
-        raise BlockError(f"controller deck: no V/I idle current at VC_MID among {shares}")
+        raise BlockError(f"load deck: no V/I idle current at VC_MID among {shares}")
     return [share * vdd for share in shares], [x - idle[middle] for x in idle]
 
 
@@ -589,12 +605,12 @@ def parse_control(text, data_path, vdd):
 
     bound = re.search(rf"^bound hi {NUMBER} lo {NUMBER}\s*$", text, re.M)
     if not bound:
-        raise BlockError("controller deck: no V/I bound")
+        raise BlockError("load deck: no V/I bound")
     reference = 4 * 9e-6 * vdd / 1.8
     limit = float(bound.group(1)) / reference
     limit_sink = -float(bound.group(2)) / reference
     if limit <= 0 or limit_sink <= 0:
-        raise BlockError(f"controller deck: the V/I bound has the wrong sign ({limit:.3g}, {-limit_sink:.3g} I_CP)")
+        raise BlockError(f"load deck: the V/I bound has the wrong sign ({limit:.3g}, {-limit_sink:.3g} I_CP)")
 
     idle_vctrl, idle = parse_idle(text, vdd, reference)
 

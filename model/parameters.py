@@ -298,10 +298,12 @@ def measure(folder, header=None, netlist=None, vdd=None, corner=None):
     control_log, vco_log, pump_log, load_log = blocks.run_decks([control, vco, pump, load])
 
     taps, band_vctrl, band_f = blocks.parse_vco(vco_log, vdd)
-    pumped = blocks.parse_pump(pump_log)
+    # the pump's tables from its deck, lf's figures from the load deck
+    pumped = blocks.parse_pump(pump_log + load_log)
     # vctrl's own capacitance: lf's C2, the pump's output and the blocks that read vctrl
     c_vctrl = pumped["c2"] + pumped["c_pump"] + blocks.parse_load(load_log)
-    ctrl = blocks.parse_control(control_log, control / "control.txt", vdd)
+    # the V/I's bound and idle current are operating points of the load deck
+    ctrl = blocks.parse_control(load_log, control / "control.txt", vdd)
 
     # the pump's points are the design shares; the ladder's own taps may differ slightly
     icp_vctrl = [constants.TAPS[name] * vdd for name in blocks.PUMP_PRESETS]
@@ -310,23 +312,23 @@ def measure(folder, header=None, netlist=None, vdd=None, corner=None):
                "icp_up": "model_blocks/pump: codes 0, 7, 15 at VC_LO, VC_MID, VC_HI, straight between",
                "icp_dn": "model_blocks/pump",
                "icopy_a": "model_blocks/pump: icopy into an equal 4/1 device at VC_MID", "leak_a": "model_blocks/pump: cp_en low, worst of codes and taps",
-               "r_ohm": "model_blocks/pump: lf admittance at 100 MHz", "c1_f": "model_blocks/pump: lf at 1 kHz",
-               "r_boost_ohm": "model_blocks/pump: lf admittance at 100 MHz with boost_en high, at VC_LO, VC_MID, VC_HI",
-               "c2_f": "model_blocks/pump: lf at 100 MHz, plus the pump's output there and model_blocks/load: "
+               "r_ohm": "model_blocks/load: lf admittance at 100 MHz", "c1_f": "model_blocks/load: lf at 1 kHz",
+               "r_boost_ohm": "model_blocks/load: lf admittance at 100 MHz with boost_en high, at VC_LO, VC_MID, VC_HI",
+               "c2_f": "model_blocks/load: lf at 100 MHz, plus model_blocks/pump: the pump's output there and model_blocks/load: "
                        "the oscillator's V-I, vcmon and vcforce on vctrl", "t_reset_s": "model_blocks/pump: up and dn widths, aligned",
                "t_pfd_s": "model_blocks/pump: ref to up", "t_div_s": "design value (not measured)",
                "kp": "model_blocks/control: fit of the V/I current", "kd": "model_blocks/control: fit",
                "tau_ota_s": "model_blocks/control: fit", "tau_d_s": "model_blocks/control: fit",
-               "tau_steer_s": "model_blocks/control: fit of the release", "limit": "model_blocks/control: V/I with vpd at vdd",
-               "limit_sink": "model_blocks/control: V/I with vpd at 0",
+               "tau_steer_s": "model_blocks/control: fit of the release", "limit": "model_blocks/load: V/I with vpd at vdd",
+               "limit_sink": "model_blocks/load: V/I with vpd at 0",
                "window_hi_s": "model_blocks/control: latch sign change, ref leading",
                "window_lo_s": "model_blocks/control: latch sign change, fb leading",
                "t_strobe_s": "model_blocks/control: strobe clock after ref",
                "tau_window_s": "model_blocks/control: lag of the latch inputs behind the model's k_p x + k_d y",
                "steer_delay_s": "model_blocks/control: fit of the release",
                "steer_on_delay_s": "model_blocks/control: fit of the turn-on",
-               "vi_idle_share": "model_blocks/control: V/I at zero input with its output at VC_LO, VC_MID, VC_HI, "
-                                "plus the fit's offset",
+               "vi_idle_share": "model_blocks/load: V/I at zero input with its output at VC_LO, VC_MID, VC_HI, "
+                                "plus model_blocks/control: the fit's offset",
                "controller_fit": {k: ctrl[k] for k in ("kp_steady", "offset_a", "fit_rms")}}
     params = Parameters(corner=corner, vdd=vdd, f_ref=float(constants.F_REF), taps=taps, band_vctrl=band_vctrl,
                         band_f=band_f, icp_codes=list(blocks.PUMP_CODES), icp_vctrl=icp_vctrl,

@@ -170,7 +170,33 @@ class Measure(unittest.TestCase):
                 os.environ.update(saved)
 
 
+class Decks(unittest.TestCase):
+    def test_operating_points_stay_out_of_the_transients(self):
+        # the filter and the V/I's bound and idle points are read in the load deck alone
+        with tempfile.TemporaryDirectory() as folder:
+            header, netlist = Path(folder) / "h.spice", Path(folder) / "n.spice"
+            control, vco, pump, load = (Path(d) / "run.sp" for d in blocks.write_all(folder, header, netlist))
+            control, pump, load = control.read_text(), pump.read_text(), load.read_text()
+        self.assertEqual(control.count(" ctrl_vi\n"), 1)
+        self.assertNotIn(" lf\n", pump)
+        self.assertEqual(load.count(" lf\n"), 4)
+        self.assertEqual(load.count(" ctrl_vi\n"), 5)
+        for text in ("echo \"bound hi", "echo \"idle 0.2222", "echo \"filter r", "echo \"filter boost 0.2222",
+                     "echo \"load c"):
+            self.assertIn(text, load)
+        self.assertIn("echo \"filter pump output", pump)
+        self.assertNotIn("@", control + pump + load)
+
+
 class Bench(unittest.TestCase):
+    def test_script_steps_to_a_number_or_an_expression(self):
+        from model import cosim
+        for other in (21, "plant.params.step_target(band, 22)"):
+            steps = model_bench.script(22, other)
+            self.assertIn(("write", cosim.ADDR["ndiv"], other, "other"), steps)
+            marks = [step[1] for step in steps if step[0] == "mark"]
+            self.assertEqual(marks, ["closed", "locked", "step_on", "settled_off", "step_off"])
+
     def test_worst_in_both_orders(self):
         self.assertEqual(model_bench.worst([(14, 1.0), (15, 2.0)], max), (15, 2.0))
         self.assertEqual(model_bench.worst([(14, 2.0), (15, 1.0)], max), (14, 2.0))

@@ -11,7 +11,7 @@ codes and the boost timing that the model sees are the logic's own.
 |---|---|
 | `model/loop.py` | `Loop`, the plant: PFD, pump, loop filter, ring, divider and the gated controller |
 | `model/parameters.py` | `Parameters` (JSON in and out), `Parameters.from_design(table)`, `measure(folder)` |
-| `model/blocks.py` | the three block decks that `measure` runs at the corner and their readers |
+| `model/blocks.py` | the four block decks that `measure` runs at the corner and their readers |
 | `model/response.py` | closed-loop transfer at a lock point: -3 dB bandwidth and peaking |
 | `model/plot_response.py` | the figure below, from the model bench's run folders |
 | `model/settling.py` | settling time and overshoot, the definition shared with the transistor loop |
@@ -104,15 +104,15 @@ wall time on a machine shared with other runs). Nothing is cached or shared betw
 | I_ref of the controller | `pump` | icopy into an equal 4/1 device, times 4 |
 | I_leak | `pump` | mean current with cp_en low, worst of codes and taps |
 | t_rst, PFD delay | `pump` | widths of UP and DN at aligned edges; REF to UP |
-| R, C1 | `pump`: lf | admittance at 1 kHz and 100 MHz |
-| C2 | `pump` and `load` | lf's shunt capacitor at 100 MHz, plus the pump's output, the oscillator's V-I, vcmon and vcforce on vctrl at VC_MID (0.33 pF beside lf's 0.87 pF at tt) |
-| R_b at VC_LO, VC_MID, VC_HI | `pump`: lf with boost_en high | admittance at 100 MHz, straight between the taps |
+| R, C1 | `load`: lf | admittance at 1 kHz and 100 MHz |
+| C2 | `load` and `pump` | lf's shunt capacitor at 100 MHz, plus the pump's output, the oscillator's V-I, vcmon and vcforce on vctrl at VC_MID (0.33 pF beside lf's 0.87 pF at tt) |
+| R_b at VC_LO, VC_MID, VC_HI | `load`: lf with boost_en high | admittance at 100 MHz, straight between the taps |
 | k_p, k_d, tau_ota, tau_d, tau_s, t_sd, t_on | `control`: filter, PD, V-I, comparator | cycle means of the V-I current over a staircase of steady errors (0, ±0.8, ±1.4 ns), with boost_en rising 6 ns into the first nonzero level and falling at the end, fitted by the model's own equations |
-| i_0 at VC_LO, VC_MID, VC_HI | `control` | the V-I alone with vpd at vcm and its output held at each tap (operating point), taken relative to VC_MID and added to the fit's offset at zero error |
+| i_0 at VC_LO, VC_MID, VC_HI | `load` and `control` | the V-I alone with vpd at vcm and its output held at each tap (operating point, `load`), taken relative to VC_MID and added to the fit's offset at zero error (`control`) |
 | window edges | `control` | strobed latch inputs over the staircase, fitted as a lag of a straight line in the error; each edge is that line's zero |
 | tau_w | `control` | the same strobed inputs fitted as a lag of the model's own k_p x + k_d y, so that the OTA filter's lag is not counted twice |
 | t_s | `control` | the latch clock's rise after REF |
-| L_src, L_sink | `control` | the V-I with vpd at VDD and at 0 V |
+| L_src, L_sink | `load` | the V-I with vpd at VDD and at 0 V (operating point) |
 | t_div | design value, 0.6 ns | not measured yet; a fixed delay of the feedback edge shifts the static phase, not the dynamics |
 
 `Parameters.from_design(table)` builds the same object from a band table of `tests/cases/band_tables` and the
