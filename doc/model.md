@@ -93,9 +93,10 @@ with state (v1, v2, feedback phase) and A from the filter and the ring. Bandwidt
 ## Parameters
 
 Every figure below comes from the corner's own decks, run inside the bench that uses it (`measure(folder)`
-writes them under `folder/model_blocks`, four one-thread ngspice runs, two side by side: 53 s for the
-controller, 87 s for the oscillator, 35 s for the pump and filter and 2 s for the load on vctrl at tt, 89 s of
-wall time on a machine shared with other runs). Nothing is cached or shared between benches.
+writes them under `folder/model_blocks`, four one-thread ngspice runs, two side by side: about 27 s for the
+controller, 75 s for the oscillator, 25 s for the pump and 4 s for the load deck (load on vctrl, loop filter and
+the V/I's operating points) at tt on a machine shared with other runs, 2026-12-23). Nothing is cached or shared
+between benches.
 
 | parameter | deck | how |
 |---|---|---|
