@@ -1,5 +1,6 @@
 """Parameters of the sampled loop at one corner, and their measurement on the corner's blocks."""
 
+import bisect
 import dataclasses
 import json
 from pathlib import Path
@@ -46,6 +47,21 @@ WIN_SCALE = (0.75, 1.0, 1.5, 2.0)
 
 class ParameterError(ValueError):
     pass
+
+
+def straight(x, xs, ys):
+    """np.interp of one value with the same arithmetic, without numpy's cost on a scalar (the plant asks for
+    it several times a step): straight between the points, flat beyond them."""
+    x = float(x)
+    if x > xs[-1]:
+        return float(ys[-1])
+    if x < xs[0]:
+        return float(ys[0])
+    j = bisect.bisect_right(xs, x) - 1
+    if j == len(xs) - 1 or x == xs[j]:
+        return float(ys[j])
+    slope = (ys[j + 1] - ys[j]) / (xs[j + 1] - xs[j])
+    return float(slope * (x - xs[j]) + ys[j])
 
 
 @dataclasses.dataclass
@@ -218,15 +234,22 @@ class Parameters:
         f = self._curve(band)(grid)
         return float(np.interp(target, f, grid))
 
+    def step_target(self, band, ndiv):
+        """The one-step change of N within a band: N + 1 where the band reaches it, else N - 1, else None."""
+        for other in (ndiv + 1, ndiv - 1):
+            if constants.NDIV_MIN <= other <= constants.NDIV_MAX and self.lock_vctrl(band, other) is not None:
+                return other
+        return None
+
     # filter
     def r_boost(self, vctrl):
         """The filter's R with boost on, straight between the measured points and flat beyond them."""
-        return float(np.interp(vctrl, self.r_boost_vctrl, self.r_boost_ohm))
+        return straight(vctrl, self.r_boost_vctrl, self.r_boost_ohm)
 
     # controller
     def vi_idle(self, vctrl):
         """The V/I's output current at zero error over I_CP, straight between the measured points, flat beyond."""
-        return float(np.interp(vctrl, self.vi_idle_vctrl, self.vi_idle_share))
+        return straight(vctrl, self.vi_idle_vctrl, self.vi_idle_share)
 
     # pump
     def pump(self, code, vctrl):
@@ -275,10 +298,12 @@ def measure(folder, header=None, netlist=None, vdd=None, corner=None):
     control_log, vco_log, pump_log, load_log = blocks.run_decks([control, vco, pump, load])
 
     taps, band_vctrl, band_f = blocks.parse_vco(vco_log, vdd)
-    pumped = blocks.parse_pump(pump_log)
+    # the pump's tables from its deck, lf's figures from the load deck
+    pumped = blocks.parse_pump(pump_log + load_log)
     # vctrl's own capacitance: lf's C2, the pump's output and the blocks that read vctrl
     c_vctrl = pumped["c2"] + pumped["c_pump"] + blocks.parse_load(load_log)
-    ctrl = blocks.parse_control(control_log, control / "control.txt", vdd)
+    # the V/I's bound and idle current are operating points of the load deck
+    ctrl = blocks.parse_control(load_log, control / "control.txt", vdd)
 
     # the pump's points are the design shares; the ladder's own taps may differ slightly
     icp_vctrl = [constants.TAPS[name] * vdd for name in blocks.PUMP_PRESETS]
@@ -287,23 +312,23 @@ def measure(folder, header=None, netlist=None, vdd=None, corner=None):
                "icp_up": "model_blocks/pump: codes 0, 7, 15 at VC_LO, VC_MID, VC_HI, straight between",
                "icp_dn": "model_blocks/pump",
                "icopy_a": "model_blocks/pump: icopy into an equal 4/1 device at VC_MID", "leak_a": "model_blocks/pump: cp_en low, worst of codes and taps",
-               "r_ohm": "model_blocks/pump: lf admittance at 100 MHz", "c1_f": "model_blocks/pump: lf at 1 kHz",
-               "r_boost_ohm": "model_blocks/pump: lf admittance at 100 MHz with boost_en high, at VC_LO, VC_MID, VC_HI",
-               "c2_f": "model_blocks/pump: lf at 100 MHz, plus the pump's output there and model_blocks/load: "
+               "r_ohm": "model_blocks/load: lf admittance at 100 MHz", "c1_f": "model_blocks/load: lf at 1 kHz",
+               "r_boost_ohm": "model_blocks/load: lf admittance at 100 MHz with boost_en high, at VC_LO, VC_MID, VC_HI",
+               "c2_f": "model_blocks/load: lf at 100 MHz, plus model_blocks/pump: the pump's output there and model_blocks/load: "
                        "the oscillator's V-I, vcmon and vcforce on vctrl", "t_reset_s": "model_blocks/pump: up and dn widths, aligned",
                "t_pfd_s": "model_blocks/pump: ref to up", "t_div_s": "design value (not measured)",
                "kp": "model_blocks/control: fit of the V/I current", "kd": "model_blocks/control: fit",
                "tau_ota_s": "model_blocks/control: fit", "tau_d_s": "model_blocks/control: fit",
-               "tau_steer_s": "model_blocks/control: fit of the release", "limit": "model_blocks/control: V/I with vpd at vdd",
-               "limit_sink": "model_blocks/control: V/I with vpd at 0",
+               "tau_steer_s": "model_blocks/control: fit of the release", "limit": "model_blocks/load: V/I with vpd at vdd",
+               "limit_sink": "model_blocks/load: V/I with vpd at 0",
                "window_hi_s": "model_blocks/control: latch sign change, ref leading",
                "window_lo_s": "model_blocks/control: latch sign change, fb leading",
                "t_strobe_s": "model_blocks/control: strobe clock after ref",
                "tau_window_s": "model_blocks/control: lag of the latch inputs behind the model's k_p x + k_d y",
                "steer_delay_s": "model_blocks/control: fit of the release",
                "steer_on_delay_s": "model_blocks/control: fit of the turn-on",
-               "vi_idle_share": "model_blocks/control: V/I at zero input with its output at VC_LO, VC_MID, VC_HI, "
-                                "plus the fit's offset",
+               "vi_idle_share": "model_blocks/load: V/I at zero input with its output at VC_LO, VC_MID, VC_HI, "
+                                "plus model_blocks/control: the fit's offset",
                "controller_fit": {k: ctrl[k] for k in ("kp_steady", "offset_a", "fit_rms")}}
     params = Parameters(corner=corner, vdd=vdd, f_ref=float(constants.F_REF), taps=taps, band_vctrl=band_vctrl,
                         band_f=band_f, icp_codes=list(blocks.PUMP_CODES), icp_vctrl=icp_vctrl,
