@@ -123,3 +123,51 @@ crossings: all
 	  tail -n 40 build/crossings/$$bench.log; \
 	done; \
 	if [ -n "$$failed" ]; then echo "crossings: failed:$$failed"; exit 1; fi
+
+# the drawn ring: layout from its script, the kit's DRC decks (Magic's full rules, KLayout's), LVS (Magic's
+# extraction against the schematic with netgen), a capacitance-only extraction, its picture, its own sign-off
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+RING := build/layout
+.PHONY: layout layout-drc layout-lvs layout-pex layout-png layout-signoff
+
+layout: $(RING)/vco_ring.gds $(RING)/vco_ring.spice
+
+$(RING)/vco_ring.gds: layout/vco_ring.tcl
+	@mkdir -p $(RING)
+	@rm -f $@
+	cd $(RING) && $(MAGIC) $(CURDIR)/layout/vco_ring.tcl > layout.log 2>&1
+	@grep -q '^LAYOUT DONE' $(RING)/layout.log || { tail -20 $(RING)/layout.log; rm -f $@; exit 1; }
+
+# the schematic as drawn: the netlist without its wire loads (ideal capacitors), which the extraction replaces
+$(RING)/vco_ring.spice: build/cells/vco_ring.spice
+	@mkdir -p $(RING)
+	grep -v -i '^c' $< > $@
+
+layout-drc: $(RING)/vco_ring.gds
+	cd $(RING) && $(MAGIC) $(CURDIR)/layout/drc.tcl > magic_drc.log 2>&1
+	cd $(RING) && klayout -b -r $(PDK_ROOT)/sky130A/libs.tech/klayout/drc/sky130A_mr.drc -rd input=vco_ring.gds \
+	  -rd top_cell=vco_ring -rd report=klayout_drc.lyrdb -rd thr=2 -rd feol=1 -rd beol=1 -rd offgrid=1 \
+	  > klayout_drc.log 2>&1
+	@grep -q '^release' $(RING)/klayout_drc.log || { echo "the KLayout deck stopped early"; exit 1; }
+	@grep '^MAGIC DRC' $(RING)/magic_drc.log || { echo "Magic's DRC stopped early"; exit 1; }
+	@echo "KLAYOUT DRC $$(grep -c '<item>' $(RING)/klayout_drc.lyrdb) errors"
+	@grep -q '^MAGIC DRC 0 errors' $(RING)/magic_drc.log && ! grep -q '<item>' $(RING)/klayout_drc.lyrdb
+
+layout-lvs: $(RING)/vco_ring.gds $(RING)/vco_ring.spice
+	cd $(RING) && $(MAGIC) $(CURDIR)/layout/extract.tcl > extract_lvs.log 2>&1
+	cd $(RING) && netgen -batch lvs "vco_ring_lvs.spice vco_ring_flat" "vco_ring.spice vco_ring" \
+	  $(PDK_ROOT)/sky130A/libs.tech/netgen/sky130A_setup.tcl lvs.out > netgen.log 2>&1
+	@grep 'Final result' $(RING)/lvs.out || { echo "netgen stopped early"; exit 1; }
+	@grep -q 'Final result: Circuits match uniquely' $(RING)/lvs.out && ! grep -q 'Property errors' $(RING)/lvs.out
+
+layout-pex: $(RING)/vco_ring.gds
+	cd $(RING) && PEX=1 $(MAGIC) $(CURDIR)/layout/extract.tcl > extract_pex.log 2>&1
+	@grep -q '^EXTRACT DONE' $(RING)/extract_pex.log || { tail -20 $(RING)/extract_pex.log; exit 1; }
+	python3 layout/caps.py $(RING)/vco_ring_pex.spice
+
+layout-png: $(RING)/vco_ring.gds
+	klayout -zz -r layout/png.py -rd gds=$(RING)/vco_ring.gds -rd png=doc/vco_ring_layout.png \
+	  -rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
+
+layout-signoff: layout netlist
+	signoff run signoff/vco_ring.toml
