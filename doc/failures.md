@@ -292,3 +292,19 @@ Each note gives what failed, the cause and the fix, block by block, in the order
   pump) and moved 5.13 ps across its window (limit 5; `signoff sim signoff/mapid.toml loop --corner tt` on a
   copy of commit 7bdffdf with that `cp`), so the pump's aligned-edge offset does not predict the loop's static
   phase error and the earlier pump stays. Second attempt recorded.
+
+## Drawn ring (`vco_ring` layout)
+
+- **The schematic could not be drawn.** LVS refuses ideal elements, and the ring's netlist holds its wire loads
+  as ideal capacitors (20 fF a node, 2 fF a plate, 2–5 fF on the control lines). The drawn ring is compared with
+  the netlist without them (`build/layout/vco_ring.spice`, `make layout`); the extraction replaces them.
+- **First extraction 3 % over the row at ss_hot.** 1134 MHz, 0.855 of the bare schematic: out3's return track ran
+  0.4 µm beside the out1 and out2 track, drain metal covered each stripe's height under 2 µm via bars that crossed
+  the source stripes, and top metal covered every MIM, which Magic counts as coupling to the bottom plate (to
+  vss on the fixed capacitor, about 5 fF a node). The return track runs under the stages, drain and source metal
+  cover opposite halves of the stripes under 1 µm bars, and each MIM is contacted by a 1.2 µm strip on a bus
+  between the rows: 1190 MHz, 0.897 (ring bench, extracted, `ngbehavior=hsa`).
+- **DRC while drawing.** A vss line beside the fixed plate stood within 1.34 µm of its capm (capm.11: Magic takes
+  metal3 past a plate's enclosure as unrelated), the generators' unused gate pads were under the least metal1
+  area (met1.6), and the dummy's plate, narrower than the fixed plate beside it, left notches (KLayout capm.2b).
+  The line stands 1.485 µm beyond the wider capacitor, the pads are joined or grown, and the plates are as wide.
