@@ -157,7 +157,7 @@ layout-lvs: $(RING)/vco_ring.gds $(RING)/vco_ring.spice
 	cd $(RING) && $(MAGIC) $(CURDIR)/layout/extract.tcl > extract_lvs.log 2>&1
 	cd $(RING) && netgen -batch lvs "vco_ring_lvs.spice vco_ring_flat" "vco_ring.spice vco_ring" \
 	  $(PDK_ROOT)/sky130A/libs.tech/netgen/sky130A_setup.tcl lvs.out > netgen.log 2>&1
-	@grep 'Final result' $(RING)/lvs.out || { echo "netgen stopped early"; exit 1; }
+	@grep -E 'Final result|Property errors' $(RING)/lvs.out || { echo "netgen stopped early"; exit 1; }
 	@grep -q 'Final result: Circuits match uniquely' $(RING)/lvs.out && ! grep -q 'Property errors' $(RING)/lvs.out
 
 layout-pex: $(RING)/vco_ring.gds
