@@ -13,7 +13,7 @@ NETLISTS := $(SCHEMATICS:cells/%.sch=build/cells/%.spice)
 
 .PHONY: all netlist logic lock speedup test unit behavioural bench signoff clean
 
-all: netlist logic
+all: netlist logic layout
 
 # xschem writes each leaf as a subcircuit named after its file
 netlist: $(NETLISTS)
@@ -99,7 +99,7 @@ logic-bench: logic
 	python3 benches/logic_bench.py
 
 test: all unit
-	signoff run $(CONFIG)
+	status=0; signoff run $(CONFIG) || status=$$?; signoff run signoff/vco_ring.toml || status=$$?; exit $$status
 
 clean:
 	rm -rf build
