@@ -67,6 +67,7 @@ module mapid_core_model
     bit pending_sent [0:MAX_EDGES-1];
     int pending_count;
     real edges [0:MAX_EDGES-1];
+    bit edges_sent [0:MAX_EDGES-1];
     int edge_count;
 
     // inputs sampled after the logic's edge
@@ -296,9 +297,10 @@ module mapid_core_model
         ratio_open = edge_time >= 0.5 * period;
     endfunction
 
-    function void add_edge(input real t);
+    function void add_edge(input real t, input bit sent);
         if (edge_count < MAX_EDGES) begin
             edges[edge_count] = t;
+            edges_sent[edge_count] = sent;
             edge_count++;
         end
     endfunction
@@ -353,7 +355,7 @@ module mapid_core_model
             if (pending[k] >= period) begin
                 carry[carried] = pending[k] - period;
                 carried++;
-            end else if (!pending_sent[k]) add_edge(pending[k]);
+            end else add_edge(pending[k], pending_sent[k]);
         end
         t = 0.0;
         p = phase;
@@ -369,7 +371,7 @@ module mapid_core_model
             p = 0.0;
             edge_time = t + t_div;
             reload(edge_time);
-            if (edge_time < period) add_edge(edge_time);
+            if (edge_time < period) add_edge(edge_time, 1'b0);
             else if (carried < MAX_EDGES) begin
                 carry[carried] = edge_time - period;
                 carried++;
@@ -377,9 +379,6 @@ module mapid_core_model
         end
         pending_count = 0;
         for (int k = 0; k < carried; k++) carry_edge(carry[k], 1'b0);
-        up = 1'b0;
-        dn = 1'b0;
-        reset_at = NEVER;
         comp_next = 1'b0;
     endtask
 
@@ -388,6 +387,9 @@ module mapid_core_model
         v2 = v_preset;
         v1 = v_preset + (v1 - v_preset) * $exp(-period / (r_ohm_v * c1));
         divider_run(frequency(band, v_preset));
+        up = 1'b0;
+        dn = 1'b0;
+        reset_at = NEVER;
         x_filter = 0.0;
         z_derivative = 0.0;
         x_window = 0.0;
@@ -412,7 +414,42 @@ module mapid_core_model
         v1 = v1_end;
         v2 = v2_end;
         boost_age = boost_age + period;
+        pfd_only();
     endtask
+
+    // the PFD alone over the period: with the pump off it moves nothing, but its state carries into the close
+    function void pfd_only();
+        real t;
+        bit sent;
+        int k, j;
+        for (k = 1; k < edge_count; k++) begin
+            t = edges[k];
+            sent = edges_sent[k];
+            j = k;
+            while (j > 0 && edges[j-1] > t) begin
+                edges[j] = edges[j-1];
+                edges_sent[j] = edges_sent[j-1];
+                j--;
+            end
+            edges[j] = t;
+            edges_sent[j] = sent;
+        end
+        pfd_edge(1'b1, 0.0);
+        for (k = 0; k < edge_count; k++) begin
+            if (reset_at < NEVER && reset_at < edges[k] - TINY) begin
+                up = 1'b0;
+                dn = 1'b0;
+                reset_at = NEVER;
+            end
+            pfd_edge(1'b0, edges[k]);
+        end
+        if (reset_at < NEVER && reset_at <= period - TINY) begin
+            up = 1'b0;
+            dn = 1'b0;
+            reset_at = NEVER;
+        end
+        if (reset_at < NEVER) reset_at = reset_at - period;
+    endfunction
 
     // the closed loop over one reference period
     task closed_loop();
@@ -460,7 +497,7 @@ module mapid_core_model
             end
             while (event_count > 0 && events[0] <= t + TINY) begin
                 if (events[0] < period) begin
-                    if (!events_sent[0]) add_edge(events[0]);
+                    add_edge(events[0], events_sent[0]);
                     pfd_edge(1'b0, events[0]);
                 end else carry_edge(events[0] - period, events_sent[0]);
                 for (int k = 1; k < event_count; k++) begin
@@ -554,7 +591,7 @@ module mapid_core_model
 
         for (int k = 0; k < event_count; k++) begin
             if (events[k] < period) begin
-                if (!events_sent[k]) add_edge(events[k]);
+                add_edge(events[k], events_sent[k]);
                 pfd_edge(1'b0, events[k]);
             end else carry_edge(events[k] - period, events_sent[k]);
         end
@@ -590,7 +627,7 @@ module mapid_core_model
         if (preset >= 1 && preset <= 5) open_loop(taps[preset - 1] * vdd_v);
         else if (quiet()) quiet_cycle();
         else closed_loop();
-        for (int k = 0; k < edge_count; k++) schedule_feedback(now_s + edges[k]);
+        for (int k = 0; k < edge_count; k++) if (!edges_sent[k]) schedule_feedback(now_s + edges[k]);
         low_next = v2 < taps[0] * vdd_v;
         high_next = v2 > taps[4] * vdd_v;
         vctrl = v2;
