@@ -11,7 +11,7 @@ LEAVES := pfd cp lf vco_ring vco_v2i outbuf divbuf prescaler23 pcounter bias \
 SCHEMATICS := $(wildcard $(LEAVES:%=cells/%.sch))
 NETLISTS := $(SCHEMATICS:cells/%.sch=build/cells/%.spice)
 
-.PHONY: all netlist logic lock speedup test unit behavioural bench signoff clean
+.PHONY: all netlist logic lock speedup test unit behavioural bench signoff clean kit-test kit-corners
 
 all: netlist logic
 
@@ -61,7 +61,7 @@ lock: all
 speedup: all
 	signoff sim $(CONFIG) speedup --corner tt
 
-unit: build/logic/boost_fsm_tb.vvp logic-check
+unit: build/logic/boost_fsm_tb.vvp logic-check kit-test
 	python3 -m unittest discover -s tests/unit
 	vvp -n build/logic/boost_fsm_tb.vvp
 
@@ -97,6 +97,16 @@ logic-synth:
 
 logic-bench: logic
 	python3 benches/logic_bench.py
+
+# integration kit: the packaged SystemVerilog model against the Python model at tt, from cold and through an N step
+kit-test:
+	python3 kit/make_model_pkg.py --check
+	python3 -m unittest discover -s tests/kit
+	python3 kit/check_model.py --corner tt --ndiv 22
+
+# the same at every corner (outside CI); its table goes into kit/model.md
+kit-corners:
+	python3 kit/check_model.py --corner tt,ss_hot,ff_cold,ff_hot --ndiv 22 --record
 
 test: all unit
 	signoff run $(CONFIG)
