@@ -292,3 +292,23 @@ Each note gives what failed, the cause and the fix, block by block, in the order
   pump) and moved 5.13 ps across its window (limit 5; `signoff sim signoff/mapid.toml loop --corner tt` on a
   copy of commit 7bdffdf with that `cp`), so the pump's aligned-edge offset does not predict the loop's static
   phase error and the earlier pump stays. Second attempt recorded.
+
+## Integration kit (`kit/`)
+
+- **Trim code one off at ss_hot.** The packaged model first held its oscillator still while `en` was low, as the
+  circuit's bias does, but the Python model runs from the first reference cycle. The ring's phase at the first
+  count therefore differed, a trim count moved by one, and at ss_hot N = 22 the trim chose code 11 for the
+  Python model's 12, which also moved the settling after the close by 51 %. The core's loop state now runs from
+  power-up and only its outputs wait for `en`, so the counts and codes agree cycle by cycle.
+- **Settling after the close 33 % long at ff_hot.** In the cycles with the pump off the core computed the period in
+  one step and cleared the PFD, while the Python model's PFD kept running. At ff_hot a DN edge was left set when
+  the loop closed, so the Python loop began with a DN pulse and the packaged one with an UP pulse. The PFD now
+  runs through every such period, and each FBCLK edge lies within 1 ps of the Python model's at every corner.
+- **Testbench hung on a stopped reference.** The free-running divider stepped from one output half cycle to the
+  next, and a phase a rounding error short of the half cycle gave a step of zero time, forever. Each step now
+  lands exactly on its half cycle.
+- **About 3.5 ms of CPU a reference cycle.** Each step evaluated the ring's cubic, the pump's code
+  interpolation and three filter solutions through function calls, which Icarus runs slowly, so a start-up
+  from cold took 46 s. The ring runs on the Python model's own 1024-point grid of the cubic, the pump table is
+  worked out for each code once, and a period with the pump off, the controller held and no boost is one step.
+  The same start-up takes 5 s.
