@@ -98,6 +98,14 @@ logic-synth:
 logic-bench: logic
 	python3 benches/logic_bench.py
 
+# mapid_ctrl through the stock ORFS flow on sky130hd (logic/flow/config.mk), as the flow bench prints it
+.PHONY: flow logic-sources
+flow:
+	signoff sim $(CONFIG) flow -j 2
+
+logic-sources:
+	@echo $(LOGIC_SOURCES)
+
 test: all unit
 	signoff run $(CONFIG)
 

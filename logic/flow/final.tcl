@@ -1,0 +1,14 @@
+# after the flow's final report: each corner's worst setup and hold slack (recovery and removal included) and
+# the antenna check of the final layout, for benches/flow.py
+set rpt [open $::env(REPORTS_DIR)/6_mapid.rpt w]
+foreach corner $::env(CORNERS) {
+  foreach {check delay} {setup_slack max hold_slack min} {
+    set ends [find_timing_paths -path_delay $delay -scenes $corner -sort_by_slack]
+    if { [llength $ends] == 0 } {
+      error "no $delay paths at the $corner corner"
+    }
+    puts $rpt "$check $corner [sta::format_time [[lindex $ends 0] slack] 4]"
+  }
+}
+puts $rpt "antenna_violations [check_antennas -report_file $::env(REPORTS_DIR)/6_antennas.rpt]"
+close $rpt

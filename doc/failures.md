@@ -264,6 +264,22 @@ Each note gives what failed, the cause and the fix, block by block, in the order
   trimmed code equalled the reset code 7; trim_code_loop caught it once I_0 moved. `icp_load` is now
   combinational with the state change that closes the loop.
 
+## Logic flow (`logic/flow`)
+
+- **Trim path 1.96 ns short at the slow corner.** The flow maps adders onto the kit's full and half adder cells
+  (ADDER_MAP_FILE), which made the trim's step, comparison and product arithmetic ripple chains: 22.7 ns from
+  `count_last` to `product` at ss_100C_1v60 against 20 ns, after every repair. Without that map ABC builds the
+  adders from gates: +0.52 ns.
+- **A clock buffer with 17 loads.** With ABC's area mapping the tree builder clustered the reference's 253 sinks
+  under clkbuf_16 buffers and gave one of them 17 loads, its dummy loads included, against the SDC's fanout of 16;
+  the builder does not see that limit. With clkbuf_4 and clkbuf_8 the clusters are smaller and the most loads on a
+  tree buffer is 13.
+- **Flow too long for CI.** The first run took 11.3 min of wall time and 19.6 min of processor time on two cores,
+  7 min of it in detailed routing (pin access three times, four iterations from about 1,000 violations). One core
+  each, speed mapping routed the whole flow in 12.5 min, area mapping in 9.4 and area mapping with the smaller
+  clock buffers in 7.5; 25 % and 50 % utilisation routed slower than 35 %. The flow now takes 5.7 min of wall
+  time and 9.3 min of processor time on two cores (6.2 and 10.7 with both DRC decks).
+
 ## Output buffer, corners
 
 - **Duty at 52.99 % at ff_hot, 53.56 % under mismatch there.** Each edge of the three-stage buffer passed two

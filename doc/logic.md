@@ -241,3 +241,51 @@ rounding boundary, since each count is exact only to one FBCLK cycle. The bench 
 
 The planted fault `fsm_early_release` (`faults/fsm_early_release.patch`) makes `boost_fsm` release after one
 cycle inside the window. The boost FSM testbench and the case boost_release_three fail with it.
+
+## Flow
+
+The flow bench, `python3 benches/flow.py` (bench `flow`, `make flow`), takes the files of the Makefile's
+`LOGIC_SOURCES` through the stock OpenROAD flow scripts on sky130hd (`$FLOW_HOME`, unmodified) with
+`logic/flow/config.mk`, on two cores, in the bench's own folder under `build/`. It then runs the flow's KLayout
+DRC (back end and grid) beside the kit's whole deck (`sky130A_mr.drc`, front end too) on the final GDS, and
+`logic/flow/power.tcl` on the final database. It prints, each from the final reports:
+
+| figure | from |
+|---|---|
+| `setup_slack_ns`, `hold_slack_ns` | worst of the slow and fast corners, recovery and removal included (`logic/flow/final.tcl`, after the flow's final report) |
+| `drc_violations` | markers left by the detailed router, plus those of both KLayout decks |
+| `electrical_violations` | slew, capacitance and fanout violations at either corner (`6_finish.rpt`), plus antenna violations of the final layout |
+| `power_mw` | `report_power` at tt_025C_1v80 with the extracted parasitics, both clocks at 50 MHz (in lock FBCLK runs at the reference rate) and every data input toggling once in ten reference cycles, propagated through the logic |
+
+Settings (`logic/flow/config.mk`):
+- the slang front end; no full-adder cells (their ripple chains missed the trim's product path, `doc/failures.md`)
+  and ABC's area mapping;
+- `CORNERS = slow fast`: ss_100C_1v60 and ff_n40C_1v95, sign-off's sky130hd corners, each repaired with 0.1 ns
+  of setup and hold margin; the flow extracts with its own nominal rules at both;
+- 35 % utilisation, placement density 0.55, clock buffers clkbuf_4 and clkbuf_8, `OR_SEED = 1`.
+
+The SDC (`logic/flow/mapid_ctrl.sdc`):
+- `ref_clk` 20 ns. `fbclk` 7.0 ns: the ring's bounded maximum, 1974.1 MHz at ff_cold, the highest of the four
+  corners (vco bench on the schematic, 2026-12-23: tt 1595.3, ss_hot 1268.9, ff_hot 1746.0 MHz), over N = 14 is
+  141.0 MHz (7.09 ns). The extracted ring runs slower.
+- The two clocks are asynchronous groups: every crossing goes through `sync`, and `count`'s value is taken only
+  after the FBCLK side has acknowledged the closed window through `sync`.
+- 5 % derate on every cell and net delay, early and late; clock uncertainty 0.2 ns for setup, 0.05 ns for hold.
+- Inputs arrive at most 30 % of the period (6 ns) after their edge and at the earliest right at it: the bus and
+  `vc_low`, `vc_high` (clocked comparators, decided while REF is high) after the rising edge, `comp_hi` (retimed in
+  `ctrl_wincomp`) after the falling one. Outputs leave 30 % of the period to the analog core and the bus; `p` and
+  `s` count from the falling edge, and `cp_en` and `lock`, gated by `refmon`'s flag, also against 30 % of FBCLK's
+  period. The pins lie beside the block: a buf_2 drives each input and each output carries 10 fF.
+- A fanout limit of 16 gives the fanout check a bound; Liberty sets the slew and capacitance limits.
+
+Run of 2026-12-23 (`signoff sim signoff/mapid.toml flow -j 2`): setup slack 0.523 ns (slow corner), hold slack 0.144
+ns (fast corner), no DRC, electrical or antenna violation, 1.29 mW at tt, 3065 cells from synthesis. The bench took
+6.2 min of wall time and 10.7 min of processor time on two cores, 0.6 and 1.4 of them in the two DRC decks. Of the
+power, 0.62 mW is the flip-flops' own (mostly their clock pins, 287 flip-flops at 50 MHz), 0.57 mW the clock
+tree and its nets and 0.10 mW the gates, so the logic's 0.5 mW share of the power budget would need clock gating in
+the RTL.
+
+Not covered: the flow's `make lvs`, which fails as installed (its deck can't read a resistor of the cells'
+CDL); a gate-level simulation or equivalence check of the routed netlist; minimum and maximum RC. The reset's
+release reaches the FBCLK flip-flops, and `vc_low` and `vc_high` reach the reference domain, without a
+synchroniser; the SDC times the reset against REF only, and the comparators as synchronous inputs.
