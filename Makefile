@@ -108,6 +108,14 @@ kit-test:
 kit-corners:
 	python3 kit/check_model.py --corner tt,ss_hot,ff_cold,ff_hot --ndiv 22 --record
 
+# mapid_ctrl through the stock ORFS flow on sky130hd (logic/flow/config.mk), as the flow bench prints it
+.PHONY: flow logic-sources
+flow:
+	signoff sim $(CONFIG) flow -j 2
+
+logic-sources:
+	@echo $(LOGIC_SOURCES)
+
 test: all unit
 	status=0; signoff run $(CONFIG) || status=$$?; signoff run signoff/vco_ring.toml || status=$$?; exit $$status
 
