@@ -292,3 +292,22 @@ Each note gives what failed, the cause and the fix, block by block, in the order
   pump) and moved 5.13 ps across its window (limit 5; `signoff sim signoff/mapid.toml loop --corner tt` on a
   copy of commit 7bdffdf with that `cp`), so the pump's aligned-edge offset does not predict the loop's static
   phase error and the earlier pump stays. Second attempt recorded.
+
+## Noise bench
+
+- **The ring ran at 330 MHz in a first kick deck.** A prescaler output left with only a capacitor made the operating
+  point singular; source stepping failed and the transient started from a wrong base-filter voltage, which its
+  4 µs time constant kept for the whole run. Every net of the bench's decks has a DC path, and a run whose
+  operating point no stepping reached fails the bench.
+- **A kick passed an edge.** With every kick of the same sign the edges drifted about 80 ps ahead of the plan,
+  so a kick planned just before an edge fell after it and left two periods to fit. The kicks alternate in sign.
+- **The output and divider buffers read 1.1 ps.** The current that holds an AC-coupled input at mid-swing is
+  its feedback resistor's, about 1 µA, so one over it overstated the node's sensitivity 30 to 50 times. The
+  sensitivity is one over the node's capacitance times its slope, about 36 µA there.
+- **Leaf outputs without their loads.** Each path leaf held alone lost the next leaf's gates, so the
+  prescaler's output read 1.6 fF. The leaves are connected as in the loop, with the wire loads.
+- **`res_xhigh_po` silent in `.noise`.** Its body is an expression resistor, which ngspice gives no noise;
+  the V-I's degeneration and base filter resistors were missing. Each gets a noisy twin beside a noiseless
+  negative one (`doc/noise.md`).
+- **ff_cold stopped on a NaN.** BSIM4 gives the bias ladder's switch (0.45 mV across it at −40 °C) a NaN
+  channel noise; ngspice's own total leaves it out, and so does the bench, naming it in the log.

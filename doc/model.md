@@ -16,6 +16,7 @@ codes and the boost timing that the model sees are the logic's own.
 | `model/plot_response.py` | the figure below, from the model bench's run folders |
 | `model/settling.py` | settling time and overshoot, the definition shared with the transistor loop |
 | `benches/model_bench.py` | the `model` bench |
+| `model/phase_noise.py` | phase noise by source through the closed loop and the integrated jitter (`doc/noise.md`) |
 
 ## Equations
 
