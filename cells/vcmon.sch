@@ -37,11 +37,11 @@ C {lab_pin.sym} 940 0 0 0 {name=l14 sig_type=std_logic lab=refb}
 C {lab_pin.sym} 980 30 0 0 {name=l15 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 980 0 0 0 {name=l16 sig_type=std_logic lab=vss}
 T {1/2 um: drives the nmos latch} 1000 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 1280 0 0 0 {name=R9 W=0.35 L=90 model=res_xhigh_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1280 0 0 0 {name=R9 W=0.35 L=512 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1280 -30 0 0 {name=l17 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1260 0 0 0 {name=l18 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1280 30 0 0 {name=l19 sig_type=std_logic lab=nb}
-T {510k, the loads' type: about 2 ua, so the load drop is a resistor ratio times vdd - vgs, 0.27 to 0.36 v at every corner} 1320 40 0 0 0.2 0.2 {}
+T {510k high_po (179 um2), the loads' type: about 2 ua, so the load drop is a resistor ratio times vdd - vgs, 0.27 to 0.36 v at every corner} 1320 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=M6 W=1 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 -30 0 0 {name=l21 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 1580 0 0 0 {name=l22 sig_type=std_logic lab=nb}
@@ -90,12 +90,12 @@ C {lab_pin.sym} -20 400 0 0 {name=l50 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 430 0 0 {name=l51 sig_type=std_logic lab=hcb}
 C {lab_pin.sym} 20 400 0 0 {name=l52 sig_type=std_logic lab=vss}
 T {matches the other cascode} 40 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 320 400 0 0 {name=R1 W=0.35 L=54 model=res_xhigh_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 320 400 0 0 {name=R1 W=0.35 L=307 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 320 370 0 0 {name=l53 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 320 430 0 0 {name=l54 sig_type=std_logic lab=ha}
 C {lab_pin.sym} 300 400 0 0 {name=l55 sig_type=std_logic lab=vss}
-T {300k: gain 5 to 9, output 0.3 v below vdd; nearer the rail the latch pair sits in triode and decides against its input} 360 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 640 400 0 0 {name=R2 W=0.35 L=54 model=res_xhigh_po spiceprefix=X mult=1}
+T {306k high_po (107 um2), 0.6 of r9: gain 5 to 9, output 0.3 v below vdd; nearer the rail the latch pair sits in triode and decides against its input} 360 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 640 400 0 0 {name=R2 W=0.35 L=307 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 640 370 0 0 {name=l56 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 640 430 0 0 {name=l57 sig_type=std_logic lab=hb}
 C {lab_pin.sym} 620 400 0 0 {name=l58 sig_type=std_logic lab=vss}
@@ -280,12 +280,12 @@ C {lab_pin.sym} 620 1400 0 0 {name=l176 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 660 1430 0 0 {name=l177 sig_type=std_logic lab=lb}
 C {lab_pin.sym} 660 1400 0 0 {name=l178 sig_type=std_logic lab=vdd}
 T {matches the other cascode} 680 1440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 960 1400 0 0 {name=R3 W=0.35 L=54 model=res_xhigh_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 960 1400 0 0 {name=R3 W=0.35 L=307 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 960 1370 0 0 {name=l179 sig_type=std_logic lab=la}
 C {lab_pin.sym} 960 1430 0 0 {name=l180 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 940 1400 0 0 {name=l181 sig_type=std_logic lab=vss}
 T {matches r1: output 0.3 v above vss} 1000 1440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 1280 1400 0 0 {name=R4 W=0.35 L=54 model=res_xhigh_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1280 1400 0 0 {name=R4 W=0.35 L=307 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1280 1370 0 0 {name=l182 sig_type=std_logic lab=lb}
 C {lab_pin.sym} 1280 1430 0 0 {name=l183 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1260 1400 0 0 {name=l184 sig_type=std_logic lab=vss}
@@ -566,26 +566,26 @@ C {lab_pin.sym} 1280 3630 0 0 {name=l366 sig_type=std_logic lab=vss}
 C {capa.sym} 1600 3600 0 0 {name=Cw42 value=2f m=1}
 C {lab_pin.sym} 1600 3570 0 0 {name=l367 sig_type=std_logic lab=vctrl}
 C {lab_pin.sym} 1600 3630 0 0 {name=l368 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po.sym} 0 3800 0 0 {name=R5 W=0.35 L=20 model=res_xhigh_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 3800 0 0 {name=R5 W=0.35 L=73 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 3770 0 0 {name=l369 sig_type=std_logic lab=thi}
 C {lab_pin.sym} 0 3830 0 0 {name=l370 sig_type=std_logic lab=vc_hi}
 C {lab_pin.sym} -20 3800 0 0 {name=l371 sig_type=std_logic lab=vss}
-T {1/16 of vdd - vc_hi: threshold 0.017 vdd above vc_hi, beyond the pair's offset} 40 3840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 320 3800 0 0 {name=R6 W=0.35 L=300 model=res_xhigh_po spiceprefix=X mult=1}
+T {74k high_po: 1/16 of vdd - vc_hi, threshold 0.017 vdd above vc_hi, beyond the pair's offset} 40 3840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 320 3800 0 0 {name=R6 W=0.35 L=1111 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 320 3770 0 0 {name=l372 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 320 3830 0 0 {name=l373 sig_type=std_logic lab=thi}
 C {lab_pin.sym} 300 3800 0 0 {name=l374 sig_type=std_logic lab=vss}
-T {15 x r5: 0.3 ua, 1 mv on the tap} 360 3840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 640 3800 0 0 {name=R7 W=0.35 L=20 model=res_xhigh_po spiceprefix=X mult=1}
+T {15 x r5 (1.1 M, 389 um2): 0.42 ua, 1.6 mv on the tap} 360 3840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 640 3800 0 0 {name=R7 W=0.35 L=73 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 640 3770 0 0 {name=l375 sig_type=std_logic lab=vc_lo}
 C {lab_pin.sym} 640 3830 0 0 {name=l376 sig_type=std_logic lab=tlo}
 C {lab_pin.sym} 620 3800 0 0 {name=l377 sig_type=std_logic lab=vss}
-T {1/13 of vc_lo: threshold 0.017 vdd below vc_lo} 680 3840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 960 3800 0 0 {name=R8 W=0.35 L=240 model=res_xhigh_po spiceprefix=X mult=1}
+T {74k high_po: 1/13 of vc_lo, threshold 0.017 vdd below vc_lo} 680 3840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 960 3800 0 0 {name=R8 W=0.35 L=888 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 960 3770 0 0 {name=l378 sig_type=std_logic lab=tlo}
 C {lab_pin.sym} 960 3830 0 0 {name=l379 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 940 3800 0 0 {name=l380 sig_type=std_logic lab=vss}
-T {12 x r7} 1000 3840 0 0 0.2 0.2 {}
+T {12 x r7 (884k, 311 um2)} 1000 3840 0 0 0.2 0.2 {}
 C {capa.sym} 1280 3800 0 0 {name=Cw43 value=2f m=1}
 C {lab_pin.sym} 1280 3770 0 0 {name=l381 sig_type=std_logic lab=thi}
 C {lab_pin.sym} 1280 3830 0 0 {name=l382 sig_type=std_logic lab=vss}
