@@ -570,11 +570,11 @@ C {lab_pin.sym} 0 4230 0 0 {name=l351 sig_type=std_logic lab=vss}
 C {capa.sym} 320 4200 0 0 {name=Cw55 value=2f m=1}
 C {lab_pin.sym} 320 4170 0 0 {name=l352 sig_type=std_logic lab=y1}
 C {lab_pin.sym} 320 4230 0 0 {name=l353 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po.sym} 640 4400 0 0 {name=R42 W=0.35 L=200 model=res_xhigh_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 640 4400 0 0 {name=R42 W=0.35 L=1481 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 640 4370 0 0 {name=l354 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 640 4430 0 0 {name=l355 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 4400 0 0 {name=l356 sig_type=std_logic lab=vss}
-T {1.5 M static start-up: 0.4 uA through the vbp diode leaves no zero-current dc solution, so every operating point starts on} 680 4440 0 0 0.2 0.2 {}
+T {1.5 M high_po (518 um2) static start-up: 0.4 uA through the vbp diode leaves no zero-current dc solution, so every operating point starts on} 680 4440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 960 4400 0 0 {name=R43 W=1.41 L=42.3 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 960 4370 0 0 {name=l357 sig_type=std_logic lab=ri4}
 C {lab_pin.sym} 960 4430 0 0 {name=l358 sig_type=std_logic lab=ri5}
