@@ -5,10 +5,10 @@ V {}
 S {}
 E {}
 T {divbuf: ring node out2 to a full-swing clock for prescaler23} -200 -580 0 0 0.5 0.5 {}
-T {in: ring node (out2), any level from 0 to its supply node; it sees 3.5 fF (charge over a 0-1.3 V edge, bench divider, tt):} -200 -520 0 0 0.3 0.3 {}
-T {C1 in series with node g (MN1/MP1 gates with their Miller share, R1 end, 2 fF wire). out: full swing, rises 212 ps after in falls} -200 -480 0 0 0.3 0.3 {}
-T {through mid-swing (tt, 1.1 GHz), about 50 % duty; drives prescaler23 in. 0.13 mW at 1.1 GHz. Counted right from 0.5 GHz} -200 -440 0 0 0.3 0.3 {}
-T {(1.0 V swing, 200 ps edges) to 2.5 GHz (1.3 V, 90 ps) in bench divider at tt.} -200 -400 0 0 0.3 0.3 {}
+T {in: ring node (out2), any level from 0 to its supply node; it sees 4.1 fF (charge over a 0-1.3 V edge, bench divider, tt):} -200 -520 0 0 0.3 0.3 {}
+T {C1 in series with node g (MN1/MP1 gates with their Miller share, R1 end, 2 fF wire). out: full swing, rises 227 ps after in falls} -200 -480 0 0 0.3 0.3 {}
+T {through mid-swing (tt, 1.1 GHz), about 50 % duty; drives prescaler23 in. 0.14 mW at 1.1 GHz. Counted right from 0.43 GHz} -200 -440 0 0 0.3 0.3 {}
+T {(1.0 V swing, 200 ps edges, also at ss_hot) to 2.5 GHz (1.3 V, 90 ps) in bench divider at tt.} -200 -400 0 0 0.3 0.3 {}
 C {ipin.sym} -600 0 0 0 {name=p1 lab=in}
 C {opin.sym} -600 60 0 0 {name=p2 lab=out}
 C {iopin.sym} -600 120 0 0 {name=p3 lab=vdd}
@@ -28,11 +28,11 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=C1 model=cap_mim_m3_1 W=2.0 L=2.
 C {lab_pin.sym} 0 -30 0 1 {name=l2 lab=in}
 C {lab_pin.sym} 0 30 0 1 {name=l3 lab=g}
 T {2x2 um (8 fF): 0.67 of the ring swing reaches g; in series with g (~8 fF) the ring sees about 4 fF} -40 50 0 0 0.18 0.18 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 800 0 0 0 {name=R1 W=0.35 L=60 model=res_xhigh_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 800 0 0 0 {name=R1 W=0.35 L=150 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 800 -30 0 1 {name=l6 lab=g}
 C {lab_pin.sym} 800 30 0 1 {name=l7 lab=o1}
 C {lab_pin.sym} 780 0 0 0 {name=l8 lab=vss}
-T {0.35x60 um xhigh_po (440 kohm): g settles in ~5 ns; droop < 0.2 V over a half period at 0.5 GHz} 760 50 0 0 0.18 0.18 {}
+T {0.35x150 um high_po (150 kohm, 53 um2): longer adds poly cap at g (442k: 5.1 fF on the ring at tt); shorter droops at 0.43 GHz} 760 50 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=MN1 W=0.64 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1580 0 0 0 {name=l11 lab=g}
 C {lab_pin.sym} 1620 -30 0 1 {name=l12 lab=o1}
