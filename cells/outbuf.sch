@@ -10,7 +10,7 @@ C {iopin.sym} -600 -220 0 0 {name=p3 lab=vdd}
 C {iopin.sym} -600 -180 0 0 {name=p4 lab=vss}
 T {outbuf: ring node out1 to clkout (100 fF). in is ac-coupled by c1 into m1, an inverter held at its own trip point by r1:} -600 -485 0 0 0.2 0.2 {}
 T {the ring's level does not matter, m1's own offset is largely fed back out, and m2, m3 and m4 taper} -600 -460 0 0 0.2 0.2 {}
-T {to the load. input load 4.2-4.7 fF (charge over the 10-90 % edges of the ring): c1 in series with node a.} -600 -435 0 0 0.2 0.2 {}
+T {to the load. input load 3.8-4.5 fF, 5.1 fF at ss_hot (charge over the 10-90 % edges of the ring): c1 in series with node a.} -600 -435 0 0 0.2 0.2 {}
 T {four stages, so each clkout edge passes two nfet and two pfet edges and the chain's skew does not move with temperature.} -600 -410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -400 0 0 0 {name=C1 model=cap_mim_m3_1 W=1.75 L=1.75 MF=1 spiceprefix=X}
 C {lab_pin.sym} -400 -30 0 0 {name=l1 sig_type=std_logic lab=in}
@@ -21,8 +21,8 @@ C {sky130_fd_pr/res_xhigh_po_0p35.sym} -150 0 0 0 {name=R1 L=17.5 model=res_xhig
 C {lab_pin.sym} -150 -30 0 0 {name=l3 sig_type=std_logic lab=m}
 C {lab_pin.sym} -150 30 0 0 {name=l4 sig_type=std_logic lab=a}
 C {lab_pin.sym} -170 0 0 0 {name=l5 sig_type=std_logic lab=vss}
-T {17.5 um (129 kohm), half of the feedback: settles in < 15 cycles;} -110 40 0 0 0.2 0.2 {}
-T {droop at a < 0.1 V at 630 MHz; longer adds poly cap at a} -110 60 0 0 0.2 0.2 {}
+T {17.5 um (129 kohm), half of the feedback: settles in < 15 cycles; xhigh_po:} -110 40 0 0 0.2 0.2 {}
+T {droop at a < 0.1 V at 630 MHz; longer adds poly cap at a; as high_po the duty sigma under mismatch rose from 0.28 to 0.38-0.40 % (100 seeds, tt)} -110 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -100 0 0 {name=M1P W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 -130 0 0 {name=l6 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 180 -100 0 0 {name=l7 sig_type=std_logic lab=a}
@@ -82,20 +82,20 @@ C {lab_pin.sym} 2020 100 0 0 {name=l47 sig_type=std_logic lab=vss}
 C {capa.sym} 600 250 0 0 {name=Cw4 m=1 value=2f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 600 220 0 0 {name=l48 sig_type=std_logic lab=x3}
 C {lab_pin.sym} 600 280 0 0 {name=l49 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} -150 -300 0 0 {name=R3 L=17.5 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} -150 -300 0 0 {name=R3 L=59 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} -150 -330 0 0 {name=l53 sig_type=std_logic lab=x1}
 C {lab_pin.sym} -150 -270 0 0 {name=l54 sig_type=std_logic lab=m}
 C {lab_pin.sym} -170 -300 0 0 {name=l55 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} -150 300 0 0 {name=R2 L=285 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} -150 300 0 0 {name=R2 L=1055 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} -150 270 0 0 {name=l50 sig_type=std_logic lab=m}
 C {lab_pin.sym} -150 330 0 0 {name=l51 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -170 300 0 0 {name=l52 sig_type=std_logic lab=vss}
 C {capa.sym} 900 250 0 0 {name=Cw5 m=1 value=2f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 900 220 0 0 {name=l56 sig_type=std_logic lab=m}
 C {lab_pin.sym} 900 280 0 0 {name=l57 sig_type=std_logic lab=vss}
-T {duty 49.2-50.5 % over bands 0/4/7 at ss_hot, ff_cold and ff_hot; mismatch (m1n) is what sizes m1 against the input load.} -600 -385 0 0 0.2 0.2 {}
-T {the other half of the feedback: m sits at the far end from a, so r2's poly cap does not load a} -110 -240 0 0 0.2 0.2 {}
-T {2.1 M from the feedback's midpoint pulls a some tens of mV below m1's trip, which moves the crossing by the} -110 360 0 0 0.2 0.2 {}
+T {duty 49.3-50.5 % over bands 0/4/7 at the four corners; mismatch (m1n) is what sizes m1 against the input load.} -600 -385 0 0 0.2 0.2 {}
+T {r3, high_po 59 um (60 kohm, 21 um2), the other part of the feedback: m sits at the far end from a, so r2's poly cap does not load a} -110 -240 0 0 0.2 0.2 {}
+T {r2, high_po 1055 um (1.05 M, 369 um2; r3/r2 set by the duty at four corners), from the feedback's midpoint pulls a some tens of mV below m1's trip, which moves the crossing by the} -110 360 0 0 0.2 0.2 {}
 T {2 % that the ring's own waveform (slow rise, fast fall) puts above its mean; the shift scales with the waveform, so it holds from 480 to 1480 MHz} -110 380 0 0 0.2 0.2 {}
 T {24 um (6 fingers): 3x m4n, rise = fall at clkout} 2060 -110 0 0 0.2 0.2 {}
 T {8 um (2 fingers): fanout ~4 into 100 fF + own drain} 2060 90 0 0 0.2 0.2 {}
