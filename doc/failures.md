@@ -280,3 +280,16 @@ Each note gives what failed, the cause and the fix, block by block, in the order
   pump) and moved 5.13 ps across its window (limit 5; `signoff sim signoff/mapid.toml loop --corner tt` on a
   copy of commit 7bdffdf with that `cp`), so the pump's aligned-edge offset does not predict the loop's static
   phase error and the earlier pump stays. Second attempt recorded.
+
+## Resistor types (`divbuf`, `outbuf`)
+
+- **divbuf's feedback resistor as res_high_po of the same value loaded the ring with 5.1 fF.** 442 kΩ of
+  res_high_po is 443 µm long, and half of its 15 fF of poly capacitance sits on `g`: the ring node's load rose
+  from 3.5 to 5.1 fF at tt, above the 5 fF that the vco bench puts in its place. R1 is 150 kΩ (0.35 × 150 µm):
+  3.5–4.8 fF on the ring at the four corners, counts from 0.43 GHz (1.0 V, 200 ps edges, tt and ss_hot) to
+  2.5 GHz (tt), and the divider bench's rows hold at every corner.
+- **outbuf's R1 as res_high_po widened the duty under mismatch.** With the 129 kΩ feedback half at node `a` as
+  res_high_po, the duty's sigma under mismatch at tt rose from 0.28 to 0.38–0.40 % (100 seeds); the same poly
+  capacitance added at `a` and `m` to the res_xhigh_po version gave 0.30 %, so it is not the capacitance, and the
+  cause was not found. R1 stays res_xhigh_po; R2 and R3 are res_high_po (1.05 MΩ and 60 kΩ, their ratio set by
+  the duty at the four corners): sigma 0.28 %, 49.57–51.17 % over the same 100 seeds (49.60–51.17 % before).
