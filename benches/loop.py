@@ -76,6 +76,8 @@ REF_DELAY = 1e-9
 EDGE = 100e-12
 # a long run halts this often to print its progress
 PROGRESS_CYCLES = 10
+# the vectors that the measures read; ngspice would otherwise keep every node
+SAVED = "v(ref) v(fbclk) v(clkout) v(vctrl) v(boost_en) v(comp_hi) i(vcore)"
 
 
 # as signoff runs its own decks: the kit symbols' junction expressions need ngbehavior=hsa
@@ -387,7 +389,8 @@ class Simulation:
         lines = ["delete all"]
         if until < self.length:
             lines.append(f"stop when time > {until:.12g}")
-        lines += ["resume" if self.running else self.tran, "write run.raw"]
+        lines += ["resume"] if self.running else ["set filetype=binary", f"save {SAVED}", self.tran]
+        lines.append("write run.raw")
         self.running = True
         self.command(*lines)
         raw = measure.read_raw(self.folder / "run.raw")

@@ -67,10 +67,6 @@ rboost boostsrc boost_en 1k
 * klu: the same time points as the sparse solver, edges within 0.03 ps, 13 % less time
 .option xtrtol=7 klu
 
-* the bench drives the transient through ngspice's pipe: tran, its halts, write and wrnodev
-.control
-set num_threads=1
-set filetype=binary
-save v(ref) v(fbclk) v(clkout) v(vctrl) v(boost_en) v(comp_hi) i(vcore)
-.endc
+* the bench drives the transient through ngspice's pipe (save, tran, its halts, write and wrnodev): a .control
+* section would not run before the first command there
 .end
