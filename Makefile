@@ -116,6 +116,14 @@ flow:
 logic-sources:
 	@echo $(LOGIC_SOURCES)
 
+# the datasheet and its figures from a sign-off run (a run folder, or build/signoff with one for each
+# configuration); make datasheet OUT="/tmp/a/out /tmp/b/out" RUN="CI run of commit abc1234"
+OUT ?= build/signoff
+RUN ?=
+.PHONY: datasheet
+datasheet:
+	python3 doc/make_datasheet.py $(if $(RUN),--run "$(RUN)") $(OUT)
+
 test: all unit
 	status=0; signoff run $(CONFIG) || status=$$?; signoff run signoff/vco_ring.toml || status=$$?; exit $$status
 
