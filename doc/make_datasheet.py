@@ -683,6 +683,8 @@ def render(configs, runs, results, goals, figures, run_label, output):
         "lies outside the window (WIN). The boost FSM turns boost on at each acquisition event and when comp_hi "
         f"rises, and off only after {constants.BOOST_RELEASE_CYCLES} consecutive reference cycles inside the window.")
     say("")
+    say("CTRL chooses one of three modes when the sequencer is enabled (`kit/modes.md`):")
+    say("")
     say(first_table(ROOT / "doc/logic.md", "Boost"))
     say("")
     say("## Ports")
@@ -780,12 +782,9 @@ def render(configs, runs, results, goals, figures, run_label, output):
         for name, corner, sample, *_ in run.values:
             bench = next(row.bench for config in configs.values() for row in config.rows if row.name == name)
             benches.setdefault(bench, set()).add(corner)
-        held = "; ".join(f"{bench} {', '.join(sorted(corners))}" for bench, corners in sorted(benches.items()))
+        held = "; ".join(f"{bench} {', '.join(corner for corner in corners if corner in found)}"
+                         for bench, found in sorted(benches.items()))
         say(f"| {run.id} | `{run.label}` | {run.written:%Y-%m-%d %H:%M} UTC | {made} | {held or 'no figure'} |")
-    missing = sorted({result.row.bench for result in results if not result.worst})
-    if missing:
-        say("")
-        say("No run above holds a figure of the benches " + ", ".join(f"`{bench}`" for bench in missing) + ".")
     say("")
     return "\n".join(out)
 
