@@ -38,7 +38,7 @@ NETLISTS = {"schematic": "schematic", "layout": "extracted layout", "configured"
 # benches whose figures are not a transistor simulation of the netlist that signoff names
 BENCH_SOURCES = {
     "model": "model",
-    "noise": "estimate from .noise and simulated sensitivities, the model's loop",
+    "noise": "{netlist}, estimate from .noise and simulated sensitivities through the model's loop",
     "logic": "RTL",
     "flow": "routed logic (OpenROAD, sky130hd)",
 }
@@ -309,7 +309,7 @@ def source_of(row, entry):
     word = BENCH_SOURCES.get(row.bench)
     if word == "model":
         return "model (blocks on the schematic" + "".join(f", {cell} extracted" for cell in cells) + ")"
-    word = word or NETLISTS[entry.netlist]
+    word = (word or "{netlist}").format(netlist=NETLISTS[entry.netlist])
     if cells and entry.netlist != "layout":
         word += f", {', '.join(cells)} extracted"
     return word
