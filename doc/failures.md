@@ -324,6 +324,11 @@ Each note gives what failed, the cause and the fix, block by block, in the order
   metal3 past a plate's enclosure as unrelated), the generators' unused gate pads were under the least metal1
   area (met1.6), and the dummy's plate, narrower than the fixed plate beside it, left notches (KLayout capm.2b).
   The line stands 1.485 µm beyond the wider capacitor, the pads are joined or grown, and the plates are as wide.
+- **The 4C-made-6C fault did not fit as grown units.** The four 4C units drawn 6.55 µm a side (1.5 times the
+  area) came within 1.34 µm of the enable tracks below the bank and of the previous column's vss line (capm.11),
+  within 0.1 µm of the 4C strap's via2 (capm.8), and their contact strips within 0.3 µm of the bus (met4.2):
+  110 errors in Magic, 18 in KLayout. The fault adds two unit capacitors to the 4C plate in a third row over
+  its slots instead, as the schematic's MF=6 did; that layout is clean in both.
 
 ## Integration kit (`kit/`)
 
