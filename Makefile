@@ -122,7 +122,7 @@ OUT ?= build/signoff
 RUN ?=
 .PHONY: datasheet
 datasheet:
-	python3 doc/make_datasheet.py $(if $(RUN),--run "$(RUN)") $(OUT)
+	python3 doc/make_datasheet.py --readme README.md $(if $(RUN),--run "$(RUN)") $(OUT)
 
 test: all unit
 	status=0; signoff run $(CONFIG) || status=$$?; signoff run signoff/vco_ring.toml || status=$$?; exit $$status

@@ -607,6 +607,33 @@ def results_table(results, order):
     return "\n".join(lines)
 
 
+README_BEGIN = "<!-- results: written by doc/make_datasheet.py from the run named below; do not edit -->"
+README_END = "<!-- end of results -->"
+
+
+def summary_table(results, run_label):
+    """The README's table: each row's worst figure, limit, source and status, from the same run."""
+    lines = [f"From the {run_label or 'run folders given'}; every corner's figure is in `doc/datasheet.md`.", "",
+             "| row | worst figure | limit | source | status |", "|---|---|---|---|---|"]
+    for result in results:
+        row = result.row
+        status = f"**{result.status}**" if result.met is False else result.status
+        lines.append(f"| `{row.name}` | {worst_text(result)} | {limit_text(row)} | {'; '.join(result.sources)} | "
+                     f"{status} |")
+    return "\n".join(lines)
+
+
+def write_readme(path, results, run_label):
+    """Replaces the README's results between its two markers; a README without both fails."""
+    path = Path(path)
+    text = path.read_text()
+    begin, end = text.find(README_BEGIN), text.find(README_END)
+    if begin < 0 or end < begin:
+        raise DatasheetError(f"{path}: no results markers")
+    body = summary_table(results, run_label)
+    path.write_text(text[:begin + len(README_BEGIN)] + "\n" + body + "\n" + text[end:])
+
+
 def render(configs, runs, results, goals, figures, run_label, output):
     mapid = configs["mapid"]
     temps = [corner["temp"] for corner in mapid.corners.values()]
@@ -870,9 +897,12 @@ def main(argv=None):
     parser.add_argument("folders", nargs="+", metavar="RUN_FOLDER")
     parser.add_argument("--output", default=str(ROOT / "doc" / "datasheet.md"))
     parser.add_argument("--run", default="", help="what the run was, for instance 'CI run of commit abc1234'")
+    parser.add_argument("--readme", help="also write the summary table into this README between its markers")
     args = parser.parse_args(argv)
     try:
         results = generate(args.folders, args.output, args.run)
+        if args.readme:
+            write_readme(args.readme, results, args.run)
     except (DatasheetError, plot_tuning.TuningError) as error:
         print(f"make_datasheet: {error}", file=sys.stderr)
         return 1

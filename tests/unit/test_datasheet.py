@@ -216,5 +216,28 @@ class Document(unittest.TestCase):
         self.assertIn(f"R1 `{folder}`", text)
 
 
+class Readme(unittest.TestCase):
+    def test_results_between_markers(self):
+        with tempfile.TemporaryDirectory() as root, tempfile.TemporaryDirectory() as out:
+            folder = run_folder(Path(root) / "run")
+            results = datasheet.generate([str(folder)], Path(out) / "datasheet.md", "test run", pending={})
+            readme = Path(out) / "README.md"
+            readme.write_text(f"# top\n{datasheet.README_BEGIN}\nold\n{datasheet.README_END}\ntail\n")
+            datasheet.write_readme(readme, results, "test run")
+            text = readme.read_text()
+        self.assertNotIn("\nold\n", text)
+        self.assertTrue(text.endswith(f"{datasheet.README_END}\ntail\n"))
+        line = next(line for line in text.splitlines() if line.startswith("| `range_low` |"))
+        self.assertIn("671.5", line)
+        self.assertIn("From the test run", text)
+
+    def test_readme_without_markers_fails(self):
+        with tempfile.TemporaryDirectory() as out:
+            readme = Path(out) / "README.md"
+            readme.write_text(f"# top\n{datasheet.README_END}\n{datasheet.README_BEGIN}\n")
+            with self.assertRaises(datasheet.DatasheetError):
+                datasheet.write_readme(readme, [], "run")
+
+
 if __name__ == "__main__":
     unittest.main()

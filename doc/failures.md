@@ -381,3 +381,26 @@ Each note gives what failed, the cause and the fix, block by block, in the order
   capacitance added at `a` and `m` to the res_xhigh_po version gave 0.30 %, so it is not the capacitance, and the
   cause was not found. R1 stays res_xhigh_po; R2 and R3 are res_high_po (1.05 MΩ and 60 kΩ, their ratio set by
   the duty at the four corners): sigma 0.28 %, 49.57–51.17 % over the same 100 seeds (49.60–51.17 % before).
+
+## CI time (`loop` bench)
+
+- **The loop bench passed its 90 minutes on a slower machine.** Its runs were fixed lengths: the lock from presets
+  ran 100 cycles after the close however early it locked, each step lasted the model's settling and 20 cycles,
+  and the N step waited for the whole started-in-lock run. The runs now go through ngspice's pipe and halt every
+  10 cycles: the lock run ends once the lock holds (`measure.lock_held`), the phase step continues the
+  started-in-lock run after its window, the N step continues its state from the start of the window in a run of
+  its own, and each step lasts the model's settling over 0.8 and two cycles. At tt the bench went from 306 to
+  about 212 transistor cycles and from 82.5 to 55.6 CPU-minutes (`signoff sim signoff/mapid.toml loop --corner
+  tt`, commit 8d20ba8 against 298c074, both on a shared machine).
+- **The first pipe-driven runs kept every node.** A deck's `.control` section does not run before the first
+  command through the pipe, so its `save` line was lost: 2957 vectors, raw files of 1.7 to 2.9 GB rewritten at
+  every halt and 10 to 12 GB of memory in the bench, which the kernel killed at ff_hot. The bench now sends
+  `save` itself before the transient.
+- **Cost of a cycle.** The 37 res_xhigh_po of the loop each evaluate the kit's behavioural body expression.
+  32 of them are res_high_po now where the blocks allowed it (controller, filter switch, vcmon, bias bleed,
+  divbuf, outbuf; the V-I's three, ctrl_vi's RG and outbuf's R1 stay, each for a reason in its cell). Timed on
+  the same deck (the loop bench's lock deck, early close), processor time on the shared machine varied by 25 %
+  from run to run, so the count of instructions (`valgrind --tool=callgrind`, 5 ns of transient: a run of 8 ns
+  less a run of 3 ns) is the figure: 13.61·10⁹ before, 11.52·10⁹ with the resistors changed (−15 %), and
+  12.23·10⁹ with the drawn ring's extraction as well (−10 %), which brings 93 transistor fingers and 125
+  capacitors in place of 30 transistors.
