@@ -125,12 +125,13 @@ def lock_parameters(folder, header, netlist, vdd, corner, extra):
     logs = run([vco, pump, load] + list(extra))
     vco_log, pump_log, load_log = logs[:3]
     taps, band_vctrl, band_f = blocks.parse_vco(vco_log, vdd)
-    pumped = blocks.parse_pump(pump_log)
+    # the pump's tables from its deck, lf's figures from the load deck
+    pumped = blocks.parse_pump(pump_log + load_log)
     c_vctrl = pumped["c2"] + pumped["c_pump"] + blocks.parse_load(load_log)
     controller = {name: DESIGN[name] for name in ("kp", "kd", "tau_ota_s", "tau_d_s", "window_hi_s", "window_lo_s",
                                                   "tau_window_s", "t_strobe_s", "tau_steer_s", "steer_delay_s",
                                                   "steer_on_delay_s")}
-    sources = {"band_f": "model_blocks/vco", "icp_up": "model_blocks/pump", "r_ohm": "model_blocks/pump",
+    sources = {"band_f": "model_blocks/vco", "icp_up": "model_blocks/pump", "r_ohm": "model_blocks/load",
                "c2_f": "model_blocks/pump and load", "controller": "design values: boost is off in lock"}
     params = Parameters(corner=corner, vdd=vdd, f_ref=float(F_REF), taps=taps, band_vctrl=band_vctrl, band_f=band_f,
                         icp_codes=list(blocks.PUMP_CODES),
