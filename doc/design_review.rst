@@ -1,10 +1,11 @@
 MAPID design review
 ===================
 
-The plan was reviewed three times before the work it governs, by reading and hand computation; nothing was
-simulated in any round. Each finding below has a failing case, a fix in the plan or the design, and the test or
-run that covers it with its state. *Built* names the command that runs the test; *planned* names the part that
-it waits for. What is not met or not built stands in ``signoff/pending``. ``signoff sim signoff/mapid.toml
+The plan was reviewed three times before the work it governs (first round, second round, revised plan), by reading
+and hand computation, with nothing simulated; the third round reviewed the runs of the built loop (the benches and
+CI runs that each finding names). Each finding below has a failing case, a fix in the plan or the design, and the
+test or run that covers it with its state. *Built* names the command that runs the test; *planned* names the part
+that it waits for. What is not met or not built stands in ``signoff/pending``. ``signoff sim signoff/mapid.toml
 BENCH --corner C`` runs one bench at one corner; ``signoff run signoff/mapid.toml`` runs every bench at the four
 corners.
 
@@ -105,15 +106,12 @@ First round
      - The transistor loop bench exceeds the CI budget.
      - medium
      - One-thread runs side by side, lengths by cycle counts, faults aimed at short benches.
-     - Built: ``.ci/run`` prints its wall time; the README gives the measured time.
-   * - DR-15
-     - The ring's jitter was budgeted at the nominal loop, not the worst.
-     - medium
-     - Ring budgeted at the worst loop corner, flicker corner at most 3 MHz, filtered base mirror.
-     - Planned: the noise bench (row jitter).
+     - Built: ``.ci/run`` prints its wall time and core-minutes; the README gives them; the started-in-lock
+       run is simulated once and the N step continues its state (``wrnodev``). Missed at first: 85 minutes on 8
+       cores in the CI run of commit c5525cd, over the 75-minute budget; met after R3-4.
 
-Second round
-------------
+Third round
+-----------
 
 .. list-table::
    :header-rows: 1
@@ -124,90 +122,33 @@ Second round
      - severity
      - fix
      - test or run, state
-   * - R2-1
-     - Two middle bands of 808 and 1002 MHz at VC_MID, the lower ending at 891 MHz: for 900 MHz the search picks
-       the lower band by distance at VC_MID, the loop pins vctrl above VC_HI, and the search repeats forever.
+   * - R3-1
+     - Boost runs in lock on most parts: about 23 mV rms of offset at ``vpd`` against a 17 mV window puts comp_hi
+       high at ±120 ps in 9 of 10 seeds, and ``boost_fsm`` turns boost on at every rise of comp_hi.
      - high
-     - Every chosen band is counted again at the preset on the target's side, and the neighbour is taken when
-       the target lies beyond it.
-     - Built: bench ``logic``, case reach_neighbour.
-   * - R2-2
-     - At the slow corner the lock point sits 28 mV below VC_HI; a normal 13 % overshoot holds vctrl above VC_HI
-       for about ten cycles, restarts the search, and lock is never asserted.
+     - Cancel the window path's offset (auto-zero while the OTA filter is held at vcm, or a window-offset code
+       found by the logic) instead of sizing it.
+     - Planned: the controller issue; row controller_lock_mismatch stays in ``signoff/pending``.
+   * - R3-2
+     - Boost slows an N step: the V/I's idle current follows vctrl (+0.09 to −0.08 I_CP over the window), so
+       lock_speedup reads 0.84 (tt) to 1.16; a flat idle current gives 1.57 to 1.63 at tt in the model.
      - high
-     - Restart only after vc_low or vc_high has persisted 128 cycles; vcmon thresholds outside the search
-       presets by more than the comparator offset.
-     - Built: bench ``logic``, cases overshoot_scripted and overshoot_closed_loop; bench ``bias``, row on the
-       vcmon thresholds' distance outside the taps.
-   * - R2-3
-     - The window was fixed at 0.40 to 1.30 V for the benches while the ladder scales with VDD: at 1.71 V the
-       real VC_HI is 1.235 V, 24 MHz lower on the top band, so N = 22 finds no band.
-     - high
-     - The window is the ladder's simulated taps at each corner's supply, in every bench and the model.
-     - Built: benches ``vco``, ``model`` and ``loop`` take the ladder's simulated taps; the loop forces its
-       presets through the transistor ladder and ``vcforce``.
-   * - R2-4
-     - Locked at N = 14, a write of N = 15 leaves lock asserted through the transient, since no loss condition
-       occurs.
+     - Null the V/I's net current at zero input over the window (a replica held at vctrl, as in the pump).
+     - Planned: the controller issue; new row vi_idle_max_pct, row lock_speedup stays pending.
+   * - R3-3
+     - Window and boost gain fall at ff_hot: ctrl_pd's gain is 32 % low there (window 1.47 and 1.50 ns); a
+       tracking ctrl_pd limit-cycled the boosted loop through its larger clipping current.
      - medium
-     - Lock is cleared and requalified on every accepted NDIV write, relock or loop opening, without the
-       lost-lock sticky bit.
-     - Built: bench ``logic``, case one_step_relock.
-
-Revised plan
-------------
-
-.. list-table::
-   :header-rows: 1
-   :widths: 6 34 8 26 26
-
-   * - id
-     - failing case
-     - severity
-     - fix
-     - test or run, state
-   * - RV-1
-     - The frequency step of the agreement has no defined size: a lock from preset codes starts a few MHz to
-       ±50 MHz off, so its overshoot is mostly the hand-over bump.
+     - Gains by resistor ratio, with the V/I's bound and the clipping level unchanged.
+     - Planned: the controller issue; rows window_edge_pos and window_edge_neg stay pending.
+   * - R3-4
+     - CI passes or fails by machine speed: the loop bench ran past its 90 minutes at all four corners (113 min,
+       574 core-minutes, SIGNOFF FAIL on a clean clone of 8d20ba8); the same circuit took 85 minutes elsewhere.
      - high
-     - The frequency step is the lock_time row's event: a one-step N change within the band, its NDIV write
-       forcing boost on, from the settled in-lock state; overshoot in % of the step.
-     - Built: bench ``loop``, run ``nstep`` (N 22 to 21), rows model_settling_agreement (met, at most
-       11.8 % at ss_hot) and model_overshoot_agreement (met, at most 15.7 % at ff_hot), CI run of commit
-       c5525cd.
-   * - RV-2
-     - A 1 ns phase step engages boost for one sign only at tt (window +1.19/−0.88 ns), and a model with its own
-       FSM or seeded offsets takes another path than the transistors.
-     - high
-     - Phase step at most half the smaller measured window edge (plain loop), boost_on_cycles counted before the
-       steps; the model uses the corner's measured thresholds and takes boost_en, hold and codes from the
-       SystemVerilog.
-     - Built: bench ``loop``, run ``inlock`` (the step is half the smaller measured edge; the bench fails if
-       either loop turns boost on after it); the model has no FSM of its own (``model/cosim.py``).
-   * - RV-3
-     - The trim taken at fixed taps misses the slope where the loop locks: 3.27 dB of peaking at ff_cold, N = 14.
-     - high
-     - Count on the two neighbouring presets that bracket the target, trim window 2^12; the model takes K_VCO
-       and I_CP at each N's lock voltage.
-     - Built: rows bandwidth_low, bandwidth_high and peaking over N = 14 to 22 (bench ``model``); bench
-       ``logic``, cases trim_code, trim_code_loop and trim_pairs. The bracketing pair of the end presets spans
-       the gain's bend, so the trim takes the pair nearest the lock point (``doc/logic.md``): bandwidth 2.07 to
-       2.53 MHz at the four corners (model bench, 2026-12-23).
-   * - RV-4
-     - The extraction arrives after bands and trim are set: the slow corner's top at 1191 MHz leaves 8 %.
-     - high
-     - The V-I repair raises the slow corner's top to at least 15 % over 1100 MHz on the schematic with stated
-       wire loads; the drawn ring re-centres the bank and moves bank_step_wide to the layout script.
-     - Built: row range_high (1232.5 MHz at ss_hot, 12 % over 1100 MHz, short of the 15 % wanted) and the
-       faults bank_step_wide (which the wider overlap no longer catches) and bank_top_step_wide (caught), bench
-       ``vco``. Planned: ring_range_high and bank_strap_open with the drawn ring.
-   * - RV-5
-     - The CI budget does not close: the long loop runs fill 8 cores for about 45 minutes and each bench
-       measures the blocks again.
-     - medium
-     - Block measurements at most 3 minutes a corner; the settled start pays for the steps; the extracted
-       ring's speed measured before it enters CI; the README gives each long bench's share.
-     - Built: ``.ci/run`` prints its wall time and core-minutes; the README gives them; each step run lasts the
-       model's settling and 20 cycles; the started-in-lock run is simulated once up to its steps and both
-       steps continue from its state (``wrnodev``; 0.84 ps from the uninterrupted runs at tt). Missed: 85 minutes on 8 cores in the CI run of commit c5525cd, over
-       the 75-minute budget.
+     - Run lengths from what each row needs (the lock run ends once lock holds, the phase step continues the
+       started-in-lock run, each step lasts the model's settling over 0.8 and two cycles), the runs driven
+       through ngspice's pipe with only the rows' vectors saved, 32 res_xhigh_po made res_high_po, the drawn
+       ring's extraction in place of the schematic ring (instructions a cycle −10 %), and the trimmed block
+       benches.
+     - Built: ``benches/loop.py``; the clean-clone CI run of commit 0e31f9b took 50 minutes on 8 cores and 370
+       core-minutes (``.ci/run``); @CI_RECORD@
