@@ -70,7 +70,7 @@ build/logic/boost_fsm_tb.vvp: logic/boost_fsm.sv tests/logic/boost_fsm_tb.sv
 	iverilog -g2012 -o $@ $^
 
 # mapid_ctrl: package against model/constants.py, reset test in Icarus, synthesis; the whole logic bench
-LOGIC_SOURCES := $(addprefix logic/,mapid_pkg.sv sync.sv count.sv refmon.sv bandsearch.sv trim.sv lockdet.sv \
+LOGIC_SOURCES := $(addprefix logic/,mapid_pkg.sv sync.sv reset_sync.sv count.sv refmon.sv bandsearch.sv trim.sv lockdet.sv \
                    regs.sv seq.sv boost_fsm.sv mapid_ctrl.sv)
 .PHONY: logic-check logic-package logic-reset logic-synth logic-bench
 

@@ -9,7 +9,7 @@ import math
 
 import numpy as np
 
-from logic_plants import Probed, ScriptedPlant, TablePlant, band_table, scaled_table, synthetic_table
+from logic_plants import BiasGated, Probed, ScriptedPlant, TablePlant, band_table, scaled_table, synthetic_table
 from model import constants
 from model import cosim
 from model.cosim import ADDR, CTRL_BOOST_OFF, CTRL_ENABLE, CTRL_FORCED_BAND, CTRL_RELOCK, STATE
@@ -252,6 +252,20 @@ def case_ndiv_range(folder):
 
 # reference loss (DR-8), closed loop
 
+def loss_seen(trace, stop, back, problems):
+    """FBCLK edges from the first missing REF edge to lock and pump off while REF is stopped, -1 if never."""
+    stopped = segment(trace, stop, back)
+    lock = trace["lock"][stopped]
+    cleared = np.flatnonzero(lock == 0)
+    # FBCLK edges since the last REF edge, before each cycle's sample; two more for the monitor's synchroniser
+    fb_cycles = np.cumsum(trace["n_edges"][stopped]) - trace["n_edges"][stopped]
+    if not cleared.size or fb_cycles[cleared[0]] > constants.REF_LOSS_FB_CYCLES + 3:
+        problems.append("lock not cleared within the monitor's FBCLK cycles")
+    elif np.any(lock[cleared[0]:] != 0) or np.any(trace["cp_en"][stopped][cleared[0]:] != 0):
+        problems.append("lock or pump back on with the reference stopped")
+    return int(fb_cycles[cleared[0]]) if cleared.size else -1
+
+
 def case_reference_loss(folder):
     table = band_table("tt")
     script = start(20) + [("until", "lock == 1", START_CYCLES + LOCK_CYCLES), ("mark", "locked"), ("wait", 50),
@@ -268,15 +282,7 @@ def case_reference_loss(folder):
     problems = []
     if "locked" not in marks or not np.any(trace["lock"] == 1):
         return [("reference_loss", False, "no lock before the reference stopped")]
-    stopped = segment(trace, marks["stop"], marks["back"])
-    lock = trace["lock"][stopped]
-    cleared = np.flatnonzero(lock == 0)
-    # FBCLK edges since the last REF edge, before each cycle's sample; two more for the monitor's synchroniser
-    fb_cycles = np.cumsum(trace["n_edges"][stopped]) - trace["n_edges"][stopped]
-    if not cleared.size or fb_cycles[cleared[0]] > constants.REF_LOSS_FB_CYCLES + 3:
-        problems.append("lock not cleared within the monitor's FBCLK cycles")
-    elif np.any(lock[cleared[0]:] != 0) or np.any(trace["cp_en"][stopped][cleared[0]:] != 0):
-        problems.append("lock or pump back on with the reference stopped")
+    after_edges = loss_seen(trace, marks["stop"], marks["back"], problems)
     if not result["reads"].get("status stopped", 0) & STATUS_REF_LOST:
         problems.append("ref-lost not readable while stopped")
     after = result["reads"].get("status after", 0)
@@ -284,10 +290,59 @@ def case_reference_loss(folder):
         problems.append(f"sticky bits after return {after:#04x}")
     if "relocked" not in marks or not np.any(trace["lock"][segment(trace, marks["back"], trace["cycle"][-1] + 1)]):
         problems.append("no relock after the reference returned")
-    after_edges = int(fb_cycles[cleared[0]]) if cleared.size else -1
     return [("reference_loss", not problems, "; ".join(problems) or
              f"lock and pump off {after_edges} FBCLK cycles after the first missing REF edge, ref-lost read "
              "while stopped, lost-lock and ref-lost sticky, relocked")]
+
+
+# reset with FBCLK stopped, as before the divider runs: the FBCLK domain's reset is asserted without an FBCLK
+# edge (refmon's flag up when it comes) and released on FBCLK once the ring runs, and the monitor sees a loss
+# as before
+
+def case_reset_fbclk_stopped(folder):
+    table = band_table("tt")
+    relock = [("write", ADDR["ndiv"], 20), ("write", ADDR["ctrl"], CTRL_ENABLE),
+              ("until", "lock == 1", START_CYCLES + LOCK_CYCLES)]
+    script = [("reset", 4), ("mark", "released"), ("wait", 20), ("read", ADDR["status"], "status released")]
+    script += relock + [("mark", "locked"), ("wait", 50), ("ref_stop", 40), ("mark", "reset"), ("reset", 4),
+                        ("mark", "released again"), ("wait", 20), ("read", ADDR["status"], "status after reset")]
+    script += relock + [("mark", "relocked"), ("wait", 50), ("mark", "stop"),
+                        ("ref_stop", 40, ADDR["status"], "status stopped"), ("mark", "back"),
+                        ("until", "lock == 1", LOCK_CYCLES), ("mark", "back locked")]
+    try:
+        plant = BiasGated(loop_plant(table))
+    except ImportError as error:
+        return [("reset_fbclk_stopped", False, f"model.loop.Loop is not there: {error}")]
+    result = cosim.run(plant, script, folder, name="reset_fbclk_stopped")
+    trace = result["trace"]
+    marks = result["marks"]
+    reads = result["reads"]
+    problems = []
+    for first, last in ((0, marks["released"] + 20), (marks["reset"], marks["released again"] + 20)):
+        part = segment(trace, first, last)
+        if np.any(trace["n_edges"][part] != 0) or np.any(trace["en"][part] != 0):
+            problems.append(f"FBCLK or en not stopped in cycles {first} to {last}")
+    for label in ("locked", "relocked", "back locked"):
+        if label not in marks or not np.any(trace["lock"][segment(trace, marks[label] - 1, marks[label] + 1)] == 1):
+            problems.append(f"no lock at {label}")
+    for label in ("status released", "status after reset"):
+        if reads.get(label, -1) != 0:
+            problems.append(f"{label} {reads.get(label, -1):#04x}, not 0")
+    last_stopped = int(np.searchsorted(trace["cycle"], marks["reset"])) - 1
+    if not trace["status"][last_stopped] & STATUS_REF_LOST or trace["cp_en"][last_stopped] != 0:
+        problems.append("ref-lost not up, or the pump on, when the reset came")
+    during = segment(trace, marks["reset"], marks["released again"])
+    for name in ("cp_en", "lock"):
+        if np.any(trace[name][during] != 0):
+            problems.append(f"{name} not low in reset")
+    if np.any(trace["status"][during] & STATUS_REF_LOST):
+        problems.append("ref-lost still up in reset with FBCLK stopped")
+    after_edges = loss_seen(trace, marks["stop"], marks["back"], problems)
+    if not reads.get("status stopped", 0) & STATUS_REF_LOST:
+        problems.append("ref-lost not readable while stopped")
+    return [("reset_fbclk_stopped", not problems, "; ".join(problems) or
+             "FBCLK stopped through both resets; ref-lost cleared by the reset without an FBCLK edge; locked "
+             f"after each; lock and pump off {after_edges} FBCLK cycles after the first missing REF edge")]
 
 
 # reset in the middle of the search
@@ -626,9 +681,10 @@ def case_trim_pairs(folder):
 
 
 CASES = [("band_table", corner) for corner in CORNERS] + [
-    ("no_band", None), ("ndiv_range", None), ("reference_loss", None), ("reset_mid_sequence", None),
-    ("writes_while_running", None), ("forced_band_off_target", None), ("one_step", None), ("overshoot", None),
-    ("reach_neighbour", None), ("boost_release", None), ("boost_off_mode", None), ("trim_pairs", None)]
+    ("no_band", None), ("ndiv_range", None), ("reference_loss", None), ("reset_fbclk_stopped", None),
+    ("reset_mid_sequence", None), ("writes_while_running", None), ("forced_band_off_target", None),
+    ("one_step", None), ("overshoot", None), ("reach_neighbour", None), ("boost_release", None),
+    ("boost_off_mode", None), ("trim_pairs", None)]
 
 
 def run_case(case, folder):

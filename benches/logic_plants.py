@@ -106,6 +106,20 @@ def scaled_table(table, factor):
     return dict(table, f_mhz=rows, corner=f"{table['corner']} x{factor}")
 
 
+class BiasGated:
+    """A plant whose FBCLK stops while en is low, as the ring and the divider do with the bias off; the plant inside
+    runs on, so that its state carries over."""
+
+    def __init__(self, plant):
+        self.plant = plant
+
+    def reference_cycle(self, logic):
+        answer = self.plant.reference_cycle(logic)
+        if logic["en"] != 1:
+            answer = dict(answer, fb_edges=[])
+        return answer
+
+
 class Probed:
     """A plant whose answers also carry its vctrl (attribute v2), for the trace."""
 

@@ -7,6 +7,7 @@ module count
     input  logic                  ref_clk,
     input  logic                  fbclk,
     input  logic                  rst_n,
+    input  logic                  fb_rst_n,
     input  logic [2:0]            start,
     input  logic                  cancel_lock,
     output logic                  idle,
@@ -32,7 +33,7 @@ module count
     logic [1:0] owner;
     logic [1:0] next_owner;
 
-    // fbclk domain
+    // fbclk domain, reset by fb_rst_n (rst_n released on FBCLK)
     logic gate_fb;
     logic gate_fb_q;
     logic ack_fb;
@@ -113,11 +114,11 @@ module count
         end
     end
 
-    sync gate_sync (.clk(fbclk), .rst_n(rst_n), .d(gate), .q(gate_fb));
+    sync gate_sync (.clk(fbclk), .rst_n(fb_rst_n), .d(gate), .q(gate_fb));
     sync ack_sync (.clk(ref_clk), .rst_n(rst_n), .d(ack_fb), .q(ack_ref));
 
-    always_ff @(posedge fbclk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge fbclk or negedge fb_rst_n) begin
+        if (!fb_rst_n) begin
             gate_fb_q <= 1'b0;
             ack_fb <= 1'b0;
             edges <= '0;

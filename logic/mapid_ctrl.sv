@@ -54,6 +54,11 @@ module mapid_ctrl
     logic ref_lost, ref_lost_ref, ref_lost_ref_q;
     logic counting;
     logic boost_fsm_en;
+    logic fb_rst_n;
+
+    // the FBCLK domain's reset: rst_n comes released on REF, so its release is taken again on FBCLK for the
+    // flops of count and refmon clocked by it
+    reset_sync fb_reset (.clk(fbclk), .rst_n, .rst_sync_n(fb_rst_n));
 
     regs registers (
         .clk(ref_clk), .rst_n, .sel, .we, .addr, .wdata, .rdata,
@@ -85,7 +90,7 @@ module mapid_ctrl
     assign count_start = {trim_count_start, search_count_start, lock_count_start};
 
     count counter (
-        .ref_clk, .fbclk, .rst_n, .start(count_start), .cancel_lock(!seq_cp_en), .idle(count_idle),
+        .ref_clk, .fbclk, .rst_n, .fb_rst_n, .start(count_start), .cancel_lock(!seq_cp_en), .idle(count_idle),
         .done(count_done), .value(count_value)
     );
 
@@ -96,7 +101,7 @@ module mapid_ctrl
     );
 
     // armed while the loop is closed, where FBCLK runs near the reference
-    refmon reference_monitor (.ref_clk, .fbclk, .rst_n, .armed(seq_cp_en), .ref_lost);
+    refmon reference_monitor (.ref_clk, .fbclk, .rst_n, .fb_rst_n, .armed(seq_cp_en), .ref_lost);
 
     sync ref_lost_sync (.clk(ref_clk), .rst_n, .d(ref_lost), .q(ref_lost_ref));
 

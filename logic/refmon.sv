@@ -7,6 +7,7 @@ module refmon
     input  logic ref_clk,
     input  logic fbclk,
     input  logic rst_n,
+    input  logic fb_rst_n,
     input  logic armed,
     output logic ref_lost
 );
@@ -28,13 +29,14 @@ module refmon
         else gray <= {gray[0], !gray[1]};
     end
 
-    sync #(.WIDTH(2)) gray_sync (.clk(fbclk), .rst_n(rst_n), .d(gray), .q(gray_fb));
-    sync armed_sync (.clk(fbclk), .rst_n(rst_n), .d(armed), .q(armed_fb));
+    sync #(.WIDTH(2)) gray_sync (.clk(fbclk), .rst_n(fb_rst_n), .d(gray), .q(gray_fb));
+    sync armed_sync (.clk(fbclk), .rst_n(fb_rst_n), .d(armed), .q(armed_fb));
 
     // lost after REF_LOSS_FB_CYCLES fbclk edges without a reference edge; back after BACK_EDGES reference
     // edges, which leaves the flag up long enough for the reference domain to see it
-    always_ff @(posedge fbclk or negedge rst_n) begin
-        if (!rst_n) begin
+    // fb_rst_n clears the flag at once, with FBCLK stopped too, and releases it on FBCLK
+    always_ff @(posedge fbclk or negedge fb_rst_n) begin
+        if (!fb_rst_n) begin
             gray_fb_q <= 2'b00;
             missed <= '0;
             back <= '0;

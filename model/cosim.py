@@ -31,8 +31,8 @@ if str(ROOT) not in sys.path:
 
 from model import constants  # noqa: E402
 
-SOURCES = ["mapid_pkg.sv", "sync.sv", "count.sv", "refmon.sv", "bandsearch.sv", "trim.sv", "lockdet.sv",
-           "regs.sv", "seq.sv", "boost_fsm.sv", "mapid_ctrl.sv"]
+SOURCES = ["mapid_pkg.sv", "sync.sv", "reset_sync.sv", "count.sv", "refmon.sv", "bandsearch.sv", "trim.sv",
+           "lockdet.sv", "regs.sv", "seq.sv", "boost_fsm.sv", "mapid_ctrl.sv"]
 TOP = "mapid_ctrl"
 OUTPUTS = ["band", "icp", "kp", "kd", "win", "p", "s", "vcsel", "cp_en", "hold", "boost_en", "en", "lock"]
 PLANT_FIELDS = ["n_edges", "comp_hi", "vc_low", "vc_high"]

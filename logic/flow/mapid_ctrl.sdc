@@ -10,7 +10,9 @@ set fb_period 7.0
 create_clock -name fbclk -period $fb_period [get_ports fbclk]
 
 # the clocks have no phase relation: every crossing goes through sync's two flops, and count's value is
-# taken only after its window closed and the fbclk side acknowledged through sync
+# taken only after its window closed and the fbclk side acknowledged through sync. The reset crosses into the
+# fbclk domain only at reset_sync's two flops, whose release is taken again on fbclk; every other fbclk flop
+# is reset from reset_sync's output, so its recovery and removal are timed against fbclk
 set_clock_groups -asynchronous -group [get_clocks ref_clk] -group [get_clocks fbclk]
 
 # reference jitter and the ring's jitter are a few ps; the rest is margin
@@ -26,7 +28,8 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
 set_load 0.010 [all_outputs]
 set_max_fanout 16 [current_design]
 
-# inputs: launched by flops or latches at the given ref_clk edge, valid within 30 % of the period
+# inputs: launched by flops or latches at the given ref_clk edge, valid within 30 % of the period; rst_n is
+# released by a synchroniser on REF outside the block, which times the reference domain's recovery and removal
 set io_max [expr 0.3 * $ref_period]
 set rise_inputs [get_ports {rst_n sel we addr[*] wdata[*] vc_low vc_high}]
 set_input_delay -clock ref_clk -max $io_max $rise_inputs

@@ -25,8 +25,8 @@ The files compile in this order, here with Icarus 13:
 
 ```
 iverilog -g2012 -P mapid_model.CORNER='"ss_hot"' -o mapid.vvp \
-  logic/mapid_pkg.sv logic/sync.sv logic/count.sv logic/refmon.sv logic/bandsearch.sv logic/trim.sv \
-  logic/lockdet.sv logic/regs.sv logic/seq.sv logic/boost_fsm.sv logic/mapid_ctrl.sv \
+  logic/mapid_pkg.sv logic/sync.sv logic/reset_sync.sv logic/count.sv logic/refmon.sv logic/bandsearch.sv \
+  logic/trim.sv logic/lockdet.sv logic/regs.sv logic/seq.sv logic/boost_fsm.sv logic/mapid_ctrl.sv \
   kit/mapid_model_pkg.sv kit/mapid_core_model.sv kit/mapid_model.sv your_top.sv
 ```
 
