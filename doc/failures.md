@@ -279,6 +279,13 @@ Each note gives what failed, the cause and the fix, block by block, in the order
   each, speed mapping routed the whole flow in 12.5 min, area mapping in 9.4 and area mapping with the smaller
   clock buffers in 7.5; 25 % and 50 % utilisation routed slower than 35 %. The flow now takes 5.7 min of wall
   time and 9.3 min of processor time on two cores (6.2 and 10.7 with both DRC decks).
+- **The FBCLK side's reset release was not timed.** `rst_n` comes released on REF, and it cleared and released
+  the FBCLK flops of `count` and `refmon` directly, so its release fell anywhere in an FBCLK cycle: the flops'
+  recovery and removal were checked against nothing, since the SDC's asynchronous clock groups cut the path from
+  the REF-timed input to the FBCLK pins. `reset_sync` now asserts the FBCLK domain's reset with `rst_n` and
+  releases it on the second FBCLK edge; only its own two flops see `rst_n`. The flow times the 34 other FBCLK
+  flops' recovery and removal against `fbclk` (worst 4.87 ns and 0.10 ns), and `final.tcl` fails a corner that
+  has none. With FBCLK stopped at reset the domain stays in reset until FBCLK runs (case reset_fbclk_stopped).
 
 ## Output buffer, corners
 

@@ -3,8 +3,9 @@
 The logic of MAPID is the module `mapid_ctrl`, synthesisable SystemVerilog in `logic/`, one module a file. It
 starts the PLL, chooses the oscillator band and the pump current by counting the feedback clock, closes the
 loop, drives the boost of the PD acquisition controller and reports lock. Almost all of it runs on the reference
-clock. The feedback counter and the reference monitor run on FBCLK, and every crossing between the two goes
-through the two-flop synchroniser `sync`.
+clock. The feedback counter and the reference monitor run on FBCLK, every crossing between the two goes
+through the two-flop synchroniser `sync`, and the reset's release reaches the FBCLK domain through
+`reset_sync`.
 
 | module | function |
 |---|---|
@@ -18,6 +19,7 @@ through the two-flop synchroniser `sync`.
 | `refmon` | reference loss, in the FBCLK domain |
 | `boost_fsm` | boost enable of the controller |
 | `sync` | two-flop synchroniser |
+| `reset_sync` | reset of the FBCLK domain: asserted with `rst_n`, released on the second FBCLK edge |
 
 Every constant that the logic shares with the model is in `model/constants.py`. The package
 `logic/mapid_pkg.sv` is generated from it by `python3 logic/make_pkg.py`, and `make logic-check` fails when the
@@ -30,7 +32,7 @@ The reference clock port is named `ref_clk`, since `ref` is a SystemVerilog keyw
 | port | direction | width | function |
 |---|---|---|---|
 | `ref_clk` | in | 1 | 50 MHz reference (REF) |
-| `rst_n` | in | 1 | asynchronous reset, active low |
+| `rst_n` | in | 1 | asynchronous reset, active low, released on REF |
 | `fbclk` | in | 1 | divider output (FBCLK) |
 | `comp_hi` | in | 1 | window comparator, retimed on the falling reference edge |
 | `vc_low`, `vc_high` | in | 1 | vcmon: vctrl below VC_LO or above VC_HI |
@@ -192,6 +194,19 @@ with the reference, so these outputs are gated by the monitor's own flag. When t
 stays up for 8 reference edges so that the sequencer sees it. The sequencer then closes the loop again with
 boost forced on, and lock requalifies.
 
+## Reset
+
+`rst_n` is asynchronous and comes released on REF from a synchroniser outside the block (`kit/startup.md`), so
+the reference domain's flops leave reset on a REF edge. The FBCLK flops of `count` and `refmon`, the `sync` flops
+clocked by FBCLK among them, take their reset from `reset_sync` instead: two FBCLK flops that assert it with
+`rst_n` at once, without an FBCLK edge, and release it on the second FBCLK edge after `rst_n` rises. Each domain
+thus leaves reset on an edge of its own clock, and the SDC times recovery and removal in both.
+
+FBCLK may be stopped at reset, since the ring and the divider run only once `en` rises. The FBCLK domain then
+stays in reset until FBCLK runs, which costs nothing: the first count window opens after the bias wait, and
+`refmon` is armed only when the loop closes. Since the assertion needs no clock, a reset clears the monitor's
+flag, and with it the gating of `cp_en` and `lock`, also when FBCLK stopped with the flag up.
+
 ## Boost
 
 `boost_fsm` samples `comp_hi` on the rising reference edge. Boost comes on when the sequencer forces it or
@@ -209,8 +224,9 @@ loop runs the module alone through ngspice's d_cosim.
 
 The logic bench, `python3 benches/logic_bench.py` (bench `logic`, row logic_failures), prints one line a case and
 `failures = N`. It checks the package against the constants, runs the testbench of `boost_fsm`, the reset test
-`tests/logic/mapid_ctrl_reset_tb.sv` in Icarus (any unknown output after reset fails it, and it checks that P and
-S change on the falling edge) and synthesis with yosys (`logic/synth.ys`: an error, a latch or an undriven net
+`tests/logic/mapid_ctrl_reset_tb.sv` in Icarus (any unknown output after reset fails it; it checks that P and
+S change on the falling edge, and, with FBCLK stopped, that the reset clears the monitor's flag without an FBCLK
+edge, that the FBCLK domain stays in reset until FBCLK runs and that it leaves reset on the second FBCLK edge) and synthesis with yosys (`logic/synth.ys`: an error, a latch or an undriven net
 fails it). It then closes `mapid_ctrl` around Python plants through `model/cosim.py`, in cocotb and Icarus, one
 plant call a reference cycle.
 
@@ -226,6 +242,7 @@ the oscillator changes.
 | no_band_above, no_band_below | band table scaled by 0.5 and 2 | no-band, parked on the nearest band, never lock |
 | ndiv_out_of_range | Loop | 13, 23, 0 and 255 refused: error bit, NDIV, P, S and lock unchanged |
 | reference_loss | Loop | lock and pump off within the monitor's cycles, ref-lost readable while stopped, relock after (DR-8) |
+| reset_fbclk_stopped | Loop, FBCLK stopped while `en` is low | FBCLK stopped through a reset and after it; the loop locks; a reset right after a reference loss, with the flag up and FBCLK stopping, clears ref-lost, `cp_en` and `lock` at once; the loop locks again and a new loss turns lock and pump off within the monitor's cycles |
 | reset_mid_sequence | band table | reset values during reset, then the same result as a clean start |
 | writes_while_running | band table | KP, KD and WIN follow; NDIV during the search restarts it |
 | forced_band_off_target | Loop | a forced band about 20 MHz off target never locks (DR-10) |
@@ -252,7 +269,7 @@ DRC (back end and grid) beside the kit's whole deck (`sky130A_mr.drc`, front end
 
 | figure | from |
 |---|---|
-| `setup_slack_ns`, `hold_slack_ns` | worst of the slow and fast corners, recovery and removal included (`logic/flow/final.tcl`, after the flow's final report) |
+| `setup_slack_ns`, `hold_slack_ns` | worst of the slow and fast corners, recovery and removal included (`logic/flow/final.tcl`, after the flow's final report; it also writes the recovery and removal slack of the FBCLK flops to `6_mapid.rpt` and fails when a corner has none) |
 | `drc_violations` | markers left by the detailed router, plus those of both KLayout decks |
 | `electrical_violations` | slew, capacitance and fanout violations at either corner (`6_finish.rpt`), plus antenna violations of the final layout |
 | `power_mw` | `report_power` at tt_025C_1v80 with the extracted parasitics, both clocks at 50 MHz (in lock FBCLK runs at the reference rate) and every data input toggling once in ten reference cycles, propagated through the logic |
@@ -269,7 +286,10 @@ The SDC (`logic/flow/mapid_ctrl.sdc`):
   corners (vco bench on the schematic, 2026-12-23: tt 1595.3, ss_hot 1268.9, ff_hot 1746.0 MHz), over N = 14 is
   141.0 MHz (7.09 ns). The extracted ring runs slower.
 - The two clocks are asynchronous groups: every crossing goes through `sync`, and `count`'s value is taken only
-  after the FBCLK side has acknowledged the closed window through `sync`.
+  after the FBCLK side has acknowledged the closed window through `sync`. The reset crosses only at
+  `reset_sync`'s two flops, whose release is asynchronous to FBCLK by design; every other FBCLK flop is reset
+  from `reset_sync`'s output, so its recovery and removal are timed against `fbclk`. `rst_n` itself is an input
+  released on REF, which times the reference domain's recovery and removal.
 - 5 % derate on every cell and net delay, early and late; clock uncertainty 0.2 ns for setup, 0.05 ns for hold.
 - Inputs arrive at most 30 % of the period (6 ns) after their edge and at the earliest right at it: the bus and
   `vc_low`, `vc_high` (clocked comparators, decided while REF is high) after the rising edge, `comp_hi` (retimed in
@@ -278,14 +298,14 @@ The SDC (`logic/flow/mapid_ctrl.sdc`):
   period. The pins lie beside the block: a buf_2 drives each input and each output carries 10 fF.
 - A fanout limit of 16 gives the fanout check a bound; Liberty sets the slew and capacitance limits.
 
-Run of 2026-12-23 (`signoff sim signoff/mapid.toml flow -j 2`): setup slack 0.523 ns (slow corner), hold slack 0.144
-ns (fast corner), no DRC, electrical or antenna violation, 1.29 mW at tt, 3065 cells from synthesis. The bench took
-6.2 min of wall time and 10.7 min of processor time on two cores, 0.6 and 1.4 of them in the two DRC decks. Of the
-power, 0.62 mW is the flip-flops' own (mostly their clock pins, 287 flip-flops at 50 MHz), 0.57 mW the clock
-tree and its nets and 0.10 mW the gates, so the logic's 0.5 mW share of the power budget would need clock gating in
-the RTL.
+Run of 2026-12-23 with `reset_sync` (`signoff sim signoff/mapid.toml flow --corner tt`, two cores): setup slack
+0.585 ns (slow corner), hold slack 0.102 ns (fast corner, the removal check of the FBCLK flops), no DRC,
+electrical or antenna violation, 1.27 mW at tt, 3099 cells from synthesis. The 34 FBCLK flops reset from
+`reset_sync` have 4.87 ns of recovery and 0.29 ns of removal slack at the slow corner, 6.10 and 0.10 ns at the
+fast one (`6_mapid.rpt`). The bench took 6.1 min of wall time and 9.6 min of processor time. Of the power,
+0.62 mW is the flip-flops' own (mostly their clock pins, 289 flip-flops at 50 MHz), 0.55 mW the clock tree and its
+nets and 0.10 mW the gates, so the logic's 0.5 mW share of the power budget would need clock gating in the RTL.
 
 Not covered: the flow's `make lvs`, which fails as installed (its deck can't read a resistor of the cells'
-CDL); a gate-level simulation or equivalence check of the routed netlist; minimum and maximum RC. The reset's
-release reaches the FBCLK flip-flops, and `vc_low` and `vc_high` reach the reference domain, without a
-synchroniser; the SDC times the reset against REF only, and the comparators as synchronous inputs.
+CDL); a gate-level simulation or equivalence check of the routed netlist; minimum and maximum RC. `vc_low` and
+`vc_high` reach the reference domain without a synchroniser; the SDC times them as synchronous inputs.

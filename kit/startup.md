@@ -10,7 +10,8 @@ from reset release to lock. The registers are described in `doc/logic.md` and th
 
 1. Bring up VDD (1.8 V ± 5 %) for the analog core and the logic, and start REF.
 2. Hold `rst_n` low with REF running, then release it. The reset is asynchronous, so it must be released from a
-   reset synchroniser on REF. The kit's testbench holds it for four reference cycles.
+   reset synchroniser on REF. The kit's testbench holds it for four reference cycles. FBCLK need not run: the
+   block takes the release again on FBCLK itself, two FBCLK edges after FBCLK starts.
 3. Write the registers that the sequence reads, and CTRL last:
 
    | order | register | value | note |
