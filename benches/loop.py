@@ -68,6 +68,10 @@ PHASE_DRIFT_MAX = 5e-12
 # agreement bound, and STEP_TAIL cycles more show the band held after it
 AGREEMENT = 0.2
 STEP_TAIL = 2
+# a step that has not settled STEP_TAIL cycles before its planned end goes on, PROGRESS_CYCLES at a time, up
+# to STEP_EXTEND times the model's settling: a transistor settling that long is 50 % off the model, well past
+# the bound, and its figure is still printed; a step unsettled even then gives no settling figure
+STEP_EXTEND = 2.0
 FORK_LEAD = 0.25
 UNMODELLED_STEP_CYCLES = 60
 MODEL_SETTLE = 200
@@ -482,10 +486,14 @@ def model_frequency_step(params, folder):
 def step_figures(edges, ratios, event):
     """Settling to 500 kHz and overshoot (% of the step) of a record of feedback edges around an N step."""
     times, freqs = settling.feedback_frequency(edges, ratios)
-    settle = settling.frequency_settling(edges, ratios, NDIV_STEP * F_REF, event)
+    try:
+        settle = settling.frequency_settling(edges, ratios, NDIV_STEP * F_REF, event)
+    except settling.SettlingError as error:
+        settle, unsettled = None, str(error)
     after = times > event
     overshoot = settling.overshoot_pct(freqs[after], NDIV * F_REF, NDIV_STEP * F_REF)
-    return {"settle": settle, "overshoot": overshoot, "times": times, "values": freqs, "event": event}
+    return {"settle": settle, "overshoot": overshoot, "times": times, "values": freqs, "event": event,
+            "unsettled": None if settle is not None else unsettled}
 
 
 def model_phase_step(params, codes, shift):
@@ -527,15 +535,30 @@ def phase_figures(ref, fb, shift, moved, before):
     """
     times, offsets = measure.paired_edges(ref, fb, T_REF)
     event = moved - T_REF / 2
-    settle = settling.phase_settling(times, offsets, shift, event, final=before)
+    try:
+        settle = settling.phase_settling(times, offsets, shift, event, final=before)
+    except settling.SettlingError as error:
+        settle, unsettled = None, str(error)
     after = times > event
     overshoot = settling.overshoot_pct(offsets[after], before - shift, before)
-    return {"settle": settle, "overshoot": overshoot, "times": times, "values": offsets, "event": event}
+    return {"settle": settle, "overshoot": overshoot, "times": times, "values": offsets, "event": event,
+            "unsettled": None if settle is not None else unsettled}
 
 
 def step_cycles(model_settle):
     """Cycles after a step: the model's settling over 1 - AGREEMENT, and STEP_TAIL more."""
     return math.ceil(model_settle / T_REF / (1 - AGREEMENT)) + STEP_TAIL
+
+
+def step_cap_cycles(model_settle):
+    """The most cycles after a step that a run goes on for when the step has not settled: STEP_EXTEND times
+    the model's settling, and STEP_TAIL more, never fewer than the planned run."""
+    return max(step_cycles(model_settle), math.ceil(model_settle / T_REF * STEP_EXTEND) + STEP_TAIL)
+
+
+def settled_before(figures, end):
+    """True when a step's settling figure exists and lies STEP_TAIL cycles or more before end."""
+    return figures["settle"] is not None and figures["event"] + figures["settle"] <= end - STEP_TAIL * T_REF
 
 
 def lock_run(corner, folder, close, label):
@@ -590,15 +613,21 @@ def main():
     try:
         model_frequency = model_frequency_step(params, corner.folder / "logic")
         model_phase = model_phase_step(params, codes, shift)
+        for name, step in (("phase", model_phase), ("frequency", model_frequency)):
+            if step["settle"] is None:
+                raise BenchError(f"the model's {name} step does not settle: {step['unsettled']}")
         phase_cycles = step_cycles(model_phase["settle"])
         frequency_cycles = step_cycles(model_frequency["settle"])
+        phase_cap = step_cap_cycles(model_phase["settle"])
+        frequency_cap = step_cap_cycles(model_frequency["settle"])
         print(f"model: phase step of {shift * 1e12:.0f} ps settles in {model_phase['settle'] * 1e6:.3f} us; "
               f"N {NDIV} to {NDIV_STEP} in {model_frequency['settle'] * 1e6:.3f} us")
     except (BenchError, settling.SettlingError, cosim.CosimError) as error:
         model_frequency = model_phase = None
-        phase_cycles = frequency_cycles = UNMODELLED_STEP_CYCLES
+        phase_cycles = frequency_cycles = phase_cap = frequency_cap = UNMODELLED_STEP_CYCLES
         print(f"model steps failed, so no agreement is measured: {error}")
-    print(f"transistor runs of {phase_cycles} and {frequency_cycles} cycles after the steps "
+    print(f"transistor runs of {phase_cycles} and {frequency_cycles} cycles after the steps, going on to at most "
+          f"{phase_cap} and {frequency_cap} while a step has not settled "
           f"({(time.monotonic() - began) / 60:.1f} min)", flush=True)
 
     # lock run: the loop closes between reference edges at whatever phase the divider has reached
@@ -625,7 +654,7 @@ def main():
 
         # one run: settling, the measuring window, then the phase step
         settle = corner.deck("settle", band, icp, "off", False, False, close, start,
-                             step_at / T_REF + phase_cycles, vctrl=v, phase_step=(fork, shift), listed=True)
+                             step_at / T_REF + phase_cap, vctrl=v, phase_step=(fork, shift), listed=True)
         with Simulation(settle, "started in lock, then the phase step") as simulation:
             # the N step continues this state from the start of the measuring window
             until = ndiv_at - FORK_LEAD * T_REF
@@ -639,21 +668,43 @@ def main():
             state = simulation.save_state(raw)
             results["fork"] = raw
             frequency = corner.deck("nstep", band, icp, "off", False, False, close, start,
-                                    ndiv_at / T_REF + frequency_cycles,
+                                    ndiv_at / T_REF + frequency_cap,
                                     ndiv_step=(ndiv_at, NDIV_STEP), listed=True, origin=origin, state=state)
             nstep = threading.Thread(target=guarded(lambda: n_step(frequency, origin), "N step"))
             nstep.start()
             try:
-                while raw["time"][-1] < simulation.length * 0.999:
+                planned = step_at + phase_cycles * T_REF
+                while raw["time"][-1] < min(planned, simulation.length) * 0.999:
+                    raw = simulation.advance(min(planned, raw["time"][-1] + PROGRESS_CYCLES * T_REF))
+                while raw["time"][-1] < simulation.length * 0.999 and not phase_settled(raw):
                     raw = simulation.advance(raw["time"][-1] + PROGRESS_CYCLES * T_REF)
             finally:
                 nstep.join()
             results["settle"] = results["inlock"] = raw
 
+    def phase_settled(raw):
+        """The phase step settled STEP_TAIL cycles before the record's end (the record reaches past the step)."""
+        t = raw["time"]
+        fb = fb_edges(raw, vdd)
+        ref = measure.crossings(t, raw["v(ref)"], vdd / 2)
+        before = measure.static_phase_error(ref, fb, T_REF, *steps["window"])
+        moved = ref[np.searchsorted(ref, steps["fork"])]
+        return settled_before(phase_figures(ref, fb, shift, moved, before), t[-1])
+
+    def frequency_settled(record):
+        fb = fb_edges(record, vdd)
+        event = steps["ndiv_at"] + T_REF / 2
+        ratios = np.where(np.concatenate(([0.0], fb[:-1])) > event, NDIV_STEP, NDIV)
+        return settled_before(step_figures(fb, ratios, event), record["time"][-1])
+
     def n_step(folder, origin):
         with Simulation(folder, "N step", origin=origin) as simulation:
+            planned = steps["ndiv_at"] + frequency_cycles * T_REF - origin
             raw = simulation.advance(PROGRESS_CYCLES * T_REF)
-            while raw["time"][-1] < simulation.length * 0.999:
+            while raw["time"][-1] < min(planned, simulation.length) * 0.999:
+                raw = simulation.advance(min(planned, raw["time"][-1] + PROGRESS_CYCLES * T_REF))
+            while (raw["time"][-1] < simulation.length * 0.999 and
+                   not frequency_settled(stitched(results["fork"], raw, origin))):
                 raw = simulation.advance(raw["time"][-1] + PROGRESS_CYCLES * T_REF)
         results["nstep"] = stitched(results["fork"], raw, origin)
 
@@ -754,15 +805,20 @@ def agreement(corner, results, steps, shift, offset, model_phase, model_frequenc
     ratios = np.where(np.concatenate(([0.0], fb[:-1])) > event, NDIV_STEP, NDIV)
     transistor_frequency = step_figures(fb, ratios, event)
 
-    errors = {}
+    # each figure on its own: a step that has not settled leaves its settling figure out, not its overshoot
+    errors, missing = {}, {"settle": [], "overshoot": []}
     for name, model_step, transistor_step in (("phase", model_phase, transistor_phase),
                                               ("frequency", model_frequency, transistor_frequency)):
         for figure in ("settle", "overshoot"):
             reference = transistor_step[figure]
-            if reference <= 0:
-                raise BenchError(f"the transistors' {name} step shows no {figure}: no ratio to take")
-            errors[(name, figure)] = abs(model_step[figure] - reference) / reference * 100
-        print(f"{name} step: settling {transistor_step['settle'] * 1e6:.3f} us transistors, "
+            if reference is None:
+                missing[figure].append(f"the transistors' {name} step: {transistor_step['unsettled']}")
+            elif reference <= 0:
+                missing[figure].append(f"the transistors' {name} step shows no {figure}: no ratio to take")
+            else:
+                errors[(name, figure)] = abs(model_step[figure] - reference) / reference * 100
+        settle = transistor_step["settle"]
+        print(f"{name} step: settling {'unsettled' if settle is None else f'{settle * 1e6:.3f} us'} transistors, "
               f"{model_step['settle'] * 1e6:.3f} us model; overshoot {transistor_step['overshoot']:.1f} % "
               f"transistors, {model_step['overshoot']:.1f} % model")
     np.savez(corner.folder / "steps.npz",
@@ -771,8 +827,11 @@ def agreement(corner, results, steps, shift, offset, model_phase, model_frequenc
                                          ("transistors", (transistor_phase, transistor_frequency)))
                 for name, value in zip(("phase", "frequency"), steps_of)
                 for key in ("times", "values")})
-    print(f"settle_error_pct = {max(errors[(n, 'settle')] for n in ('phase', 'frequency')):.1f}")
-    print(f"overshoot_error_pct = {max(errors[(n, 'overshoot')] for n in ('phase', 'frequency')):.1f}")
+    for figure, row in (("settle", "settle_error_pct"), ("overshoot", "overshoot_error_pct")):
+        if missing[figure]:
+            print(f"{row} not measured: {'; '.join(missing[figure])}")
+        else:
+            print(f"{row} = {max(errors[(n, figure)] for n in ('phase', 'frequency')):.1f}")
 
 
 if __name__ == "__main__":

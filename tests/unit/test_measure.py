@@ -324,5 +324,40 @@ class LockRun(unittest.TestCase):
         self.assertAlmostEqual(measure.lock_time(edges, 22, 1.1e9, 500e3, 0.0, 40), 30 * period * 1.01, delta=1e-15)
 
 
+class StepLength(unittest.TestCase):
+    T = 1 / 50e6
+
+    def phase_record(self, undershoot, cycles):
+        """A phase step of -419 ps from -5.7 ps that rings back once and undershoots by the given share."""
+        k = np.arange(cycles)
+        offsets = -5.7e-12 - 419e-12 * np.exp(-k / 6.0) * np.cos(k / 7.0)
+        offsets[k > 40] = -5.7e-12 - undershoot * 419e-12 * np.exp(-(k[k > 40] - 40) / 40.0)
+        ref = self.T * np.arange(cycles + 21)
+        fb = ref[:-1] + np.concatenate((np.full(20, -5.7e-12), offsets))
+        return ref, fb
+
+    def test_cap_is_twice_the_model_and_never_below_the_plan(self):
+        self.assertEqual(loop.step_cycles(0.670e-6), 44)
+        self.assertEqual(loop.step_cap_cycles(0.670e-6), 69)
+        self.assertEqual(loop.step_cap_cycles(0.0), loop.step_cycles(0.0))
+
+    def test_unsettled_phase_step_keeps_its_overshoot(self):
+        ref, fb = self.phase_record(0.028, 44)
+        figures = loop.phase_figures(ref, fb, 419e-12, ref[20], -5.7e-12)
+        self.assertIsNone(figures["settle"])
+        self.assertIn("before settling", figures["unsettled"])
+        self.assertGreater(figures["overshoot"], 0)
+        self.assertFalse(loop.settled_before(figures, fb[-1]))
+
+    def test_settled_needs_the_tail_in_band(self):
+        ref, fb = self.phase_record(0.028, 80)
+        figures = loop.phase_figures(ref, fb, 419e-12, ref[20], -5.7e-12)
+        self.assertIsNotNone(figures["settle"])
+        self.assertTrue(loop.settled_before(figures, fb[-1]))
+        settled_at = figures["event"] + figures["settle"]
+        self.assertFalse(loop.settled_before(figures, settled_at + self.T))
+        self.assertTrue(loop.settled_before(figures, settled_at + loop.STEP_TAIL * self.T))
+
+
 if __name__ == "__main__":
     unittest.main()
