@@ -198,9 +198,11 @@ Revised plan
      - high
      - The V-I repair raises the slow corner's top to at least 15 % over 1100 MHz on the schematic with stated
        wire loads; the drawn ring re-centres the bank and moves bank_step_wide to the layout script.
-     - Built: row range_high (1232.5 MHz at ss_hot, 12 % over 1100 MHz, short of the 15 % wanted) and the
-       faults bank_step_wide (which the wider overlap no longer catches) and bank_top_step_wide (caught), bench
-       ``vco``. Planned: ring_range_high and bank_strap_open with the drawn ring.
+     - Built: row range_high on the extracted ring (1189.9 MHz at ss_hot, vco bench, 2026-12-23; 8 % over
+       1100 MHz, short of the 15 % wanted: pending ``vco_range_high_margin``), ring_range_high (1189.5 MHz, ring
+       bench), the faults bank_step_wide and bank_top_step_wide in the layout script (bench ``vco``) and
+       bank_strap_open (LVS). The V-I attempt of 2026-12-23 (``doc/failures.md``) reached 1269.1 MHz only by
+       letting bank_step_wide pass, so the repair stays open.
    * - RV-5
      - The CI budget does not close: the long loop runs fill 8 cores for about 45 minutes and each bench
        measures the blocks again.

@@ -22,6 +22,31 @@ Each note gives what failed, the cause and the fix, block by block, in the order
   converted and floored, so a wrong estimate fails a measure instead of running on.
 - **Negative rise time.** The two crossings of a rise belonged to different edges because the ring starts between
   the levels. Both crossings are now taken after a counted mid-swing rise.
+- **Top band not raised to 15 % over 1100 MHz at ss_hot with the drawn ring (RV-4; attempt of 2026-12-23,
+  open).** With the extracted ring the top band reads 1189.9 MHz at ss_hot (vco bench; ring bench 1189.5 MHz) and
+  the bottom band 660.2 MHz at ff_hot, against the 1265 MHz wanted and the 700 MHz limit. Two V-Is were simulated
+  on copies of commit 3b828b9, `cells/vco_v2i.sch` alone changed:
+  - A steeper V-I (R1 9.6 µm to 5.8 µm long, 3.4 kΩ to 2.0 kΩ) read 1269.1 MHz at ss_hot (ring bench 1268.7 MHz),
+    665.7 MHz at ff_hot and 119.4 MHz of overlap, but K_VCO rose about 50 % (444 and 457 MHz/V at 1100 MHz, ss_hot
+    and ff_hot): ff_cold's trim fell from codes 2–3 to code 0 at every N and its bandwidth reached 3.08 MHz at
+    N = 14 (model bench; 2.50 MHz before, limit 2.8), and with `faults/bank_step_wide.patch` the overlap at ss_hot
+    read 78.2 MHz instead of 18.05 MHz, so band_overlap no longer catches that fault at any corner.
+  - Base and slope raised together by 4 % (M4 44 µm to 45.76 µm wide, R1 9.23 µm long) read 1210.0 MHz at ss_hot,
+    673.3 MHz at ff_hot and 19.1 MHz with the fault.
+
+  Cause: the fault is caught only at ss_hot, between bands 6 and 7 (1.95 MHz under the limit), so the top band's
+  ratio f(vc_hi)/f(vc_lo) at ss_hot can hardly grow; its top can then rise only with its bottom, whose current is the base, the beta
+  multiplier's copy, 1.28 times higher at ff_hot than at ss_hot, and at ff_hot that base sets fmin. Scaled as a
+  whole, the V-I gains 1.5 MHz at the top of ss_hot for each MHz of fmin at ff_hot, so 1265 MHz would put fmin
+  near 709 MHz. A tuning current that copies the beta current (the earlier proposed mend) raises ss_hot's slope
+  against its base as the steeper V-I does and loses the fault in the same way; a Vgs-over-resistor current
+  (lvt or standard nfet over xhigh_po or high_po, DC decks outside the benches) is 1.30 to 1.35 times higher at
+  ff_hot, worse than the beta current. No fix within the V-I, so the circuit stays as it was. Closing the row
+  needs a ring current, base and tuning alike, whose ss_hot share of its ff_hot value is about 0.85 rather than
+  0.78, or another row that catches bank_step_wide. Runs: `signoff sim signoff/mapid.toml vco --corner ss_hot`
+  and `--corner ff_hot`, `signoff sim signoff/vco_ring.toml ring --corner ss_hot`, `signoff sim
+  signoff/mapid.toml model --corner ff_cold`, and the vco bench at ss_hot on a copy after `make layout` with the
+  fault's patch applied.
 
 ## Output buffer (`outbuf`)
 
