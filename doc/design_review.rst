@@ -145,6 +145,7 @@ Third round
      - CI passes or fails by machine speed: the loop bench ran past its 90 minutes at all four corners (113 min,
        574 core-minutes, SIGNOFF FAIL on a clean clone of 8d20ba8); the same circuit took 85 minutes elsewhere.
      - high
+<<<<<<< HEAD
      - Run lengths from what each row needs (the lock run ends once lock holds, the phase step continues the
        started-in-lock run, each step lasts the model's settling over 0.8 and two cycles), the runs driven
        through ngspice's pipe with only the rows' vectors saved, 32 res_xhigh_po made res_high_po, the drawn
@@ -152,3 +153,48 @@ Third round
        benches.
      - Built: ``benches/loop.py``; the clean-clone CI run of commit 0e31f9b took 50 minutes on 8 cores and 370
        core-minutes (``.ci/run``); @CI_RECORD@
+=======
+     - The frequency step is the lock_time row's event: a one-step N change within the band, its NDIV write
+       forcing boost on, from the settled in-lock state; overshoot in % of the step.
+     - Built: bench ``loop``, run ``nstep`` (N 22 to 21), rows model_settling_agreement (met, at most
+       11.8 % at ss_hot) and model_overshoot_agreement (met, at most 15.7 % at ff_hot), CI run of commit
+       c5525cd.
+   * - RV-2
+     - A 1 ns phase step engages boost for one sign only at tt (window +1.19/−0.88 ns), and a model with its own
+       FSM or seeded offsets takes another path than the transistors.
+     - high
+     - Phase step at most half the smaller measured window edge (plain loop), boost_on_cycles counted before the
+       steps; the model uses the corner's measured thresholds and takes boost_en, hold and codes from the
+       SystemVerilog.
+     - Built: bench ``loop``, run ``inlock`` (the step is half the smaller measured edge; the bench fails if
+       either loop turns boost on after it); the model has no FSM of its own (``model/cosim.py``).
+   * - RV-3
+     - The trim taken at fixed taps misses the slope where the loop locks: 3.27 dB of peaking at ff_cold, N = 14.
+     - high
+     - Count on the two neighbouring presets that bracket the target, trim window 2^12; the model takes K_VCO
+       and I_CP at each N's lock voltage.
+     - Built: rows bandwidth_low, bandwidth_high and peaking over N = 14 to 22 (bench ``model``); bench
+       ``logic``, cases trim_code, trim_code_loop and trim_pairs. The bracketing pair of the end presets spans
+       the gain's bend, so the trim takes the pair nearest the lock point (``doc/logic.md``): bandwidth 2.07 to
+       2.53 MHz at the four corners (model bench, 2026-12-23).
+   * - RV-4
+     - The extraction arrives after bands and trim are set: the slow corner's top at 1191 MHz leaves 8 %.
+     - high
+     - The V-I repair raises the slow corner's top to at least 15 % over 1100 MHz on the schematic with stated
+       wire loads; the drawn ring re-centres the bank and moves bank_step_wide to the layout script.
+     - Built: row range_high on the extracted ring (1189.9 MHz at ss_hot, vco bench, 2026-12-23; 8 % over
+       1100 MHz, short of the 15 % wanted: pending ``vco_range_high_margin``), ring_range_high (1189.5 MHz, ring
+       bench), the faults bank_step_wide and bank_top_step_wide in the layout script (bench ``vco``) and
+       bank_strap_open (LVS). The V-I attempt of 2026-12-23 (``doc/failures.md``) reached 1269.1 MHz only by
+       letting bank_step_wide pass, so the repair stays open.
+   * - RV-5
+     - The CI budget does not close: the long loop runs fill 8 cores for about 45 minutes and each bench
+       measures the blocks again.
+     - medium
+     - Block measurements at most 3 minutes a corner; the settled start pays for the steps; the extracted
+       ring's speed measured before it enters CI; the README gives each long bench's share.
+     - Built: ``.ci/run`` prints its wall time and core-minutes; the README gives them; each step run lasts the
+       model's settling and 20 cycles; the started-in-lock run is simulated once up to its steps and both
+       steps continue from its state (``wrnodev``; 0.84 ps from the uninterrupted runs at tt). Missed: 85 minutes on 8 cores in the CI run of commit c5525cd, over
+       the 75-minute budget.
+>>>>>>> h4
