@@ -106,12 +106,15 @@ First round
      - The transistor loop bench exceeds the CI budget.
      - medium
      - One-thread runs side by side, lengths by cycle counts, faults aimed at short benches.
-     - Built: ``.ci/run`` prints its wall time and core-minutes; the README gives them; the started-in-lock
-       run is simulated once and the N step continues its state (``wrnodev``). Missed at first: 85 minutes on 8
-       cores in the CI run of commit c5525cd, over the 75-minute budget; met after R3-4.
+     - Built: ``.ci/run`` prints its wall time; the README gives the measured time.
+   * - DR-15
+     - The ring's jitter was budgeted at the nominal loop, not the worst.
+     - medium
+     - Ring budgeted at the worst loop corner, flicker corner at most 3 MHz, filtered base mirror.
+     - Planned: the noise bench (row jitter).
 
-Third round
------------
+Second round
+------------
 
 .. list-table::
    :header-rows: 1
@@ -122,38 +125,52 @@ Third round
      - severity
      - fix
      - test or run, state
-   * - R3-1
-     - Boost runs in lock on most parts: about 23 mV rms of offset at ``vpd`` against a 17 mV window puts comp_hi
-       high at ±120 ps in 9 of 10 seeds, and ``boost_fsm`` turns boost on at every rise of comp_hi.
+   * - R2-1
+     - Two middle bands of 808 and 1002 MHz at VC_MID, the lower ending at 891 MHz: for 900 MHz the search picks
+       the lower band by distance at VC_MID, the loop pins vctrl above VC_HI, and the search repeats forever.
      - high
-     - Cancel the window path's offset (auto-zero while the OTA filter is held at vcm, or a window-offset code
-       found by the logic) instead of sizing it.
-     - Planned: the controller issue; row controller_lock_mismatch stays in ``signoff/pending``.
-   * - R3-2
-     - Boost slows an N step: the V/I's idle current follows vctrl (+0.09 to −0.08 I_CP over the window), so
-       lock_speedup reads 0.84 (tt) to 1.16; a flat idle current gives 1.57 to 1.63 at tt in the model.
+     - Every chosen band is counted again at the preset on the target's side, and the neighbour is taken when
+       the target lies beyond it.
+     - Built: bench ``logic``, case reach_neighbour.
+   * - R2-2
+     - At the slow corner the lock point sits 28 mV below VC_HI; a normal 13 % overshoot holds vctrl above VC_HI
+       for about ten cycles, restarts the search, and lock is never asserted.
      - high
-     - Null the V/I's net current at zero input over the window (a replica held at vctrl, as in the pump).
-     - Planned: the controller issue; new row vi_idle_max_pct, row lock_speedup stays pending.
-   * - R3-3
-     - Window and boost gain fall at ff_hot: ctrl_pd's gain is 32 % low there (window 1.47 and 1.50 ns); a
-       tracking ctrl_pd limit-cycled the boosted loop through its larger clipping current.
+     - Restart only after vc_low or vc_high has persisted 128 cycles; vcmon thresholds outside the search
+       presets by more than the comparator offset.
+     - Built: bench ``logic``, cases overshoot_scripted and overshoot_closed_loop; bench ``bias``, row on the
+       vcmon thresholds' distance outside the taps.
+   * - R2-3
+     - The window was fixed at 0.40 to 1.30 V for the benches while the ladder scales with VDD: at 1.71 V the
+       real VC_HI is 1.235 V, 24 MHz lower on the top band, so N = 22 finds no band.
+     - high
+     - The window is the ladder's simulated taps at each corner's supply, in every bench and the model.
+     - Built: benches ``vco``, ``model`` and ``loop`` take the ladder's simulated taps; the loop forces its
+       presets through the transistor ladder and ``vcforce``.
+   * - R2-4
+     - Locked at N = 14, a write of N = 15 leaves lock asserted through the transient, since no loss condition
+       occurs.
      - medium
-     - Gains by resistor ratio, with the V/I's bound and the clipping level unchanged.
-     - Planned: the controller issue; rows window_edge_pos and window_edge_neg stay pending.
-   * - R3-4
-     - CI passes or fails by machine speed: the loop bench ran past its 90 minutes at all four corners (113 min,
-       574 core-minutes, SIGNOFF FAIL on a clean clone of 8d20ba8); the same circuit took 85 minutes elsewhere.
+     - Lock is cleared and requalified on every accepted NDIV write, relock or loop opening, without the
+       lost-lock sticky bit.
+     - Built: bench ``logic``, case one_step_relock.
+
+Revised plan
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, state
+   * - RV-1
+     - The frequency step of the agreement has no defined size: a lock from preset codes starts a few MHz to
+       ±50 MHz off, so its overshoot is mostly the hand-over bump.
      - high
-<<<<<<< HEAD
-     - Run lengths from what each row needs (the lock run ends once lock holds, the phase step continues the
-       started-in-lock run, each step lasts the model's settling over 0.8 and two cycles), the runs driven
-       through ngspice's pipe with only the rows' vectors saved, 32 res_xhigh_po made res_high_po, the drawn
-       ring's extraction in place of the schematic ring (instructions a cycle −10 %), and the trimmed block
-       benches.
-     - Built: ``benches/loop.py``; the clean-clone CI run of commit 0e31f9b took 50 minutes on 8 cores and 370
-       core-minutes (``.ci/run``); @CI_RECORD@
-=======
      - The frequency step is the lock_time row's event: a one-step N change within the band, its NDIV write
        forcing boost on, from the settled in-lock state; overshoot in % of the step.
      - Built: bench ``loop``, run ``nstep`` (N 22 to 21), rows model_settling_agreement (met, at most
@@ -193,8 +210,49 @@ Third round
      - medium
      - Block measurements at most 3 minutes a corner; the settled start pays for the steps; the extracted
        ring's speed measured before it enters CI; the README gives each long bench's share.
-     - Built: ``.ci/run`` prints its wall time and core-minutes; the README gives them; each step run lasts the
-       model's settling and 20 cycles; the started-in-lock run is simulated once up to its steps and both
-       steps continue from its state (``wrnodev``; 0.84 ps from the uninterrupted runs at tt). Missed: 85 minutes on 8 cores in the CI run of commit c5525cd, over
-       the 75-minute budget.
->>>>>>> h4
+     - Built: ``.ci/run`` prints its wall time and core-minutes; the README gives them; the started-in-lock
+       run is simulated once and the N step continues its state (``wrnodev``). Missed at first: 85 minutes on 8
+       cores in the CI run of commit c5525cd, over the 75-minute budget; met after R3-4.
+
+Third round
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, state
+   * - R3-1
+     - Boost runs in lock on most parts: about 23 mV rms of offset at ``vpd`` against a 17 mV window puts comp_hi
+       high at ±120 ps in 9 of 10 seeds, and ``boost_fsm`` turns boost on at every rise of comp_hi.
+     - high
+     - Cancel the window path's offset (auto-zero while the OTA filter is held at vcm, or a window-offset code
+       found by the logic) instead of sizing it.
+     - Planned: the controller issue; row controller_lock_mismatch stays in ``signoff/pending``.
+   * - R3-2
+     - Boost slows an N step: the V/I's idle current follows vctrl (+0.09 to −0.08 I_CP over the window), so
+       lock_speedup reads 0.84 (tt) to 1.16; a flat idle current gives 1.57 to 1.63 at tt in the model.
+     - high
+     - Null the V/I's net current at zero input over the window (a replica held at vctrl, as in the pump).
+     - Planned: the controller issue; new row vi_idle_max_pct, row lock_speedup stays pending.
+   * - R3-3
+     - Window and boost gain fall at ff_hot: ctrl_pd's gain is 32 % low there (window 1.47 and 1.50 ns); a
+       tracking ctrl_pd limit-cycled the boosted loop through its larger clipping current.
+     - medium
+     - Gains by resistor ratio, with the V/I's bound and the clipping level unchanged.
+     - Planned: the controller issue; rows window_edge_pos and window_edge_neg stay pending.
+   * - R3-4
+     - CI passes or fails by machine speed: the loop bench ran past its 90 minutes at all four corners (113 min,
+       574 core-minutes, SIGNOFF FAIL on a clean clone of 8d20ba8); the same circuit took 85 minutes elsewhere.
+     - high
+     - Run lengths from what each row needs (the lock run ends once lock holds, the phase step continues the
+       started-in-lock run, each step lasts the model's settling over 0.8 and two cycles and goes on to twice
+       the model's settling only while it has not settled), the runs driven through ngspice's pipe with only the rows' vectors saved, 32 res_xhigh_po made res_high_po, the drawn
+       ring's extraction in place of the schematic ring (instructions a cycle −10 %), and the trimmed block
+       benches.
+     - Built: ``benches/loop.py``; the clean-clone CI run of commit 0e31f9b took 50 minutes on 8 cores and 370
+       core-minutes (``.ci/run``); @CI_RECORD@
