@@ -1,4 +1,6 @@
 MAPID bias bench: start-up, ratiometric iref, ladder taps, preset forcing and the window monitor
+* vcmon twice: a coarse ramp of 2.4 mV a cycle for its thresholds, and a fine one of 0.32 mV a cycle on which
+* each output must change once each way
 * iref feeds an nfet diode (2/1) as in the pump; vbn and vbp each feed one consumer mirror at vdd/2.
 * The forcing and kickback loads are the loop filter: 15.8k in series with 17 pF, 0.85 pF across.
 * ref: 50 MHz, 100 ps edges through 300 ohm. Run lengths are counted in reference cycles.
@@ -13,10 +15,15 @@ MAPID bias bench: start-up, ratiometric iref, ladder taps, preset forcing and th
 .param nstart = 4
 .param nup = 50
 .param dv = 60m
+.param nfine = 60
+.param dvf = 9.6m
 .param tr0 = {nstart*tref}
 .param tr1 = {(nstart+nup)*tref}
 .param tr2 = {(nstart+2*nup)*tref}
 .param tup = {nup*tref}
+.param tf1 = {(nstart+nfine)*tref}
+.param tf2 = {(nstart+2*nfine)*tref}
+.param tfup = {nfine*tref}
 
 * forcing: one bias and vcforce per preset, code set at nsw cycles, vctrl starting 0.9 V away;
 * the first bias also serves the dc figures (supply, taps, unit currents); 10 uA into one tap of each
@@ -73,11 +80,15 @@ xs ens sbn sbp siref s_lo s_t1 s_mid s_t2 s_hi vdds 0 bias
 vms siref sirl 0
 xsrl sirl sirl 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1
 
-* monitor: one bias for the released switches and the comparators; its iref runs into a slow ramp
-* for the compliance
+* monitor: one bias for the released switches and the comparators, its iref into the pump's diode; the
+* compliance has a copy of its own with nothing on its taps, whose iref runs into a slow ramp: the comparators'
+* hysteresis steps their taps' load by 30 nA, and the output resistance is read from 0.2 nA of iref
 vddm vddm 0 {vdd}
 xm vddm mbn mbp miref m_lo m_t1 m_mid m_t2 m_hi vddm 0 bias
-vout miref 0 pwl(0 {0.3*vdd} {nsw*tref} {0.3*vdd} {125*tref} {vdd})
+xmirl miref miref 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1
+vddc vddc 0 {vdd}
+xc vddc cbn cbp ciref c_lo c_t1 c_mid c_t2 c_hi vddc 0 bias
+vout ciref 0 pwl(0 {0.3*vdd} {nsw*tref} {0.3*vdd} {125*tref} {vdd})
 
 * released switches: codes 0, 6 and 7 (altered between operating points), vctrl held by a source
 vddl vddl 0 {vdd}
@@ -103,6 +114,29 @@ rfhi rhi1 rhi 15.8k
 cfhi rhi 0 0.85p
 xmlo rlo m_lo m_hi ref1 lolow lohigh vddmon 0 vcmon
 xmhi rhi m_lo m_hi ref2 hilow hihigh vddmon 0 vcmon
+
+* fine ramp: vctrl from dvf below the middle of each hysteresis band to dvf above in nfine cycles (0.32 mV a
+* cycle), then down. The middles follow the dividers' ratios (73k over 961k of vc_lo; 73k over 1184k of
+* vdd - vc_hi) less half of the 0.0014 vdd of hysteresis; behind the filter's 15.8k and 0.85 pF, as above
+vreff reff 0 pulse(0 {vdd} {tdel} {tedge} {tedge} {tref/2-tedge} {tref})
+rref3 reff ref3 300
+rref4 reff ref4 300
+* Their taps are the monitor copy's, through a buffer and the taps' thevenin resistance at tt (rth_lo, rth_hi),
+* so that the monitor copy keeps the load of two comparators (a bias of their own cost 45 s a corner)
+vddfm vddfm 0 {vdd}
+efl fl0 0 m_lo 0 1
+rfl fl0 f_lo 3.2k
+efh fh0 0 m_hi 0 1
+rfh fh0 f_hi 3.9k
+.func framp() {time < tr0 ? -1 : (time < tf1 ? 2*(time-tr0)/tfup - 1 : (time < tf2 ? 1 - 2*(time-tf1)/tfup : -1))}
+bflo flo0 0 v = v(f_lo)*(1 - 73/961) + 0.0007*v(vddfm) + dvf*framp()
+bfhi fhi0 0 v = v(f_hi) + (v(vddfm) - v(f_hi))*73/1184 - 0.0007*v(vddfm) + dvf*framp()
+rfflo flo0 flo 15.8k
+cfflo flo 0 0.85p
+rffhi fhi0 fhi 15.8k
+cffhi fhi 0 0.85p
+xfmlo flo f_lo f_hi ref3 flolow flohigh vddfm 0 vcmon
+xfmhi fhi f_lo f_hi ref4 fhilow fhihigh vddfm 0 vcmon
 
 .option method=trap
 .control
@@ -318,9 +352,9 @@ let v5 = iref_pin_v + 0.05
 let t3 = 0
 let t4 = 0
 let t5 = 0
-meas tran t3 when v(miref)=$&v3 > /dev/null
-meas tran t4 when v(miref)=$&v4 > /dev/null
-meas tran t5 when v(miref)=$&v5 > /dev/null
+meas tran t3 when v(ciref)=$&v3 > /dev/null
+meas tran t4 when v(ciref)=$&v4 > /dev/null
+meas tran t5 when v(ciref)=$&v5 > /dev/null
 let ia = 0
 let ib = 0
 meas tran ipin find i(vout) at=$&t3 > /dev/null
@@ -329,7 +363,7 @@ meas tran ib find i(vout) at=$&t5 > /dev/null
 let ithr = 0.99*ipin
 let tc = -1
 meas tran tc when i(vout)=$&ithr cross=LAST > /dev/null
-meas tran vcomp find v(miref) at=$&tc > /dev/null
+meas tran vcomp find v(ciref) at=$&tc > /dev/null
 let iref_rout_mohm = 0.1/(ia - ib)/1e6
 
 * forcing: vctrl within 5 mV of the tap's value at the end, when no current flows through the switch;
@@ -493,6 +527,29 @@ foreach w 1 2
   let tb = tb + 50*per
 end
 
+* fine ramp: changes of vc_low and of vc_high from cycle 3 on, counted between time points; each must be 2
+let ta = 3*per
+let fine_lo = 0
+let fine_hi = 0
+let nn = length(time)
+let i1 = nn - 1
+let i2 = nn - 2
+let tk = time[1,i1]
+let sf = v(flolow) gt vh
+let df = abs(sf[1,i1] - sf[0,i2])*(tk gt ta)
+let fine_lo = floor(mean(df)*length(df) + 0.5)
+let sf = v(fhihigh) gt vh
+let df = abs(sf[1,i1] - sf[0,i2])*(tk gt ta)
+let fine_hi = floor(mean(df)*length(df) + 0.5)
+* the worse of the two: the count farther from 2, the larger on a tie
+let vcmon_fine_changes = fine_lo
+if abs(fine_hi - 2) ge abs(fine_lo - 2)
+  let vcmon_fine_changes = fine_hi
+end
+if abs(fine_hi - 2) eq abs(fine_lo - 2)
+  let vcmon_fine_changes = max(fine_lo, fine_hi)
+end
+
 let power_uw = power_bias_uw + power_vcforce_uw + power_vcmon_uw
 
 * figures
@@ -553,6 +610,9 @@ else
   echo "error: a comparator output did not change exactly once each way"
 end
 echo "vcmon_kick_mv = $&vcmon_kick_mv"
+echo "vcmon_fine_changes_lo = $&fine_lo"
+echo "vcmon_fine_changes_hi = $&fine_hi"
+echo "vcmon_fine_changes = $&vcmon_fine_changes"
 echo "power_bias_uw = $&power_bias_uw"
 echo "power_vcforce_uw = $&power_vcforce_uw"
 echo "power_vcmon_uw = $&power_vcmon_uw"

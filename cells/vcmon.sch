@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {vcmon: clocked comparators of vctrl against thresholds just outside vc_lo and vc_hi} 0 -260 0 0 0.4 0.4 {}
+T {vcmon: clocked comparators of vctrl against thresholds just outside vc_lo and vc_hi, with 2.5 mv of hysteresis set by resistor ratios} 0 -260 0 0 0.4 0.4 {}
 C {ipin.sym} 0 -180 0 0 {name=p1 lab=vctrl}
 C {ipin.sym} 120 -180 0 0 {name=p2 lab=vc_lo}
 C {ipin.sym} 240 -180 0 0 {name=p3 lab=vc_hi}
@@ -572,10 +572,10 @@ C {lab_pin.sym} 0 3830 0 0 {name=l370 sig_type=std_logic lab=vc_hi}
 C {lab_pin.sym} -20 3800 0 0 {name=l371 sig_type=std_logic lab=vss}
 T {74k high_po: 1/16 of vdd - vc_hi, threshold 0.017 vdd above vc_hi, beyond the pair's offset} 40 3840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 320 3800 0 0 {name=R6 W=0.35 L=1111 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 320 3770 0 0 {name=l372 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 320 3770 0 0 {name=l372 sig_type=std_logic lab=ths}
 C {lab_pin.sym} 320 3830 0 0 {name=l373 sig_type=std_logic lab=thi}
 C {lab_pin.sym} 300 3800 0 0 {name=l374 sig_type=std_logic lab=vss}
-T {15 x r5 (1.1 M, 389 um2): 0.42 ua, 1.6 mv on the tap} 360 3840 0 0 0.2 0.2 {}
+T {15 x r5 (1.1 M, 389 um2): 0.42 ua, 1.6 mv on the tap; r6b adds to it while vc_high is set} 360 3840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 640 3800 0 0 {name=R7 W=0.35 L=73 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 640 3770 0 0 {name=l375 sig_type=std_logic lab=vc_lo}
 C {lab_pin.sym} 640 3830 0 0 {name=l376 sig_type=std_logic lab=tlo}
@@ -583,12 +583,40 @@ C {lab_pin.sym} 620 3800 0 0 {name=l377 sig_type=std_logic lab=vss}
 T {74k high_po: 1/13 of vc_lo, threshold 0.017 vdd below vc_lo} 680 3840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 960 3800 0 0 {name=R8 W=0.35 L=888 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 960 3770 0 0 {name=l378 sig_type=std_logic lab=tlo}
-C {lab_pin.sym} 960 3830 0 0 {name=l379 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 960 3830 0 0 {name=l379 sig_type=std_logic lab=tls}
 C {lab_pin.sym} 940 3800 0 0 {name=l380 sig_type=std_logic lab=vss}
-T {12 x r7 (884k, 311 um2)} 1000 3840 0 0 0.2 0.2 {}
+T {12 x r7 (884k, 311 um2); r8b adds to it while vc_low is set} 1000 3840 0 0 0.2 0.2 {}
 C {capa.sym} 1280 3800 0 0 {name=Cw43 value=2f m=1}
 C {lab_pin.sym} 1280 3770 0 0 {name=l381 sig_type=std_logic lab=thi}
 C {lab_pin.sym} 1280 3830 0 0 {name=l382 sig_type=std_logic lab=vss}
 C {capa.sym} 1600 3800 0 0 {name=Cw44 value=2f m=1}
 C {lab_pin.sym} 1600 3770 0 0 {name=l383 sig_type=std_logic lab=tlo}
 C {lab_pin.sym} 1600 3830 0 0 {name=l384 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 0 4000 0 0 {name=R8B W=0.35 L=80 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 0 3970 0 0 {name=l385 sig_type=std_logic lab=tls}
+C {lab_pin.sym} 0 4030 0 0 {name=l386 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -20 4000 0 0 {name=l387 sig_type=std_logic lab=vss}
+T {80k high_po, shorted by m69 while vc_low is clear: set at 0.017 vdd below vc_lo, released 0.0014 vdd (2.5 mv) nearer; a resistor ratio, so ratiometric at every corner, above the 0.8 mv a decision carries under trap and well inside the 20 mv margin} 40 4040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 320 4000 0 0 {name=M69 W=0.42 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 340 3970 0 0 {name=l388 sig_type=std_logic lab=tls}
+C {lab_pin.sym} 300 4000 0 0 {name=l389 sig_type=std_logic lab=lqb}
+C {lab_pin.sym} 340 4030 0 0 {name=l390 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 340 4000 0 0 {name=l391 sig_type=std_logic lab=vss}
+T {hysteresis switch, 0.42/0.5: about 3k on (0.1 mv on the set threshold), L = 0.5 keeps its off leakage at ff_hot off the 30 mv across r8b} 360 4040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 640 4000 0 0 {name=R6B W=0.35 L=96 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 640 3970 0 0 {name=l392 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 640 4030 0 0 {name=l393 sig_type=std_logic lab=ths}
+C {lab_pin.sym} 620 4000 0 0 {name=l394 sig_type=std_logic lab=vss}
+T {96k high_po, shorted by m70 while vc_high is clear: set at 0.017 vdd above vc_hi, released 0.0014 vdd (2.5 mv) nearer, as r8b} 680 4040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 960 4000 0 0 {name=M70 W=0.42 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 980 3970 0 0 {name=l395 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 940 4000 0 0 {name=l396 sig_type=std_logic lab=hq}
+C {lab_pin.sym} 980 4030 0 0 {name=l397 sig_type=std_logic lab=ths}
+C {lab_pin.sym} 980 4000 0 0 {name=l398 sig_type=std_logic lab=vdd}
+T {hysteresis switch, 0.42/0.5: about 8k on (0.2 mv on the set threshold), leakage kept low as m69} 1000 4040 0 0 0.2 0.2 {}
+C {capa.sym} 1280 4000 0 0 {name=Cw45 value=2f m=1}
+C {lab_pin.sym} 1280 3970 0 0 {name=l399 sig_type=std_logic lab=tls}
+C {lab_pin.sym} 1280 4030 0 0 {name=l400 sig_type=std_logic lab=vss}
+C {capa.sym} 1600 4000 0 0 {name=Cw46 value=2f m=1}
+C {lab_pin.sym} 1600 3970 0 0 {name=l401 sig_type=std_logic lab=ths}
+C {lab_pin.sym} 1600 4030 0 0 {name=l402 sig_type=std_logic lab=vss}

@@ -34,7 +34,7 @@ overlap or pump current across the window use the simulated tap voltages, never 
 | `pcounter` | in p3 p2 p1 p0 s mc fb vdd vss | counts P prescaler cycles, one of them ÷3 when S = 1, so N = 2P + S; takes P and S at its own reload; `fb` is the retimed feedback clock |
 | `bias` | en vbn vbp iref vc_lo vc_t1 vc_mid vc_t2 vc_hi vdd vss | beta multiplier with start-up (a 1.5 MΩ `res_high_po` bleed from `vbp` leaves no zero-current solution), ratiometric `iref`, ladder; `en` high enables |
 | `vcforce` | vcsel2 vcsel1 vcsel0 vc_lo vc_t1 vc_mid vc_t2 vc_hi vctrl vdd vss | holds `vctrl` at a preset: code 1 `vc_lo`, 2 `vc_t1`, 3 `vc_mid`, 4 `vc_t2`, 5 `vc_hi`; 0, 6 and 7 release it |
-| `vcmon` | vctrl vc_lo vc_hi ref vc_low vc_high vdd vss | clocked comparators against thresholds 0.017·VDD outside the taps (ratiometric dividers, 1.18 MΩ and 0.96 MΩ, drawing 0.42 µA from each tap): `vc_low` below `vc_lo`, `vc_high` above `vc_hi`; its dividers, preamp loads and bias resistor are `res_high_po`, a plain resistor in the loop deck |
+| `vcmon` | vctrl vc_lo vc_hi ref vc_low vc_high vdd vss | clocked comparators against thresholds 0.017·VDD outside the taps (ratiometric dividers, 1.18 MΩ and 0.96 MΩ, drawing 0.42 µA from each tap): `vc_low` below `vc_lo`, `vc_high` above `vc_hi`; while a flag is set a switch opens a further 80 kΩ (96 kΩ) in its divider, so it is released 0.0014·VDD (2.5 mV) nearer the tap: one change each way on a ramp of 0.32 mV a cycle (bias bench, row `vcmon_fine_ramp`); its dividers, preamp loads and bias resistor are `res_high_po`, a plain resistor in the loop deck. Under mismatch the switching points move with σ ≈ 10 mV, mostly the latch's offset over the preamp's gain of 3 to 9 (the preamp's own balance moves 1 to 4 mV); the least distance outside the taps in ten samples is the row `vcmon_mismatch` (bench `vcmon`) |
 | `ctrl_filter` | up dn hold icopy vcm vf vfr vdd vss | OTA filter of UP minus DOWN into R_F ∥ C_F, NMOS follower to `vf`, duplicate follower of `vcm` to `vfr`; `hold` clamps the filter at `vcm` |
 | `ctrl_pd` | vf vfr kp1 kp0 kd1 kd0 icopy vpd vdd vss | proportional and lossy-derivative transconductors summed into R_L at `vpd`; degeneration R_S, load R_L and derivative R_D are `res_high_po`, so the gain is a ratio of one material |
 | `ctrl_vi` | vpd vcm boost_en icopy vctrl vdd vss | V/I converter (26 kΩ `res_xhigh_po` degeneration, whose flat model holds the gain at ff_hot) bounded to ±3 I_CP, steered into `vctrl` while `boost_en` is high and into its own dump follower otherwise |

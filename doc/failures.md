@@ -60,7 +60,38 @@ Each note gives what failed, the cause and the fix, block by block, in the order
   gain 3–9): one change each way at the four corners and the four crossings (bias bench).
 - **vc_low changes three times on a fine ramp.** On a ramp of 0.32 mV a cycle (ten times finer than the bias
   bench's), vc_low changes three times within 0.8 mV of its threshold at tt and ff_hot; the latch keeps about
-  2–3 mV of error from its last decision. Not mended yet.
+  2–3 mV of error from its last decision.
+  *Cause, found on a deck of one bias and two vcmon at ff_hot:* the preamp's output difference, read at each
+  strobe, is a straight line in vctrl (3.2 mV per mV) with no trace of the last decision, while the latch
+  decided "above" at +0.7 mV of it and "below" at −1.4 mV. The latch's reset nodes, which the on switches
+  should hold at the rails, sat 5 mV off them and differed by 1 mV with the stored state (`lx1`, `lx2`, and
+  `lsb` 2 mV above vdd through an on pfet): the trapezoidal rule's undamped ringing on the latch's small nodes,
+  not a stored charge. The same deck with `method=gear` changes once each way at ff_hot with no other change,
+  and a TMAX ten times shorter under trap does not help. Whatever its source, a comparator with no hysteresis
+  has no defined answer within a fraction of a millivolt, and a real one's noise does the same.
+  *Fix:* a defined hysteresis of 0.0014·VDD (2.5 mV), a resistor ratio: while a flag is set a switch opens an
+  80 kΩ (`vc_low`) or 96 kΩ (`vc_high`) piece of its divider, so the flag is released nearer the tap than it
+  is set. A first try with 63 kΩ and 77 kΩ (2 mV) changed once each way at tt and ff_hot, but its hysteresis
+  read 1.4 mV at ff_hot, the ringing taking 0.6 mV of it; the larger pieces leave more margin. The bias
+  bench now ramps two more vcmon (on the monitor copy's taps through a buffer) at 0.32 mV a cycle across each
+  threshold and back (17 s more at tt, 1.73 CPU-min in all), row `vcmon_fine_ramp`: 2 changes of each output at the four corners; hysteresis 2.72 mV on the coarse ramp
+  (5.12 at ff_hot, within its 2.4 mV steps), thresholds 28.6 mV (26.2 at ss_hot) outside the taps in the least
+  direction.
+- **iref's output resistance read from switching taps.** With the hysteresis the comparators step the load on
+  their taps by 30 nA, and the monitor copy's iref ran into the compliance ramp: its output resistance, 0.1 V
+  over about 0.2 nA of iref, read −162 MΩ at tt. The compliance ramp has a copy of the bias of its own with
+  nothing on its taps; the figure, which no row bounds, still moves with the time points (585 MΩ before the
+  change, 274 to 306 MΩ after), since 0.2 nA is near the transient's current tolerance.
+- **Comparator offset under mismatch twice the estimate.** The vcmon bench (one bias and two vcmon at 1 mV a
+  cycle, ten mismatch samples a corner) moves the switching points with σ ≈ 10 mV (lo 10.8, hi 7.4 at tt),
+  against the 17 mV at 3σ that the bias bench's 20 mV row was set by. A dc balance of the preamp alone in the
+  same samples moves only 1 to 4 mV: the latch's own offset, divided by a preamp gain of 3 to 9, gives the
+  rest (in sample 9 at tt the preamp balances 26.7 mV below vc_lo and the comparator switches 12.1 mV below
+  it). The thresholds still hold the 5 mV that the logic needs in every sample at every corner (row
+  `vcmon_mismatch`; least 11.05 mV at tt, 8.58 at ss_hot, 13.49 at ff_cold, 10.52 at ff_hot), but 3σ is about
+  the whole 30 mV margin. A larger margin in a population wants a preamp gain that is not capped by the low
+  side's cascode, which already sits near triode at ff_hot (0.04 V across it), or a larger latch pair with its
+  kick into the preamp measured again. Not changed here.
 
 ## Controller (`ctrl_filter`, `ctrl_pd`, `ctrl_vi`, `ctrl_wincomp`)
 
