@@ -91,7 +91,13 @@ Each note gives what failed, the cause and the fix, block by block, in the order
   `vcmon_mismatch`; least 11.05 mV at tt, 8.58 at ss_hot, 13.49 at ff_cold, 10.52 at ff_hot), but 3σ is about
   the whole 30 mV margin. A larger margin in a population wants a preamp gain that is not capped by the low
   side's cascode, which already sits near triode at ff_hot (0.04 V across it), or a larger latch pair with its
-  kick into the preamp measured again. Not changed here.
+  kick into the preamp measured again.
+  *Attempt, not taken:* latch input pairs of 2/0.5 in place of 1/0.15 (both comparators) brought σ at tt to
+  9.3 mV (lo) and 3.4 mV (hi), and the least distance to 14.1 mV at tt and 12.6 at ss_hot (vcmon bench, ten
+  samples). But in the bias bench vc_low changed four times on the fine ramp at ff_cold, the kick on vctrl
+  rose from 0.36 to 1.24 mV at ff_hot and the delay at tt from 0.88 to 1.83 ns; the larger pair kicks its
+  preamp's 306 kΩ outputs harder. Enlarging the cross-coupled pairs as well (2/0.5 and 4/0.5) made vc_high
+  change four times on the 1 mV ramp in five of five samples at tt. The 1/0.15 pairs stay.
 
 ## Controller (`ctrl_filter`, `ctrl_pd`, `ctrl_vi`, `ctrl_wincomp`)
 
