@@ -67,6 +67,12 @@ code 15 with vctrl at VC_LO), as it does at the CI corner ss_hot; the pump bench
 reference current, so ss_rc_low repeats ss_hot for the pump itself. The rest of the budget has room
 (leakage 0.4 nA of the 20 nA allowed, PFD skew under 1 ps), but the row stands as missed.
 
+After the third attempt on `pump_offset` (the vcn diode 0.65/4, doc/failures.md), the pump bench was run again at
+the four crossings (2026-12-23, 23:52 UTC, `make crossings CROSS_RUNS=pump` on top of commit 3b828b9): every row
+met. pump_offset reads 17.40, 9.00, 18.93 and 5.78 ps (ss_cold, ff_hot_low, ss_rc_low, ff_rc_high),
+pump_mismatch 1.97, 0.92, 1.89 and 0.94 %, pump_code_law 3.37, 3.08, 3.12 and 2.84 %, pump_leakage 0.23,
+0.40, 0.28 and 0.14 nA. The pump rows in the table above are from the earlier pump.
+
 Two bias bench faults showed at the crossings and were repaired before the third run. The forcing check took
 the tap's value before the switch closed as its reference, while vctrl still started 0.9 V away. At
 ff_hot_low the open switches leaked about 3 µA from vctrl, then near VDD, into the taps (12.8 mV on the mid

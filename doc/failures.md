@@ -308,6 +308,23 @@ Each note gives what failed, the cause and the fix, block by block, in the order
   pump) and moved 5.13 ps across its window (limit 5; `signoff sim signoff/mapid.toml loop --corner tt` on a
   copy of commit 7bdffdf with that `cp`), so the pump's aligned-edge offset does not predict the loop's static
   phase error and the earlier pump stays. Second attempt recorded.
+- **Third attempt: the two changes of the second separated.** A deck outside the pump bench (the pump alone, vctrl
+  held by a source, aligned edges as in its run A; codes 4 to 13, vctrl 0.35 to 0.6 of VDD, tt) put the second
+  attempt's move on its switches: the 8-unit switches alone added 2.3 to 3.5 ps of net up charge across the middle
+  of the window (their channel charge and the larger switched nodes), the 0.65/4 vcn diode alone 0.1 to 0.15 ps. At
+  the loop's tt lock point (code 6, vctrl 0.82 V) the earlier pump gave +3.24 ps, the second attempt +6.21 ps and
+  the vcn diode alone +3.40 ps; with fb 17 or 34 ps ahead, as in lock, the differences held (gain 1.08). So the
+  switches moved the loop, and the stiff source accounts for 3.0 of the loop's 7.8 ps; the rest (vctrl on the
+  filter rather than on a source, and the loop started in lock travelling further to its offset) was not separated.
+  The fix at the cause: the switches stay at 4 units (replica 1) and only the vcn diode is 0.65/4, which lowers the
+  DAC drain (0.14 to 0.23 V over codes at tt and ss_hot) and gives the dn cascode 0.15 V at VC_LO (ss_hot, code 15;
+  0.11 V before). Pump bench (`signoff sim signoff/mapid.toml pump --corner X`): offset 8.09, 18.93, 5.78 and 8.51
+  ps at tt, ss_hot, ff_cold and ff_hot, the ss_hot figure now set by code 15 at VC_HI (−18.93 ps, −19.13 before;
+  VC_LO reads 17.95 ps); code law within 3.22 %, mismatch within 1.94 %, leakage under 0.65 nA; pump_dump_error
+  2.18, 1.66, 2.39 and 4.05 mV (dump bench). The loop started in lock at tt (`signoff sim signoff/mapid.toml loop
+  --corner tt`, on top of commit 3b828b9) sits at −17.9 ps (−17.0 ps before) and moves 2.84 ps across its window
+  (2.33 ps before, limit 5); spur −83.7 dBc (−87.0 before), lock 0.573 µs (unchanged), every loop row met.
+  pump_offset is met.
 
 ## Drawn ring (`vco_ring` layout)
 
