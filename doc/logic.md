@@ -171,6 +171,19 @@ codes from 3…15 to 2…13, and the worst lock time of each corner moves by one
 The former outliers lock slower with their lower codes (ff_cold N = 14 0.42 to 0.82 µs, tt N = 19 0.46 to
 0.56 µs), inside the worst of their corners.
 
+Runs of 2026-12-24 on commit 269c6f0 (the drawn ring's extraction and the pump with its 0.65/4 vcn diode),
+`signoff sim signoff/mapid.toml model --corner CORNER --out build/sim_model_CORNER`:
+
+| corner | codes | bandwidth, MHz | peaking, dB | lock with boost, µs | speed-up |
+|---|---|---|---|---|---|
+| tt | 5 5 6 5 6 6 6 5 6 | 2.20 to 2.38 | 2.30 | 0.74 | 1.19 |
+| ss_hot | 9 10 9 11 10 11 14 11 12 | 2.11 to 2.22 | 1.90 | 1.02 | 1.12 |
+| ff_cold | 2 3 3 2 3 3 3 3 3 | 2.39 to 2.51 | 2.76 | 1.02 | 1.12 |
+| ff_hot | 8 8 8 7 9 8 9 8 9 | 2.31 to 2.47 | 2.65 | 1.16 | 1.05 |
+
+The bands moved with the drawn ring, and ss_hot N = 20 (band 6, vctrl 1.08 V) now takes code 14, one code
+inside the range's end (`pump_trim_range`).
+
 ## Lock and relock
 
 Lock is asserted when 4 consecutive 32-cycle windows (a few cycles apart, for the counter's handshake) give
