@@ -19,6 +19,48 @@ loop@ff_hot_low`), two simulations at a time and without mismatch samples, and l
 tables in `build/crossings/BENCH/`. An entry `BENCH@CORNER` runs one crossing only. The target exits non-zero
 when a bench fails or misses a row, after running the rest.
 
+## Results of 2026-12-24
+
+Block benches: `make crossings` on a clean clone of commit a59be18 (00:05 to 00:53 UTC), which has the vcmon
+with hysteresis but the earlier pump; its loop run was stopped and run on its own instead (below). All figures
+are from the schematic netlists, except the ring, which every bench simulates as its drawn layout's
+capacitance-only extraction.
+
+| row | limit | ss_cold | ff_hot_low | ss_rc_low | ff_rc_high |
+|---|---|---|---|---|---|
+| pfd_pulse_min (ps) | ≥ 150 | 306.3 | 237.2 | 307.1 | 187.5 |
+| pfd_dead_zone (ps/ps) | ≥ 0.8 | 1.050 | 1.050 | 1.050 | 1.059 |
+| pfd_updn_skew (ps) | ≤ 10 | 0.85 | 0.12 | 0.36 | 0.47 |
+| pfd_complementary_skew (ps) | ≤ 20 | 7.34 | 8.12 | 5.98 | 4.59 |
+| divider_at_bound | = 1 | 1 | 1 | 1 | 1 |
+| divider_mixed_loads | 0 | 0 | 0 | 0 | 0 |
+| divider_code_taken | = 1 | 1 | 1 | 1 | 1 |
+| range_low (MHz) | ≤ 700 | 371.0 | 624.0 | 625.4 | 402.1 |
+| range_high (MHz) | ≥ 1100 | 1221.0 | 1515.3 | 1438.2 | 1381.0 |
+| band_overlap (MHz) | ≥ 20 | 106.9 | 127.9 | 70.6 | 155.1 |
+| bias_iref_ratio (%) | ≤ 2 | 0.158 | 0.153 | 0.118 | 0.131 |
+| bias_startup | = 1 | 1 | 1 | 1 | 1 |
+| vcmon_outside_taps (mV) | ≥ 20 | 26.24 | 26.23 | 26.24 | 28.64 |
+| vcmon_fine_ramp (changes) | = 2 | 2 | 2 | 2 | 2 |
+| duty_low (%) | ≥ 47 | 50.16 | 49.03 | 49.23 | 50.34 |
+| duty_high (%) | ≤ 53 | 50.78 | 49.13 | 49.81 | 50.78 |
+| controller_sample_ratio_low | ≥ 0.8 | 1.004 | 0.904 | 0.894 | 0.990 |
+| controller_sample_ratio_high | ≤ 1.2 | 1.037 | 1.001 | 0.992 | 1.029 |
+| window_edge_pos (ns) | 0.8 to 1.2 | 0.860 | **1.462 (missed)** | 1.077 | 1.006 |
+| window_edge_neg (ns) | 0.8 to 1.2 | 0.805 | **1.500 (missed)** | 1.055 | 0.961 |
+| window_centring (ns) | ≤ 0.1 | 0.027 | 0.019 | 0.011 | 0.023 |
+| controller_offset (ns) | −0.2 to 0.2 | −0.151 | −0.102 | −0.138 | 0.083 |
+| controller_leak_off (nA) | ≤ 5 | 0.0035 | 0.034 | 0.035 | 0.0027 |
+
+The pump rows of this run are the earlier pump's (pump_offset 23.87 ps at ss_rc_low, as before); the pump of
+the third attempt (commit 269c6f0, in the design since commit 5a9eeac) was run at the four crossings
+separately, with every row met (below, under the results of 2026-12-22). The window edges miss at
+ff_hot_low as they do at the sign-off corner ff_hot: ctrl_pd's gain falls at fast and hot, which is R3-3 of
+the design review and pending row window_edge_pos/neg, left to the controller issue. ss_cold's negative edge
+(0.805 ns) is 5 ps inside its limit.
+
+@LOOP_CROSSING@
+
 ## Results of 2026-12-22
 
 All figures are from the schematic netlists. The working tree was copied at the start of each run (on top of
