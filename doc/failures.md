@@ -235,6 +235,39 @@ Each note gives what failed, the cause and the fix, block by block, in the order
   difference); at ff_hot a flat idle current gives only 1.09 to 1.16, where ctrl_pd's low gain holds it. Mend
   proposed, not built: a V/I output with at least five times the output resistance over 0.4 to 1.3 V (regulated
   cascodes, since plain ones have no headroom at VC_HI and ss_hot), and a ctrl_pd whose gain tracks at ff_hot.
+- **The model's reference phase step settled 21 cycles before the transistors' at ff_cold** (loop bench on a
+  clean clone of f9c5e86, 2026-12-24: 0.670 against 1.090 µs, 38.5 % against the 20 % bound; band 4, pump code
+  3). Both overshoot 26 %; from the offset before the step the transistors then undershoot to −12.2 ps (2.9 % of
+  the 419 ps step) and the model to −7.8 ps (1.9 %), and the 2 % band is 8.4 ps wide, so the model leaves the
+  band 21 cycles sooner. One attempt, read from that run's records (settle/run.raw, parameters.json) with short
+  decks of the record's cells at ff_cold and no new loop run:
+  - Not the pump's gain at small errors. A deck built like the model's pump deck (code 3, vctrl held at the lock
+    point 0.98547 V, two cycles at each error) gives a charge per cycle straight over −60…+60 ps: 37.4 µA·e
+    below zero, 37.7 µA·e above, 40 µA within ±10 ps, +0.125 fC with aligned edges. The model's code-3 current,
+    straight between codes 0 and 7, is 35.2 µA. The gain does not fall at small errors: it is 6.5 % above the
+    model's, and with it the model settles in 0.650 µs (further off).
+  - Not a slow state in the pump. The same deck through the transistors' own errors after the step (−425 to
+    +101 ps, then −4 ps), and through a −9 mV step of vctrl 200 ns long, gives the charge of before the step
+    again within a cycle.
+  - Not the oscillator's drift. At a fixed vctrl the ring's frequency rises about 85 kHz/µs through the whole
+    run, before and after the step alike; the loop tracks it with 1.5 ps of phase, and the model with that drift
+    added still settles in 0.670 µs.
+  - Not one scaled parameter. R, C1, C2, I_CP or K_VCO scaled by 0.8 to 1.25 one at a time moves the model's
+    settling between 0.61 and 1.17 µs, but fits the transistors' 64 cycles worse than the measured set (rms
+    6.7 ps).
+  - What the record shows. The charge that the filter gets each cycle, read from vctrl's relaxation between
+    pulses (C1 + C2 of the parameters), equals the pump deck's at the same error within 0.03 fC before the step.
+    After the step it is 0.20 to 0.26 fC a cycle more (about +11 nA into vctrl, 6.7 ps of pump charge),
+    through the whole tail and still 0.21 fC at the record's end, 63 cycles later. The model with 8 nA added from
+    the step on (rising over 10 cycles) settles in 1.090 µs, undershoots to −12.3 ps and overshoots 25.9 %
+    (transistors 1.090 µs, −12.2 ps, 25.5 %). That gives the size of the missing charge; it does not fix the model.
+  - Cause not found. Each block on vctrl was replayed alone with the record's vctrl (every 0.1 ns) and the
+    record's reference and feedback edges (20 ps steps): the pump's charge per cycle falls by 0.33 fC from
+    before the step to the tail (0.25 fC with vctrl held), as its errors require; the controller with boost off
+    gives under 0.005 fC a cycle; vcforce, vcmon and the oscillator's V-I with the ring give under 0.003 fC a
+    cycle in the tail. None gives the extra charge, so it is in the filter itself, between the blocks, or in the
+    reading of charge from vctrl. Nothing was changed in the model. Next: replay the filter (`lf`) with the
+    pump's replayed current, and the whole core with vctrl free, to find where the 0.2 fC a cycle arises.
 
 ## Controller, corners
 
