@@ -59,7 +59,14 @@ ff_hot_low as they do at the sign-off corner ff_hot: ctrl_pd's gain falls at fas
 the design review and pending row window_edge_pos/neg, left to the controller issue. ss_cold's negative edge
 (0.805 ns) is 5 ps inside its limit.
 
-@LOOP_CROSSING@
+The loop bench at ff_hot_low (`signoff sim benches/crossings.toml loop --corner ff_hot_low --samples 0` on a
+clean clone of commit a10c6b4, with the pump of the third attempt; 00:45 to 01:11 UTC, 25.1 min) locked from
+its presets in 1.033 µs (band 5, pump code 10, boost released at 0.454 µs) and, started in lock, read a static
+phase error of 19.4 ps, a spur of −76.0 dBc, 6.34 mW and no boost in lock: those rows are met. Two are
+missed: the phase still moves 6.62 ps across the measuring window (inlock_phase_drift, at most 5 ps), and
+the transistors' reference phase step settles in 0.970 µs against the model's 0.710 µs (26.8 %; the model's
+settling agreement is at most 20 %), as at ff_cold (`signoff/pending`, model_settling_agreement). The N step
+agrees (0.990 µs both) and the overshoots agree within 14.4 %.
 
 ## Results of 2026-12-22
 
