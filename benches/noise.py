@@ -121,17 +121,17 @@ def bits(value, width):
 
 def lock_parameters(folder, header, netlist, vdd, corner, extra):
     root = Path(folder) / "model_blocks"
-    _, vco, pump, load = blocks.write_all(root, header, netlist)
-    logs = run([vco, pump, load] + list(extra))
-    vco_log, pump_log, load_log = logs[:3]
-    taps, band_vctrl, band_f = blocks.parse_vco(vco_log, vdd)
+    _, vco, vco_high, pump, load = blocks.write_all(root, header, netlist)
+    logs = run([vco, vco_high, pump, load] + list(extra))
+    vco_log, vco_high_log, pump_log, load_log = logs[:4]
+    taps, band_vctrl, band_f = blocks.parse_vco(vco_log + vco_high_log, vdd)
     # the pump's tables from its deck, lf's figures from the load deck
     pumped = blocks.parse_pump(pump_log + load_log)
     c_vctrl = pumped["c2"] + pumped["c_pump"] + blocks.parse_load(load_log)
     controller = {name: DESIGN[name] for name in ("kp", "kd", "tau_ota_s", "tau_d_s", "window_hi_s", "window_lo_s",
                                                   "tau_window_s", "t_strobe_s", "tau_steer_s", "steer_delay_s",
                                                   "steer_on_delay_s")}
-    sources = {"band_f": "model_blocks/vco", "icp_up": "model_blocks/pump", "r_ohm": "model_blocks/load",
+    sources = {"band_f": "model_blocks/vco and vco_high", "icp_up": "model_blocks/pump", "r_ohm": "model_blocks/load",
                "c2_f": "model_blocks/pump and load", "controller": "design values: boost is off in lock"}
     params = Parameters(corner=corner, vdd=vdd, f_ref=float(F_REF), taps=taps, band_vctrl=band_vctrl, band_f=band_f,
                         icp_codes=list(blocks.PUMP_CODES),
@@ -144,7 +144,7 @@ def lock_parameters(folder, header, netlist, vdd, corner, extra):
                         vi_idle_vctrl=[taps["lo"] * vdd, taps["hi"] * vdd], vi_idle_share=[0.0, 0.0],
                         sources=sources, **controller)
     params.to_json(root / "parameters.json")
-    return params, logs[3:]
+    return params, logs[4:]
 
 
 # leaves held node by node

@@ -594,6 +594,12 @@ def figure_text(row):
     return (row.about or row.name).replace("|", r"\|") + f" ({unit})" * bool(unit)
 
 
+def recorded_only(result):
+    """A row with no limit, measured at every corner it lists: neither met nor missed, and not missing."""
+    return (result.met is None and result.status.startswith("measured") and "not run" not in result.status
+            and "no value" not in result.status)
+
+
 def results_table(results, order):
     lines = ["| row | figure | limit | " + " | ".join(order) + " | worst | margin | source | run | status |",
              "|---" * (len(order) + 8) + "|"]
@@ -752,8 +758,9 @@ def render(configs, runs, results, goals, figures, run_label, output):
         say("")
         say(f"### {title}")
         say("")
-        say(f"Of {len(chosen)} rows, {met} are met at every corner, {missed} are missed and "
-            f"{len(chosen) - met - missed} are not run at every corner in these runs.")
+        recorded = sum(recorded_only(result) for result in chosen)
+        say(f"Of {len(chosen)} rows, {met} are met at every corner, {missed} are missed, {recorded} are recorded "
+            f"without a limit and {len(chosen) - met - missed - recorded} are not run at every corner in these runs.")
         say("")
         say(results_table(chosen, corners))
     say("")
@@ -909,7 +916,8 @@ def main(argv=None):
     met = sum(result.met is True for result in results)
     print(f"{args.output}: {len(results)} rows, {met} met at every corner, "
           f"{sum(result.met is False for result in results)} missed, "
-          f"{sum(result.met is None for result in results)} not run at every corner")
+          f"{sum(recorded_only(result) for result in results)} recorded without a limit, "
+          f"{sum(result.met is None and not recorded_only(result) for result in results)} not run at every corner")
     return 0
 
 

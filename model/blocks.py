@@ -26,6 +26,8 @@ set ngbehavior=hsa
 """
 
 PARALLEL = 2
+# the vco deck's bands, lower and upper half, one deck each
+VCO_BANDS = ("0 1 2 3", "4 5 6 7")
 
 # the kit's res_xhigh_po body expression overflows in the first Newton steps of the operating point;
 # ngspice reports it and converges, so that message alone voids no run
@@ -50,7 +52,8 @@ class BlockError(RuntimeError):
     pass
 
 
-VCO_DECK = """MAPID model: f(vctrl) of the 8 bands at the bias ladder's taps and midpoints
+# the bands in two decks that run side by side (@BANDS@), the longest of the block decks cut in half
+VCO_DECK = """MAPID model: f(vctrl) of bands @BANDS@ at the bias ladder's taps and midpoints
 .param vcf=0.4722 bb2=0 bb1=0 bb0=0
 vsup vdd 0 {vdd}
 vbsup vddb 0 {vdd}
@@ -98,7 +101,7 @@ let vf[1] = 0.5*(vf[0] + vf[2])
 let vf[5] = 0.5*(vf[4] + vf[6])
 let fest = 400e6
 set respl = $curplot
-foreach b 0 1 2 3 4 5 6 7
+foreach b @BANDS@
   let bi = $b
   let b2 = floor(bi/4)
   let b1 = floor((bi - 4*b2)/2)
@@ -439,7 +442,8 @@ def write_all(folder, header, netlist):
                        ("@HI@", f"{constants.TAPS['hi']}")):
         load = load.replace(key, value)
     return [write_deck(folder / "control", control, header, netlist),
-            write_deck(folder / "vco", VCO_DECK, header, netlist),
+            write_deck(folder / "vco", VCO_DECK.replace("@BANDS@", VCO_BANDS[0]), header, netlist),
+            write_deck(folder / "vco_high", VCO_DECK.replace("@BANDS@", VCO_BANDS[1]), header, netlist),
             write_deck(folder / "pump", pump, header, netlist),
             write_deck(folder / "load", load, header, netlist)]
 

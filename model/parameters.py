@@ -294,10 +294,11 @@ def measure(folder, header=None, netlist=None, vdd=None, corner=None):
             raise ParameterError(f"{path} does not exist")
 
     root = Path(folder).resolve() / "model_blocks"
-    control, vco, pump, load = blocks.write_all(root, header.resolve(), netlist.resolve())
-    control_log, vco_log, pump_log, load_log = blocks.run_decks([control, vco, pump, load])
+    control, vco, vco_high, pump, load = blocks.write_all(root, header.resolve(), netlist.resolve())
+    # the oscillator's two halves first: they are the longest decks
+    vco_log, vco_high_log, control_log, pump_log, load_log = blocks.run_decks([vco, vco_high, control, pump, load])
 
-    taps, band_vctrl, band_f = blocks.parse_vco(vco_log, vdd)
+    taps, band_vctrl, band_f = blocks.parse_vco(vco_log + vco_high_log, vdd)
     # the pump's tables from its deck, lf's figures from the load deck
     pumped = blocks.parse_pump(pump_log + load_log)
     # vctrl's own capacitance: lf's C2, the pump's output and the blocks that read vctrl
@@ -307,7 +308,8 @@ def measure(folder, header=None, netlist=None, vdd=None, corner=None):
 
     # the pump's points are the design shares; the ladder's own taps may differ slightly
     icp_vctrl = [constants.TAPS[name] * vdd for name in blocks.PUMP_PRESETS]
-    sources = {"band_f": "model_blocks/vco: 8 bands at the bias ladder's taps and midpoints",
+    sources = {"band_f": "model_blocks/vco and model_blocks/vco_high: bands 0 to 3 and 4 to 7 at the bias "
+                         "ladder's taps and midpoints",
                "taps": "model_blocks/vco: the bias ladder's operating point",
                "icp_up": "model_blocks/pump: codes 0, 7, 15 at VC_LO, VC_MID, VC_HI, straight between",
                "icp_dn": "model_blocks/pump",

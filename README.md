@@ -30,7 +30,66 @@ gives it its layout); model figures come from the sampled loop model with its pa
 corner in the same bench; jitter is an estimate from `.noise` and simulated sensitivities.
 
 <!-- results: written by doc/make_datasheet.py from the run named below; do not edit -->
-The table is written here from the next CI run.
+From the CI run of 1fa693c; every corner's figure is in `doc/datasheet.md`.
+
+| row | worst figure | limit | source | status |
+|---|---|---|---|---|
+| `range_low` | 660.2 MHz (ff_hot) | ≤ 700 MHz | schematic, vco_ring extracted | met |
+| `range_high` | 1190 MHz (ss_hot) | ≥ 1100 MHz | schematic, vco_ring extracted | met |
+| `band_overlap` | 78.37 MHz (ss_hot) | ≥ 20 MHz | schematic, vco_ring extracted | met |
+| `bandwidth_low` | 2.114 MHz (ss_hot) | ≥ 1.4 MHz | model (blocks on the schematic, vco_ring extracted) | met |
+| `bandwidth_high` | 2.507 MHz (ff_cold) | ≤ 2.8 MHz | model (blocks on the schematic, vco_ring extracted) | met |
+| `peaking` | 2.761 dB (ff_cold) | ≤ 3 dB | model (blocks on the schematic, vco_ring extracted) | met |
+| `lock_time` | 1.16 µs (ff_hot) | ≤ 1.5 µs | model (blocks on the schematic, vco_ring extracted) | met |
+| `jitter` | 2.634 ps rms (tt) | ≤ 12 ps rms | schematic, estimate from .noise and simulated sensitivities through the model's loop, vco_ring extracted | met |
+| `jitter_stretch` | 2.634 ps rms (tt) | ≤ 9 ps rms | schematic, estimate from .noise and simulated sensitivities through the model's loop, vco_ring extracted | met (stretch row, gates nothing) |
+| `spur` | −84.8 dBc (tt) | ≤ −32 dBc | schematic, vco_ring extracted | met |
+| `spur_stretch` | −84.8 dBc (tt) | ≤ −35 dBc | schematic, vco_ring extracted | met (stretch row, gates nothing) |
+| `static_phase_error` | 20.6 ps (ff_hot) | ≤ 120 ps | schematic, vco_ring extracted | met |
+| `lock_typical` | 0.573 µs (tt) | ≤ 5 µs | schematic, vco_ring extracted | met |
+| `lock` | 0.853 µs (ff_hot) | ≤ 5 µs | schematic, vco_ring extracted | met |
+| `model_settling_agreement` | 38.5 % (ff_cold) | ≤ 20 % | schematic, vco_ring extracted | **missed** |
+| `model_overshoot_agreement` | 16.3 % (tt) | ≤ 20 % | schematic, vco_ring extracted | met |
+| `power` | 5.663 mW (tt) | ≤ 14 mW | schematic, vco_ring extracted | met |
+| `duty_low` | 49.3 % (ss_hot) | ≥ 47 % | schematic, vco_ring extracted | met |
+| `duty_high` | 50.52 % (ff_cold) | ≤ 53 % | schematic, vco_ring extracted | met |
+| `duty_low_mismatch` | 49.36 % (tt sample 20) | ≥ 47 % | schematic, vco_ring extracted | met |
+| `duty_high_mismatch` | 51.16 % (tt sample 13) | ≤ 53 % | schematic, vco_ring extracted | met |
+| `logic_failures` | 0 (tt) | ≤ 0 | RTL | met |
+| `flow_setup_slack` | 0.5845 ns (tt) | ≥ 0 ns | routed logic (OpenROAD, sky130hd) | met |
+| `flow_hold_slack` | 0.1023 ns (tt) | ≥ 0 ns | routed logic (OpenROAD, sky130hd) | met |
+| `flow_drc` | 0 (tt) | ≤ 0 | routed logic (OpenROAD, sky130hd) | met |
+| `flow_electrical` | 0 (tt) | ≤ 0 | routed logic (OpenROAD, sky130hd) | met |
+| `logic_power` | 1.274 mW (tt) | none, recorded | routed logic (OpenROAD, sky130hd) | measured (stretch row, gates nothing) |
+| `controller_sample_ratio_low` | 0.9101 × (ff_hot) | ≥ 0.8 × | schematic | met |
+| `controller_sample_ratio_high` | 1.054 × (ff_cold) | ≤ 1.2 × | schematic | met |
+| `window_edge_pos` | 1.468 ns (ff_hot) | 0.8 to 1.2 ns | schematic | **missed** |
+| `window_edge_neg` | 1.499 ns (ff_hot) | 0.8 to 1.2 ns | schematic | **missed** |
+| `window_centring` | 0.02536 ns (ff_cold) | ≤ 0.1 ns | schematic | met |
+| `controller_offset` | −0.1254 ns (ss_hot) | −0.2 to 0.2 ns | schematic | met |
+| `controller_leak_off` | 0.03419 nA (ss_hot) | ≤ 5 nA | schematic | met |
+| `controller_lock_mismatch` | 6 reads (tt sample 2) | ≤ 0 reads | schematic | **missed** |
+| `boost_off_in_lock` | 0 cycles (tt) | ≤ 0 cycles | schematic, vco_ring extracted | met |
+| `inlock_phase_drift` | 2.7 ps (tt) | ≤ 5 ps | schematic, vco_ring extracted | met |
+| `pump_dump_error` | 4.052 mV (ff_hot) | ≤ 10 mV | schematic | met |
+| `pfd_pulse_min` | 187.5 ps (ff_cold) | ≥ 150 ps | schematic | met |
+| `pfd_dead_zone` | 1.05 ps/ps (ss_hot) | ≥ 0.8 ps/ps | schematic | met |
+| `pfd_updn_skew` | 0.47 ps (ff_cold) | ≤ 10 ps | schematic | met |
+| `pfd_complementary_skew` | 7.62 ps (ff_hot) | ≤ 20 ps | schematic | met |
+| `pump_mismatch` | 1.944 % (ss_hot) | ≤ 5 % | schematic | met |
+| `pump_code_law` | 3.216 % (ss_hot) | ≤ 10 % | schematic | met |
+| `pump_leakage` | 0.6455 nA (ss_hot) | ≤ 20 nA | schematic | met |
+| `pump_offset` | 18.93 ps (ss_hot) | ≤ 23 ps | schematic | met |
+| `divider_at_bound` | 1 (tt) | ≥ 1 | schematic, vco_ring extracted | met |
+| `divider_mixed_loads` | 0 periods (tt) | ≤ 0 periods | schematic, vco_ring extracted | met |
+| `divider_code_taken` | 1 (tt) | ≥ 1 | schematic, vco_ring extracted | met |
+| `bias_iref_ratio` | 0.2239 % (ff_hot) | ≤ 2 % | schematic | met |
+| `bias_startup` | 1 (tt) | ≥ 1 | schematic | met |
+| `vcmon_outside_taps` | 26.25 mV (ss_hot) | ≥ 20 mV | schematic | met |
+| `vcmon_fine_ramp` | 2 changes (tt) | 2 to 2 changes | schematic | met |
+| `vcmon_mismatch` | 8.575 mV (ss_hot sample 6) | ≥ 5 mV | schematic | met |
+| `lock_speedup` | 1.052 × (ff_hot) | ≥ 1.5 × | model (blocks on the schematic, vco_ring extracted) | **missed** |
+| `ring_range_high` | 1189 MHz (ss_hot) | ≥ 1100 MHz | extracted layout | met |
 <!-- end of results -->
 
 ![lock transient](doc/lock_transient.png)
