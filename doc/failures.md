@@ -487,6 +487,15 @@ Each note gives what failed, the cause and the fix, block by block, in the order
   negative one (`doc/noise.md`).
 - **ff_cold stopped on a NaN.** BSIM4 gives the bias ladder's switch (0.45 mV across it at −40 °C) a NaN
   channel noise; ngspice's own total leaves it out, and so does the bench, naming it in the log.
+- **No jitter at any corner in the clean-clone CI run of 0e31f9b.** The model's block decks had moved the
+  loop filter's figures from the pump deck to the load deck while the noise bench was being built, and the
+  bench still parsed the pump deck alone ("pump deck: no loop filter figures"); its own runs had been made
+  before the change. It parses both logs, as the model does.
+- **Over two thirds of its minutes under CI load.** In the clean-clone CI run of 1fa693c the bench took 6.1 to
+  7.9 of its 10 minutes, 4.2 of them at ff_cold waiting for the model's oscillator deck (eight bands in one
+  ngspice run). The deck is two decks of four bands that run side by side: the noise bench at ff_cold took
+  4.1 minutes beside the model bench, with the same band table (jitter 2.549 ps, bandwidth and peaking
+  unchanged to four digits).
 
 ## Resistor types (`divbuf`, `outbuf`)
 
@@ -523,3 +532,8 @@ Each note gives what failed, the cause and the fix, block by block, in the order
   less a run of 3 ns) is the figure: 13.61·10⁹ before, 11.52·10⁹ with the resistors changed (−15 %), and
   12.23·10⁹ with the drawn ring's extraction as well (−10 %), which brings 93 transistor fingers and 125
   capacitors in place of 30 transistors.
+- **A step that had not settled gave no figure.** In the clean-clone CI run of 0e31f9b the transistors' phase
+  step at ff_cold was still 2.8 % of the step off at the run's planned end (the model's settling over 0.8 and
+  two cycles), so neither agreement row had a value there. A step that has not settled goes on ten cycles at a
+  time up to twice the model's settling: it settles in 1.090 µs against the model's 0.670 µs (38.5 %, pending
+  model_settling_agreement), and the overshoots agree within 5.8 %. Each figure is printed on its own.
