@@ -255,4 +255,6 @@ Third round
        ring's extraction in place of the schematic ring (instructions a cycle −10 %), and the trimmed block
        benches.
      - Built: ``benches/loop.py``; the clean-clone CI run of commit 0e31f9b took 50 minutes on 8 cores and 370
-       core-minutes (``.ci/run``); @CI_RECORD@
+       core-minutes (``.ci/run``); the clean-clone CI runs of 1fa693c and 84f4a86 took 55 and 58 minutes and 380
+       and 413 core-minutes, the loop bench at most 45.8 of its 90 minutes; the noise bench, at 6.1 to 7.9 of its
+       10, is over two thirds (pending ci_time).

@@ -30,7 +30,7 @@ gives it its layout); model figures come from the sampled loop model with its pa
 corner in the same bench; jitter is an estimate from `.noise` and simulated sensitivities.
 
 <!-- results: written by doc/make_datasheet.py from the run named below; do not edit -->
-From the CI run of 1fa693c; every corner's figure is in `doc/datasheet.md`.
+From the CI run of 84f4a86; every corner's figure is in `doc/datasheet.md`.
 
 | row | worst figure | limit | source | status |
 |---|---|---|---|---|
@@ -154,38 +154,40 @@ The project needs these tools, all present on the build machine:
 ## Status
 
 CI (`.ci/run`: install, `make test`, then `signoff run` on both configurations), on a clean clone of commit
-1fa693c with an empty HOME on this machine of 8 cores, 2026-12-24 01:12 to 02:07 UTC: **55 min and 380
-core-minutes** (as `.ci/run` prints them), exit 0. `signoff run signoff/mapid.toml` ended **SIGNOFF OPEN**:
-every check passed except five rows that stand in `signoff/pending` (model_settling_agreement at ff_cold,
-window_edge_pos and window_edge_neg at ff_hot, controller_lock_mismatch, lock_speedup), so MAPID is not signed
-off; `signoff run signoff/vco_ring.toml` ended **SIGNOFF PASS**. Only a last line of `SIGNOFF PASS` is signed
-off.
+84f4a86 with an empty HOME on this machine of 8 cores, 2026-12-24 02:19 to 03:18 UTC: **58 min and 413
+core-minutes** (as `.ci/run` prints them), exit 0; the run of the commit before it, 1fa693c (the same circuits
+and benches but for the oscillator deck below), took 55 min and 380 core-minutes an hour earlier on the same
+machine. `signoff run signoff/mapid.toml` ended **SIGNOFF OPEN** in both: every check passed except five rows
+that stand in `signoff/pending` (model_settling_agreement at ff_cold, window_edge_pos and window_edge_neg at
+ff_hot, controller_lock_mismatch, lock_speedup), so MAPID is not signed off; `signoff run
+signoff/vco_ring.toml` ended **SIGNOFF PASS**. Only a last line of `SIGNOFF PASS` is signed off.
 
-Where the time goes, from that run (wall time of each bench at each corner, from its run folder; `minutes` is
-the bench's allowance, and two thirds of it is the bound that a machine a third slower still passes):
+Where the time goes (wall time of each bench at each corner, from its run folder; `minutes` is the bench's
+allowance, and two thirds of it is the bound that a machine a third slower still passes):
 
 | bench | minutes | tt | ss_hot | ff_cold | ff_hot | within two thirds |
 |---|---|---|---|---|---|---|
-| loop | 90 | 38.1 | 38.7 | 42.2 | 36.5 | yes (60) |
-| noise | 10 | 6.2 | 6.1 | 7.9 | 6.6 | **no at ff_cold** (6.7) |
-| model | 20 | 4.6 | 4.8 | 5.5 | 5.1 | yes (13.3) |
-| flow | 25 | 10.6 (one run) | | | | yes (16.7) |
+| loop | 90 | 40.9 | 42.6 | 45.8 | 40.0 | yes (60) |
+| noise | 10 | 6.9 | 6.9 | 7.7 | 6.9 | **no** (6.7) |
+| model | 20 | 4.3 | 4.3 | 5.0 | 4.1 | yes (13.3) |
+| flow | 25 | 10.3 (one run) | | | | yes (16.7) |
 | logic | 15 | 4.0 (one run) | | | | yes (10) |
 
-The other benches take 0.3 to 5.5 minutes a corner. The spec check took 47 minutes (2836 s), the faults 7
-(432 s) and the builds and unit tests the rest. The loop bench's four corners run side by side for 37 to 42 of
-those 47 minutes and set the wall time; run alone, one corner of it takes 55.6 CPU-minutes at tt and 60.1 at
-ff_hot (`signoff sim signoff/mapid.toml loop --corner tt`, commit 298c074), so it is about 60 % of the
-core-minutes. At the peak of the spec check 20 ngspice runs were in flight (counted every 20 s during the run):
-three or four for each loop corner (the lock run, the started-in-lock run and the N step, and the lock-point
-search before them) beside the model, noise and block benches, two or more on each of the 8 cores. The noise
-bench at ff_cold took 7.9 of its 10 minutes there, over the two thirds, so `ci_time` stays in
-`signoff/pending`: the model's oscillator deck, the longest of the block decks (160 to 250 s under that load),
-is now two decks that run side by side.
+The other benches take 0.3 to 5.5 minutes a corner. The spec check took 51 minutes (3051 s), the faults 7
+(437 s), the builds and unit tests the rest. signoff starts the oscillator, model and noise benches first and
+the loop bench's four corners at about 5 minutes; those run side by side for 40 to 46 minutes and set the wall
+time. Run alone, one corner of the loop bench takes 55.6 CPU-minutes at tt and 60.1 at ff_hot (`signoff sim
+signoff/mapid.toml loop --corner tt`, commit 298c074), about 60 % of the core-minutes. At the peak 20 ngspice
+runs were in flight (counted every 20 s during the run): three or four for each loop corner (the lock run, the
+started-in-lock run and the N step, and the lock-point search before them) beside the noise and block benches,
+two or more on each of the 8 cores. The noise bench needs about 4.4 CPU-minutes a corner, but starts beside
+the loop's corners and took 6.9 to 7.7 of its 10 minutes: over two thirds, so `ci_time` stays in
+`signoff/pending`. Splitting the model's oscillator deck in two (1fa693c to 84f4a86) shortened the model bench
+and did not shorten the noise bench under this load.
 
 Release: `signoff run signoff/vco_ring.toml --release` ended SIGNOFF PASS (2026-12-24, in this tree, the lock
 compared with `../shared/lock`). `signoff run signoff/mapid.toml --release` was not run: its five open rows
-have fewer than three recorded attempts or no `out_of_reach`, so the release of MAPID is not cut.
+have no `out_of_reach`, so the release of MAPID is not cut.
 
 `make speedup` (lock from presets at tt, with boost and with boost held off) last ran on a clean clone of
 e2f7382: 0.673 µs with boost, 0.873 µs without; it has not been run since the drawn ring and the pump's new

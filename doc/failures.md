@@ -495,7 +495,10 @@ Each note gives what failed, the cause and the fix, block by block, in the order
   7.9 of its 10 minutes, 4.2 of them at ff_cold waiting for the model's oscillator deck (eight bands in one
   ngspice run). The deck is two decks of four bands that run side by side: the noise bench at ff_cold took
   4.1 minutes beside the model bench, with the same band table (jitter 2.549 ps, bandwidth and peaking
-  unchanged to four digits).
+  unchanged to four digits). In the next clean-clone CI run (84f4a86) the model bench was shorter (4.1 to
+  5.0 minutes) but the noise bench was not (6.9 to 7.7 of its 10 minutes): it starts beside the loop bench's
+  four corners, about 20 ngspice runs on 8 cores, and its own 4.4 CPU-minutes a corner are what is left to
+  cut. Not mended yet.
 
 ## Resistor types (`divbuf`, `outbuf`)
 
