@@ -269,6 +269,12 @@ Each note gives what failed, the cause and the fix, block by block, in the order
     reading of charge from vctrl. Nothing was changed in the model. Next: replay the filter (`lf`) with the
     pump's replayed current, and the whole core with vctrl free, to find where the 0.2 fC a cycle arises.
 
+- **The loop started in lock drifts at ff 1.71 V 125 °C.** At the crossing ff_hot_low (loop bench, clean clone of
+  a10c6b4, 2026-12-24) the phase still moved 6.62 ps across the measuring window (limit 5) after 30 settling
+  cycles, and the phase step settled 26.8 % slower than the model's; the four sign-off corners read 0.40 to
+  2.70 ps. The cause is not found: it may be the same slow extra charge on the filter that the phase step at
+  ff_cold shows (Noise bench and Whole loop notes above; pending corner_crossings). Not mended yet.
+
 ## Controller, corners
 
 - **Window off centre, +1.19/−0.88 ns at tt.** The filter's dn switch was driven through the inverter and up's
