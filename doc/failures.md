@@ -273,7 +273,7 @@ Each note gives what failed, the cause and the fix, block by block, in the order
   a10c6b4, 2026-12-24) the phase still moved 6.62 ps across the measuring window (limit 5) after 30 settling
   cycles, and the phase step settled 26.8 % slower than the model's; the four sign-off corners read 0.40 to
   2.70 ps. The cause is not found: it may be the same slow extra charge on the filter that the phase step at
-  ff_cold shows (Noise bench and Whole loop notes above; pending corner_crossings). Not mended yet.
+  ff_cold shows (the note just above; pending corner_crossings). Not mended yet.
 
 ## Controller, corners
 
