@@ -55,6 +55,9 @@ LOCK_FIRST = 30
 # phase may move at most PHASE_DRIFT_MAX across the measuring window. The phase reaches its static offset
 # about 18 cycles after the close (tt) and then creeps by 2 to 4 ps as the bias and the residual lock-point
 # error settle, which a shorter settling would put into the window (4.23 ps at ff_cold with 30 cycles)
+# The band table's estimate lies within a few mV of the loop deck's lock point (6.4 mV at tt, 0.6 mV at
+# ff_cold), so a secant over 10 mV about it misses the lock point by a few kHz (its curvature), and the next
+# run confirms it
 POINT_CYCLES = 4
 LOCK_POINT_SPAN = 0.01
 LOCK_POINT_TOL_HZ = 20e3
@@ -428,23 +431,24 @@ def output_frequency(raw, vdd, after):
     return 1 / period
 
 
-def lock_point(corner, band, icp, v_estimate, slope):
+def lock_point(corner, band, icp, v_estimate):
     """vctrl at which the pump-off oscillator runs within LOCK_POINT_TOL_HZ of the target.
 
-    Three runs about the estimate fit a parabola; further single runs step on the local slope.
-    Returns the voltage, the last run and its frequency error.
+    Two runs side by side, LOCK_POINT_SPAN apart about the estimate, give the secant; further single runs
+    step on its slope. Returns the voltage, the last run and its frequency error.
     """
     vdd = corner.vdd
-    volts = [v_estimate + k * LOCK_POINT_SPAN for k in (-1, 0, 1)]
+    volts = [v_estimate + k * LOCK_POINT_SPAN / 2 for k in (-1, 1)]
     raws = corner.run([corner.deck(f"point{k}", band, icp, "off", False, False, 1.0, 0.0, POINT_CYCLES, vctrl=v)
                        for k, v in enumerate(volts)])
     freqs = [output_frequency(raw, vdd, COUNT_SETTLE) for raw in raws]
-    curve = np.polyfit(volts, np.asarray(freqs) - F_TARGET, 2)
-    roots = [r.real for r in np.roots(curve) if abs(r.imag) < 1e-12]
-    v = min(roots, key=lambda r: abs(r - v_estimate)) if roots else v_estimate + (F_TARGET - freqs[1]) / slope
-    local = (freqs[2] - freqs[0]) / (volts[2] - volts[0])
+    local = (freqs[1] - freqs[0]) / (volts[1] - volts[0])
+    if not local > 0:
+        raise BenchError(f"the pump-off oscillator's frequency does not rise with vctrl about {v_estimate:.4f} V "
+                         f"({freqs[0] / 1e6:.3f} and {freqs[1] / 1e6:.3f} MHz)")
+    v = volts[0] + (F_TARGET - freqs[0]) / local
     for step in range(LOCK_POINT_ROUNDS):
-        (raw,) = corner.run([corner.deck(f"point{3 + step}", band, icp, "off", False, False, 1.0, 0.0,
+        (raw,) = corner.run([corner.deck(f"point{2 + step}", band, icp, "off", False, False, 1.0, 0.0,
                                          POINT_CYCLES, vctrl=v)])
         error = output_frequency(raw, vdd, COUNT_SETTLE) - F_TARGET
         print(f"lock point {step}: vctrl {v:.5f} V, {error / 1e3:+.1f} kHz")
@@ -606,7 +610,6 @@ def main():
     v_estimate = params.lock_vctrl(band, NDIV)
     if v_estimate is None:
         raise BenchError(f"band {band} does not reach {F_TARGET / 1e6:.0f} MHz in the measured table")
-    slope = params.kvco(band, v_estimate)
 
     # the model's steps set the transistor runs' lengths
     shift = 0.5 * min(params.window_hi_s, params.window_lo_s)
@@ -637,7 +640,7 @@ def main():
     steps = {}
 
     def in_lock():
-        v, check_raw, error = lock_point(corner, band, icp, v_estimate, slope)
+        v, check_raw, error = lock_point(corner, band, icp, v_estimate)
         print(f"started in lock: vctrl {v:.5f} V, {error / 1e3:+.1f} kHz with the pump off", flush=True)
 
         # the pump turns on after the divider's first periods, between the strobe and the reference's

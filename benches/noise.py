@@ -103,9 +103,10 @@ def write_deck(folder, template, fields, header, netlist):
     return blocks.write_deck(Path(folder), text, header, netlist)
 
 
-def run(folders):
-    """The decks' ngspice runs, two side by side, one thread each; a failed operating point fails them too."""
-    logs = blocks.run_decks(folders)
+def run(folders, parallel=blocks.PARALLEL):
+    """The decks' ngspice runs, parallel side by side, one thread each; a failed operating point fails them
+    too."""
+    logs = blocks.run_decks(folders, parallel)
     for folder, log in zip(folders, logs):
         if BAD_RUN.search(log):
             raise BenchError(f"ngspice in {folder}: {BAD_RUN.search(log).group(0)}")
@@ -121,17 +122,20 @@ def bits(value, width):
 
 def lock_parameters(folder, header, netlist, vdd, corner, extra):
     root = Path(folder) / "model_blocks"
-    _, vco, vco_high, pump, load = blocks.write_all(root, header, netlist)
-    logs = run([vco, vco_high, pump, load] + list(extra))
-    vco_log, vco_high_log, pump_log, load_log = logs[:4]
-    taps, band_vctrl, band_f = blocks.parse_vco(vco_log + vco_high_log, vdd)
+    decks = blocks.write_all(root, header, netlist)
+    vco = decks["vco"]
+    # all side by side: the oscillator's parts set the bench's longest chain (the codes, then the ring's runs)
+    folders = vco + [decks["pump"], decks["load"]] + list(extra)
+    logs = run(folders, parallel=len(folders))
+    vco_logs, (pump_log, load_log) = logs[:len(vco)], logs[len(vco):len(vco) + 2]
+    taps, band_vctrl, band_f = blocks.parse_vco("".join(vco_logs), vdd)
     # the pump's tables from its deck, lf's figures from the load deck
     pumped = blocks.parse_pump(pump_log + load_log)
     c_vctrl = pumped["c2"] + pumped["c_pump"] + blocks.parse_load(load_log)
     controller = {name: DESIGN[name] for name in ("kp", "kd", "tau_ota_s", "tau_d_s", "window_hi_s", "window_lo_s",
                                                   "tau_window_s", "t_strobe_s", "tau_steer_s", "steer_delay_s",
                                                   "steer_on_delay_s")}
-    sources = {"band_f": "model_blocks/vco and vco_high", "icp_up": "model_blocks/pump", "r_ohm": "model_blocks/load",
+    sources = {"band_f": "model_blocks/vco_01 to vco_67", "icp_up": "model_blocks/pump", "r_ohm": "model_blocks/load",
                "c2_f": "model_blocks/pump and load", "controller": "design values: boost is off in lock"}
     params = Parameters(corner=corner, vdd=vdd, f_ref=float(F_REF), taps=taps, band_vctrl=band_vctrl, band_f=band_f,
                         icp_codes=list(blocks.PUMP_CODES),
@@ -144,7 +148,7 @@ def lock_parameters(folder, header, netlist, vdd, corner, extra):
                         vi_idle_vctrl=[taps["lo"] * vdd, taps["hi"] * vdd], vi_idle_share=[0.0, 0.0],
                         sources=sources, **controller)
     params.to_json(root / "parameters.json")
-    return params, logs[4:]
+    return params, logs[len(vco) + 2:]
 
 
 # leaves held node by node

@@ -5,7 +5,7 @@ The operating points stay out of the transients: a V/I held at its bound or at z
 cost three times the controller's own transient there.
 
 Each deck includes the corner's header and the leaf netlist and runs as its own one-thread ngspice in its own
-folder, two side by side. Every figure is read back and checked; a missing or failed one stops the run.
+folder, two side by side unless a bench asks for more. Every figure is read back and checked; a missing or failed one stops the run.
 """
 
 import os
@@ -26,8 +26,11 @@ set ngbehavior=hsa
 """
 
 PARALLEL = 2
-# the vco deck's bands, lower and upper half, one deck each
-VCO_BANDS = ("0 1 2 3", "4 5 6 7")
+# the oscillator's bands, two to a deck: the longest of the block decks in four parts that can run side by side
+VCO_BANDS = ("0 1", "2 3", "4 5", "6 7")
+# a point whose frequency comes out this far above the estimate that set its time step is run again at the
+# frequency found, so that every point has its 90 steps a period whichever band a deck starts from
+VCO_RERUN_ABOVE = 1.25
 
 # the kit's res_xhigh_po body expression overflows in the first Newton steps of the operating point;
 # ngspice reports it and converges, so that message alone voids no run
@@ -52,7 +55,7 @@ class BlockError(RuntimeError):
     pass
 
 
-# the bands in two decks that run side by side (@BANDS@), the longest of the block decks cut in half
+# the bands in decks that run side by side (@BANDS@)
 VCO_DECK = """MAPID model: f(vctrl) of bands @BANDS@ at the bias ladder's taps and midpoints
 .param vcf=0.4722 bb2=0 bb1=0 bb0=0
 vsup vdd 0 {vdd}
@@ -132,12 +135,18 @@ foreach b @BANDS@
     end
     setplot $respl
     let fk = {$tp}.fx
-    echo "band $b point $&i share $&x f $&fk"
+    destroy $tp
+    let again = 0
+    if fk > @RERUN@*fest
+      let again = 1
+    end
     if fk > 0
       let fest = fk
     end
-    destroy $tp
-    let i = i + 1
+    if again < 1
+      echo "band $b point $&i share $&x f $&fk"
+      let i = i + 1
+    end
   end
   let fest = 0.7*fest
 end
@@ -391,13 +400,14 @@ def write_deck(folder, text, header, netlist):
     return folder
 
 
-def run_decks(folders):
-    """ngspice in each folder, PARALLEL at a time, one thread each; any error fails them all."""
+def run_decks(folders, parallel=PARALLEL):
+    """ngspice in each folder, parallel at a time in the order given, one thread each; any error fails them
+    all."""
     env = dict(os.environ, OMP_NUM_THREADS="1")
     waiting = list(folders)
     running = []
     while waiting or running:
-        while waiting and len(running) < PARALLEL:
+        while waiting and len(running) < parallel:
             folder = waiting.pop(0)
             log = open(folder / "run.log", "w")
             running.append((folder, log, subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
@@ -436,16 +446,16 @@ def write_all(folder, header, netlist):
                        ("@HI@", f"{constants.TAPS['hi']}"), ("@TSTOP@", f"{T0 + len(errors) * T_REF:.6g}"),
                        ("@DATA@", "control.txt")):
         control = control.replace(key, value)
-    # the longest first, so the two slots finish together
     load = LOAD_DECK
     for key, value in (("@LO@", f"{constants.TAPS['lo']}"), ("@MID@", f"{constants.TAPS['mid']}"),
                        ("@HI@", f"{constants.TAPS['hi']}")):
         load = load.replace(key, value)
-    return [write_deck(folder / "control", control, header, netlist),
-            write_deck(folder / "vco", VCO_DECK.replace("@BANDS@", VCO_BANDS[0]), header, netlist),
-            write_deck(folder / "vco_high", VCO_DECK.replace("@BANDS@", VCO_BANDS[1]), header, netlist),
-            write_deck(folder / "pump", pump, header, netlist),
-            write_deck(folder / "load", load, header, netlist)]
+    vco = VCO_DECK.replace("@RERUN@", f"{VCO_RERUN_ABOVE}")
+    return {"control": write_deck(folder / "control", control, header, netlist),
+            "vco": [write_deck(folder / f"vco_{bands.replace(' ', '')}", vco.replace("@BANDS@", bands), header,
+                               netlist) for bands in VCO_BANDS],
+            "pump": write_deck(folder / "pump", pump, header, netlist),
+            "load": write_deck(folder / "load", load, header, netlist)}
 
 
 NUMBER = r"([-+0-9.eE]+)"

@@ -294,11 +294,13 @@ def measure(folder, header=None, netlist=None, vdd=None, corner=None):
             raise ParameterError(f"{path} does not exist")
 
     root = Path(folder).resolve() / "model_blocks"
-    control, vco, vco_high, pump, load = blocks.write_all(root, header.resolve(), netlist.resolve())
-    # the oscillator's two halves first: they are the longest decks
-    vco_log, vco_high_log, control_log, pump_log, load_log = blocks.run_decks([vco, vco_high, control, pump, load])
+    decks = blocks.write_all(root, header.resolve(), netlist.resolve())
+    control = decks["control"]
+    # the oscillator's parts first: they are the longest decks
+    logs = blocks.run_decks(decks["vco"] + [control, decks["pump"], decks["load"]])
+    vco_logs, (control_log, pump_log, load_log) = logs[:-3], logs[-3:]
 
-    taps, band_vctrl, band_f = blocks.parse_vco(vco_log + vco_high_log, vdd)
+    taps, band_vctrl, band_f = blocks.parse_vco("".join(vco_logs), vdd)
     # the pump's tables from its deck, lf's figures from the load deck
     pumped = blocks.parse_pump(pump_log + load_log)
     # vctrl's own capacitance: lf's C2, the pump's output and the blocks that read vctrl
@@ -308,9 +310,9 @@ def measure(folder, header=None, netlist=None, vdd=None, corner=None):
 
     # the pump's points are the design shares; the ladder's own taps may differ slightly
     icp_vctrl = [constants.TAPS[name] * vdd for name in blocks.PUMP_PRESETS]
-    sources = {"band_f": "model_blocks/vco and model_blocks/vco_high: bands 0 to 3 and 4 to 7 at the bias "
-                         "ladder's taps and midpoints",
-               "taps": "model_blocks/vco: the bias ladder's operating point",
+    sources = {"band_f": "model_blocks/vco_01, vco_23, vco_45 and vco_67: the bands at the bias ladder's taps "
+                         "and midpoints",
+               "taps": "model_blocks/vco_01: the bias ladder's operating point",
                "icp_up": "model_blocks/pump: codes 0, 7, 15 at VC_LO, VC_MID, VC_HI, straight between",
                "icp_dn": "model_blocks/pump",
                "icopy_a": "model_blocks/pump: icopy into an equal 4/1 device at VC_MID", "leak_a": "model_blocks/pump: cp_en low, worst of codes and taps",

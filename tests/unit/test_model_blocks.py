@@ -175,14 +175,13 @@ class Decks(unittest.TestCase):
         # the filter and the V/I's bound and idle points are read in the load deck alone
         with tempfile.TemporaryDirectory() as folder:
             header, netlist = Path(folder) / "h.spice", Path(folder) / "n.spice"
-            control, vco, vco_high, pump, load = (Path(d) / "run.sp"
-                                                  for d in blocks.write_all(folder, header, netlist))
-            control, pump, load = control.read_text(), pump.read_text(), load.read_text()
-            vco, vco_high = vco.read_text(), vco_high.read_text()
-        # the oscillator's bands in two halves, every band once
-        self.assertIn("foreach b 0 1 2 3\n", vco)
-        self.assertIn("foreach b 4 5 6 7\n", vco_high)
-        self.assertNotIn("@", vco + vco_high)
+            decks = blocks.write_all(folder, header, netlist)
+            control, pump, load = ((Path(decks[name]) / "run.sp").read_text() for name in ("control", "pump", "load"))
+            vco = [(Path(d) / "run.sp").read_text() for d in decks["vco"]]
+        # the oscillator's bands two to a deck, every band once
+        self.assertEqual([text.count(f"foreach b {bands}\n") for text, bands in zip(vco, ("0 1", "2 3", "4 5", "6 7"))],
+                         [1, 1, 1, 1])
+        self.assertNotIn("@", "".join(vco))
         self.assertEqual(control.count(" ctrl_vi\n"), 1)
         self.assertNotIn(" lf\n", pump)
         self.assertEqual(load.count(" lf\n"), 4)
