@@ -504,7 +504,18 @@ Each note gives what failed, the cause and the fix, block by block, in the order
   unchanged to four digits). In the next clean-clone CI run (84f4a86) the model bench was shorter (4.1 to
   5.0 minutes) but the noise bench was not (6.9 to 7.7 of its 10 minutes): it starts beside the loop bench's
   four corners, about 20 ngspice runs on 8 cores, and its own 4.4 CPU-minutes a corner are what is left to
-  cut. Not mended yet.
+  cut. Second attempt (commit fcc9929): its chain was the two oscillator decks (71 s each alone at tt), the pump
+  deck after them (22 s), the ring's two start runs and the kicks (61 to 68 s alone). The oscillator's bands run
+  two to a deck, and the bench runs its seven block decks side by side (the model and loop benches keep two at a
+  time): alone at tt it took 2.81 minutes against 3.22, the same jitter (2.634 ps) and figures to four digits.
+  Fewer kicks were tried and not taken: six periods a kick in place of seven gave the same jitter to four digits
+  but the kick run only 9 % shorter (62 against 68 s alone) and the repeated kick's linearity check 1.65 % in
+  place of 1.18 %. The CI figure is in the README's status.
+- **A deck's first point was stepped for 400 MHz.** The oscillator deck sets each point's time step from the
+  frequency it expects (the point before, or 400 MHz at a deck's start), so the first point of a deck ran at 45
+  to 67 steps a period in place of 90: band 4 at VC_LO read 509 ppm off in the upper deck (noise bench at tt,
+  the table of one deck set against the other's). A point that comes out more than 1.25 times above its
+  estimate now runs again at the frequency found, so every band's table is the same whichever deck holds it.
 
 ## Resistor types (`divbuf`, `outbuf`)
 
