@@ -47,42 +47,43 @@ Each note gives what failed, the cause and the fix, block by block, in the order
   and `--corner ff_hot`, `signoff sim signoff/vco_ring.toml ring --corner ss_hot`, `signoff sim
   signoff/mapid.toml model --corner ff_cold`, and the vco bench at ss_hot on a copy after `make layout` with the
   fault's patch applied.
-- **Top band at ss_hot, second and third attempts (RV-4; 2026-12-24, open).** Both on copies of commit fcc9929,
-  the V-I alone changed, the drawn ring not. The vco bench of that commit reads 1189.9 MHz at ss_hot, fmin
-  660.2 MHz at ff_hot and 618.8 MHz at ff_cold, and 18.05 MHz of overlap at ss_hot with bank_step_wide. DC decks
-  (bias and V-I into a held ring supply; the extracted ring on an ideal current) gave the bounds: band 7 at ss_hot
-  needs 1.91 mA for 1265 MHz, band 0 reaches 700 MHz at 1.74 mA at ff_hot and at 1.52 mA at ff_cold, and the V-I
-  gives 1.20, 1.58 and 1.27 mA at vc_lo (ss_hot, ff_hot, ff_cold). With ss_hot's tuning ratio held by the fault,
-  the ring current at vc_lo must be at least 0.80 of ff_hot's and 0.90 of ff_cold's; the beta copy is 0.78 and
-  0.93, the lvt input adds 26 µA at ss_hot against 73 µA at ff_hot, and the 100 kΩ bleed (x4) 42 against 71 µA.
-  - Attempt 2: a pfet-lvt Vsg over xhigh_po (22 kΩ, XMa 15/1 at 2 µA/µm, a pass device and an nfet mirror with a
-    1.5 MΩ start-up) sinking 25–40 µA from x in place of the bleed (1.05 times higher at ff_hot than at ss_hot, where
-    the beta copy is 1.28 times higher), a standard-vt input (off at vc_lo), R1 7.05 µm
-    long (2.5 kΩ) and 123 base fingers. Read (`signoff sim signoff/mapid.toml vco`): 1265.9 MHz at ss_hot, fmin
-    697.8 MHz at ff_hot and 692.4 MHz at ff_cold, overlap 71.8, 167.1 and 228.1 MHz; with bank_step_wide 19.12 MHz
-    and with bank_top_step_wide −30.61 MHz at ss_hot (both caught). It fails the model bench at ff_cold: peaking
-    3.931 dB (limit 3) at N = 14, band 0, vctrl 0.557 V, trim code 13: the standard input turns on across the
-    window's bottom (band 0 at ff_cold 692.4, 702.0, 744.8 MHz at its first three points; K_VCO's slope ratio 138 %
-    at ff_cold and 125 % at ss_hot against 109 % before), so the trim reads a flat count step and the lock point
-    sits where the gain is low. K_VCO at 1100 MHz rose 15 % at ff_cold (499 MHz/V) and fbound there to 2128 MHz;
-    tt, the model bench at ss_hot and the divider bench were not run.
-  - Attempt 3: the same V_sg sink with the lvt input kept at a quarter of its width (30/1), R1 7.0 µm and 121
-    base fingers. Read: 1257.8 MHz at ss_hot, fmin 695.4 MHz at ff_hot, 18.44 MHz with bank_step_wide at ss_hot,
-    K_VCO's slope ratio 116 % at ss_hot; the model bench at ff_cold read 3.198 dB of peaking at N = 14 (band 0,
-    vctrl 0.525 V, trim code 6; the other N 2.57 to 2.70 dB), so the narrow input softens the window's bottom too.
-    ss_hot's top is 7 MHz short in any case.
+- **Top band at ss_hot, second and third attempts (RV-4; 2026-12-24, open).** Both on copies of commit fcc9929, the
+  V-I alone changed, the drawn ring not. The vco bench of that commit reads 1189.9 MHz at ss_hot, fmin 660.2 MHz at
+  ff_hot and 618.8 MHz at ff_cold, and 18.05 MHz of overlap at ss_hot with bank_step_wide. DC decks (bias and V-I
+  into a held ring supply; the extracted ring on an ideal current) gave the bounds: band 7 at ss_hot needs 1.91 mA
+  for 1265 MHz, band 0 reaches 700 MHz at 1.74 mA at ff_hot and at 1.52 mA at ff_cold, and the V-I gives 1.20, 1.58
+  and 1.27 mA at vc_lo (ss_hot, ff_hot, ff_cold). With ss_hot's tuning ratio held by the fault, the ring current at
+  vc_lo must be at least 0.80 of ff_hot's and 0.90 of ff_cold's; the beta copy is 0.78 and 0.93, the lvt input adds
+  26 µA at ss_hot against 73 µA at ff_hot, and the 100 kΩ bleed (x4) 42 against 71 µA.
+  - Attempt 2: a pfet-lvt Vsg over xhigh_po (22 kΩ, XMa 15/1 at 2 µA/µm, a pass device and an nfet mirror with a 1.5
+    MΩ start-up) sinking 25–40 µA from x in place of the bleed (1.05 times higher at ff_hot than at ss_hot, where
+    the beta copy is 1.28 times higher), a standard-vt input (off at vc_lo), R1 7.05 µm long (2.5 kΩ) and 123 base
+    fingers. Read (`signoff sim signoff/mapid.toml vco`): 1265.9 MHz at ss_hot, fmin 697.8 MHz at ff_hot and 692.4
+    MHz at ff_cold, overlap 71.8, 167.1 and 228.1 MHz; with bank_step_wide 19.12 MHz and with bank_top_step_wide
+    −30.61 MHz at ss_hot (both caught). It fails the model bench at ff_cold: peaking 3.931 dB (limit 3) at N = 14,
+    band 0, vctrl 0.557 V, trim code 13: the standard input turns on across the window's bottom (band 0 at ff_cold
+    692.4, 702.0, 744.8 MHz at its first three points; K_VCO's slope ratio 138 % at ff_cold and 125 % at ss_hot
+    against 109 % before), so the trim reads a flat count step and the lock point sits where the gain is low. K_VCO
+    at 1100 MHz rose 15 % at ff_cold (499 MHz/V) and fbound there to 2128 MHz; tt, the model bench at ss_hot and the
+    divider bench were not run.
+  - Attempt 3: the same Vsg sink with the lvt input kept at a quarter of its width (30/1), R1 7.0 µm and 121 base
+    fingers. Read: 1257.8 MHz at ss_hot, fmin 695.4 MHz at ff_hot and 686.7 MHz at ff_cold, 18.44 MHz with
+    bank_step_wide at ss_hot, K_VCO's slope ratio 116 % at ss_hot; the model bench at ff_cold read 3.198 dB of
+    peaking at N = 14 (band 0, vctrl 0.525 V, trim code 6; the other N 2.57 to 2.70 dB), so the narrow input softens
+    the window's bottom too. ss_hot's top is 7 MHz short in any case.
 
-  Cause: three bounds meet near 1260 MHz. The V_sg term tracks the ring between ss_hot and ff_hot but rises 1.46
+  Cause: three bounds meet near 1260 MHz. The Vsg term tracks the ring between ss_hot and ff_hot but rises 1.46
   times from ss_hot to ff_cold (Vsg grows as the temperature falls, over a flat resistor), so it pushes ff_cold's
   bottom band up as fast as it relieves ff_hot's; DC decks of about thirty variants (input type and width, base
-  fingers, R1, the sink's size), checked against the vco bench, put 1265 MHz at ss_hot only with ff_hot's fmin within 2 MHz of 700 and the fault within 1 MHz of 20, and an input that is off at vc_lo, which
-  is what frees ff_hot's bottom band, flattens the gain at the window's bottom that the trim and the loop need.
-  Neither change is taken; the circuit stays as it was. A base that adds a PTAT current (ΔVgs over xhigh_po, 0.59
-  of its ff_hot value at ff_cold) to the V_sg term would, by the same DC figures, meet 0.80 and 0.90 with about
-  2 % to spare and leave the lvt input as it is; not built. Runs: `signoff sim signoff/mapid.toml vco --corner
-  ss_hot`, `ff_hot` and `ff_cold`, and `model --corner ff_cold`, on copies in /work/tmp/hc/ with each V-I, and
-  the vco bench at ss_hot on copies after `make layout` with each fault's patch applied (bank_top_step_wide for
-  attempt 2 only); DC decks in /work/tmp/hc/char.
+  fingers, R1, the sink's size), checked against the vco bench, put 1265 MHz at ss_hot only with ff_hot's fmin
+  within 2 MHz of 700 and the fault within 1 MHz of 20, and an input that is off at vc_lo, which is what frees
+  ff_hot's bottom band, flattens the gain at the window's bottom that the trim and the loop need. Neither change is
+  taken; the circuit stays as it was. A base that adds a PTAT current (ΔVgs over xhigh_po, 0.59 of its ff_hot value
+  at ff_cold) to the Vsg term would, by a linear estimate from the same DC figures (not simulated), meet 0.80 and
+  0.90 with about 2 % to spare and leave the lvt input as it is; not built. Runs: `signoff sim signoff/mapid.toml
+  vco --corner ss_hot`, `ff_hot` and `ff_cold`, and `model --corner ff_cold`, on copies in /work/tmp/hc/ with each
+  V-I, and the vco bench at ss_hot on copies after `make layout` with each fault's patch applied (bank_top_step_wide
+  for attempt 2 only); DC decks in /work/tmp/hc/char.
 
 ## Output buffer (`outbuf`)
 
