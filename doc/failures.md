@@ -53,8 +53,8 @@ Each note gives what failed, the cause and the fix, block by block, in the order
   into a held ring supply; the extracted ring on an ideal current) gave the bounds: band 7 at ss_hot needs 1.91 mA
   for 1265 MHz, band 0 reaches 700 MHz at 1.74 mA at ff_hot and at 1.52 mA at ff_cold, and the V-I gives 1.20, 1.58
   and 1.27 mA at vc_lo (ss_hot, ff_hot, ff_cold). With ss_hot's tuning ratio held by the fault, the ring current at
-  vc_lo must be at least 0.80 of ff_hot's and 0.90 of ff_cold's; the beta copy is 0.78 and 0.93, the lvt input adds
-  26 µA at ss_hot against 73 µA at ff_hot, and the 100 kΩ bleed (x4) 40 against 67 µA.
+  vc_lo must be at least 0.80 of ff_hot's and 0.90 of ff_cold's; it is 0.76 and 0.95, the beta copy alone 0.79 and
+  0.95, the lvt input adds 26 µA at ss_hot against 73 µA at ff_hot, and the 100 kΩ bleed (x4) 40 against 67 µA.
   - Attempt 2: a pfet-lvt Vsg over xhigh_po (22 kΩ, XMa 15/1 at 2 µA/µm, a pass device and an nfet mirror with a 1.5
     MΩ start-up) sinking 25–40 µA from x in place of the bleed (1.05 times higher at ff_hot than at ss_hot, where
     the beta copy is 1.28 times higher), a standard-vt input (off at vc_lo), R1 7.05 µm long (2.5 kΩ) and 123 base
