@@ -90,7 +90,7 @@ def trim_pairs(counts, window, margin=0.0, slack=0.0):
 
 
 def trim_units(counts, pair):
-    """(11 + code) wanted from the count step of a pair: TRIM_UNITS_SHARE * (tap step) / (count step)."""
+    """(ICP_OFFSET_UNITS + code) wanted from the count step of a pair: TRIM_UNITS_SHARE * (tap step) / (count step)."""
     lower, upper = pair
     step = counts[upper] - counts[lower]
     share = constants.TAPS[constants.PRESETS[upper]] - constants.TAPS[constants.PRESETS[lower]]

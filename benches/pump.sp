@@ -119,7 +119,7 @@ while ip < np
   let doa = runa[ip]
   alterparam code = $&c
   alterparam vcr = $&r
-  let iref_ideal = (11 + c)*2e-6
+  let iref_ideal = (8 + c)*2.5e-6
   if doa > 0
     * run A: charge at aligned edges and at +-te
     alterparam mode = 0

@@ -23,14 +23,14 @@ package mapid_pkg;
     localparam int BIAS_WAIT_CYCLES = 10800;
 
     // trim: the code is the first for which (2 * (ICP_OFFSET_UNITS + code) + 1) * dc >= TRIM_NUMERATOR_pair
-    localparam int ICP_OFFSET_UNITS = 11;
+    localparam int ICP_OFFSET_UNITS = 8;
     localparam int ICP_CODES = 16;
-    localparam int TRIM_NUMERATOR_0 = 14601;
-    localparam int TRIM_NUMERATOR_1 = 7296;
-    localparam int TRIM_NUMERATOR_2 = 7305;
-    localparam int TRIM_NUMERATOR_3 = 14592;
-    localparam int TRIM_NUMERATOR_4 = 21897;
-    localparam int TRIM_NUMERATOR_5 = 21897;
+    localparam int TRIM_NUMERATOR_0 = 11681;
+    localparam int TRIM_NUMERATOR_1 = 5837;
+    localparam int TRIM_NUMERATOR_2 = 5844;
+    localparam int TRIM_NUMERATOR_3 = 11674;
+    localparam int TRIM_NUMERATOR_4 = 17518;
+    localparam int TRIM_NUMERATOR_5 = 17518;
     localparam int TRIM_NEAR_INNER = 3;
     localparam int TRIM_NEAR_BOTH = 2;
 

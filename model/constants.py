@@ -20,9 +20,9 @@ BAND_WINDOW = 2 ** BAND_WINDOW_LOG2
 TRIM_WINDOW = 2 ** TRIM_WINDOW_LOG2
 LOCK_WINDOW = 2 ** LOCK_WINDOW_LOG2
 
-# pump code law: I_CP = (11 + code) * 2 uA * VDD / 1.8
-ICP_UNIT = 2e-6
-ICP_OFFSET_UNITS = 11
+# pump code law: I_CP = (8 + code) * 2.5 uA * VDD / 1.8 (a unit is iref/4; 8 units always on)
+ICP_UNIT = 2.5e-6
+ICP_OFFSET_UNITS = 8
 ICP_CODES = 16
 ICP_VDD_NOMINAL = 1.8
 
@@ -32,7 +32,7 @@ TRIM_I0 = 36e-6
 TRIM_SLOPE_NOMINAL = 0.33 * TRIM_WINDOW
 
 # the pump current and the ladder both scale with VDD, so the trim works in shares of VDD:
-# (11 + code) = TRIM_UNITS_SHARE * (tap_b - tap_a) / (count_b - count_a)
+# (ICP_OFFSET_UNITS + code) = TRIM_UNITS_SHARE * (tap_b - tap_a) / (count_b - count_a)
 TRIM_UNITS_SHARE = TRIM_I0 / ICP_UNIT * TRIM_SLOPE_NOMINAL * ICP_VDD_NOMINAL
 
 # preset pairs the trim may take its count step from: the neighbours, then VC_MID to each end preset

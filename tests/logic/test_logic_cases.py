@@ -22,17 +22,17 @@ def codes(slope):
 
 class ExpectedCode(unittest.TestCase):
     def test_nominal_slope_gives_the_nominal_current(self):
-        # I_0 = 36 uA at the nominal slope: 18 units, code 7
+        # I_0 = 36 uA at the nominal slope: 14.4 units of 2.5 uA, code 7
         code, units, allowed = codes(NOMINAL)
-        self.assertAlmostEqual(units, 18.2, delta=0.1)
+        self.assertAlmostEqual(units, 14.56, delta=0.1)
         self.assertEqual(code, 7)
         self.assertLessEqual(len(allowed), 2)
 
     def test_steeper_slope_lowers_the_code(self):
         steep, _, _ = codes(1.5 * NOMINAL)
         shallow, _, _ = codes(0.75 * NOMINAL)
-        self.assertEqual(steep, 1)
-        self.assertEqual(shallow, 13)
+        self.assertEqual(steep, 2)
+        self.assertEqual(shallow, 11)
 
     def test_codes_clip(self):
         self.assertEqual(codes(4 * NOMINAL)[0], 0)
@@ -74,12 +74,12 @@ class TrimPairs(unittest.TestCase):
         self.assertEqual(self.pairs([3829, 4229, 4400, 4600, 4900], slack=2.0), [(1, 2), (0, 2)])
 
     def test_units_from_a_pair(self):
-        # 36 uA / 2 uA * 0.33 * 4096 * 1.8 * (1/12 share) / 200 counts
+        # 36 uA / 2.5 uA * 0.33 * 4096 * 1.8 * (1/12 share) / 200 counts
         counts = [3800, 4000, 4200, 4400, 4600]
         units, step = logic_cases.trim_units(counts, (1, 2))
         self.assertEqual(step, 200)
-        self.assertAlmostEqual(units, 18 * 0.33 * 4096 * 1.8 * (0.4722 - 0.3889) / 200, delta=0.01)
-        self.assertAlmostEqual(units, 18.24, delta=0.02)
+        self.assertAlmostEqual(units, 14.4 * 0.33 * 4096 * 1.8 * (0.4722 - 0.3889) / 200, delta=0.01)
+        self.assertAlmostEqual(units, 14.59, delta=0.02)
         units_both, _ = logic_cases.trim_units(counts, (0, 2))
         self.assertAlmostEqual(units_both, units * (0.4722 - 0.2222) / (0.4722 - 0.3889) * 200 / 400, delta=0.01)
 

@@ -65,7 +65,10 @@ class Params(unittest.TestCase):
         again = Parameters.from_json(params.to_json())
         self.assertEqual(params.to_json(), again.to_json())
         self.assertEqual(params.sources["kp"], "design value")
-        self.assertAlmostEqual(params.icp(7, 0.85), 36e-6, delta=1e-9)
+        # the code law (8 + code) x 2.5 uA at 1.8 V, so code 7 is 37.5 uA and codes 0 and 15 are 20 and 57.5 uA
+        self.assertAlmostEqual(params.icp(7, 0.85), 37.5e-6, delta=1e-9)
+        self.assertAlmostEqual(params.icp(0, 0.85), 20e-6, delta=1e-9)
+        self.assertAlmostEqual(params.icp(15, 0.85), 57.5e-6, delta=1e-9)
         self.assertAlmostEqual(params.kvco(4, 0.85) / 1e6, 400, delta=1)
         v = params.lock_vctrl(4, 22)
         self.assertAlmostEqual(params.frequency(4, v) / 1e6, 1100, delta=0.01)

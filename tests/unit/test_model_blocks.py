@@ -21,7 +21,7 @@ def pump_text(up=37e-6, dn=37e-6, leaks=(-2e-9, 5e-9, 1e-9, 0.5e-9, -1e-9), droo
     points = [(code, 0.4722, 1.0) for code in blocks.PUMP_CODES] + [(7, 0.2222, 1.0), (7, 0.7222, droop)]
     lines = []
     for (code, share, factor), leak in zip(points, leaks):
-        scale = (11 + code) / 18 * factor
+        scale = (8 + code) / 15 * factor
         lines.append(f"pump code {code} share {share} up {up * scale:.6g} dn {-dn * scale:.6g} leak {leak:.4g} "
                      f"wup 2.1e-10 wdn 1.9e-10 delay 1.5e-10 icopy {-up * scale / 4:.6g}")
     lines.append("filter r 15800 c12 1.785e-11 c2 8.5e-13")
@@ -49,7 +49,7 @@ class Pump(unittest.TestCase):
         self.assertAlmostEqual(found["t_reset"] * 1e12, 200.0, places=6)
         self.assertAlmostEqual(found["icopy"][k] * 1e6, 10.0, places=3)
         # code 15 at VC_HI takes code 7's droop there
-        self.assertAlmostEqual(found["up"][2, 2] * 1e6, 40.0 * 26 / 18 * 0.9, places=3)
+        self.assertAlmostEqual(found["up"][2, 2] * 1e6, 40.0 * 23 / 15 * 0.9, places=3)
         self.assertEqual(found["r_boost"], [9800.0, 10100.0, 10900.0])
         self.assertEqual(found["r_boost_shares"], [0.2222, 0.4722, 0.7222])
         self.assertAlmostEqual(found["c_pump"] * 1e15, 47.0, places=6)

@@ -52,7 +52,7 @@ Multi-bit codes are separate pins, most significant bit first. Every digital pin
 | `ref` | in | 1 | ref | reference clock (REF), the logic's `ref_clk` |
 | `en` | in | 1 | en | bias enable |
 | `band[2:0]` | in | 3 | band2 band1 band0 | oscillator band |
-| `icp[3:0]` | in | 4 | icp3 icp2 icp1 icp0 | pump code, I_CP = (11 + code)·2 µA·VDD/1.8 |
+| `icp[3:0]` | in | 4 | icp3 icp2 icp1 icp0 | pump code, I_CP = (8 + code)·2.5 µA·VDD/1.8 |
 | `kp[1:0]`, `kd[1:0]` | in | 2 | kp1 kp0, kd1 kd0 | controller gains |
 | `win[1:0]` | in | 2 | win1 win0 | comparator window: 0.75, 1, 1.5, 2 ns |
 | `p[3:0]` | in | 4 | p3 p2 p1 p0 | divider, N = 2P + S, changed on the falling reference edge |
@@ -85,7 +85,7 @@ The reference clock port is named `ref_clk`, since `ref` is a SystemVerilog keyw
 | `wdata` | in | 8 | write data |
 | `rdata` | out | 8 | read data, combinational from `sel`, `we` low and `addr` |
 | `band` | out | 3 | oscillator band |
-| `icp` | out | 4 | pump code, I_CP = (11 + code)·2 µA·VDD/1.8 |
+| `icp` | out | 4 | pump code, I_CP = (8 + code)·2.5 µA·VDD/1.8 |
 | `kp`, `kd` | out | 2 | controller gains |
 | `win` | out | 2 | comparator window: 0.75, 1, 1.5, 2 ns |
 | `p`, `s` | out | 4, 1 | divider, N = 2P + S, changed on the falling reference edge |

@@ -41,7 +41,7 @@ The reference clock port is named `ref_clk`, since `ref` is a SystemVerilog keyw
 | `wdata` | in | 8 | write data |
 | `rdata` | out | 8 | read data, combinational from `sel`, `we` low and `addr` |
 | `band` | out | 3 | oscillator band |
-| `icp` | out | 4 | pump code, I_CP = (11 + code)·2 µA·VDD/1.8 |
+| `icp` | out | 4 | pump code, I_CP = (8 + code)·2.5 µA·VDD/1.8 |
 | `kp`, `kd` | out | 2 | controller gains |
 | `win` | out | 2 | comparator window: 0.75, 1, 1.5, 2 ns |
 | `p`, `s` | out | 4, 1 | divider, N = 2P + S, changed on the falling reference edge |
@@ -141,13 +141,13 @@ comparisons are 3·|c_inner − W| < |c_end − c_inner| and 2·|c_inner − W| 
 (`TRIM_NEAR_INNER`, `TRIM_NEAR_BOTH`).
 
 The pump current and the ladder both scale with VDD, so the trim works in shares of VDD. The wanted current in
-units of 2 µA·VDD/1.8 is
+units of 2.5 µA·VDD/1.8 is
 
-units = (I_0 / 2 µA) · (Δc_0/ΔV_0) · 1.8 V · Δtap / Δc
+units = (I_0 / 2.5 µA) · (Δc_0/ΔV_0) · 1.8 V · Δtap / Δc
 
 with I_0 = 36 µA, Δc_0/ΔV_0 = 0.33·2^12 counts per volt (K_VCO/N = 0.33·f_ref per volt), Δtap the difference of
 the pair's presets as shares of VDD and Δc the count step between them. There is no N term, since FBCLK counts
-already carry 1/N (DR-5). The code is the one nearest units − 11, clipped to 0…15, found by accumulation without
+already carry 1/N (DR-5). The code is the one nearest units − 8, clipped to 0…15, found by accumulation without
 a divider. A band whose count does not rise gets code 15.
 
 The trim holds I_CP·K_VCO/N, so the bandwidth follows the pump's own spread and R, which it cannot see; their
