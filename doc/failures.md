@@ -433,7 +433,33 @@ Each note gives what failed, the cause and the fix, block by block, in the order
   --corner tt`, on top of commit 3b828b9) sits at −17.9 ps (−17.0 ps before) and moves 2.84 ps across its window
   (2.33 ps before, limit 5); spur −83.7 dBc (−87.0 before), lock 0.573 µs (unchanged), every loop row met.
   pump_offset is met.
-
+- **Trim codes one inside the range's end (`pump_trim_range`).** With I_CP = (11 + code)·2 µA the trim's codes
+  spanned 2 to 14 over the four corners (model bench of commit 269c6f0: ss_hot N = 20 took code 14, ff_cold N = 14
+  and 17 code 2) against the 2 to 13 wanted. The counts ask for about 25 to 50 µA over the corners, 2 to 1, and
+  16 codes of 2 µA span 22 to 52 µA, 2.4 to 1, so two codes kept free at each end leave no current to spare. Mend:
+  the law is (8 + code)·2.5 µA, 20 to 57.5 µA (2.9 to 1; steps of 12.5 % of current at code 0, 4.3 % at 15). The
+  reference diode is 16 devices, so a unit of 4 is iref/4, and 8 units are always on (32 devices; replica and dac
+  copy 8). The legs fed from iref keep their currents: the vpb diode is 2.5/2 at 2.5 µA (2 µA a 2/2 device, as
+  before), the vcp diode 0.625/2 at 2.5 µA (the density of 0.5/2 at 2 µA), the nmos tails 3 and 10 units (1.9 and
+  6.25 µA for 2 and 6), and the dump amplifier's output 30 × 2/2 (60 µA, above code 15's 57.5 µA) with a 4.3/0.5
+  sink. The first pump bench at ss_hot (`signoff sim signoff/mapid.toml pump --corner ss_hot`) missed pump_offset:
+  at code 15 and VC_HI the up side gave 51.4 µA against 53.6 µA down (−4.19 %) and −25.0 ps (limit 23). Its path
+  was resistive there, 0.475 V across the up source (0.17 V), its cascode (0.07 V) and the switch (0.23 V). A deck
+  of that one point (run B of the pump bench): 0.55 µm switch units gave −1.16 %, a source of 16 fingers −2.38 %,
+  of 20 fingers −1.53 %, 20 fingers with 8 µm cascodes −0.67 %. The switches keep their 0.42 µm (their size moved
+  the loop's static phase in the second attempt above), the up source is 20 fingers of 4/1, and the replica
+  source, the vbp diode and the icopy source 5 fingers each, still 1/4 of it. Pump bench at tt, ss_hot, ff_cold
+  and ff_hot: mismatch 0.80, 1.78, 0.95 and 0.88 %, code law 2.94, 3.58, 3.57 and 3.24 %, leakage 0.155, 0.669,
+  0.144 and 0.164 nA, offset 8.67, 18.93, 6.19 and 9.25 ps (8.09, 18.93, 5.78 and 8.51 before); pump_dump_error
+  2.34, 1.83, 2.30 and 3.91 mV (dump bench). Logic bench (`signoff sim signoff/mapid.toml logic`): 41 cases, no
+  failures; its trim cases on the band tables give tt 5 to 6, ss_hot 8 to 11, ff_cold 2 to 3, ff_hot 7 to 8.
+  Model bench at the four corners (`signoff sim signoff/mapid.toml model --corner X`, commit ade4b36), codes for
+  N = 14 to 22: tt 5 5 5 5 6 5 6 5 6, ss_hot 8 9 8 9 9 9 12 9 10, ff_cold 2 3 3 3 3 3 3 3 3, ff_hot
+  7 7 7 8 8 7 8 7 8, so every code is 2 to 12. From the same runs' band tables the trim wants 10.27 units at
+  ff_cold N = 14 (code 1 begins at 9.5, 8 % of current to spare) and 19.67 at ss_hot N = 20 (code 14 begins at
+  21.5, 9 % to spare). Bandwidth 2.23 to 2.38, 2.10 to 2.24, 2.34 to 2.52 and 2.31 to 2.44 MHz, peaking 2.28,
+  1.91, 2.80 and 2.64 dB, lock 0.74, 1.04, 1.02 and 1.18 µs: those rows are met; lock_speedup reads 1.19, 1.10,
+  1.12 and 1.05 (1.19, 1.12, 1.12 and 1.05 at 269c6f0, row lock_speedup).
 ## Drawn ring (`vco_ring` layout)
 
 - **The schematic could not be drawn.** LVS refuses ideal elements, and the ring's netlist holds its wire loads

@@ -153,10 +153,13 @@ a divider. A band whose count does not rise gets code 15.
 The trim holds I_CP·K_VCO/N, so the bandwidth follows the pump's own spread and R, which it cannot see; their
 product stays within a few % over the corners (the pump reads 0.83 of its code law at ss_hot and 1.20 at
 ff_cold, R 1.19 and 0.84 of tt's). The codes must cover the spread of N/(K_VCO·VDD), 1.89 to 1 over N = 14…22
-and the four corners, from ff_cold N = 14 on the bottom band to ss_hot N = 18 near the top of band 5. I_0 = 36 µA
-centres it in codes 2…13, two codes inside the range at each end (`pump_trim_range`), with under 2.5 % of
-current to spare at each end: from the counts of the runs below, 12.76 units against 12.5 at ff_cold N = 14 and
-24.12 against 24.5 at ss_hot N = 18 (the pair VC_MID to VC_HI there).
+and the four corners, from ff_cold N = 14 on the bottom band to ss_hot N = 18 near the top of band 5. With the
+former law (11 + code)·2 µA, 22 to 52 µA, I_0 = 36 µA put it in codes 2…13 with under 2.5 % of current to spare
+at each end, and after the drawn ring ss_hot N = 20 took code 14 (second table below). The law (8 + code)·2.5 µA
+spans 20 to 57.5 µA, and I_0 = 36 µA puts the codes in 2…12 at the four corners, at least two codes inside the
+range at each end, with 8 % of current to spare at ff_cold N = 14 (10.27 units against the 9.5 where code 1
+begins) and 9 % at ss_hot N = 20 (19.67 units against the 21.5 where code 14 begins), from the band tables of
+the third table's runs.
 
 Runs of 2026-12-23, `signoff sim signoff/mapid.toml model --corner CORNER --out /tmp/trim/CORNER`, codes and
 bandwidth after the trim for N = 14 to 22:
@@ -183,8 +186,18 @@ Runs of 2026-12-24 on commit 269c6f0 (the drawn ring's extraction and the pump w
 | ff_cold | 2 3 3 2 3 3 3 3 3 | 2.39 to 2.51 | 2.76 | 1.02 | 1.12 |
 | ff_hot | 8 8 8 7 9 8 9 8 9 | 2.31 to 2.47 | 2.65 | 1.16 | 1.05 |
 
-The bands moved with the drawn ring, and ss_hot N = 20 (band 6, vctrl 1.08 V) now takes code 14, one code
-inside the range's end (`pump_trim_range`).
+The bands moved with the drawn ring, and ss_hot N = 20 (band 6, vctrl 1.08 V) took code 14, one code
+inside the range's end.
+
+Runs of 2026-12-24 on commit ade4b36 (the code law (8 + code)·2.5 µA),
+`signoff sim signoff/mapid.toml model --corner CORNER --out /work/tmp/ha/model_CORNER`:
+
+| corner | codes | bandwidth, MHz | peaking, dB | lock with boost, µs | speed-up |
+|---|---|---|---|---|---|
+| tt | 5 5 5 5 6 5 6 5 6 | 2.23 to 2.38 | 2.28 | 0.74 | 1.19 |
+| ss_hot | 8 9 8 9 9 9 12 9 10 | 2.10 to 2.24 | 1.91 | 1.04 | 1.10 |
+| ff_cold | 2 3 3 3 3 3 3 3 3 | 2.34 to 2.52 | 2.80 | 1.02 | 1.12 |
+| ff_hot | 7 7 7 8 8 7 8 7 8 | 2.31 to 2.44 | 2.64 | 1.18 | 1.05 |
 
 ## Lock and relock
 
