@@ -460,6 +460,13 @@ Each note gives what failed, the cause and the fix, block by block, in the order
   21.5, 9 % to spare). Bandwidth 2.23 to 2.38, 2.10 to 2.24, 2.34 to 2.52 and 2.31 to 2.44 MHz, peaking 2.28,
   1.91, 2.80 and 2.64 dB, lock 0.74, 1.04, 1.02 and 1.18 µs: those rows are met; lock_speedup reads 1.19, 1.10,
   1.12 and 1.05 (1.19, 1.12, 1.12 and 1.05 at 269c6f0, row lock_speedup).
+  Loop bench at tt (`signoff sim signoff/mapid.toml loop --corner tt`, commit ade4b36; the same on a copy of
+  fcc9929, the former law, in brackets): band 6, code 6 at 35 µA (34), every loop row met: lock 0.573 µs
+  (0.573), static phase error 17.2 ps (18.2), in-lock drift 2.57 ps (2.57), spur −86.4 dBc (−82.9), settling
+  agreement 6.1 % (6.1), overshoot agreement 19.2 % (16.2; the N step overshoots 24.3 % against the model's
+  28.9 %, 24.8 against 28.8 before), power 5.707 mW (5.663). The pump_ratio fault's patch doubles the new sources
+  and still fails bandwidth_high (4.64 MHz at tt, model bench on a copy with the patch). Not run: the loop bench
+  at ss_hot, ff_cold and ff_hot, and the noise bench.
 ## Drawn ring (`vco_ring` layout)
 
 - **The schematic could not be drawn.** LVS refuses ideal elements, and the ring's netlist holds its wire loads
