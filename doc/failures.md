@@ -467,6 +467,7 @@ Each note gives what failed, the cause and the fix, block by block, in the order
   28.9 %, 24.8 against 28.8 before), power 5.707 mW (5.663). The pump_ratio fault's patch doubles the new sources
   and still fails bandwidth_high (4.64 MHz at tt, model bench on a copy with the patch). Not run: the loop bench
   at ss_hot, ff_cold and ff_hot, and the noise bench.
+
 ## Drawn ring (`vco_ring` layout)
 
 - **The schematic could not be drawn.** LVS refuses ideal elements, and the ring's netlist holds its wire loads
