@@ -38,6 +38,14 @@ NDIV_STEP = 21
 F_TARGET = NDIV * F_REF
 LOCK_TOL_HZ = 500e3
 STEPS_PER_CYCLE = 50
+# time points every GRID_STEP over GRID_WINDOW about each reference edge (a PWL source's corners): at TMAX alone
+# the feedback edge falls anywhere between two time points, and the pump's charge a cycle followed its place on
+# that grid, not the phase error: a sawtooth of about 0.9 fC peak to peak with a period of one time step, flat or
+# falling over 8 of every 19 ps of error (PFD and pump at ff_cold, code 3, vctrl held, the loop's 18.2 ps step).
+# With these corners the charge is straight in the error within 0.002 fC of a run at a 3 ps step. The window holds
+# the feedback edge, both pulses and the reset within about 30 ps of lock
+GRID_STEP = 5e-12
+GRID_WINDOW = (-100e-12, 500e-12)
 
 # run lengths in reference cycles; the oscillator is counted on CLKOUT over a fixed span after it starts
 COUNT_SETTLE = 30e-9
@@ -125,6 +133,14 @@ def level_source(steps, vdd, origin=0.0):
     for time, bit in steps[1:]:
         points += [(time, points[-1][1]), (time + EDGE, vdd * bit)]
     return pwl(points, origin)
+
+
+def grid_source(edges, origin=0.0):
+    """A source whose corners put time points every GRID_STEP over GRID_WINDOW about each reference edge."""
+    offsets = np.arange(GRID_WINDOW[0], GRID_WINDOW[1] + GRID_STEP / 2, GRID_STEP)
+    points = [(0.0, 0.0)] + [(edge + offset, 1e-3 * (k % 2)) for edge in edges for k, offset in enumerate(offsets)
+                             if edge + offset > 0]
+    return "vgrid gridsrc 0 " + pwl(points, origin) + "\nrgrid gridsrc 0 1meg"
 
 
 def pulse_source(starts, vdd, origin=0.0):
@@ -260,6 +276,7 @@ class Corner:
             raise BenchError("a continued run needs a state and a listed reference")
         ref = reference_source(edges, self.vdd, origin) if phase_step is not None or listed else (
             "vref refsrc 0 pulse(0 {vdd} {ref_delay} 100p 100p {0.5/fref-100p} {1/fref})")
+        grid = grid_source(edges, origin)
         params = "\n".join(f".param {key}={float(value):.12g}" for key, value in values.items())
         # the ring starts from a set state, not from its balanced operating point, whose escape time follows
         # every small difference of the run (the reference's edges among them) and moves the feedback's phase
@@ -276,7 +293,7 @@ class Corner:
         tmax = 1 / (STEPS_PER_CYCLE * F_TARGET)
         stop = cycles * T_REF - origin
         text = TEMPLATE.read_text()
-        for field, value in (("@ROOT@", str(ROOT)), ("@PARAMS@", params), ("@IC@", ic), ("@REF@", ref),
+        for field, value in (("@ROOT@", str(ROOT)), ("@PARAMS@", params), ("@IC@", ic), ("@REF@", ref), ("@GRID@", grid),
                              ("@DIVIDER_CODE@", code), ("@CLOSE@", levels), ("@FORCE@", force_line),
                              ("@BOOST_OFF@", "d_pulldown" if boost else "d_pullup"),
                              ("@FSM_VVP@", FSM_VVP.name)):

@@ -24,6 +24,9 @@ ccomp_logic comp_hi 0 5f
 @REF@
 rref refsrc ref 200
 
+* time points about each reference edge, so that the PFD and the pump see the same grid whatever the error
+@GRID@
+
 * static codes through 1 kohm
 .subckt code out level=0
 vcode src 0 {level}

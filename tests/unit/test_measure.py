@@ -291,6 +291,24 @@ class Continuation(unittest.TestCase):
         self.assertEqual(loop.pwl([(0.0, 1.8), (5e-9, 0.0)], origin=8e-9), "pwl(0 0)")
         self.assertEqual(loop.pwl([(0.0, 1.8), (5e-9, 0.0)]), "pwl(0 1.8 5e-09 0)")
 
+    def test_grid_corners_about_each_reference_edge(self):
+        edges = [10e-9, 30e-9]
+        line, load = loop.grid_source(edges).split("\n")
+        self.assertTrue(load.startswith("rgrid gridsrc 0"))
+        times = [float(x) for x in line[line.index("pwl(") + 4:-1].split()[0::2]]
+        per_edge = round((loop.GRID_WINDOW[1] - loop.GRID_WINDOW[0]) / loop.GRID_STEP) + 1
+        self.assertEqual(len(times), 1 + 2 * per_edge)
+        self.assertTrue(all(b > a for a, b in zip(times, times[1:])))
+        for edge in edges:
+            near = [t for t in times if edge + loop.GRID_WINDOW[0] - 1e-15 <= t <= edge + loop.GRID_WINDOW[1] + 1e-15]
+            self.assertEqual(len(near), per_edge)
+            self.assertLessEqual(max(b - a for a, b in zip(near, near[1:])), loop.GRID_STEP * 1.001)
+        # a continued run sees the corners after its origin only, from 0 s
+        later = loop.grid_source(edges, origin=20e-9).split("\n")[0]
+        later_times = [float(x) for x in later[later.index("pwl(") + 4:-1].split()[0::2]]
+        self.assertEqual(later_times[0], 0.0)
+        self.assertEqual(len(later_times), 1 + per_edge)
+
     def test_stitched_record_in_one_timeline(self):
         before = {"time": np.array([0.0, 1e-9, 2e-9]), "v(a)": np.array([0.0, 1.0, 2.0])}
         after = {"time": np.array([0.0, 1e-9]), "v(a)": np.array([2.0, 3.0])}
