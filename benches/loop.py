@@ -40,10 +40,11 @@ LOCK_TOL_HZ = 500e3
 STEPS_PER_CYCLE = 50
 # time points every GRID_STEP over GRID_WINDOW about each reference edge (a PWL source's corners): at TMAX alone
 # the feedback edge falls anywhere between two time points, and the pump's charge a cycle followed its place on
-# that grid, not the phase error: a sawtooth of about 0.9 fC peak to peak with a period of one time step, flat or
-# falling over 8 of every 19 ps of error (PFD and pump at ff_cold, code 3, vctrl held, the loop's 18.2 ps step).
-# With these corners the charge is straight in the error within 0.002 fC of a run at a 3 ps step. The window holds
-# the feedback edge, both pulses and the reset within about 30 ps of lock
+# that grid, not the phase error: a sawtooth of -0.30 to +0.23 fC about the straight line with a period of one
+# time step, falling over 8 of every 19 ps of error (PFD and pump at ff_cold, code 3, vctrl held, the loop's
+# 18.2 ps step). With these corners it is within 0.003 fC of the line of a run at a 3 ps step, for about 45 % more
+# points a cycle (8 ps over -64 to +440 ps: within 0.016 fC, 24 % more). The window holds the feedback edge, both
+# pulses and the reset within about 30 ps of lock
 GRID_STEP = 5e-12
 GRID_WINDOW = (-100e-12, 500e-12)
 
