@@ -42,8 +42,8 @@ STEPS_PER_CYCLE = 50
 # the feedback edge falls anywhere between two time points, and the pump's charge a cycle followed its place on
 # that grid, not the phase error: a sawtooth of -0.30 to +0.23 fC about the straight line with a period of one
 # time step, falling over 8 of every 19 ps of error (PFD and pump at ff_cold, code 3, vctrl held, the loop's
-# 18.2 ps step). With these corners it is within 0.003 fC of the line of a run at a 3 ps step, for about 45 % more
-# points a cycle (8 ps over -64 to +440 ps: within 0.016 fC, 24 % more). The window holds the feedback edge, both
+# 18.2 ps step). With these corners it is within 0.003 fC of the line of a run at a 3 ps step, for about 44 % more
+# points and 20 % more time a cycle (8 ps over -64 to +440 ps: within 0.016 fC, 24 % more points). The window holds the feedback edge, both
 # pulses and the reset within about 30 ps of lock
 GRID_STEP = 5e-12
 GRID_WINDOW = (-100e-12, 500e-12)

@@ -300,9 +300,10 @@ Each note gives what failed, the cause and the fix, block by block, in the order
     since the state came from a run without the corners. The same deck run from 0 s with the corners
     (`ngspice -b`, to 2.05 µs, 1637 points a cycle): offset before the step −9.10 ps (−5.76 without the
     corners), 0.32 ps across the window (0.08 before, limit 5), settling 0.650 µs (3.1 % off the model's),
-    overshoot 27.1 % (1.5 % off), undershoot −7.3 ps. The loop bench itself was not run: at +45 % a cycle its
-    settle runs would take about 45 to 50 minutes at the four corners (31 to 35 in the CI run of 84f4a86), which
-    puts ci_time at risk; the 8 ps grid (+24 %) is the cheaper choice. Pending model_settling_agreement stays until
+    overshoot 27.1 % (1.5 % off), undershoot −7.3 ps. Time a cycle on this machine: 0.29 min with the corners (both runs)
+    against 0.24 min for the same deck without them (the two ammeter replays), about +20 % for +44 % of points.
+    The loop bench itself was not run: its settle runs (31 to 35 min in the CI run of 84f4a86) would take about
+    37 to 42 min, which leaves ci_time little room; the 8 ps grid is the cheaper choice. Pending model_settling_agreement stays until
     the loop bench shows it met.
 
 - **The loop started in lock drifts at ff 1.71 V 125 °C.** At the crossing ff_hot_low (loop bench, clean clone of
