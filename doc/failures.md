@@ -275,35 +275,37 @@ Each note gives what failed, the cause and the fix, block by block, in the order
     100.54 ps, least −17.55 against −17.56 ps). The filter's charge each cycle (its ammeter, and C1·Δv(nc) +
     C2·Δv(vctrl)) equals the pump's within 0.01 fC once vctrl moves slowly; controller, vcforce, vcmon and the V-I
     give under 0.01 fC a cycle in the tail (from 1.75 µs), and before it the V-I's gate takes up to 0.13 fC a
-    cycle as vctrl moves (capacitance that the model's C2 holds). The pump's bias nodes (iref, vbp, vcn, vcp) hold within
-    15 µV in the tail, and its replica node and vdum within 0.1 mV of where they sat against vctrl before the step. So the charge is the pump's own, through its pulses: −0.056 fC a cycle at −5.74 ps before
-    the step; in the tail −0.10 fC nearly flat from −7.5 to −12.7 ps, then 45 µA·e down to −0.325 fC at −17.55 ps;
-    through the tail q = 0.33 fC + 36 µA·e, 0.26 fC above the pump deck's 0.125 fC + 40 µA·e.
+    cycle as vctrl moves (capacitance that the model's C2 holds). The pump's bias nodes (iref, vbp, vcn, vcp) hold
+    within 15 µV in the tail, and its replica node and vdum within 0.1 mV of where they sat against vctrl before
+    the step. So the charge is the pump's own, through its pulses: −0.056 fC a cycle at −5.74 ps before the step;
+    in the tail −0.10 fC nearly flat from −7.5 to −12.7 ps, then 45 µA·e down to −0.325 fC at −17.55 ps; through
+    the tail q = 0.33 fC + 36 µA·e, 0.26 fC above the pump deck's 0.125 fC + 40 µA·e.
   - The pump on the loop's time grid. PFD, pump (code 3) and bias at ff_cold, vctrl held at 0.98533 V, the
-    reference as in the loop (PWL, 100 ps edges, 200 Ω), the feedback from a source without corners, errors −20
-    to +6 ps: at the loop's 18.18 ps step (50 a 1.1 GHz period, every step at that bound) the charge a cycle is a
-    sawtooth in the error, −1.226 fC at −19.8 ps, −1.119 at −16.9, −1.222 at −8.9, −0.351 at +2.3, −0.398 at
-    +6.0: it rises over 11 and falls over 8 of every 19 ps, −0.30 to +0.23 fC about the straight line. At a 3 ps
-    step it is straight (38.0 µA, −1.405 to −0.418 fC, rms 0.002 fC), at 6 ps within ±0.02 fC of it. The reference's corners are breakpoints and the feedback
-    edge is not, so the charge follows where the feedback edge falls between two time points. The loop settled on
-    such a stretch: its tail sat on the flat part and returned slowly.
+    reference as in the loop (PWL, 100 ps edges, 200 Ω), the feedback from a source without corners, errors −20 to
+    +6 ps: at the loop's 18.18 ps step (50 a 1.1 GHz period, every step at that bound) the charge a cycle is a
+    sawtooth in the error, −1.226 fC at −19.8 ps, −1.119 at −16.9, −1.222 at −8.9, −0.351 at +2.3, −0.398 at +6.0:
+    it rises over 11 and falls over 8 of every 19 ps, −0.30 to +0.23 fC about the straight line. At a 3 ps step it
+    is straight (38.0 µA, −1.405 to −0.418 fC, rms 0.002 fC), at 6 ps within ±0.02 fC of it. The reference's
+    corners are breakpoints and the feedback edge is not, so the charge follows where the feedback edge falls
+    between two time points. The loop settled on such a stretch: its tail sat on the flat part and returned
+    slowly.
   - Cause: the transistor loop deck's time step, not the filter, the pump or the model. Fix in the bench: a PWL
     source whose corners put time points every 5 ps over −100 to +500 ps about each reference edge (the feedback
     edge, both pulses and the reset within about 30 ps of lock), `benches/loop.py` GRID_STEP and GRID_WINDOW. The
     pump deck above with those corners at the 18.18 ps step is within 0.003 fC of the 3 ps run's line (4 ps over
-    −200 to +600 ps: 0.002 fC; 8 ps over −64 to +440 ps: −0.016 to +0.010 fC), at 1623 points a cycle against
-    1118 (+45 %; 8 ps: 1383, +24 %). The model is unchanged.
+    −200 to +600 ps: 0.002 fC; 8 ps over −64 to +440 ps: −0.016 to +0.010 fC), at 1623 points a cycle against 1118
+    (+45 %; 8 ps: 1383, +24 %). The model is unchanged.
   - Replay with the fix: the settle deck of the record with those corners, continued from the record's state at
     0.681 µs (`ngspice -b`, to 2.05 µs, 1640 points a cycle against 1138): the phase step settles in 0.650 µs
     against the model's 0.670 µs (3.1 %, bound 20 %), overshoots 27.4 % (model 26.7 %) and undershoots −6.3 ps
-    (model −7.0 ps). Its offset before the step moves from −5.7 towards −10 ps (−2.74 ps across the window),
-    since the state came from a run without the corners. The same deck run from 0 s with the corners
-    (`ngspice -b`, to 2.05 µs, 1637 points a cycle): offset before the step −9.10 ps (−5.76 without the
-    corners), 0.32 ps across the window (0.08 before, limit 5), settling 0.650 µs (3.1 % off the model's),
-    overshoot 27.1 % (1.5 % off), undershoot −7.3 ps. Time a cycle on this machine: 0.29 min with the corners (both runs)
-    against 0.24 min for the same deck without them (the two ammeter replays), about +20 % for +44 % of points.
-    The loop bench itself was not run: its settle runs (31 to 35 min in the CI run of 84f4a86) would take about
-    37 to 42 min, which leaves ci_time little room; the 8 ps grid is the cheaper choice. Pending model_settling_agreement stays until
+    (model −7.0 ps). Its offset before the step moves from −5.7 towards −10 ps (−2.74 ps across the window), since
+    the state came from a run without the corners. The same deck run from 0 s with the corners (`ngspice -b`, to
+    2.05 µs, 1637 points a cycle): offset before the step −9.10 ps (−5.76 without the corners), 0.32 ps across the
+    window (0.08 before, limit 5), settling 0.650 µs (3.1 % off the model's), overshoot 27.1 % (1.5 % off),
+    undershoot −7.3 ps. Time a cycle on this machine: 0.29 min with the corners (both runs) against 0.24 min for
+    the same deck without them (the two ammeter replays), about +20 % for +44 % of points. The loop bench itself
+    was not run: its settle runs (31 to 35 min in the CI run of 84f4a86) would take about 37 to 42 min, which
+    leaves ci_time little room; the 8 ps grid is the cheaper choice. Pending model_settling_agreement stays until
     the loop bench shows it met.
 
 - **The loop started in lock drifts at ff 1.71 V 125 °C.** At the crossing ff_hot_low (loop bench, clean clone of
