@@ -38,6 +38,18 @@ NDIV_STEP = 21
 F_TARGET = NDIV * F_REF
 LOCK_TOL_HZ = 500e3
 STEPS_PER_CYCLE = 50
+# time points every GRID_STEP over GRID_WINDOW about each reference edge (a PWL source's corners): at TMAX alone
+# the feedback edge falls anywhere between two time points, and the pump's charge a cycle followed its place on
+# that grid, not the phase error: a sawtooth of -0.30 to +0.23 fC about the straight line with a period of one
+# time step, falling over 8 of every 19 ps of error (PFD and pump at ff_cold, code 3, vctrl held, the loop's
+# 18.2 ps step). Corners every 8 ps over -64 to +440 ps keep it within 0.016 fC of the line of a run at a 3 ps
+# step, for about 22 % more points a cycle (5 ps over -100 to +500 ps: 0.003 fC, 44 % more points, about 20 %
+# more time); a window of -60 to +95 ps alone leaves 0.33 fC, since the pulses' ends at the reset count as much as
+# their starts. The window holds the feedback edge, both pulses and the reset within about 30 ps of lock. Only
+# the runs read in lock and through the steps take them (their reference is listed): the lock run's 500 kHz band
+# is about a hundred times the frequency that 0.3 fC a cycle moves, and the lock-point runs have the pump off
+GRID_STEP = 8e-12
+GRID_WINDOW = (-64e-12, 440e-12)
 
 # run lengths in reference cycles; the oscillator is counted on CLKOUT over a fixed span after it starts
 COUNT_SETTLE = 30e-9
@@ -125,6 +137,14 @@ def level_source(steps, vdd, origin=0.0):
     for time, bit in steps[1:]:
         points += [(time, points[-1][1]), (time + EDGE, vdd * bit)]
     return pwl(points, origin)
+
+
+def grid_source(edges, origin=0.0):
+    """A source whose corners put time points every GRID_STEP over GRID_WINDOW about each reference edge."""
+    offsets = np.arange(GRID_WINDOW[0], GRID_WINDOW[1] + GRID_STEP / 2, GRID_STEP)
+    points = [(0.0, 0.0)] + [(edge + offset, 1e-3 * (k % 2)) for edge in edges for k, offset in enumerate(offsets)
+                             if edge + offset > 0]
+    return "vgrid gridsrc 0 " + pwl(points, origin) + "\nrgrid gridsrc 0 1meg"
 
 
 def pulse_source(starts, vdd, origin=0.0):
@@ -260,6 +280,7 @@ class Corner:
             raise BenchError("a continued run needs a state and a listed reference")
         ref = reference_source(edges, self.vdd, origin) if phase_step is not None or listed else (
             "vref refsrc 0 pulse(0 {vdd} {ref_delay} 100p 100p {0.5/fref-100p} {1/fref})")
+        grid = grid_source(edges, origin) if listed else ""
         params = "\n".join(f".param {key}={float(value):.12g}" for key, value in values.items())
         # the ring starts from a set state, not from its balanced operating point, whose escape time follows
         # every small difference of the run (the reference's edges among them) and moves the feedback's phase
@@ -276,7 +297,7 @@ class Corner:
         tmax = 1 / (STEPS_PER_CYCLE * F_TARGET)
         stop = cycles * T_REF - origin
         text = TEMPLATE.read_text()
-        for field, value in (("@ROOT@", str(ROOT)), ("@PARAMS@", params), ("@IC@", ic), ("@REF@", ref),
+        for field, value in (("@ROOT@", str(ROOT)), ("@PARAMS@", params), ("@IC@", ic), ("@REF@", ref), ("@GRID@", grid),
                              ("@DIVIDER_CODE@", code), ("@CLOSE@", levels), ("@FORCE@", force_line),
                              ("@BOOST_OFF@", "d_pulldown" if boost else "d_pullup"),
                              ("@FSM_VVP@", FSM_VVP.name)):
