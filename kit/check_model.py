@@ -2,7 +2,8 @@
 
 The SystemVerilog model runs in Icarus (kit/mapid_model_tb.sv); the Python loop runs around the same mapid_ctrl
 through model/cosim.py, on the same corner's parameters (kit/parameters/CORNER.json). Each lock time must lie
-within 20 % of the Python model's, and the STATUS register must pass through the same values in the same order.
+within 20 % of the Python model's, the STATUS register must pass through the same values in the same order, and each
+FBCLK edge must lie within 2 ps of the Python model's.
 
     python3 kit/check_model.py [--corner tt] [--ndiv 22] [--step 21]
 """
@@ -27,6 +28,9 @@ from model.loop import Loop  # noqa: E402
 import make_model_pkg  # noqa: E402
 
 TOLERANCE = 0.2
+# each FBCLK edge of the packaged model within this of the Python model's: both give the logic edges in 1 ps steps,
+# inside the edge's own reference period, so agreeing models stay within 1 ps; a cycle apart reads 20000 ps
+EDGE_LIMIT_PS = 2.0
 PERIOD = 1.0 / constants.F_REF
 LOCK_WAIT = 4000
 TAIL = 20
@@ -227,7 +231,9 @@ def edge_offset(python_run, model_run):
 
 
 def compare(python, model, tolerance=TOLERANCE):
-    """Rows (figure, python, model, difference in % of python, met); the codes and STATUS values must be equal."""
+    """Rows (figure, python, model, difference in % of python, met); the codes and STATUS values must be equal, and
+    the FBCLK edges within EDGE_LIMIT_PS when the model's figures give their distance (row fbclk_edges_ps, whose
+    python column is the limit)."""
     rows = []
     for name in ("band", "code"):
         rows.append((name, python[name], model[name], 0.0 if python[name] == model[name] else math.inf,
@@ -243,6 +249,10 @@ def compare(python, model, tolerance=TOLERANCE):
     model_values = [value for _, value in model["status"]]
     rows.append(("status_sequence", len(python_values), len(model_values), 0.0 if python_values == model_values
                  else math.inf, python_values == model_values))
+    offset = model.get("extra", {}).get("edge_offset_ps")
+    if offset is not None:
+        met = offset <= EDGE_LIMIT_PS
+        rows.append(("fbclk_edges_ps", EDGE_LIMIT_PS, offset, 0.0 if met else math.inf, met))
     return rows
 
 
@@ -291,6 +301,8 @@ def report(summary):
             misses.append(name)
         verdict = "met" if met else ("listed miss" if listed else "MISSED")
         shown = f"{difference:.1f} %" if math.isfinite(difference) else "differs"
+        if name == "fbclk_edges_ps":
+            shown = f"<= {reference:g} ps" if met else f"> {reference:g} ps"
         print(f"{name:24} {reference:>10.4g} {value:>14.4g} {shown:>11}  {verdict}")
         if listed and not met:
             print(f"    listed: {listed}")

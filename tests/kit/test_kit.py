@@ -119,6 +119,13 @@ class Compare(unittest.TestCase):
         other["code"] = 7
         self.assertFalse(self.verdicts(self.figures(), other)["code"])
 
+    def test_fbclk_edges_within_two_ps(self):
+        # one reference cycle apart (a lock one cycle late, after which the runs end a cycle apart) reads 20000 ps
+        for offset, met in ((1.0, True), (2.0, True), (2.5, False), (20000.47, False)):
+            model = self.figures()
+            model["extra"] = {"edge_offset_ps": offset}
+            self.assertEqual(self.verdicts(self.figures(), model)["fbclk_edges_ps"], met, offset)
+
 
 class EdgeOffset(unittest.TestCase):
     def test_largest_distance_to_the_nearest_edge(self):
