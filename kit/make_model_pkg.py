@@ -214,6 +214,9 @@ def text():
         f"    localparam int GRID_POINTS = {GRID_POINTS};",
         f"    localparam real F_REF = {number(constants.F_REF)};",
         f"    localparam real FB_HIGH_S = {number(cosim.FB_HIGH_PS * 1e-12)};",
+        "    // an FBCLK edge rises inside its reference period, as model/cosim.py gives it to the logic",
+        f"    localparam real FB_FIRST_S = {number(cosim.SAMPLE_PS * 1e-12)};",
+        f"    localparam real FB_LAST_S = {number((cosim.PERIOD_PS - 1) * 1e-12)};",
         "",
         "    // gain of each kp and kd code over code 1",
     ]

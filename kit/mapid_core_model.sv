@@ -335,6 +335,15 @@ module mapid_core_model
         if (enabled) clkout <= #(delay_to(t)) level;
     endtask
 
+    // an FBCLK edge of the period from now_s, no earlier than FB_FIRST_S after its REF edge and no later than
+    // FB_LAST_S, as the co-simulation places it: in the simulator's 1 ps steps an edge less than 0.5 ps before the
+    // next REF edge would fall on that edge and race the logic's flops
+    function real placed(input real t);
+        if (t < FB_FIRST_S) return FB_FIRST_S;
+        if (t > FB_LAST_S) return FB_LAST_S;
+        return t;
+    endfunction
+
     task schedule_feedback(input real t);
         real delay;
         delay = delay_to(t);
@@ -627,7 +636,7 @@ module mapid_core_model
         if (preset >= 1 && preset <= 5) open_loop(taps[preset - 1] * vdd_v);
         else if (quiet()) quiet_cycle();
         else closed_loop();
-        for (int k = 0; k < edge_count; k++) if (!edges_sent[k]) schedule_feedback(now_s + edges[k]);
+        for (int k = 0; k < edge_count; k++) if (!edges_sent[k]) schedule_feedback(now_s + placed(edges[k]));
         low_next = v2 < taps[0] * vdd_v;
         high_next = v2 > taps[4] * vdd_v;
         vctrl = v2;

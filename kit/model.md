@@ -66,13 +66,17 @@ with thresholds worked out by the Python model for each KPKD and WIN code. While
 held at that ladder tap, and the period is computed in one piece. So it is while the pump is off, the controller
 is held and boost is off, as in the bias wait, since then only the leakage moves vctrl.
 
-FBCLK rises one divider delay after the oscillator's phase reaches N and stays high for 2 ns. CLKOUT toggles at
-every half cycle of the same phase, so each FBCLK edge follows a CLKOUT edge. comp_hi, vc_low and vc_high change
-on the falling REF edge. While `en` is low the outputs stay low, but the loop state keeps running, since the
-Python model has no bias. Its counts and codes are then the same as the Python model's, which they would not be
-if the oscillator's phase started afresh at each enable. A REF edge more than 1 ns late counts as missing. The
-oscillator then runs on at the held vctrl and FBCLK keeps running, so the logic sees the reference loss as it
-would in the circuit, and the loop resumes at the next REF edge.
+FBCLK rises one divider delay after the oscillator's phase reaches N and stays high for 2 ns. The logic sees that
+edge inside its own reference period, no earlier than 1 ps after the REF edge and no later than 1 ps before the
+next, as `model/cosim.py` gives it to the logic of the Python model (`FB_FIRST_S` and `FB_LAST_S` of the package);
+the core's own PFD takes the exact time. Without this, an edge less than 0.5 ps before a REF edge falls on that edge
+in the simulator's 1 ps steps and races the logic's flops. CLKOUT toggles at every half cycle of the same phase, so
+each FBCLK edge follows a CLKOUT edge. comp_hi, vc_low and vc_high change on the falling REF edge. While `en` is low
+the outputs stay low, but the loop state keeps running, since the Python model has no bias. Its counts and codes are
+then the same as the Python model's, which they would not be if the oscillator's phase started afresh at each
+enable. A REF edge more than 1 ns late counts as missing. The oscillator then runs on at the held vctrl and FBCLK
+keeps running, so the logic sees the reference loss as it would in the circuit, and the loop resumes at the next REF
+edge.
 
 The model leaves out what the Python model leaves out: noise and jitter, the reference spur, mismatch, the bias's
 own start-up (the sequencer's bias wait covers it) and supplies or temperatures between the corners. The
@@ -105,26 +109,27 @@ After a change of a block, the three steps are run again, then `make kit-corners
 
 `make kit-test`, which `make unit` runs, checks the package against `kit/parameters`, runs the unit tests of
 `tests/kit` and then `kit/check_model.py` at tt: the testbench in Icarus and the Python model around the same
-`mapid_ctrl` through `model/cosim.py`, from reset through the start-up from cold to lock, then NDIV from 22 to 21
-to lock again. The testbench also stops REF for 20 periods and checks lock, ref-lost and lost-lock in STATUS and
-the relock. Each lock time of the packaged model must lie within 20 % of the Python model's, the band and code
-must be the same, and STATUS must take the same values in the same order. The script prints each figure and a
-last line of PASS or FAIL, and exits non-zero on a failure. A comparison that fails stays in and is listed with
-its reason in `LISTED_MISSES` of `kit/check_model.py`. `make kit-corners` runs the same check at every corner and
-writes the table below. It also gives the largest distance from an FBCLK edge of the packaged model to the nearest
-of the Python model's, from the enable to the stopped reference. Within the simulator's resolution of 1 ps
-the two models run cycle by cycle alike. A period that lies within a few tens of kHz of the 500 kHz band may then
-still fall on either side of it, which gives the small differences in the settling columns.
+`mapid_ctrl` through `model/cosim.py`, from reset through the start-up from cold to lock, then NDIV from 22 to 21 to
+lock again. The testbench also stops REF for 20 periods and checks lock, ref-lost and lost-lock in STATUS and the
+relock. Each lock time of the packaged model must lie within 20 % of the Python model's, the band and code must be
+the same, STATUS must take the same values in the same order, and each FBCLK edge of the packaged model must lie
+within 2 ps of the nearest of the Python model's (row `fbclk_edges_ps`), from the enable to the stopped reference; a
+lock one cycle apart ends the runs one cycle apart and reads 20000 ps. The script prints each figure and a last line
+of PASS or FAIL, and exits non-zero on a failure. A comparison that fails stays in and is listed with its reason in
+`LISTED_MISSES` of `kit/check_model.py`. `make kit-corners` runs the same check at every corner and writes the table
+below, with the largest of those edge distances. Within the simulator's resolution of 1 ps the two models run cycle
+by cycle alike. A period that lies within a few tens of kHz of the 500 kHz band may then still fall on either side
+of it, which gives the small differences in the settling columns.
 
 <!-- agreement: generated, do not edit -->
-Written by `python3 kit/check_model.py --corner tt,ss_hot,ff_cold,ff_hot --ndiv 22 --record` on 2026-12-23, on the parameters of the model bench runs of commit 4947800; each cell reads Python / SystemVerilog.
+Written by `python3 kit/check_model.py --corner tt,ss_hot,ff_cold,ff_hot --ndiv 22 --record` on 2026-12-24, on the parameters of the model bench runs of commit ade4b36; each cell reads Python / SystemVerilog.
 
 | corner | N | band, code | close to lock, µs | settling after close, µs | N step settling, µs | N step relock, µs | STATUS sequence | FBCLK edges apart, ps | result |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 22 to 21 | 6, 6 / 6, 6 | 3.34 / 3.34 | 0.68 / 0.66 | 1.02 / 1.04 | 4.08 / 4.08 | same | 0.97 | met |
-| ss_hot | 22 to 21 | 7, 12 / 7, 12 | 3.32 / 3.32 | 0.70 / 0.68 | 0.94 / 0.94 | 4.06 / 4.06 | same | 0.99 | met |
-| ff_cold | 22 to 21 | 4, 3 / 4, 3 | 3.34 / 3.34 | 0.98 / 0.98 | 0.84 / 0.82 | 4.08 / 4.08 | same | 0.94 | met |
-| ff_hot | 22 to 21 | 4, 9 / 4, 9 | 3.32 / 3.32 | 0.84 / 0.84 | 0.94 / 0.94 | 4.06 / 4.06 | same | 0.91 | met |
+| tt | 22 to 21 | 6, 6 / 6, 6 | 3.32 / 3.32 | 0.88 / 0.86 | 0.68 / 0.68 | 4.04 / 4.04 | same | 1.00 | met |
+| ss_hot | 22 to 21 | 7, 10 / 7, 10 | 3.32 / 3.32 | 0.56 / 0.56 | 0.84 / 0.86 | 4.06 / 4.06 | same | 1.00 | met |
+| ff_cold | 22 to 21 | 4, 3 / 4, 3 | 3.34 / 3.34 | 0.98 / 0.96 | 0.82 / 0.82 | 4.08 / 4.08 | same | 0.96 | met |
+| ff_hot | 22 to 21 | 4, 8 / 4, 8 | 3.32 / 3.32 | 0.96 / 0.94 | 0.92 / 0.90 | 4.06 / 4.06 | same | 0.99 | met |
 
-The SystemVerilog runs, from reset to the end of the reference loss, took in CPU time: tt 429 µs in 5.9 s; ss_hot 429 µs in 6.7 s; ff_cold 429 µs in 7.5 s; ff_hot 429 µs in 7.1 s.
+The SystemVerilog runs, from reset to the end of the reference loss, took in CPU time: tt 429 µs in 4.8 s; ss_hot 423 µs in 4.4 s; ff_cold 429 µs in 4.8 s; ff_hot 429 µs in 4.8 s.
 <!-- end of agreement -->

@@ -49,12 +49,12 @@ within the band, with boost on and with boost off. These figures come from the s
 transistors.
 
 <!-- boost: generated, do not edit -->
-Written by `python3 kit/make_model_pkg.py` from the figures of the model bench runs of commit 4947800: the longest lock time over N = 14 to 22 with boost and with boost off, and the least ratio of the two at one N (the row lock_speedup, whose limit is 1.5).
+Written by `python3 kit/make_model_pkg.py` from the figures of the model bench runs of commit ade4b36: the longest lock time over N = 14 to 22 with boost and with boost off, and the least ratio of the two at one N (the row lock_speedup, whose limit is 1.5).
 
 | corner | lock with boost, µs | lock with boost off, µs | least boost-off over boost-on |
 |---|---|---|---|
-| tt | 1.02 | 0.88 | 0.84 |
-| ss_hot | 0.98 | 1.14 | 1.16 |
-| ff_cold | 1.00 | 1.14 | 1.14 |
-| ff_hot | 1.20 | 1.26 | 1.04 |
+| tt | 0.74 | 0.90 | 1.19 |
+| ss_hot | 1.04 | 1.14 | 1.10 |
+| ff_cold | 1.02 | 1.14 | 1.12 |
+| ff_hot | 1.18 | 1.24 | 1.05 |
 <!-- end of boost -->

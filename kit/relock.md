@@ -55,11 +55,11 @@ both sticky bits. No band search runs unless vctrl has drifted outside its windo
 ## Relock times
 
 <!-- relock: generated, do not edit -->
-Written by `python3 kit/check_model.py --corner tt,ss_hot,ff_cold,ff_hot --ndiv 22 --record` on 2026-12-23 (model bench runs of commit 4947800). The N step is read from the Python model and the packaged model, the reference loss (20 periods) from the packaged model alone.
+Written by `python3 kit/check_model.py --corner tt,ss_hot,ff_cold,ff_hot --ndiv 22 --record` on 2026-12-24 (model bench runs of commit ade4b36). The N step is read from the Python model and the packaged model, the reference loss (20 periods) from the packaged model alone.
 
 | corner | N step | lock again after the NDIV write, µs | lock again after REF returns, µs |
 |---|---|---|---|
-| tt | 22 to 21 | 4.08 / 4.08 | 3.42 |
+| tt | 22 to 21 | 4.04 / 4.04 | 3.42 |
 | ss_hot | 22 to 21 | 4.06 / 4.06 | 3.42 |
 | ff_cold | 22 to 21 | 4.08 / 4.08 | 3.42 |
 | ff_hot | 22 to 21 | 4.06 / 4.06 | 3.42 |

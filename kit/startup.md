@@ -37,14 +37,14 @@ for the band search to resolve one band step and for the trim to read its count 
 cycle counts below were read from the runs of the next section, so they include the counter's handshake.
 
 <!-- sequence: generated, do not edit -->
-Written by `python3 kit/startup_table.py` on 2026-12-23 from the Python model's start-up from cold through cocotb, on the parameters of the model bench runs of commit 4947800 (tt 2026-12-23 19:08 UTC; ss_hot 2026-12-23 19:15 UTC; ff_cold 2026-12-23 19:21 UTC; ff_hot 2026-12-23 19:25 UTC).
+Written by `python3 kit/startup_table.py` on 2026-12-24 from the Python model's start-up from cold through cocotb, on the parameters of the model bench runs of commit ade4b36 (tt 2026-12-24 05:52 UTC; ss_hot 2026-12-24 05:55 UTC; ff_cold 2026-12-24 06:00 UTC; ff_hot 2026-12-24 06:03 UTC).
 
 | step | state | waits for | set by | cycles | µs |
 |---|---|---|---|---|---|
 | bias wait | 1 | the V-I base filter after the bias starts | `BIAS_WAIT_CYCLES` = 10800 | 10800 | 216.0 |
 | band search | 2 | 5 or 6 counts of 2^8 cycles, each after 32 cycles at its preset | `BAND_WINDOW_LOG2`, `PRESET_SETTLE_CYCLES` | 1481 to 1782 | 29.6 to 35.6 |
-| trim | 3 | 2 or 3 counts of 2^12 cycles, each after 32 cycles at its preset | `TRIM_WINDOW_LOG2` | 8279 to 12425 | 165.6 to 248.5 |
-| loop close to lock | 4, then 5 | boost held 16 cycles, then 4 count windows of 32 cycles within 1 count, comp_hi low 64 cycles and vctrl inside the window | `BOOST_HOLD_CYCLES`, `LOCK_GOOD_WINDOWS`, `LOCK_COMP_LOW_CYCLES` | 166 to 167 | 3.32 to 3.34 |
+| trim | 3 | 2 or 3 counts of 2^12 cycles, each after 32 cycles at its preset | `TRIM_WINDOW_LOG2` | 8278 to 12424 | 165.6 to 248.5 |
+| loop close to lock | 4, then 5 | boost held 16 cycles, then 4 count windows of 32 cycles within 1 count, comp_hi low 64 cycles and vctrl inside the window | `BOOST_HOLD_CYCLES`, `LOCK_GOOD_WINDOWS`, `LOCK_COMP_LOW_CYCLES` | 165 to 167 | 3.30 to 3.34 |
 <!-- end of sequence -->
 
 The band search takes 5 counts, or 6 when the upper neighbour of the band found is counted too. The trim takes 2
@@ -62,15 +62,15 @@ and not from a transistor simulation.
 <!-- lock: generated, do not edit -->
 | N | tt | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|
-| 14 | 420.5 (band 2, code 5) | 503.3 (band 4, code 9) | 497.3 (band 0, code 2) | 497.3 (band 0, code 8) |
-| 15 | 420.5 (band 2, code 6) | 420.6 (band 4, code 10) | 414.6 (band 0, code 3) | 414.6 (band 0, code 8) |
-| 16 | 420.5 (band 3, code 6) | 503.4 (band 5, code 9) | 420.5 (band 1, code 3) | 420.6 (band 0, code 9) |
-| 17 | 420.6 (band 4, code 5) | 420.6 (band 5, code 10) | 420.4 (band 1, code 3) | 420.6 (band 1, code 9) |
-| 18 | 420.5 (band 4, code 6) | 503.4 (band 5, code 13) | 420.5 (band 2, code 3) | 420.6 (band 2, code 8) |
-| 19 | 503.3 (band 4, code 7) | 420.7 (band 6, code 10) | 420.5 (band 3, code 3) | 420.6 (band 3, code 8) |
-| 20 | 420.6 (band 5, code 6) | 420.7 (band 6, code 11) | 420.5 (band 3, code 3) | 420.6 (band 3, code 9) |
-| 21 | 420.6 (band 5, code 7) | 503.4 (band 7, code 10) | 420.6 (band 4, code 3) | 420.6 (band 4, code 8) |
-| 22 | 420.6 (band 6, code 6) | 420.7 (band 7, code 12) | 420.5 (band 4, code 3) | 420.6 (band 4, code 9) |
+| 14 | 420.5 (band 2, code 5) | 420.7 (band 4, code 8) | 414.5 (band 0, code 2) | 497.3 (band 0, code 7) |
+| 15 | 420.6 (band 3, code 5) | 503.3 (band 4, code 9) | 420.5 (band 0, code 3) | 414.7 (band 0, code 7) |
+| 16 | 420.5 (band 3, code 5) | 420.6 (band 5, code 8) | 420.5 (band 1, code 3) | 420.6 (band 1, code 7) |
+| 17 | 420.6 (band 4, code 5) | 503.3 (band 5, code 9) | 420.5 (band 2, code 3) | 420.6 (band 1, code 8) |
+| 18 | 420.5 (band 4, code 6) | 420.6 (band 6, code 9) | 420.5 (band 2, code 3) | 420.6 (band 2, code 8) |
+| 19 | 420.6 (band 5, code 5) | 420.6 (band 6, code 9) | 420.5 (band 3, code 3) | 420.6 (band 3, code 7) |
+| 20 | 420.6 (band 5, code 6) | 503.4 (band 6, code 12) | 420.5 (band 3, code 3) | 420.6 (band 3, code 8) |
+| 21 | 503.2 (band 6, code 5) | 420.6 (band 7, code 9) | 420.6 (band 4, code 3) | 420.6 (band 4, code 7) |
+| 22 | 420.6 (band 6, code 6) | 414.8 (band 7, code 10) | 420.5 (band 4, code 3) | 420.6 (band 4, code 8) |
 
-The longest start-up, 503.4 µs, is at ss_hot N = 18.
+The longest start-up, 503.4 µs, is at ss_hot N = 20.
 <!-- end of lock -->
