@@ -545,6 +545,25 @@ Each note gives what failed, the cause and the fix, block by block, in the order
   from cold took 46 s. The ring runs on the Python model's own 1024-point grid of the cubic, the pump table is
   worked out for each code once, and a period with the pump off, the controller held and no boost is one step.
   The same start-up takes 5 s.
+- **Packaged model locked one cycle late after the pump's new code law.** With the kit's parameters taken from the
+  model bench runs of the law (8 + code) x 2.5 uA (commit ade4b36, 05:49 to 06:04 UTC, four corners), `python3
+  kit/check_model.py --corner tt --ndiv 22` had the packaged model lock after the N step at cycle 21241 for the
+  Python model's 21240, so its run ended a cycle later and its last FBCLK edge lay 20000.47 ps from any of the
+  Python model's; every other figure agreed and the script printed PASS, since the edge distance was not gated. The
+  kit holds no constant of the code law, and both models interpolate the pump between the measured codes 0, 7 and 15
+  alike. The cause was the placement of FBCLK edges: the new parameters put the locked FBCLK edge at tt after the
+  step to N = 21 0.75 ps before the REF edge (the former ones 0.76 ps after), so during the relock the edge crossed
+  the REF edge. `model/cosim.py` gives the logic each edge between 1 ps after its REF edge and 1 ps before the next
+  (an edge of cycle 21111 0.24 ps before the next REF edge went to 19999 ps), but the core scheduled it at its exact
+  time, which Icarus's 1 ps steps put on the REF edge itself; the count's gate synchroniser took it a cycle later,
+  and the lock windows closed at cycles 21116 to 21239 for 21115 to 21238. The core now places each edge it gives
+  the logic as the co-simulation does (`FB_FIRST_S`, `FB_LAST_S`, generated from `model/cosim.py`), and
+  `check_model.py` fails when an FBCLK edge lies more than 2 ps from the Python model's (row `fbclk_edges_ps`); the
+  unmended core with the new parameters now fails it at tt (20000.47 ps). With the refreshed package
+  (`make_model_pkg.py take` of the four runs, then `package`), `make kit-test` passes (package matches, 19 kit unit
+  tests, tt within 1.00 ps), `make kit-corners` passes (edges within 1.00, 1.00, 0.96 and 0.99 ps at tt, ss_hot,
+  ff_cold and ff_hot; codes 6, 10, 3 and 8 alike in both models) and `python3 -m unittest discover -s tests/unit`
+  passes (146 tests).
 
 ## Noise bench
 
