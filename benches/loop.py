@@ -297,7 +297,8 @@ class Corner:
         tmax = 1 / (STEPS_PER_CYCLE * F_TARGET)
         stop = cycles * T_REF - origin
         text = TEMPLATE.read_text()
-        for field, value in (("@ROOT@", str(ROOT)), ("@PARAMS@", params), ("@IC@", ic), ("@REF@", ref), ("@GRID@", grid),
+        for field, value in (("@ROOT@", str(ROOT)), ("@PARAMS@", params), ("@IC@", ic), ("@REF@", ref),
+                             ("@GRID@", grid),
                              ("@DIVIDER_CODE@", code), ("@CLOSE@", levels), ("@FORCE@", force_line),
                              ("@BOOST_OFF@", "d_pulldown" if boost else "d_pullup"),
                              ("@FSM_VVP@", FSM_VVP.name)):

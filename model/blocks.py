@@ -5,7 +5,8 @@ The operating points stay out of the transients: a V/I held at its bound or at z
 cost three times the controller's own transient there.
 
 Each deck includes the corner's header and the leaf netlist and runs as its own one-thread ngspice in its own
-folder, two side by side unless a bench asks for more. Every figure is read back and checked; a missing or failed one stops the run.
+folder, two side by side unless a bench asks for more. Every figure is read back and checked; a missing or failed
+one stops the run.
 """
 
 import os
