@@ -347,8 +347,18 @@ Each note gives what failed, the cause and the fix, block by block, in the order
   - Taken into the loop bench: 8 ps over −64 to +440 ps (within 0.016 fC of the 3 ps line, 1376 points a cycle
     against 1126 in the pump deck), in the started-in-lock run with its phase step and in the N step only; the
     lock run and the lock-point runs keep TMAX alone. A window of −60 to +95 ps at 5 ps left 0.33 fC (the pulses'
-    ends at the reset count as much as their starts). Checked with the pump deck above, not yet with the loop
-    bench.
+    ends at the reset count as much as their starts). Checked with the pump deck above, and with the loop bench
+    at ff_cold (`signoff sim signoff/mapid.toml loop --corner ff_cold`, commit 948de5a, 25.8 minutes alone, 47
+    CPU-minutes): the phase step settles in 0.630 µs against the model's 0.650 µs (3.2 %, was 38.5 %), the N step
+    in 0.750 against 0.730 µs, overshoot agreement 12.8 %, in-lock drift 0.32 ps (was 4.23 ps), static phase
+    error 9.0 ps.
+- **The grid puts a numerical spur at the reference frequency.** In the same run the spur read −62.1 dBc at
+  ff_cold against −86.4 dBc without the grid (CI run of 84f4a86). The clock edges' crossings read with a cubic
+  in place of a straight line give −61.5 dBc, so it is not the reading of the edges: trap's period error of the
+  ring is about 1.3·10⁻³ at 50 steps a period and about 2.6·10⁻⁴ at 8 ps steps, so the 0.5 ns of fine steps in
+  every reference cycle move the ring's phase by about 0.5 ps once a cycle, a phase modulation of about −61 dBc.
+  The spur row (at most −32 dBc) is met with it; the figure is the simulation's, not the circuit's, until the
+  spur is read without the modulation (pending spur_reading).
 
 - **The loop started in lock drifts at ff 1.71 V 125 °C.** At the crossing ff_hot_low (loop bench, clean clone of
   a10c6b4, 2026-12-24) the phase still moved 6.62 ps across the measuring window (limit 5) after 30 settling
