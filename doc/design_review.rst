@@ -256,5 +256,7 @@ Third round
        benches.
      - Built: ``benches/loop.py``; the clean-clone CI run of commit 0e31f9b took 50 minutes on 8 cores and 370
        core-minutes (``.ci/run``); the clean-clone CI runs of 1fa693c and 84f4a86 took 55 and 58 minutes and 380
-       and 413 core-minutes, the loop bench at most 45.8 of its 90 minutes; the noise bench, at 6.1 to 7.9 of its
-       10, is over two thirds (pending ci_time).
+       and 413 core-minutes, the loop bench at most 45.8 of its 90 minutes, the noise bench 6.1 to 7.9 of its 10
+       (over two thirds). Met: with the noise bench's block decks side by side (the oscillator's bands two to a
+       deck) and the lock point from a secant of two runs, the clean-clone CI run of 945736f took 50 minutes and
+       372 core-minutes, the loop bench at most 39.0 of its 90 minutes and the noise bench at most 5.2 of its 10.

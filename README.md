@@ -30,37 +30,37 @@ gives it its layout); model figures come from the sampled loop model with its pa
 corner in the same bench; jitter is an estimate from `.noise` and simulated sensitivities.
 
 <!-- results: written by doc/make_datasheet.py from the run named below; do not edit -->
-From the CI run of 84f4a86; every corner's figure is in `doc/datasheet.md`.
+From the CI run of 945736f; every corner's figure is in `doc/datasheet.md`.
 
 | row | worst figure | limit | source | status |
 |---|---|---|---|---|
 | `range_low` | 660.2 MHz (ff_hot) | ≤ 700 MHz | schematic, vco_ring extracted | met |
 | `range_high` | 1190 MHz (ss_hot) | ≥ 1100 MHz | schematic, vco_ring extracted | met |
 | `band_overlap` | 78.37 MHz (ss_hot) | ≥ 20 MHz | schematic, vco_ring extracted | met |
-| `bandwidth_low` | 2.114 MHz (ss_hot) | ≥ 1.4 MHz | model (blocks on the schematic, vco_ring extracted) | met |
-| `bandwidth_high` | 2.507 MHz (ff_cold) | ≤ 2.8 MHz | model (blocks on the schematic, vco_ring extracted) | met |
-| `peaking` | 2.761 dB (ff_cold) | ≤ 3 dB | model (blocks on the schematic, vco_ring extracted) | met |
-| `lock_time` | 1.16 µs (ff_hot) | ≤ 1.5 µs | model (blocks on the schematic, vco_ring extracted) | met |
-| `jitter` | 2.634 ps rms (tt) | ≤ 12 ps rms | schematic, estimate from .noise and simulated sensitivities through the model's loop, vco_ring extracted | met |
-| `jitter_stretch` | 2.634 ps rms (tt) | ≤ 9 ps rms | schematic, estimate from .noise and simulated sensitivities through the model's loop, vco_ring extracted | met (stretch row, gates nothing) |
-| `spur` | −84.8 dBc (tt) | ≤ −32 dBc | schematic, vco_ring extracted | met |
-| `spur_stretch` | −84.8 dBc (tt) | ≤ −35 dBc | schematic, vco_ring extracted | met (stretch row, gates nothing) |
-| `static_phase_error` | 20.6 ps (ff_hot) | ≤ 120 ps | schematic, vco_ring extracted | met |
+| `bandwidth_low` | 2.097 MHz (ss_hot) | ≥ 1.4 MHz | model (blocks on the schematic, vco_ring extracted) | met |
+| `bandwidth_high` | 2.518 MHz (ff_cold) | ≤ 2.8 MHz | model (blocks on the schematic, vco_ring extracted) | met |
+| `peaking` | 2.804 dB (ff_cold) | ≤ 3 dB | model (blocks on the schematic, vco_ring extracted) | met |
+| `lock_time` | 1.18 µs (ff_hot) | ≤ 1.5 µs | model (blocks on the schematic, vco_ring extracted) | met |
+| `jitter` | 2.585 ps rms (tt) | ≤ 12 ps rms | schematic, estimate from .noise and simulated sensitivities through the model's loop, vco_ring extracted | met |
+| `jitter_stretch` | 2.585 ps rms (tt) | ≤ 9 ps rms | schematic, estimate from .noise and simulated sensitivities through the model's loop, vco_ring extracted | met (stretch row, gates nothing) |
+| `spur` | −62.4 dBc (ss_hot) | ≤ −32 dBc | schematic, vco_ring extracted | met |
+| `spur_stretch` | −62.4 dBc (ss_hot) | ≤ −35 dBc | schematic, vco_ring extracted | met (stretch row, gates nothing) |
+| `static_phase_error` | 18.5 ps (ss_hot) | ≤ 120 ps | schematic, vco_ring extracted | met |
 | `lock_typical` | 0.573 µs (tt) | ≤ 5 µs | schematic, vco_ring extracted | met |
 | `lock` | 0.853 µs (ff_hot) | ≤ 5 µs | schematic, vco_ring extracted | met |
-| `model_settling_agreement` | 38.5 % (ff_cold) | ≤ 20 % | schematic, vco_ring extracted | **missed** |
-| `model_overshoot_agreement` | 16.3 % (tt) | ≤ 20 % | schematic, vco_ring extracted | met |
-| `power` | 5.663 mW (tt) | ≤ 14 mW | schematic, vco_ring extracted | met |
+| `model_settling_agreement` | 6.1 % (tt) | ≤ 20 % | schematic, vco_ring extracted | met |
+| `model_overshoot_agreement` | 19.6 % (tt) | ≤ 20 % | schematic, vco_ring extracted | met |
+| `power` | 5.707 mW (tt) | ≤ 14 mW | schematic, vco_ring extracted | met |
 | `duty_low` | 49.3 % (ss_hot) | ≥ 47 % | schematic, vco_ring extracted | met |
 | `duty_high` | 50.52 % (ff_cold) | ≤ 53 % | schematic, vco_ring extracted | met |
 | `duty_low_mismatch` | 49.36 % (tt sample 20) | ≥ 47 % | schematic, vco_ring extracted | met |
 | `duty_high_mismatch` | 51.16 % (tt sample 13) | ≤ 53 % | schematic, vco_ring extracted | met |
 | `logic_failures` | 0 (tt) | ≤ 0 | RTL | met |
-| `flow_setup_slack` | 0.5845 ns (tt) | ≥ 0 ns | routed logic (OpenROAD, sky130hd) | met |
-| `flow_hold_slack` | 0.1023 ns (tt) | ≥ 0 ns | routed logic (OpenROAD, sky130hd) | met |
+| `flow_setup_slack` | 0.6727 ns (tt) | ≥ 0 ns | routed logic (OpenROAD, sky130hd) | met |
+| `flow_hold_slack` | 0.0786 ns (tt) | ≥ 0 ns | routed logic (OpenROAD, sky130hd) | met |
 | `flow_drc` | 0 (tt) | ≤ 0 | routed logic (OpenROAD, sky130hd) | met |
 | `flow_electrical` | 0 (tt) | ≤ 0 | routed logic (OpenROAD, sky130hd) | met |
-| `logic_power` | 1.274 mW (tt) | none, recorded | routed logic (OpenROAD, sky130hd) | measured (stretch row, gates nothing) |
+| `logic_power` | 1.288 mW (tt) | none, recorded | routed logic (OpenROAD, sky130hd) | measured (stretch row, gates nothing) |
 | `controller_sample_ratio_low` | 0.9101 × (ff_hot) | ≥ 0.8 × | schematic | met |
 | `controller_sample_ratio_high` | 1.054 × (ff_cold) | ≤ 1.2 × | schematic | met |
 | `window_edge_pos` | 1.468 ns (ff_hot) | 0.8 to 1.2 ns | schematic | **missed** |
@@ -70,15 +70,15 @@ From the CI run of 84f4a86; every corner's figure is in `doc/datasheet.md`.
 | `controller_leak_off` | 0.03419 nA (ss_hot) | ≤ 5 nA | schematic | met |
 | `controller_lock_mismatch` | 6 reads (tt sample 2) | ≤ 0 reads | schematic | **missed** |
 | `boost_off_in_lock` | 0 cycles (tt) | ≤ 0 cycles | schematic, vco_ring extracted | met |
-| `inlock_phase_drift` | 2.7 ps (tt) | ≤ 5 ps | schematic, vco_ring extracted | met |
-| `pump_dump_error` | 4.052 mV (ff_hot) | ≤ 10 mV | schematic | met |
+| `inlock_phase_drift` | 3.06 ps (tt) | ≤ 5 ps | schematic, vco_ring extracted | met |
+| `pump_dump_error` | 3.911 mV (ff_hot) | ≤ 10 mV | schematic | met |
 | `pfd_pulse_min` | 187.5 ps (ff_cold) | ≥ 150 ps | schematic | met |
 | `pfd_dead_zone` | 1.05 ps/ps (ss_hot) | ≥ 0.8 ps/ps | schematic | met |
-| `pfd_updn_skew` | 0.47 ps (ff_cold) | ≤ 10 ps | schematic | met |
+| `pfd_updn_skew` | 0.47 ps (tt) | ≤ 10 ps | schematic | met |
 | `pfd_complementary_skew` | 7.62 ps (ff_hot) | ≤ 20 ps | schematic | met |
-| `pump_mismatch` | 1.944 % (ss_hot) | ≤ 5 % | schematic | met |
-| `pump_code_law` | 3.216 % (ss_hot) | ≤ 10 % | schematic | met |
-| `pump_leakage` | 0.6455 nA (ss_hot) | ≤ 20 nA | schematic | met |
+| `pump_mismatch` | 1.777 % (ss_hot) | ≤ 5 % | schematic | met |
+| `pump_code_law` | 3.579 % (ss_hot) | ≤ 10 % | schematic | met |
+| `pump_leakage` | 0.6686 nA (ss_hot) | ≤ 20 nA | schematic | met |
 | `pump_offset` | 18.93 ps (ss_hot) | ≤ 23 ps | schematic | met |
 | `divider_at_bound` | 1 (tt) | ≥ 1 | schematic, vco_ring extracted | met |
 | `divider_mixed_loads` | 0 periods (tt) | ≤ 0 periods | schematic, vco_ring extracted | met |
@@ -88,7 +88,7 @@ From the CI run of 84f4a86; every corner's figure is in `doc/datasheet.md`.
 | `vcmon_outside_taps` | 26.25 mV (ss_hot) | ≥ 20 mV | schematic | met |
 | `vcmon_fine_ramp` | 2 changes (tt) | 2 to 2 changes | schematic | met |
 | `vcmon_mismatch` | 8.575 mV (ss_hot sample 6) | ≥ 5 mV | schematic | met |
-| `lock_speedup` | 1.052 × (ff_hot) | ≥ 1.5 × | model (blocks on the schematic, vco_ring extracted) | **missed** |
+| `lock_speedup` | 1.051 × (ff_hot) | ≥ 1.5 × | model (blocks on the schematic, vco_ring extracted) | **missed** |
 | `ring_range_high` | 1189 MHz (ss_hot) | ≥ 1100 MHz | extracted layout | met |
 <!-- end of results -->
 
@@ -154,41 +154,40 @@ The project needs these tools, all present on the build machine:
 ## Status
 
 CI (`.ci/run`: install, `make test`, then `signoff run` on both configurations), on a clean clone of commit
-84f4a86 with an empty HOME on this machine of 8 cores, 2026-12-24 02:19 to 03:18 UTC: **58 min and 413
-core-minutes** (as `.ci/run` prints them), exit 0; the run of the commit before it, 1fa693c (the same circuits
-and benches but for the oscillator deck below), took 55 min and 380 core-minutes an hour earlier on the same
-machine. `signoff run signoff/mapid.toml` ended **SIGNOFF OPEN** in both: every check passed except five rows
-that stand in `signoff/pending` (model_settling_agreement at ff_cold, window_edge_pos and window_edge_neg at
-ff_hot, controller_lock_mismatch, lock_speedup), so MAPID is not signed off; `signoff run
-signoff/vco_ring.toml` ended **SIGNOFF PASS**. Only a last line of `SIGNOFF PASS` is signed off.
+945736f with an empty HOME on this machine of 8 cores, nothing else running, 2026-12-24 07:58 to 08:49 UTC:
+**50 min and 372 core-minutes** (as `.ci/run` prints them), exit 0. `signoff run signoff/mapid.toml` ended
+**SIGNOFF OPEN**: every check passed except four rows of the controller that stand in `signoff/pending`
+(window_edge_pos and window_edge_neg at ff_hot, controller_lock_mismatch, lock_speedup), so MAPID is not signed
+off; `signoff run signoff/vco_ring.toml` ended **SIGNOFF PASS**. Only a last line of `SIGNOFF PASS` is signed
+off. The CI runs before it took 58 min and 413 core-minutes (84f4a86) and 55 min and 380 (1fa693c) on the same
+machine; the lock-point search of two runs in place of four, and the phase step that now settles within its
+planned length at ff_cold, took more off the loop bench than its finer time points about the reference edges
+added.
 
 Where the time goes (wall time of each bench at each corner, from its run folder; `minutes` is the bench's
 allowance, and two thirds of it is the bound that a machine a third slower still passes):
 
 | bench | minutes | tt | ss_hot | ff_cold | ff_hot | within two thirds |
 |---|---|---|---|---|---|---|
-| loop | 90 | 40.9 | 42.6 | 45.8 | 40.0 | yes (60) |
-| noise | 10 | 6.9 | 6.9 | 7.7 | 6.9 | **no** (6.7) |
-| model | 20 | 4.3 | 4.3 | 5.0 | 4.1 | yes (13.3) |
-| flow | 25 | 10.3 (one run) | | | | yes (16.7) |
-| logic | 15 | 4.0 (one run) | | | | yes (10) |
+| loop | 90 | 36.8 | 39.0 | 37.0 | 35.7 | yes (60) |
+| noise | 10 | 5.0 | 5.1 | 5.2 | 5.0 | yes (6.7) |
+| model | 20 | 4.1 | 4.0 | 5.8 | 4.1 | yes (13.3) |
+| flow | 25 | 9.4 (one run) | | | | yes (16.7) |
+| logic | 15 | 3.6 (one run) | | | | yes (10) |
 
-The other benches take 0.3 to 5.5 minutes a corner. The spec check took 51 minutes (3051 s), the faults 7
-(437 s), the builds and unit tests the rest. signoff starts the oscillator, model and noise benches first and
-the loop bench's four corners at about 5 minutes; those run side by side for 40 to 46 minutes and set the wall
-time. Run alone, one corner of the loop bench takes 55.6 CPU-minutes at tt and 60.1 at ff_hot (`signoff sim
-signoff/mapid.toml loop --corner tt`, commit 298c074), about 60 % of the core-minutes. At the peak 20 ngspice
-runs were in flight (counted every 20 s during the run): three or four for each loop corner (the lock run, the
-started-in-lock run and the N step, and the lock-point search before them) beside the noise and block benches,
-two or more on each of the 8 cores. The noise bench needs about 4.4 CPU-minutes a corner, but starts beside
-the loop's corners and took 6.9 to 7.7 of its 10 minutes: over two thirds, so `ci_time` stays in
-`signoff/pending`. Splitting the model's oscillator deck in two (1fa693c to 84f4a86) shortened the model bench
-and did not shorten the noise bench under this load.
+The other benches take 0.2 to 6.1 minutes a corner. The spec check took 43 minutes (2607 s), the faults 6
+(382 s), the builds and unit tests the rest. signoff starts the oscillator and model benches first, then the
+noise bench and the loop bench's four corners at 4.4 to 6.5 minutes; the loop's corners set the wall time. At
+the peak 25 ngspice runs were in flight (counted every 20 s during the run), when the noise bench runs its seven
+block decks side by side at each corner beside the loop's block decks; later three for each loop corner (the
+lock run, the started-in-lock run and the N step) beside the block benches. Run alone, the loop bench at ff_cold
+took 25.8 minutes and 47 CPU-minutes (`signoff sim signoff/mapid.toml loop --corner ff_cold`, commit 948de5a);
+`make lock` (tt) takes about as long on an idle machine.
 
 Release: `signoff run signoff/vco_ring.toml --release` ended SIGNOFF PASS (2026-12-24, in this tree, the lock
-compared with `../shared/lock`). `signoff run signoff/mapid.toml --release` was not run: its five open rows
-have no `out_of_reach`, so the release of MAPID is not cut.
+compared with `../shared/lock`). `signoff run signoff/mapid.toml --release` was not run: its four open rows have
+no `out_of_reach`, so the release of MAPID is not cut.
 
 `make speedup` (lock from presets at tt, with boost and with boost held off) last ran on a clean clone of
-e2f7382: 0.673 µs with boost, 0.873 µs without; it has not been run since the drawn ring and the pump's new
-cascode bias.
+e2f7382: 0.673 µs with boost, 0.873 µs without; it has not been run since the drawn ring, the pump's cascode
+bias and its code law (8 + code) x 2.5 uA.

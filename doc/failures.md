@@ -656,7 +656,8 @@ Each note gives what failed, the cause and the fix, block by block, in the order
   time): alone at tt it took 2.81 minutes against 3.22, the same jitter (2.634 ps) and figures to four digits.
   Fewer kicks were tried and not taken: six periods a kick in place of seven gave the same jitter to four digits
   but the kick run only 9 % shorter (62 against 68 s alone) and the repeated kick's linearity check 1.65 % in
-  place of 1.18 %. The CI figure is in the README's status.
+  place of 1.18 %. In the clean-clone CI run of 945736f the bench took 4.9 to 5.1 of its 10 minutes (5.2 to 6.1
+  CPU-minutes a corner), within two thirds.
 - **A deck's first point was stepped for 400 MHz.** The oscillator deck sets each point's time step from the
   frequency it expects (the point before, or 400 MHz at a deck's start), so the first point of a deck ran at 45
   to 67 steps a period in place of 90: band 4 at VC_LO read 509 ppm off in the upper deck (noise bench at tt,

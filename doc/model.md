@@ -233,6 +233,13 @@ kept. The N step's settling is also fragile at tt, where both tails approach the
 0.3 MHz change of the model's tail moved its settling between 0.75 and 1.03 µs while these effects were
 added one at a time.
 
+The transistors' phase step at ff_cold later settled 38.5 % slower than the model's (CI runs of 1fa693c and
+84f4a86). The cause was the transistor deck, not the model: at its 18.2 ps time step the pump's charge a cycle
+was a sawtooth in the phase error (the feedback edge falls anywhere between two time points), flat where the
+step's tail sat (`doc/failures.md`). With time points every 8 ps over −64 to +440 ps about each reference edge in
+the started-in-lock run and the N step, the clean-clone CI run of 945736f read 2.9 to 6.1 % of settling
+difference and 4.9 to 19.6 % of overshoot difference at the four corners, the model unchanged.
+
 ## Boosted lock
 
 On a step of N (22 to 21 at tt) the boost cuts the undershoot from 28 to 19 MHz, but the boosted loop then

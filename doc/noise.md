@@ -149,9 +149,11 @@ ring's own devices give −109 to −112 dBc/Hz at 1 MHz; the largest of them, t
 
 ![phase noise by source](phase_noise_tt.png)
 
-The figure is the worst corner's run (tt): each source at the output and their total, and the oscillator
-alone before the loop.
+The figure is the worst corner's run (tt) of the clean-clone CI run of 945736f: each source at the output and
+their total, and the oscillator alone before the loop.
 
-A corner costs 3.5 to 4.5 CPU-minutes (two one-thread ngspice runs side by side): the model's block decks
-about 2.1 minutes (at tt), the logic's calibration 0.3, the oscillator's settling and fine runs 0.4, the kicks
-0.8 and every `.noise` run together 0.25.
+A corner costs 5.2 to 6.1 CPU-minutes in that CI run and took 4.9 to 5.1 of its 10 minutes there (`cpu_min` and
+`wall_min` in each corner's log). Its longest chain is the oscillator's block decks, then the logic's codes, the
+ring's start, and the kick run: the model's seven block decks run side by side (the oscillator's bands two to a
+deck), about 45 s alone at tt, the logic's calibration about 10 s, the oscillator's settling and fine runs 25 s,
+the kicks 60 to 70 s beside the `.noise` runs (together about 15 s).
