@@ -46,8 +46,10 @@ STEPS_PER_CYCLE = 50
 # step, for about 22 % more points a cycle (5 ps over -100 to +500 ps: 0.003 fC, 44 % more points, about 20 %
 # more time); a window of -60 to +95 ps alone leaves 0.33 fC, since the pulses' ends at the reset count as much as
 # their starts. The window holds the feedback edge, both pulses and the reset within about 30 ps of lock. Only
-# the runs read in lock and through the steps take them (their reference is listed): the lock run's 500 kHz band
-# is about a hundred times the frequency that 0.3 fC a cycle moves, and the lock-point runs have the pump off
+# the runs read in lock and through the steps take them (their reference is listed): by estimate, 0.3 fC a cycle
+# on the filter moves the output about 7 kHz a cycle at ff_cold, under a seventieth of the lock run's 500 kHz
+# band, and the lock-point runs have the pump off. The finer window once a cycle brings a numerical spur
+# (pending spur_reading)
 GRID_STEP = 8e-12
 GRID_WINDOW = (-64e-12, 440e-12)
 
@@ -68,8 +70,8 @@ LOCK_FIRST = 30
 # about 18 cycles after the close (tt) and then creeps by 2 to 4 ps as the bias and the residual lock-point
 # error settle, which a shorter settling would put into the window (4.23 ps at ff_cold with 30 cycles)
 # The band table's estimate lies within a few mV of the loop deck's lock point (6.4 mV at tt, 0.6 mV at
-# ff_cold), so a secant over 10 mV about it misses the lock point by a few kHz (its curvature), and the next
-# run confirms it
+# ff_cold), so a secant over 10 mV about it should miss the lock point by a few kHz (its curvature, estimated);
+# the next run checks it: 1.9 to 10.3 kHz off at the four corners in the clean-clone CI run of 945736f
 POINT_CYCLES = 4
 LOCK_POINT_SPAN = 0.01
 LOCK_POINT_TOL_HZ = 20e3

@@ -30,7 +30,7 @@ PARALLEL = 2
 # the oscillator's bands, two to a deck: the longest of the block decks in four parts that can run side by side
 VCO_BANDS = ("0 1", "2 3", "4 5", "6 7")
 # a point whose frequency comes out this far above the estimate that set its time step is run again at the
-# frequency found, so that every point has its 90 steps a period whichever band a deck starts from
+# frequency found, so that every point has at least 72 of its 90 steps a period whichever band a deck starts from
 VCO_RERUN_ABOVE = 1.25
 
 # the kit's res_xhigh_po body expression overflows in the first Newton steps of the operating point;
