@@ -155,5 +155,5 @@ their total, and the oscillator alone before the loop.
 A corner costs 5.2 to 6.1 CPU-minutes in that CI run and took 4.9 to 5.1 of its 10 minutes there (`cpu_min` and
 `wall_min` in each corner's log). Its longest chain is the oscillator's block decks, then the logic's codes, the
 ring's start, and the kick run: the model's seven block decks run side by side (the oscillator's bands two to a
-deck), about 45 s alone at tt, the logic's calibration about 10 s, the oscillator's settling and fine runs 25 s,
+deck), about 45 s alone at tt (`signoff sim signoff/mapid.toml noise --corner tt`, commit fcc9929), the logic's calibration about 10 s, the oscillator's settling and fine runs 25 s,
 the kicks 60 to 70 s beside the `.noise` runs (together about 15 s).
