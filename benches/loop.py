@@ -769,6 +769,12 @@ def main():
     print(f"phase_offset_ps = {offset * 1e12:.1f}")
     print(f"phase_error_ps = {abs(offset) * 1e12:.1f}")
     print(f"spur_dbc = {measure.spur_dbc(out, F_REF, start, stop):.1f}")
+    # the same spur from the control path alone: vctrl's ripple at f_ref through the band's measured gain at the
+    # window's mean vctrl; the time points about each reference edge change the ring's numerical period error
+    # once a cycle, which the output's edges read as a spur of their own (doc/failures.md) and this reading has not
+    window = (t > start) & (t < stop)
+    kvco = params.kvco(band, float(np.mean(raw["v(vctrl)"][window])))
+    print(f"spur_control_dbc = {measure.control_spur_dbc(t, raw['v(vctrl)'], kvco, F_REF, start, stop):.1f}")
     print(f"power_mw = {measure.average_power(t, -raw['i(vcore)'], vdd, start, stop) * 1e3:.3f}")
     high = raw["v(boost_en)"] > vdd / 2
     keep = (t[:-1] >= steps["close"]) & (t[:-1] < stop)

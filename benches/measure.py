@@ -197,6 +197,44 @@ def spur_dbc(out_edges, f_ref, start, stop):
     return 20 * math.log10(beta / 2)
 
 
+def control_spur_dbc(t, vctrl, kvco, f_ref, start, stop):
+    """Reference spur carried by the control voltage: its ripple at f_ref as frequency modulation, in dBc.
+
+    The component of vctrl at f_ref over whole reference cycles from start, amplitude V1, moves the oscillator
+    by kvco * V1, a peak phase beta = kvco * V1 / f_ref, so each sideband is 20 log10(beta / 2) as in spur_dbc.
+    It reads the control path only, from the node voltage; no clock edge enters it.
+    """
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(vctrl, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or t.size < 2:
+        raise MeasureError("control spur: time and voltage are not vectors of one length")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))) or np.any(np.diff(t) <= 0):
+        raise MeasureError("control spur: a value is not finite or time does not rise")
+    if not (math.isfinite(kvco) and kvco > 0 and f_ref > 0):
+        raise MeasureError(f"control spur: oscillator gain {kvco} Hz/V or reference {f_ref} Hz is not positive")
+    cycles = math.floor((min(stop, t[-1]) - start) * f_ref + 1e-9)
+    if start < t[0] or cycles < 4:
+        raise MeasureError("control spur: fewer than four reference cycles in the record")
+    end = start + cycles / f_ref
+    keep = (t > start) & (t < end)
+    tw = np.concatenate(([start], t[keep], [end]))
+    vw = np.concatenate(([np.interp(start, t, v)], v[keep], [np.interp(end, t, v)]))
+    if tw.size < 8 * cycles:
+        raise MeasureError("control spur: fewer than eight points a reference cycle")
+    # the record as ngspice interpolates it, straight between time points, integrated exactly against
+    # exp(-jwt): a sum by the trapezoid rule over uneven points (the loop bench's denser points about each
+    # reference edge) would give the mean a component at f_ref of its own
+    w = 2 * math.pi * f_ref
+    slope = np.diff(vw) / np.diff(tw)
+    turn = np.exp(-1j * w * (tw - start))
+    piece = (vw[1:] * turn[1:] - vw[:-1] * turn[:-1]) / (-1j * w) + slope * (turn[1:] - turn[:-1]) / w ** 2
+    amplitude = 2 * abs(np.sum(piece)) / (end - start)
+    beta = kvco * amplitude / f_ref
+    if beta == 0:
+        return -math.inf
+    return 20 * math.log10(beta / 2)
+
+
 def average_power(t, supply_current, vdd, start, stop):
     """Mean supply power over [start, stop] from the current drawn out of the supply."""
     t = np.asarray(t, dtype=float)

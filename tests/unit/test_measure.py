@@ -218,6 +218,47 @@ class Spur(unittest.TestCase):
             measure.spur_dbc(np.arange(30) / 1.1e9, 50e6, 0, 1)
 
 
+class ControlSpur(unittest.TestCase):
+    def ripple(self, amplitude, frequency=50e6, points=2001, offset=0.82):
+        t = np.linspace(0, 400e-9, points)
+        return t, offset + amplitude * np.cos(2 * math.pi * frequency * t + 0.7)
+
+    def test_sideband_of_known_ripple(self):
+        # 100 uV at 50 MHz through 400 MHz/V: beta = 0.8 mrad, sideband 20 log10(0.4e-3) = -67.96 dBc
+        t, v = self.ripple(100e-6)
+        self.assertAlmostEqual(measure.control_spur_dbc(t, v, 400e6, 50e6, 20e-9, 380e-9), -67.96, delta=0.02)
+
+    def test_twice_the_ripple_or_the_gain_is_six_db_more(self):
+        t, v = self.ripple(200e-6)
+        self.assertAlmostEqual(measure.control_spur_dbc(t, v, 400e6, 50e6, 20e-9, 380e-9), -61.94, delta=0.02)
+        t, v = self.ripple(100e-6)
+        self.assertAlmostEqual(measure.control_spur_dbc(t, v, 800e6, 50e6, 20e-9, 380e-9), -61.94, delta=0.02)
+
+    def test_other_frequency_and_the_mean_are_not_the_spur(self):
+        t, v = self.ripple(1e-3, frequency=100e6)
+        self.assertLess(measure.control_spur_dbc(t, v, 400e6, 50e6, 20e-9, 380e-9), -120)
+
+    def test_uneven_time_points_read_the_same(self):
+        # a denser grid about each reference edge, as the loop bench's time points
+        base = np.linspace(0, 400e-9, 1601)
+        dense = np.concatenate([k * 20e-9 + np.linspace(-1e-9, 3e-9, 200) for k in range(1, 20)])
+        t = np.unique(np.concatenate((base, dense)))
+        v = 0.82 + 100e-6 * np.cos(2 * math.pi * 50e6 * t + 0.7)
+        self.assertAlmostEqual(measure.control_spur_dbc(t, v, 400e6, 50e6, 20e-9, 380e-9), -67.96, delta=0.02)
+
+    def test_garbled_or_short_input_fails(self):
+        t, v = self.ripple(100e-6)
+        bad = v.copy()
+        bad[100] = np.nan
+        for args in ((t, bad, 400e6), (t[::-1], v, 400e6), (t, v[:-1], 400e6), (t, v, -400e6), (t, v, math.nan)):
+            with self.assertRaises(measure.MeasureError):
+                measure.control_spur_dbc(*args, 50e6, 20e-9, 380e-9)
+        with self.assertRaises(measure.MeasureError):
+            measure.control_spur_dbc(t, v, 400e6, 50e6, 300e-9, 360e-9)
+        with self.assertRaises(measure.MeasureError):
+            measure.control_spur_dbc(t[::100], v[::100], 400e6, 50e6, 20e-9, 380e-9)
+
+
 class Power(unittest.TestCase):
     def test_mean_of_a_square_current(self):
         t = np.linspace(0, 100e-9, 10001)
