@@ -11,7 +11,7 @@ LEAVES := pfd cp lf vco_ring vco_v2i outbuf divbuf prescaler23 pcounter bias \
 SCHEMATICS := $(wildcard $(LEAVES:%=cells/%.sch))
 NETLISTS := $(SCHEMATICS:cells/%.sch=build/cells/%.spice)
 
-.PHONY: all netlist logic lock speedup test unit behavioural bench signoff clean kit-test kit-corners
+.PHONY: all netlist logic lock speedup noise-sweep test unit behavioural bench signoff clean kit-test kit-corners
 
 all: netlist logic layout
 
@@ -60,6 +60,10 @@ lock: all
 # the loop bench's lock run at tt with boost and with boost held off (outside CI)
 speedup: all
 	signoff sim $(CONFIG) speedup --corner tt
+
+# the noise bench's figures at every N from 14 to 22 at tt; the table in build/noise_sweep_tt.md
+noise-sweep: all
+	signoff sim $(CONFIG) noise_sweep --corner tt --out build/noise_sweep
 
 unit: build/logic/boost_fsm_tb.vvp logic-check kit-test
 	python3 -m unittest discover -s tests/unit

@@ -1,12 +1,14 @@
 """Bench noise: integrated jitter of the locked loop at one corner, from simulated sensitivities and device noise.
 
-The oscillator, pump and filter are measured at the corner and the logic chooses the band and pump code for
-N = 22 around them. The oscillator then runs as in the loop at that lock point with vctrl held by a source:
+The oscillator, pump and filter are measured once at the corner, and the logic chooses the band and pump code
+for each lock point around them: N = 14 and N = 22, the ends of the range (`--points` takes others; the
+sweep takes every N). At each lock point the oscillator then runs as in the loop with vctrl held by a source:
 small charge kicks into its nodes give their impulse sensitivity functions (ISF), and .noise at bias points
 along its cycle gives the ring's device noise. The V-I with the bias block, the pump with both switches on,
 the loop filter and the switching nodes of the output and feedback paths come from .noise at their own bias
-points. The model's closed loop at the corner, after the logic's trim, shapes each source. Every figure is an
-estimate from .noise and simulated sensitivities; no noiseless transient is read as jitter.
+points there. The model's closed loop at the corner and N, after the logic's trim, shapes each source. The
+lock points' decks run side by side; jitter_ps is the worst of them. Every figure is an estimate from .noise
+and simulated sensitivities; no noiseless transient is read as jitter.
 """
 
 import json
@@ -17,6 +19,7 @@ import subprocess
 import sys
 import time
 import traceback
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -30,10 +33,14 @@ from model import blocks, constants, cosim, phase_noise  # noqa: E402
 from model.loop import Loop  # noqa: E402
 from model.parameters import DESIGN, Parameters  # noqa: E402
 
-NDIV = 22
 F_REF = constants.F_REF
-F_TARGET = NDIV * F_REF
-T_TARGET = 1 / F_TARGET
+# the lock points simulated: the ends of the range (700 and 1100 MHz); `--sweep` runs every N between them
+LOCK_POINTS = (constants.NDIV_MIN, constants.NDIV_MAX)
+# the specification's L(1 MHz) is read at 1100 MHz
+L1M_NDIV = 22
+# the N-dependent decks of all lock points side by side, this many at a time (two lock points: each its kicks
+# and its bias points together)
+POINT_PARALLEL = 4
 
 # the oscillator runs: settling from the ring's start at 50 steps a period, a short run at 200 that holds a
 # feedback edge and the cycle of the bias points, then the kicks at 200 (trap throughout)
@@ -194,12 +201,18 @@ def held_leaf(netlist_text, name, connect, tag, resistances, keys):
 
 # the oscillator runs
 
+def f_target(ndiv):
+    return ndiv * F_REF
+
+
 def ring_deck(folder, ctx, divider, cycles, steps, ic, kicks="", saves=""):
-    tmax = T_TARGET / steps
-    p, s = divmod(NDIV, 2)
+    """The oscillator at ctx's lock point: band, vctrl and the divider's P and S of its N."""
+    period = 1 / f_target(ctx["ndiv"])
+    tmax = period / steps
+    p, s = divmod(ctx["ndiv"], 2)
     fields = {"ROOT": ROOT, "VBP": f"{ctx['vbp']:.6f}", "VCTRL": f"{ctx['vctrl']:.6f}",
               "DIVIDER": divider, "KICKS": kicks, "IC": ic, "SAVE": saves,
-              "TSTEP": f"{tmax / 2:.4g}", "TSTOP": f"{cycles * T_TARGET:.6g}", "TMAX": f"{tmax:.4g}",
+              "TSTEP": f"{tmax / 2:.4g}", "TSTOP": f"{cycles * period:.6g}", "TMAX": f"{tmax:.4g}",
               "S": f"{s * ctx['vdd']}"}
     for k, bit in zip((2, 1, 0), bits(ctx["band"], 3)):
         fields[f"B{k}"] = f"{bit * ctx['vdd']}"
@@ -268,64 +281,45 @@ def kick_sources(plan, times):
 
 # the bench
 
-def main():
-    sys.stdout.reconfigure(line_buffering=True)
-    began = time.monotonic()
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
-        header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
-        netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        corner = os.environ.get("SIGNOFF_CORNER", "unknown")
-    except KeyError as missing:
-        raise BenchError(f"{missing} is not set: run this bench through signoff") from None
-    netlist_text = netlist.read_text()
-    ctx = {"header": header, "netlist": netlist, "vdd": vdd}
+def lock_codes(params, points, folder):
+    """Band, pump code and lock voltage of each N from the logic's band search and trim around the measured
+    blocks (each N from reset, as the IP calibrates after a reset with that N written), side by side."""
+    def one(ndiv):
+        return cosim.calibrate(Loop(params), ndiv, folder / f"logic_n{ndiv}")
 
-    # the bias block's operating point and the res_xhigh_po resistances, beside the model's block decks
-    keys, tests, reads = resistor_tests(netlist_text, ["vco_v2i", "bias", "outbuf", "divbuf"])
-    prep = write_deck(folder / "prep", "noise_prep.sp", {"TESTS": tests, "READS": reads}, header, netlist)
-    params, (prep_log,) = lock_parameters(folder, header, netlist, vdd, corner, [prep])
-    ctx["vbp"] = nm.find_number(r"^vbp\s+(\S+)", prep_log, "vbp")
-    resistances = {k: nm.find_number(rf"^resistor {k}\s+(\S+)", prep_log, f"resistor {k}") for k in keys.values()}
-    if any(not 1 < r < 1e9 for r in resistances.values()):
-        raise BenchError(f"res_xhigh_po resistances {resistances} out of reason")
+    with ThreadPoolExecutor(max_workers=min(POINT_PARALLEL, len(points))) as pool:
+        results = dict(zip(points, pool.map(one, points)))
+    out = {}
+    for ndiv, result in results.items():
+        if result["no_band"] or not result["closed"]:
+            raise BenchError(f"the logic closed no loop at N = {ndiv}: {result['events'][-3:]}")
+        band, code = result["band"], result["icp"]
+        vctrl = params.lock_vctrl(band, ndiv)
+        if vctrl is None:
+            raise BenchError(f"band {band} does not reach {f_target(ndiv) / 1e6:.0f} MHz in the measured table")
+        out[ndiv] = {"band": band, "code": code, "vctrl": vctrl}
+    return out
 
-    # codes from the logic around the measured blocks; the lock voltage from the band table
-    result = cosim.calibrate(Loop(params), NDIV, folder / "logic")
-    if result["no_band"] or not result["closed"]:
-        raise BenchError(f"the logic closed no loop at N = {NDIV}: {result['events'][-3:]}")
-    band, code = result["band"], result["icp"]
-    vctrl = params.lock_vctrl(band, NDIV)
-    if vctrl is None:
-        raise BenchError(f"band {band} does not reach {F_TARGET / 1e6:.0f} MHz in the measured table")
-    ctx.update(band=band, vctrl=vctrl)
-    transfer_probe = phase_noise.loop_transfer(params, band, NDIV, code, [1e5])
-    icp, kvco = transfer_probe[1], transfer_probe[2]
-    print(f"blocks ({corner}, vdd {vdd:.3f} V): R {params.r_ohm / 1e3:.2f} kohm, C1 {params.c1_f * 1e12:.2f} pF, "
-          f"C2 {params.c2_f * 1e12:.3f} pF, reset pulse {params.t_reset_s * 1e12:.0f} ps; vbp {ctx['vbp']:.4f} V")
-    print(f"lock point N = {NDIV}: band {band}, pump code {code} ({icp * 1e6:.2f} uA), vctrl {vctrl:.4f} V from the "
-          f"band table, K_VCO {kvco / 1e6:.0f} MHz/V ({(time.monotonic() - began) / 60:.1f} min)")
 
-    # the oscillator from its start, then a short fine run that ends past a feedback edge
-    settle = ring_deck(folder / "osc_settle", ctx, "divider", SETTLE_CYCLES, COARSE_STEPS,
-                       f".ic v(ring1)=0 v(ring2)={0.6 * vdd:.4f} v(ring3)=0",
-                       saves=".save v(ring1) v(fbclk)")
-    run([settle])
-    raw = measure.read_raw(settle / "run.raw")
+def settled(ctx):
+    """The settling run's period and the length of the fine run that ends past a feedback edge."""
+    ndiv, vdd = ctx["ndiv"], ctx["vdd"]
+    raw = measure.read_raw(ctx["folder"] / "osc_settle" / "run.raw")
     level1 = 0.5 * (raw["v(ring1)"].max() + raw["v(ring1)"].min())
     edges = rising(raw, "ring1", level1)
     fb = rising(raw, "fbclk", 0.5 * vdd)
     if edges.size < SETTLE_CYCLES - 10 or fb.size < 2:
-        raise BenchError(f"the oscillator gave {edges.size} periods and {fb.size} feedback edges in "
+        raise BenchError(f"N = {ndiv}: the oscillator gave {edges.size} periods and {fb.size} feedback edges in "
                          f"{SETTLE_CYCLES} target periods")
     period = np.polyfit(np.arange(20), edges[-20:], 1)[0]
     end = raw["time"][-1]
-    next_fb = fb[-1] + NDIV * period - end
+    next_fb = fb[-1] + ndiv * period - end
     while next_fb < FINE_MIN_CYCLES * period:
-        next_fb += NDIV * period
-    fine_cycles = next_fb / T_TARGET + 3
+        next_fb += ndiv * period
+    return next_fb * f_target(ndiv) + 3
 
+
+def fine_saves(netlist_text):
     saves = ["ring1", "ring2", "ring3", "ictl", "clkout", "fbclk"]
     for name, (instance, ports) in LEAVES.items():
         leaf_ports, body = leaf(netlist_text, name)
@@ -334,27 +328,31 @@ def main():
             if node in ("vdd", "vss"):
                 continue
             saves.append(ports.get(node, node) if node in leaf_ports else f"{instance}.{node}")
-    saves = sorted(set(saves))
-    fine = ring_deck(folder / "osc_fine", ctx, "divider", fine_cycles, FINE_STEPS, state(settle),
-                     saves=".save " + " ".join(f"v({node})" for node in saves))
-    run([fine])
+    return sorted(set(saves))
+
+
+def point_decks(ctx, netlist_text, resistances, keys, began):
+    """From ctx's fine run: the kick run, the ring's bias points, the stationary sources and the edges, and the
+    lock point's record. Returns (decks, record)."""
+    folder, ndiv, vdd, band, code, vctrl = (ctx[k] for k in ("folder", "ndiv", "vdd", "band", "code", "vctrl"))
+    fine = folder / "osc_fine"
     record = measure.read_raw(fine / "run.raw")
     level1 = 0.5 * (record["v(ring1)"].max() + record["v(ring1)"].min())
     edges = rising(record, "ring1", level1)
     if edges.size < FINE_MIN_CYCLES:
-        raise BenchError(f"{edges.size} periods in the fine run")
+        raise BenchError(f"N = {ndiv}: {edges.size} periods in the fine run")
     period = float(np.polyfit(np.arange(6), edges[-6:], 1)[0])
     f_osc = 1 / period
-    print(f"oscillator: {f_osc / 1e6:.2f} MHz at vctrl {vctrl:.4f} V ({(f_osc / F_TARGET - 1) * 100:+.2f} % from "
-          f"{F_TARGET / 1e6:.0f} MHz), ictl {np.mean(record['v(ictl)']):.4f} V "
-          f"({(time.monotonic() - began) / 60:.1f} min)")
+    print(f"oscillator at N = {ndiv}: {f_osc / 1e6:.2f} MHz at vctrl {vctrl:.4f} V "
+          f"({(f_osc / f_target(ndiv) - 1) * 100:+.2f} % from {f_target(ndiv) / 1e6:.0f} MHz), ictl "
+          f"{np.mean(record['v(ictl)']):.4f} V ({(time.monotonic() - began) / 60:.1f} min)")
 
     # kicks, continuing the fine run without the divider's counter
     plan = kick_plan()
     end = record["time"][-1]
     first = edges[-1] + (LEAD_CYCLES + 1) * period - end
     times = [first + (k * CYCLES_PER_KICK + phase) * period for k, (_, phase, _) in enumerate(plan)]
-    kick_cycles = (times[-1] + CYCLES_PER_KICK * period) / T_TARGET
+    kick_cycles = (times[-1] + CYCLES_PER_KICK * period) * f_target(ndiv)
     kicks = ring_deck(folder / "osc_kicks", ctx, "divider_front", kick_cycles, FINE_STEPS,
                       state(fine, drop=("xdiv.xcnt.", "xdiv.mc")), kicks=kick_sources(plan, times),
                       saves=".save v(ring1) v(ictl)")
@@ -375,9 +373,9 @@ def main():
     fields = {"POINTS": "\n".join(control)}
     for k, bit in zip((2, 1, 0), bits(band, 3)):
         fields[f"B{k}"] = f"{bit * vdd}"
-    points = write_deck(folder / "ring_points", "noise_points.sp", fields, header, netlist)
+    points = write_deck(folder / "ring_points", "noise_points.sp", fields, ctx["header"], ctx["netlist"])
 
-    # stationary sources: V-I with the bias block, pump, filter
+    # stationary sources at the lock point: V-I with the bias block, pump, filter
     bias_lines, _ = held_leaf(netlist_text, "bias", {p: p if p != "vss" else "0" for p in leaf(netlist_text, "bias")[0]},
                               TAGS["bias"], resistances, keys)
     vi_ports = leaf(netlist_text, "vco_v2i")[0]
@@ -388,29 +386,146 @@ def main():
               "ICTL": f"{ictl_mean:.6f}", "SWEEP": SWEEP}
     for k, bit in zip((3, 2, 1, 0), bits(code, 4)):
         fields[f"I{k}"] = f"{bit * vdd}"
-    sources = write_deck(folder / "sources", "noise_sources.sp", fields, header, netlist)
+    sources = write_deck(folder / "sources", "noise_sources.sp", fields, ctx["header"], ctx["netlist"])
 
     # the switching nodes of the output and feedback paths, each at its crossing in the fine run
     edge_deck, edge_points = edges_deck(folder / "edges", ctx, netlist_text, record, resistances, keys)
+    summary = {"ndiv": ndiv, "band": band, "code": code, "vctrl": vctrl, "f_osc": f_osc, "period": period,
+               "level": level1, "times": list(times), "plan": plan,
+               "edges": {f"{name} {node}": value for (name, node), value in edge_points.items()}}
+    return [kicks, points, sources, edge_deck], summary
 
-    run([kicks, points, sources, edge_deck])
+
+def main(points, sweep_table=None):
+    sys.stdout.reconfigure(line_buffering=True)
+    began = time.monotonic()
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
+        header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
+        netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        corner = os.environ.get("SIGNOFF_CORNER", "unknown")
+    except KeyError as missing:
+        raise BenchError(f"{missing} is not set: run this bench through signoff") from None
+    netlist_text = netlist.read_text()
+
+    # the bias block's operating point and the res_xhigh_po resistances, beside the model's block decks: these
+    # and the blocks do not depend on N and are measured once
+    keys, tests, reads = resistor_tests(netlist_text, ["vco_v2i", "bias", "outbuf", "divbuf"])
+    prep = write_deck(folder / "prep", "noise_prep.sp", {"TESTS": tests, "READS": reads}, header, netlist)
+    params, (prep_log,) = lock_parameters(folder, header, netlist, vdd, corner, [prep])
+    vbp = nm.find_number(r"^vbp\s+(\S+)", prep_log, "vbp")
+    resistances = {k: nm.find_number(rf"^resistor {k}\s+(\S+)", prep_log, f"resistor {k}") for k in keys.values()}
+    if any(not 1 < r < 1e9 for r in resistances.values()):
+        raise BenchError(f"res_xhigh_po resistances {resistances} out of reason")
+    print(f"blocks ({corner}, vdd {vdd:.3f} V): R {params.r_ohm / 1e3:.2f} kohm, C1 {params.c1_f * 1e12:.2f} pF, "
+          f"C2 {params.c2_f * 1e12:.3f} pF, reset pulse {params.t_reset_s * 1e12:.0f} ps; vbp {vbp:.4f} V "
+          f"({(time.monotonic() - began) / 60:.1f} min)")
+
+    # codes from the logic around the measured blocks for each N; the lock voltage from the band table
+    codes = lock_codes(params, points, folder)
+    contexts = []
+    for ndiv in points:
+        ctx = {"header": header, "netlist": netlist, "vdd": vdd, "vbp": vbp, "ndiv": ndiv,
+               "folder": folder / f"n{ndiv}", **codes[ndiv]}
+        _, icp, kvco, _ = phase_noise.loop_transfer(params, ctx["band"], ndiv, ctx["code"], [1e5])
+        print(f"lock point N = {ndiv}: band {ctx['band']}, pump code {ctx['code']} ({icp * 1e6:.2f} uA), vctrl "
+              f"{ctx['vctrl']:.4f} V from the band table, K_VCO {kvco / 1e6:.0f} MHz/V")
+        contexts.append(ctx)
+    print(f"codes of {len(points)} lock points ({(time.monotonic() - began) / 60:.1f} min)")
+    parallel = min(POINT_PARALLEL, 4 * len(points))
+
+    # each oscillator from its start, then a short fine run that ends past a feedback edge: all N side by side
+    settles = [ring_deck(ctx["folder"] / "osc_settle", ctx, "divider", SETTLE_CYCLES, COARSE_STEPS,
+                         f".ic v(ring1)=0 v(ring2)={0.6 * vdd:.4f} v(ring3)=0", saves=".save v(ring1) v(fbclk)")
+               for ctx in contexts]
+    run(settles, parallel)
+    saves = ".save " + " ".join(f"v({node})" for node in fine_saves(netlist_text))
+    fines = [ring_deck(ctx["folder"] / "osc_fine", ctx, "divider", settled(ctx), FINE_STEPS,
+                       state(ctx["folder"] / "osc_settle"), saves=saves) for ctx in contexts]
+    run(fines, parallel)
+
+    # kicks, bias points, sources and edges of every N; the kick runs, the longest, first
+    decks, summaries = [], []
+    for ctx in contexts:
+        made, summary = point_decks(ctx, netlist_text, resistances, keys, began)
+        decks.append(made)
+        summaries.append(summary)
+    run([deck for stage in zip(*decks) for deck in stage], parallel)
     print(f"kicks, bias points and sources simulated ({(time.monotonic() - began) / 60:.1f} min)")
-    summary = {"corner": corner, "band": band, "code": code, "vctrl": vctrl, "f_osc": f_osc, "period": period,
-              "level": level1, "times": list(times), "plan": plan,
-              "edges": {f"{name} {node}": value for (name, node), value in edge_points.items()}}
-    (folder / "noise_run.json").write_text(json.dumps(summary, indent=1) + "\n")
-    analyse(folder, began)
+    for ctx, summary in zip(contexts, summaries):
+        (ctx["folder"] / "noise_run.json").write_text(json.dumps(summary, indent=1) + "\n")
+    (folder / "noise_run.json").write_text(json.dumps({"corner": corner, "points": list(points)}, indent=1) + "\n")
+    analyse(folder, began, sweep_table)
+
+def analyse(folder, began, sweep_table=None):
+    """Every figure from the run folder's simulations: each lock point's, and the worst of them."""
+    folder = Path(folder)
+    top = json.loads((folder / "noise_run.json").read_text())
+    corner, points = top["corner"], [int(n) for n in top["points"]]
+    params = Parameters.from_json(folder / "model_blocks" / "parameters.json")
+    unknown = set()
+    results = {ndiv: analyse_point(folder / f"n{ndiv}", params, unknown) for ndiv in points}
+    if unknown:
+        print("noise generators that ngspice gives as NaN, left out as its own total leaves them out: " +
+              ", ".join(sorted({nm.device_of(name) + "." + name.rsplit(".", 1)[-1] for name in unknown})))
+    worst_n, worst = nm.worst({ndiv: result["jitter_s"] for ndiv, result in results.items()})
+    cpu = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu_min = (cpu.ru_utime + cpu.ru_stime + children.ru_utime + children.ru_stime) / 60
+
+    top_result = results[worst_n]
+    np.savez(folder / "noise.npz", f=top_result["f"], total=top_result["total"], free=top_result["free"],
+             ndiv=worst_n, **{f"out_{k}": v for k, v in top_result["out"].items()})
+    plot(folder / f"phase_noise_{corner}.png", corner, worst_n, top_result)
+
+    print(f"estimates from .noise at {POINTS} bias points of the ring's cycle and at the bias points of the other "
+          f"blocks, with the ISF of {top_result['kicks']} kicks at each lock point; lock points simulated: N = "
+          + ", ".join(str(n) for n in points) + f"; the worst is N = {worst_n}")
+    print("reference: a crystal of -135 dBc/Hz at 10 kHz falling as 1/f^2 onto -150 dBc/Hz (an assumption)")
+    for ndiv, result in results.items():
+        for name, value in result["figures"]:
+            print(f"{name.format(n=f'_n{ndiv}')} = {value}")
+    if L1M_NDIV in results:
+        # the oscillator's figures of the specification, at 1100 MHz
+        for name, value in results[L1M_NDIV]["figures"]:
+            if name.startswith(("l1m", "flicker_corner")):
+                print(f"{name.format(n='')} = {value}")
+    _, linearity = nm.worst({ndiv: result["linearity"] for ndiv, result in results.items()})
+    print(f"isf_linearity_pct = {linearity:.2f}")
+    print(f"worst_ndiv = {worst_n}")
+    print(f"cpu_min = {cpu_min:.2f}")
+    print(f"wall_min = {(time.monotonic() - began) / 60:.2f}")
+    if sweep_table is not None:
+        write_sweep(sweep_table, corner, results, worst_n)
+    print(f"jitter_ps = {worst * 1e12:.3f}")
 
 
-def analyse(folder, began):
-    """Every figure from the run folder's simulations."""
+def write_sweep(path, corner, results, worst_n):
+    """The sweep's table: each N's lock point and jitter by source, in ps rms."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    names = list(next(iter(results.values()))["jitter"])
+    lines = [f"Noise bench at every N, corner {corner} (`make noise-sweep`); jitter in ps rms, 10 kHz to 25 MHz; "
+             f"worst N = {worst_n}", "",
+             "| N | f_out (MHz) | band | code | vctrl (V) | f_osc (MHz) | total | " + " | ".join(names) + " |",
+             "|---|---|---|---|---|---|---|" + "---|" * len(names)]
+    for ndiv, result in results.items():
+        lines.append(f"| {ndiv} | {f_target(ndiv) / 1e6:.0f} | {result['band']} | {result['code']} | "
+                     f"{result['vctrl']:.4f} | {result['f_osc'] / 1e6:.2f} | {result['jitter_s'] * 1e12:.3f} | " +
+                     " | ".join(f"{result['jitter'][name] * 1e12:.3f}" for name in names) + " |")
+    path.write_text("\n".join(lines) + "\n")
+    print(f"sweep table written to {path}")
+
+
+def analyse_point(folder, params, unknown):
+    """One lock point's figures from its run folder's simulations."""
     folder = Path(folder)
     record = json.loads((folder / "noise_run.json").read_text())
-    params = Parameters.from_json(folder / "model_blocks" / "parameters.json")
+    ndiv = int(record["ndiv"])
     plan = [tuple(item) for item in record["plan"]]
     times, period, f_osc = np.array(record["times"]), record["period"], record["f_osc"]
     nodes = list(RING_NODES) + ["ictl"]
-    unknown = set()
 
     # ISF of each node from the kicks; the last kick repeats the first with the other sign
     after = measure.read_raw(folder / "osc_kicks" / "run.raw")
@@ -423,7 +538,7 @@ def analyse(folder, began):
     for node in nodes:
         pick = [k for k, (n, _, _) in enumerate(plan[:-1]) if n == node]
         isf[node] = (phases[pick], gamma[pick])
-        print(f"isf {node}: {len(pick)} kicks, mean {np.mean(gamma[pick]) * 1e-12:+.4f}, rms "
+        print(f"isf at N = {ndiv}, {node}: {len(pick)} kicks, mean {np.mean(gamma[pick]) * 1e-12:+.4f}, rms "
               f"{np.sqrt(np.mean(gamma[pick] ** 2)) * 1e-12:.4f}, peak {np.max(np.abs(gamma[pick])) * 1e-12:.4f} "
               "rad/pC")
     repeated = nm.periodic(*isf[plan[-1][0]], phases[-1:])[0]
@@ -491,16 +606,13 @@ def analyse(folder, began):
             window = point["swing"] / point["slope"]
             level = float(np.exp(np.interp(np.log(WHITE_AT), np.log(f_noise), np.log(np.maximum(white, 1e-300)))))
             total += phase_noise.edge_jitter(f_noise, level, flicker, drive, window, rate)
-            print(f"{group} {name}.{node}: {cap * 1e15:.1f} fF at {point['slope'] * 1e-9:.2f} V/ns ({drive * 1e6:.0f} uA; "
-                  f"{current * 1e6:.0f} uA held), transition {window * 1e12:.1f} ps, "
+            print(f"N = {ndiv}, {group} {name}.{node}: {cap * 1e15:.1f} fF at {point['slope'] * 1e-9:.2f} V/ns "
+                  f"({drive * 1e6:.0f} uA; {current * 1e6:.0f} uA held), transition {window * 1e12:.1f} ps, "
                   f"{np.sqrt(0.5 * level * window) / drive * 1e15:.1f} fs a white edge")
         edge_spectra[group] = total
-    if unknown:
-        print("noise generators that ngspice gives as NaN, left out as its own total leaves them out: " +
-              ", ".join(sorted({nm.device_of(name) + "." + name.rsplit(".", 1)[-1] for name in unknown})))
 
-    report(folder, record["corner"], params, record["band"], record["code"], record["vctrl"], f_osc, f_noise,
-           spectra, pump, filt, edge_spectra, linearity, len(plan), began, devices)
+    return point_result(params, ndiv, record["band"], record["code"], record["vctrl"], f_osc, f_noise, spectra,
+                        pump, filt, edge_spectra, linearity, len(plan), devices)
 
 
 def spectrum_parts(path, f_grid=None, unknown=None):
@@ -563,16 +675,19 @@ def edges_deck(folder, ctx, netlist_text, record, resistances, keys):
     return deck, points
 
 
-def report(folder, corner, params, band, code, vctrl, f_osc, f_noise, spectra, pump, filt, edge_spectra,
-           linearity, kicks, began, devices):
+def point_result(params, ndiv, band, code, vctrl, f_osc, f_noise, spectra, pump, filt, edge_spectra, linearity,
+                 kicks, devices):
+    """One lock point through the model's loop at that N: its lines printed, and its figures (names with {n}
+    where the lock point's suffix goes) and spectra returned."""
     f = np.geomspace(BAND[0], BAND[1], 400)
+    carrier = f_target(ndiv)
 
     def on(values, grid=f_noise):
         return np.exp(np.interp(np.log(f), np.log(grid), np.log(np.maximum(values, 1e-300))))
 
-    transfer, icp, kvco, _ = phase_noise.loop_transfer(params, band, NDIV, code, f)
+    transfer, icp, kvco, _ = phase_noise.loop_transfer(params, band, ndiv, code, f)
     # the oscillator's spectra at the lock frequency, from the run's own frequency
-    scale = (F_TARGET / f_osc) ** 2
+    scale = (carrier / f_osc) ** 2
     duty = params.t_reset_s * F_REF
     pump_noise = phase_noise.gated(f, f_noise, pump[0] + pump[1], duty, F_REF)
     sources = {
@@ -584,62 +699,55 @@ def report(folder, corner, params, band, code, vctrl, f_osc, f_noise, spectra, p
         "buffer": ("output", on(edge_spectra["buffer"])),
         "reference": ("input", phase_noise.reference(f)),
     }
-    out = phase_noise.shaped(f, transfer, NDIV, F_REF, sources)
+    out = phase_noise.shaped(f, transfer, ndiv, F_REF, sources)
     total = sum(out.values())
-    jitter = {name: phase_noise.jitter_s(f, s, F_TARGET, *BAND) for name, s in out.items()}
-    jitter_total = phase_noise.jitter_s(f, total, F_TARGET, *BAND)
+    jitter = {name: phase_noise.jitter_s(f, s, carrier, *BAND) for name, s in out.items()}
+    jitter_total = phase_noise.jitter_s(f, total, carrier, *BAND)
 
     free = scale * (spectra["ring"] + spectra["vi"])
     flicker = scale * (spectra["ring_flicker"] + spectra["vi_flicker"])
+
     def l_at(values, offset=1e6):
-        return f"{float(np.interp(np.log(offset), np.log(f_noise), phase_noise.l_dbc(scale * values))):.1f}"
+        return f"{float(np.interp(np.log(offset), np.log(f_noise), phase_noise.l_dbc(scale * values))):.2f}"
 
     l1m = float(np.interp(np.log(1e6), np.log(f_noise), phase_noise.l_dbc(free)))
     corner_hz = phase_noise.flicker_corner(f_noise, flicker, free - flicker)
-    cpu = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu_min = (cpu.ru_utime + cpu.ru_stime + children.ru_utime + children.ru_stime) / 60
 
-    np.savez(folder / "noise.npz", f=f, total=total, free=on(free), **{f"out_{k}": v for k, v in out.items()})
-    plot(folder / f"phase_noise_{corner}.png", corner, f, out, total, on(free), jitter_total)
-
-    print(f"estimates from .noise at {POINTS} bias points of the ring's cycle and at the bias points of the other "
-          f"blocks, with the ISF of {kicks} kicks; N = {NDIV} (band {band}, pump code {code}, vctrl {vctrl:.4f} V), "
-          f"the simulated lock point: the other N are not simulated within the bench's time")
-    print("reference: a crystal of -135 dBc/Hz at 10 kHz falling as 1/f^2 onto -150 dBc/Hz (an assumption); "
-          f"pump noise on {duty * 100:.2f} % of the cycle (the reset pulse)")
-    print(f"free-running L(1 MHz) at {F_TARGET / 1e6:.0f} MHz: ring {l_at(spectra['ring'])} dBc/Hz, V-I and bias "
-          f"{l_at(spectra['vi'])} dBc/Hz")
+    print(f"N = {ndiv} ({carrier / 1e6:.0f} MHz): band {band}, pump code {code} ({icp * 1e6:.2f} uA), vctrl "
+          f"{vctrl:.4f} V, K_VCO {kvco / 1e6:.0f} MHz/V; pump noise on {duty * 100:.2f} % of the cycle (the reset "
+          "pulse)")
+    print(f"N = {ndiv}: free-running L(1 MHz) at {carrier / 1e6:.0f} MHz: ring {l_at(spectra['ring'])} dBc/Hz, "
+          f"V-I and bias {l_at(spectra['vi'])} dBc/Hz")
     ranked = []
     for group, members in devices.items():
         for device, s in members.items():
-            shaped_device = phase_noise.shaped(f, transfer, NDIV, F_REF, {"d": ("oscillator", scale * on(s))})["d"]
-            ranked.append((phase_noise.jitter_s(f, shaped_device, F_TARGET, *BAND), group, device))
+            shaped_device = phase_noise.shaped(f, transfer, ndiv, F_REF, {"d": ("oscillator", scale * on(s))})["d"]
+            ranked.append((phase_noise.jitter_s(f, shaped_device, carrier, *BAND), group, device))
     ranked.sort(reverse=True)
-    print("largest devices of the oscillator, jitter in the loop: " +
+    print(f"N = {ndiv}: largest devices of the oscillator, jitter in the loop: " +
           ", ".join(f"{device} ({group}) {value * 1e12:.3f} ps" for value, group, device in ranked[:8]))
-    print("source jitter_ps share_pct (10 kHz to 25 MHz)")
+    print(f"N = {ndiv}: source jitter_ps share_pct (10 kHz to 25 MHz)")
     for name in out:
         print(f"{name} {jitter[name] * 1e12:.3f} {100 * jitter[name] ** 2 / jitter_total ** 2:.1f}")
-    print(f"f_osc_mhz = {f_osc / 1e6:.2f}")
-    print(f"isf_linearity_pct = {linearity:.2f}")
-    print(f"l1m_dbc = {l1m:.2f}")
-    print(f"l1m_ring_dbc = {l_at(spectra['ring'])}")
-    print(f"flicker_corner_mhz = {corner_hz / 1e6:.3f}")
+    figures = [("f_osc{n}_mhz", f"{f_osc / 1e6:.2f}"), ("isf_linearity{n}_pct", f"{linearity:.2f}"),
+               ("l1m{n}_dbc", f"{l1m:.2f}"), ("l1m_ring{n}_dbc", l_at(spectra["ring"])),
+               ("flicker_corner{n}_mhz", f"{corner_hz / 1e6:.3f}"), ("band{n}", f"{band}"), ("code{n}", f"{code}")]
     for name in out:
-        print(f"jitter_{name}_ps = {jitter[name] * 1e12:.4f}")
-        print(f"share_{name}_pct = {100 * jitter[name] ** 2 / jitter_total ** 2:.2f}")
-    print(f"cpu_min = {cpu_min:.2f}")
-    print(f"wall_min = {(time.monotonic() - began) / 60:.2f}")
-    print(f"jitter_ps = {jitter_total * 1e12:.3f}")
+        figures.append((f"jitter_{name}{{n}}_ps", f"{jitter[name] * 1e12:.4f}"))
+        figures.append((f"share_{name}{{n}}_pct", f"{100 * jitter[name] ** 2 / jitter_total ** 2:.2f}"))
+    figures.append(("jitter{n}_ps", f"{jitter_total * 1e12:.3f}"))
+    return {"figures": figures, "jitter_s": jitter_total, "jitter": jitter, "linearity": linearity, "f": f,
+            "out": out, "total": total, "free": on(free), "kicks": kicks, "band": band, "code": code,
+            "vctrl": vctrl, "f_osc": f_osc}
 
 
-def plot(path, corner, f, out, total, free, jitter):
+def plot(path, corner, ndiv, result):
     import matplotlib
 
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
+    f, out, total, free, jitter = result["f"], result["out"], result["total"], result["free"], result["jitter_s"]
     try:
         label = subprocess.run(["git", "-C", str(ROOT), "describe", "--always", "--dirty"], capture_output=True,
                                text=True, timeout=10).stdout.strip() or "no git"
@@ -650,9 +758,10 @@ def plot(path, corner, f, out, total, free, jitter):
         axis.semilogx(f, phase_noise.l_dbc(s), lw=1.0, label=LABELS.get(name, name))
     axis.semilogx(f, phase_noise.l_dbc(total), "k", lw=1.6, label=f"total, {jitter * 1e12:.2f} ps rms")
     axis.semilogx(f, phase_noise.l_dbc(free), "k:", lw=1.0, label="oscillator alone (ring, V-I)")
-    axis.set_xlabel("offset from 1100 MHz (Hz)")
+    axis.set_xlabel(f"offset from {f_target(ndiv) / 1e6:.0f} MHz (Hz)")
     axis.set_ylabel("L (dBc/Hz)")
-    axis.set_title(f"phase noise by source, {corner}, N = {NDIV}, estimate (noise bench, {label})", fontsize=9)
+    axis.set_title(f"phase noise by source, {corner}, N = {ndiv} (the worst lock point), estimate (noise bench, "
+                   f"{label})", fontsize=8)
     axis.grid(True, which="both", lw=0.3)
     axis.set_ylim(phase_noise.l_dbc(total).min() - 30, phase_noise.l_dbc(total).max() + 25)
     axis.legend(fontsize=7, ncol=2)
@@ -660,14 +769,31 @@ def plot(path, corner, f, out, total, free, jitter):
     figure.savefig(path)
     plt.close(figure)
 
+def arguments(argv):
+    import argparse
+
+    parser = argparse.ArgumentParser(description="The noise bench (run it through signoff).")
+    parser.add_argument("--analyse", metavar="FOLDER", help="the figures again from a run folder")
+    parser.add_argument("--points", default=",".join(str(n) for n in LOCK_POINTS),
+                        help="lock points to simulate: a list '14,22' or a range '14-22' (default: the ends)")
+    parser.add_argument("--table", metavar="FOLDER",
+                        help="also write the table of every lock point to FOLDER/noise_sweep_CORNER.md (relative "
+                             "to the project's root)")
+    args = parser.parse_args(argv)
+    points = nm.lock_points(args.points, constants.NDIV_MIN, constants.NDIV_MAX)
+    return args, points
+
 
 if __name__ == "__main__":
     try:
-        if len(sys.argv) == 3 and sys.argv[1] == "--analyse":
-            # the figures again from a run folder
-            analyse(sys.argv[2], time.monotonic())
+        options, lock_points = arguments(sys.argv[1:])
+        table = None
+        if options.table:
+            table = ROOT / options.table / f"noise_sweep_{os.environ.get('SIGNOFF_CORNER', 'unknown')}.md"
+        if options.analyse:
+            analyse(options.analyse, time.monotonic(), table)
         else:
-            main()
+            main(lock_points, table)
     except (BenchError, blocks.BlockError, cosim.CosimError, measure.MeasureError, phase_noise.NoiseError,
             ValueError) as error:
         traceback.print_exc()

@@ -258,3 +258,41 @@ def find_number(pattern, text, what):
     if not found:
         raise MeasureError(f"{what} not found in the log")
     return float(found.group(1))
+
+
+# lock points
+
+def worst(figures):
+    """(key, value) of the largest of figures (key -> value), a worst over lock points; on a tie the first key
+    in sorted order. Every value must be a finite number, none negative, and at least one given."""
+    if not isinstance(figures, dict) or not figures:
+        raise MeasureError("worst: no figures")
+    values = {}
+    for key, value in figures.items():
+        if isinstance(value, bool) or not isinstance(value, (int, float, np.floating, np.integer)):
+            raise MeasureError(f"worst: {key} is not a number ({value!r})")
+        if not np.isfinite(value) or value < 0:
+            raise MeasureError(f"worst: {key} is {value}")
+        values[key] = float(value)
+    key = max(sorted(values), key=lambda k: values[k])
+    return key, values[key]
+
+
+def lock_points(text, low, high):
+    """The N of a list such as '14,22' or a range '14-22', each within low to high, rising, none twice."""
+    found = re.fullmatch(r"\s*(\d+)\s*-\s*(\d+)\s*", text)
+    if found:
+        first, last = int(found.group(1)), int(found.group(2))
+        if first > last:
+            raise MeasureError(f"lock_points: the range {text!r} falls")
+        points = list(range(first, last + 1))
+    else:
+        words = [word.strip() for word in text.split(",")]
+        if not words or not all(re.fullmatch(r"\d+", word) for word in words):
+            raise MeasureError(f"lock_points: {text!r} is neither a list of N nor a range")
+        points = [int(word) for word in words]
+    if any(not low <= n <= high for n in points):
+        raise MeasureError(f"lock_points: {text!r} leaves {low} to {high}")
+    if any(b <= a for a, b in zip(points, points[1:])):
+        raise MeasureError(f"lock_points: {text!r} is not rising with each N once")
+    return points

@@ -318,5 +318,53 @@ class State(unittest.TestCase):
                 noise.state(folder)
 
 
+class Worst(unittest.TestCase):
+    def test_the_larger_in_both_orders(self):
+        self.assertEqual(nm.worst({14: 2.5e-12, 22: 3.1e-12}), (22, 3.1e-12))
+        self.assertEqual(nm.worst({22: 3.1e-12, 14: 2.5e-12}), (22, 3.1e-12))
+        self.assertEqual(nm.worst({14: 3.1e-12, 22: 2.5e-12}), (14, 3.1e-12))
+        self.assertEqual(nm.worst({22: 2.5e-12, 14: 3.1e-12}), (14, 3.1e-12))
+
+    def test_factor_and_a_middle_point(self):
+        # a factor of 2 on one point moves the worst to it; the worst need not be at an end
+        self.assertEqual(nm.worst({14: 2.0, 18: 1.5, 22: 1.9}), (14, 2.0))
+        self.assertEqual(nm.worst({14: 2.0, 18: 3.0, 22: 1.9}), (18, 3.0))
+        self.assertEqual(nm.worst({14: 1.0, 22: 1.0}), (14, 1.0))
+
+    def test_garbled_figures_fail(self):
+        for figures in ({}, {14: float("nan"), 22: 1.0}, {14: -1e-12, 22: 1e-12}, {14: float("inf")},
+                        {14: "2.5", 22: 1.0}, {14: None}, {14: True}, [(14, 1.0)]):
+            with self.assertRaises(MeasureError, msg=repr(figures)):
+                nm.worst(figures)
+
+
+class LockPoints(unittest.TestCase):
+    def test_lists_and_ranges(self):
+        self.assertEqual(nm.lock_points("14,22", 14, 22), [14, 22])
+        self.assertEqual(nm.lock_points("14-22", 14, 22), list(range(14, 23)))
+        self.assertEqual(nm.lock_points("18", 14, 22), [18])
+        self.assertEqual(noise.arguments([])[1], [14, 22])
+        self.assertEqual(noise.arguments(["--points", "14-22"])[1], list(range(14, 23)))
+
+    def test_garbled_points_fail(self):
+        for text in ("", "14,", "22-14", "13,22", "14,23", "22,14", "14,14", "a", "14;22", "-14"):
+            with self.assertRaises(MeasureError, msg=text):
+                nm.lock_points(text, 14, 22)
+
+
+class SweepTable(unittest.TestCase):
+    def test_rows_in_ps(self):
+        result = {"band": 6, "code": 6, "vctrl": 0.9, "f_osc": 1.0984e9, "jitter_s": 2.73e-12,
+                  "jitter": {"ring": 0.72e-12, "vi": 2.33e-12}}
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "t.md"
+            noise.write_sweep(path, "tt", {14: dict(result, jitter_s=2.0e-12), 22: result}, 22)
+            lines = path.read_text().splitlines()
+        self.assertIn("worst N = 22", lines[0])
+        self.assertEqual(lines[2], "| N | f_out (MHz) | band | code | vctrl (V) | f_osc (MHz) | total | ring | vi |")
+        self.assertEqual(lines[4], "| 14 | 700 | 6 | 6 | 0.9000 | 1098.40 | 2.000 | 0.720 | 2.330 |")
+        self.assertEqual(lines[5], "| 22 | 1100 | 6 | 6 | 0.9000 | 1098.40 | 2.730 | 0.720 | 2.330 |")
+
+
 if __name__ == "__main__":
     unittest.main()
