@@ -343,7 +343,7 @@ def point_decks(ctx, netlist_text, resistances, keys, began):
         raise BenchError(f"N = {ndiv}: {edges.size} periods in the fine run")
     period = float(np.polyfit(np.arange(6), edges[-6:], 1)[0])
     f_osc = 1 / period
-    print(f"oscillator at N = {ndiv}: {f_osc / 1e6:.2f} MHz at vctrl {vctrl:.4f} V "
+    print(f"oscillator at N {ndiv}: {f_osc / 1e6:.2f} MHz at vctrl {vctrl:.4f} V "
           f"({(f_osc / f_target(ndiv) - 1) * 100:+.2f} % from {f_target(ndiv) / 1e6:.0f} MHz), ictl "
           f"{np.mean(record['v(ictl)']):.4f} V ({(time.monotonic() - began) / 60:.1f} min)")
 
@@ -429,7 +429,7 @@ def main(points, sweep_table=None):
         ctx = {"header": header, "netlist": netlist, "vdd": vdd, "vbp": vbp, "ndiv": ndiv,
                "folder": folder / f"n{ndiv}", **codes[ndiv]}
         _, icp, kvco, _ = phase_noise.loop_transfer(params, ctx["band"], ndiv, ctx["code"], [1e5])
-        print(f"lock point N = {ndiv}: band {ctx['band']}, pump code {ctx['code']} ({icp * 1e6:.2f} uA), vctrl "
+        print(f"lock point N {ndiv}: band {ctx['band']}, pump code {ctx['code']} ({icp * 1e6:.2f} uA), vctrl "
               f"{ctx['vctrl']:.4f} V from the band table, K_VCO {kvco / 1e6:.0f} MHz/V")
         contexts.append(ctx)
     print(f"codes of {len(points)} lock points ({(time.monotonic() - began) / 60:.1f} min)")
@@ -481,7 +481,7 @@ def analyse(folder, began, sweep_table=None):
 
     print(f"estimates from .noise at {POINTS} bias points of the ring's cycle and at the bias points of the other "
           f"blocks, with the ISF of {top_result['kicks']} kicks at each lock point; lock points simulated: N = "
-          + ", ".join(str(n) for n in points) + f"; the worst is N = {worst_n}")
+          + ", ".join(str(n) for n in points) + f"; the worst is N {worst_n}")
     print("reference: a crystal of -135 dBc/Hz at 10 kHz falling as 1/f^2 onto -150 dBc/Hz (an assumption)")
     for ndiv, result in results.items():
         for name, value in result["figures"]:
@@ -538,7 +538,7 @@ def analyse_point(folder, params, unknown):
     for node in nodes:
         pick = [k for k, (n, _, _) in enumerate(plan[:-1]) if n == node]
         isf[node] = (phases[pick], gamma[pick])
-        print(f"isf at N = {ndiv}, {node}: {len(pick)} kicks, mean {np.mean(gamma[pick]) * 1e-12:+.4f}, rms "
+        print(f"isf at N {ndiv}, {node}: {len(pick)} kicks, mean {np.mean(gamma[pick]) * 1e-12:+.4f}, rms "
               f"{np.sqrt(np.mean(gamma[pick] ** 2)) * 1e-12:.4f}, peak {np.max(np.abs(gamma[pick])) * 1e-12:.4f} "
               "rad/pC")
     repeated = nm.periodic(*isf[plan[-1][0]], phases[-1:])[0]
@@ -606,7 +606,7 @@ def analyse_point(folder, params, unknown):
             window = point["swing"] / point["slope"]
             level = float(np.exp(np.interp(np.log(WHITE_AT), np.log(f_noise), np.log(np.maximum(white, 1e-300)))))
             total += phase_noise.edge_jitter(f_noise, level, flicker, drive, window, rate)
-            print(f"N = {ndiv}, {group} {name}.{node}: {cap * 1e15:.1f} fF at {point['slope'] * 1e-9:.2f} V/ns "
+            print(f"N {ndiv}, {group} {name}.{node}: {cap * 1e15:.1f} fF at {point['slope'] * 1e-9:.2f} V/ns "
                   f"({drive * 1e6:.0f} uA; {current * 1e6:.0f} uA held), transition {window * 1e12:.1f} ps, "
                   f"{np.sqrt(0.5 * level * window) / drive * 1e15:.1f} fs a white edge")
         edge_spectra[group] = total
@@ -713,10 +713,10 @@ def point_result(params, ndiv, band, code, vctrl, f_osc, f_noise, spectra, pump,
     l1m = float(np.interp(np.log(1e6), np.log(f_noise), phase_noise.l_dbc(free)))
     corner_hz = phase_noise.flicker_corner(f_noise, flicker, free - flicker)
 
-    print(f"N = {ndiv} ({carrier / 1e6:.0f} MHz): band {band}, pump code {code} ({icp * 1e6:.2f} uA), vctrl "
+    print(f"N {ndiv} ({carrier / 1e6:.0f} MHz): band {band}, pump code {code} ({icp * 1e6:.2f} uA), vctrl "
           f"{vctrl:.4f} V, K_VCO {kvco / 1e6:.0f} MHz/V; pump noise on {duty * 100:.2f} % of the cycle (the reset "
           "pulse)")
-    print(f"N = {ndiv}: free-running L(1 MHz) at {carrier / 1e6:.0f} MHz: ring {l_at(spectra['ring'])} dBc/Hz, "
+    print(f"N {ndiv}: free-running L(1 MHz) at {carrier / 1e6:.0f} MHz: ring {l_at(spectra['ring'])} dBc/Hz, "
           f"V-I and bias {l_at(spectra['vi'])} dBc/Hz")
     ranked = []
     for group, members in devices.items():
@@ -724,9 +724,9 @@ def point_result(params, ndiv, band, code, vctrl, f_osc, f_noise, spectra, pump,
             shaped_device = phase_noise.shaped(f, transfer, ndiv, F_REF, {"d": ("oscillator", scale * on(s))})["d"]
             ranked.append((phase_noise.jitter_s(f, shaped_device, carrier, *BAND), group, device))
     ranked.sort(reverse=True)
-    print(f"N = {ndiv}: largest devices of the oscillator, jitter in the loop: " +
+    print(f"N {ndiv}: largest devices of the oscillator, jitter in the loop: " +
           ", ".join(f"{device} ({group}) {value * 1e12:.3f} ps" for value, group, device in ranked[:8]))
-    print(f"N = {ndiv}: source jitter_ps share_pct (10 kHz to 25 MHz)")
+    print(f"N {ndiv}: source jitter_ps share_pct (10 kHz to 25 MHz)")
     for name in out:
         print(f"{name} {jitter[name] * 1e12:.3f} {100 * jitter[name] ** 2 / jitter_total ** 2:.1f}")
     figures = [("f_osc{n}_mhz", f"{f_osc / 1e6:.2f}"), ("isf_linearity{n}_pct", f"{linearity:.2f}"),
@@ -760,7 +760,7 @@ def plot(path, corner, ndiv, result):
     axis.semilogx(f, phase_noise.l_dbc(free), "k:", lw=1.0, label="oscillator alone (ring, V-I)")
     axis.set_xlabel(f"offset from {f_target(ndiv) / 1e6:.0f} MHz (Hz)")
     axis.set_ylabel("L (dBc/Hz)")
-    axis.set_title(f"phase noise by source, {corner}, N = {ndiv} (the worst lock point), estimate (noise bench, "
+    axis.set_title(f"phase noise by source, {corner}, N {ndiv} (the worst lock point), estimate (noise bench, "
                    f"{label})", fontsize=8)
     axis.grid(True, which="both", lw=0.3)
     axis.set_ylim(phase_noise.l_dbc(total).min() - 30, phase_noise.l_dbc(total).max() + 25)

@@ -21,7 +21,9 @@ no noiseless transient is read as jitter, and nothing is taken from another benc
 1. **Blocks.** The model's oscillator, pump and vctrl-load decks (`model/blocks.py`) give the band table, the
    pump currents, R, C1, C2 and the reset pulse. The controller takes its design values: boost is off in lock
    and the codes do not depend on it. The logic's band search and trim (`cosim.calibrate`, the SystemVerilog
-   in Icarus) choose band and pump code for N = 22, and the lock voltage comes from the band table.
+   in Icarus) choose band and pump code for N = 14 (700 MHz) and N = 22 (1100 MHz), the two ends of the range,
+   and each lock voltage comes from the band table. Steps 2 to 5 run for both lock points side by side, and
+   `jitter_ps` is the larger of the two (the figures of each carry `_n14` and `_n22`).
 2. **Oscillator (trap).** The V-I, the ring on that band, `outbuf` into 100 fF and the divider on ring2, with
    vctrl held at the lock voltage and `vbp` at the bias block's operating point (it reaches the V-I only
    through the 7.5 kHz base filter). 70 periods at 50 steps a period from the ring's start, then 10 to 30 at
@@ -77,7 +79,7 @@ moves it by i w / (C s).
 **Reference** (an assumption of the plan): a crystal of −135 dBc/Hz at 10 kHz falling as 1/f² onto
 −150 dBc/Hz.
 
-**Loop.** H = L / (1 + L) from `model/response.open_loop` at N = 22's lock point after the logic's trim,
+**Loop.** H = L / (1 + L) from `model/response.open_loop` at each lock point after the logic's trim,
 boost off, with that point's I_CP and K_VCO. At the output:
 
 | source | S_φ at 1100 MHz |
@@ -105,8 +107,8 @@ and the jitter is sqrt(∫ S_φ df) / (2π · 1100 MHz) from 10 kHz to 25 MHz.
 
 ## Not simulated
 
-- The other N: the kicks and the bias points are simulated at the N = 22 lock point only, the loop bench's
-  lock point, to stay near 3.5 CPU-minutes a corner, so the row's "worst N" is read at N = 22.
+- The N inside the range in CI: the bench simulates the two ends, N = 14 and 22, at every corner, about 7
+  CPU-minutes a corner; `make noise-sweep` simulates every N from 14 to 22 at tt outside CI (below).
 - The PFD's own timing noise, the controller (off in lock, steered into its own dump), vcforce and vcmon on
   vctrl, and the pump with its switches steered to vdum.
 - The correlation of the bias block's noise in the V-I and in the pump (each is added as power), and the
@@ -146,6 +148,33 @@ filter's resistor XR3 and of the degeneration XR1 (0.9 and 0.5 ps at tt, through
 ring's own devices give −109 to −112 dBc/Hz at 1 MHz; the largest of them, the NMOS of each stage, gives
 0.27 to 0.39 ps in the loop. The ISF of a ring node has a cycle mean of 1.0 to 1.7 rad/pC and ictl's 1.9 to
 3.0 rad/pC: charge put into a stage ends up on ictl, the ring's supply.
+
+### Both ends of the range, and every N at tt
+
+With both lock points (commit 7f45672 on a branch, 2026-12-24, `signoff sim signoff/mapid.toml noise --corner
+CORNER`, one corner at a time on a shared machine): tt 2.777 ps at N = 14 (band 2, code 5) against 2.585 ps at
+N = 22, ss_hot 2.899 ps at N = 14 (band 4, code 8); 7.05 and 6.86 CPU-minutes, 2.7 minutes of wall time alone.
+
+`make noise-sweep` at tt (same commit and day, 20.4 CPU-minutes, 6.3 minutes of wall time), jitter in ps rms,
+10 kHz to 25 MHz; the table is the bench's `build/noise_sweep_tt.md`:
+
+| N | f_out (MHz) | band | code | vctrl (V) | total | ring | V-I and bias | pump | filter | divider | buffer | reference |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 14 | 700 | 2 | 5 | 0.8217 | 2.777 | 0.699 | 2.350 | 0.687 | 0.992 | 0.234 | 0.335 | 0.278 |
+| 15 | 750 | 3 | 5 | 0.7511 | 2.818 | 0.715 | 2.396 | 0.687 | 0.995 | 0.231 | 0.314 | 0.278 |
+| 16 | 800 | 3 | 5 | 0.9282 | 2.705 | 0.708 | 2.281 | 0.679 | 0.973 | 0.222 | 0.286 | 0.274 |
+| 17 | 850 | 4 | 5 | 0.7905 | 2.771 | 0.707 | 2.351 | 0.685 | 0.989 | 0.221 | 0.271 | 0.277 |
+| 18 | 900 | 4 | 6 | 0.9504 | 2.562 | 0.679 | 2.148 | 0.661 | 0.930 | 0.218 | 0.251 | 0.280 |
+| 19 | 950 | 5 | 5 | 0.7807 | 2.761 | 0.713 | 2.345 | 0.683 | 0.984 | 0.215 | 0.241 | 0.277 |
+| 20 | 1000 | 5 | 6 | 0.9250 | 2.557 | 0.685 | 2.144 | 0.660 | 0.930 | 0.214 | 0.224 | 0.279 |
+| 21 | 1050 | 6 | 5 | 0.6860 | 2.828 | 0.724 | 2.430 | 0.675 | 0.973 | 0.211 | 0.216 | 0.274 |
+| 22 | 1100 | 6 | 6 | 0.8173 | 2.585 | 0.680 | 2.177 | 0.663 | 0.937 | 0.212 | 0.204 | 0.281 |
+
+The worst N at tt is not an end of the range: N = 21 reads 2.828 ps, 1.8 % over N = 14's 2.777 ps, which CI
+reads. The jitter follows the trim's pump code more than the frequency: the N whose trim takes code 5 read 2.71
+to 2.83 ps and those at code 6 read 2.56 to 2.59 ps, since a lower pump current narrows the loop and lets more of
+the V-I's flicker through (the V-I and bias give 2.14 to 2.43 ps). The other corners' inner N are not simulated;
+the row (12 ps) stands 4.2 times over the worst figure read.
 
 ![phase noise by source](phase_noise_tt.png)
 
