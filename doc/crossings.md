@@ -68,6 +68,15 @@ the transistors' reference phase step settles in 0.970 µs against the model's 0
 settling agreement is at most 20 %), as at ff_cold (`signoff/pending`, model_settling_agreement). The N step
 agrees (0.990 µs both) and the overshoots agree within 14.4 %.
 
+The same loop bench at ff_hot_low with time points every 8 ps over −64 to +440 ps about each reference edge
+in the runs read in lock and through the steps (`make crossings CROSS_RUNS=loop@ff_hot_low` on commit 250b48c,
+2026-12-24, 11:00 to 11:29 UTC, 28.5 min, alone on the machine but for other benches): band 5, pump code 9, lock
+in 1.033 µs (boost released at 0.434 µs); started in lock, static phase error 19.5 ps, spur −62.1 dBc from the
+output's edges and −80.2 dBc through the control path (row spur_control_path), 6.394 mW, no boost in lock,
+phase drift 0.12 ps across the measuring window (was 6.62); the phase step settles in 0.670 µs against the
+model's 0.690 µs (3 %, was 26.8 %), the N step in 0.970 µs against 0.970 µs, the overshoots within 14 %. Every
+loop row is met there. The window edges were not run again at ff_hot_low (controller bench).
+
 ## Results of 2026-12-22
 
 All figures are from the schematic netlists. The working tree was copied at the start of each run (on top of

@@ -358,7 +358,14 @@ Each note gives what failed, the cause and the fix, block by block, in the order
   ring is about 1.3·10⁻³ at 50 steps a period and about 2.6·10⁻⁴ at 8 ps steps, so the 0.5 ns of fine steps in
   every reference cycle move the ring's phase by about 0.5 ps once a cycle, a phase modulation of about −61 dBc.
   The spur row (at most −32 dBc) is met with it; the figure is the simulation's, not the circuit's, until the
-  spur is read without the modulation (pending spur_reading).
+  spur is read without the modulation (pending spur_reading). Mend: the loop bench also reads the spur through
+  the control path alone, `spur_control_dbc` (row spur_control_path, at most −32 dBc): vctrl's component at
+  f_ref over the measuring window, integrated exactly as the straight pieces between time points (a trapezoid
+  sum over the uneven points gave the mean a component at f_ref of its own, 7 dB off in a unit test), through
+  the band's measured gain at the window's mean vctrl. Reread on the settled run of the CI run of 945736f at tt:
+  −76.5 to −77.8 dBc over three 20-cycle windows, where the output's edges read −62.1 to −63.6 dBc; at
+  ff_hot_low −80.2 dBc against −62.1 (loop bench of commit 250b48c, doc/crossings.md). It leaves out what
+  reaches the ring other than through vctrl (its supply, the divider's load), which the edges' figure holds.
 
 - **The loop started in lock drifts at ff 1.71 V 125 °C.** At the crossing ff_hot_low (loop bench, clean clone of
   a10c6b4, 2026-12-24) the phase still moved 6.62 ps across the measuring window (limit 5) after 30 settling
@@ -366,7 +373,9 @@ Each note gives what failed, the cause and the fix, block by block, in the order
   2.70 ps. The cause is not found: it may be the same slow extra charge on the filter that the phase step at
   ff_cold shows (the note just above; pending corner_crossings). Not mended yet. The second attempt there found
   the loop deck's 18.18 ps time step making the pump's charge a sawtooth in the phase error, the likely cause of
-  this drift too; the loop bench at ff_hot_low was not run again with the finer grid about the reference edges.
+  this drift too. Mended by the time points about each reference edge: at ff_hot_low the drift reads 0.12 ps and
+  the phase step's settling 3 % off the model's (`make crossings CROSS_RUNS=loop@ff_hot_low`, commit 250b48c,
+  2026-12-24).
 
 ## Controller, corners
 
