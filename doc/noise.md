@@ -154,6 +154,12 @@ ring's own devices give −109 to −112 dBc/Hz at 1 MHz; the largest of them, t
 With both lock points (commit 7f45672 on a branch, 2026-12-24, `signoff sim signoff/mapid.toml noise --corner
 CORNER`, one corner at a time on a shared machine): tt 2.777 ps at N = 14 (band 2, code 5) against 2.585 ps at
 N = 22, ss_hot 2.899 ps at N = 14 (band 4, code 8); 7.05 and 6.86 CPU-minutes, 2.7 minutes of wall time alone.
+The one-point bench of commit 8a9a522, run alone at tt just after from an export of that commit with the same
+`build/` (`--out /work/tmp/n/base_tt`), read 2.585 ps, 5.12 CPU-minutes and 2.56 minutes of wall time: the
+second lock point adds 1.9 CPU-minutes and 0.13 minutes of wall time. Each lock point's figures carry `_n14`
+or `_n22`; `l1m_dbc`, `l1m_ring_dbc` and `flicker_corner_mhz` are N = 22's (1100 MHz), `isf_linearity_pct`
+and `jitter_ps` the worst of the two, and `worst_ndiv` names the lock point of `jitter_ps`; the plot of
+phase noise by source is drawn there.
 
 `make noise-sweep` at tt (same commit and day, 20.4 CPU-minutes, 6.3 minutes of wall time), jitter in ps rms,
 10 kHz to 25 MHz; the table is the bench's `build/noise_sweep_tt.md`:
