@@ -407,6 +407,29 @@ Each note gives what failed, the cause and the fix, block by block, in the order
   16 times the area of every ctrl_pd device leaves 8.3 mV, degeneration 18 mV, and a larger threshold amplifier is
   kicked by the latch. Not mended: comparing vf with vfr (the filter's matched followers) in ctrl_wincomp
   removed the ctrl_pd part in a DC run and is the proposed mend.
+- **Window 1.5 ns at ff_hot: where the gain goes, and wider inputs (R3-3, not mended).** ctrl_pd alone (AC gain
+  at 1 MHz from operating-point decks of ctrl_pd, 2026-12-24, not signoff runs): the proportional gain at kp = 1
+  reads 0.850 tt, 0.849 ss_hot, 0.845 ff_cold and 0.700 ff_hot, the derivative gain 9.79, 13.17, 6.91 and 5.94
+  (its RC is absolute and spreads with the corner whatever the ratios). The input pairs are barely degenerated:
+  6.6 µA with gm 57 µS at tt and 49 µS at ff_hot give gm·R_S/2 near 1.2, so the gain follows gm·R_S, least at
+  ff_hot; the output resistance at `vpd` falls 13 % too. Shorter inputs (L 0.5 or 0.35 µm) loaded `vpd` and read
+  less (0.68 tt, 0.55 ff_hot). Wider inputs at the same length and tail currents (all twelve lvt input devices W
+  2 → 8 µm at L 1 µm, no device added, R_S, R_L, the tails and so the pairs' largest current unchanged), the
+  controller bench's own deck with only ctrl_pd changed: kp 12.90 µA/rad at tt and 11.62 at ff_hot (0.90 of tt,
+  against 0.68), window edges 0.793/0.810 ns at tt and 0.895/0.923 ns at ff_hot (W 16: 0.873/0.916 ns at ff_hot),
+  so tt falls under 0.8 ns. Not run: ss_hot, ff_cold, R_L scaled by about 0.8 to centre tt (estimated near 1.0 ns
+  at tt and 1.12 ns at ff_hot, which would also scale the derivative gain and the window-offset step), the loop
+  bench with boost. ctrl_pd's gain accounts for about two thirds of the window's fall at ff_hot; the rest (the
+  filter's followers are the likely place) was not measured. Design unchanged.
+- **The window-offset search is slow because the comparator's preamp is (R3-1).** Code steps in a transient deck of
+  the window path (16 → 17 → 21 → 13 → 12 → 16 at tt, ss_hot and ff_hot, 2026-12-24): `vpd` settles within 0.11
+  of a code by the first strobe after a one-code step (4.6 ns after the reference edge), but the preamp's outputs
+  settle with a time constant of about three reference cycles (0.98, 0.75, 0.53, 0.35 and 0.23 codes off at
+  strobes 1 to 5 at tt, slower at ss_hot; the kit's `tau_window_s` reads 63.5 ns at tt). With comp_hi saying only
+  "outside the window", each code costs one read of 3 to 4 cycles, so a coarse scan below the window's width and
+  walks to both edges would still read 18 to 22 codes, 70 to 100 cycles against the 142 of branch hd's search
+  (estimated, not built), 15 to 22 core-minutes a corner for the lock bench. A faster preamp or a lock bench
+  that ends once both searches are done is wanted; neither was built. The window-offset code stays on branch hd.
 - **V/I weaker at ff_hot with a high_po degeneration.** Moving the controller's res_xhigh_po to res_high_po
   (a plain resistor, cheaper in the loop deck) at the xhigh_po values of tt left every figure at tt as it was,
   but with RG in `ctrl_vi` also moved, kp fell from 1.193 to 1.127, the V/I's source bound from 2.76 to
