@@ -430,6 +430,20 @@ Each note gives what failed, the cause and the fix, block by block, in the order
   walks to both edges would still read 18 to 22 codes, 70 to 100 cycles against the 142 of branch hd's search
   (estimated, not built), 15 to 22 core-minutes a corner for the lock bench. A faster preamp or a lock bench
   that ends once both searches are done is wanted; neither was built. The window-offset code stays on branch hd.
+- **The V/I's idle current follows vctrl (R3-2, designed in a deck, not in the schematic).** ctrl_vi alone, vpd at
+  vcm, boost on, the output held at 11 points over VC_LO to VC_HI (operating points, 2026-12-24): the net current
+  into vctrl reads +8.97 to −8.20 % of I_CP at tt, +8.57 to −6.83 at ss_hot, +9.52 to −10.35 at ff_cold and +7.18
+  to −8.48 at ff_hot. Three candidates in patched netlists of ctrl_vi: (1) a replica output stage at vctrl with a
+  weak-inversion transconductor into the sink's diode node (+7 devices) left 0.98, 1.12, 0.83 and 1.53 %: its
+  loop gain of 15 to 30 lets the replica's node sit 44 to −76 mV from vctrl; (2) the amplifier driving an added
+  pfet into that node (+8 devices, 3.2 pF) failed above half the supply (4.5 to 10.5 % at VC_HI; the replica's node
+  160 to 360 mV above vctrl, cause not found); (3) a quarter-size replica (lvt 16/2 source, 11.75/2 sink) held at
+  vctrl by a native pair (4/0.9, tail 0.56 µA from icopy) with an lvt 1/0.5 mirror whose output trims the sink
+  through an added lvt 4/1 pfet, the sink's base current 10 % lower, a 20×20 µm MIM on the amplifier's output (+8
+  transistors, one capacitor, no res_xhigh_po): 0.19 to 0.26 % at tt, 0.20 to 0.32 at ss_hot, 0.17 to 0.24 at
+  ff_cold and 0.29 to 0.48 at ff_hot, the bounds +2.08/−3.00 I_CP at tt as before and the leak with boost off
+  unchanged; a step of vctrl 0.6 → 1.2 → 0.6 V at tt settles in about 0.5 µs without ringing on. Not yet in
+  `cells/ctrl_vi.sch`: the controller, model and loop benches and the row vi_idle_max_pct were not run with it.
 - **V/I weaker at ff_hot with a high_po degeneration.** Moving the controller's res_xhigh_po to res_high_po
   (a plain resistor, cheaper in the loop deck) at the xhigh_po values of tt left every figure at tt as it was,
   but with RG in `ctrl_vi` also moved, kp fell from 1.193 to 1.127, the V/I's source bound from 2.76 to
