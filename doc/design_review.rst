@@ -232,19 +232,24 @@ Third round
      - high
      - Cancel the window path's offset (auto-zero while the OTA filter is held at vcm, or a window-offset code
        found by the logic) instead of sizing it.
-     - Planned: the controller issue; row controller_lock_mismatch stays in ``signoff/pending``.
+     - Open: a window-offset code found by the logic met the row at tt and ff_hot on branch hd, but its search is
+       held back by the comparator preamp's 40 to 70 ns settling and costs the lock bench 31.5 core-minutes a
+       corner; not merged (``doc/failures.md``); row controller_lock_mismatch stays in ``signoff/pending``.
    * - R3-2
      - Boost slows an N step: the V/I's idle current follows vctrl (+0.09 to −0.08 I_CP over the window), so
        lock_speedup reads 0.84 (tt) to 1.16; a flat idle current gives 1.57 to 1.63 at tt in the model.
      - high
      - Null the V/I's net current at zero input over the window (a replica held at vctrl, as in the pump).
-     - Planned: the controller issue; new row vi_idle_max_pct, row lock_speedup stays pending.
+     - Open: a replica-held sink reads at most 0.48 % of I_CP at the four corners in decks of ``ctrl_vi`` alone,
+       not yet in the schematic (``doc/failures.md``); row vi_idle_max_pct comes with it; lock_speedup stays pending.
    * - R3-3
      - Window and boost gain fall at ff_hot: ctrl_pd's gain is 32 % low there (window 1.47 and 1.50 ns); a
        tracking ctrl_pd limit-cycled the boosted loop through its larger clipping current.
      - medium
      - Gains by resistor ratio, with the V/I's bound and the clipping level unchanged.
-     - Planned: the controller issue; rows window_edge_pos and window_edge_neg stay pending.
+     - Open: the loss is in the input pairs (gm·R_S/2 near 1.2); wider inputs read 0.895/0.923 ns at ff_hot and
+       0.793/0.810 ns at tt on the controller bench's deck, R_L not re-centred (``doc/failures.md``); rows
+       window_edge_pos and window_edge_neg stay pending.
    * - R3-4
      - CI passes or fails by machine speed: the loop bench ran past its 90 minutes at all four corners (113 min,
        574 core-minutes, SIGNOFF FAIL on a clean clone of 8d20ba8); the same circuit took 85 minutes elsewhere.
