@@ -46,6 +46,10 @@ BENCH_SOURCES = {
 # the loop bench's own runs under its corner folder, by figure
 LOOP_RUNS = {"lock_time_us": "lock", "settle_error_pct": "settle, nstep", "overshoot_error_pct": "settle, nstep"}
 
+# what a row's run does unlike the chip, where the row's own words (the locked limits) do not say it
+CLOSE_NOTE = "the loop bench's lock run closes from VC_MID; the chip closes from the preset its trim ends on"
+ROW_NOTES = {"lock_typical": CLOSE_NOTE, "lock": CLOSE_NOTE}
+
 # core pins that are not a port of mapid_ctrl
 CORE_PINS = {
     "ref": ("in", "reference clock (REF), the logic's `ref_clk`"),
@@ -591,7 +595,8 @@ def core_ports(path, logic):
 
 def figure_text(row):
     unit = unit_text(row.unit)
-    return (row.about or row.name).replace("|", r"\|") + f" ({unit})" * bool(unit)
+    note = f"; {ROW_NOTES[row.name]}" if row.name in ROW_NOTES else ""
+    return (row.about or row.name).replace("|", r"\|") + f" ({unit})" * bool(unit) + note
 
 
 def recorded_only(result):
@@ -626,6 +631,12 @@ def summary_table(results, run_label):
         status = f"**{result.status}**" if result.met is False else result.status
         lines.append(f"| `{row.name}` | {worst_text(result)} | {limit_text(row)} | {'; '.join(result.sources)} | "
                      f"{status} |")
+    notes = {}
+    for result in results:
+        if result.row.name in ROW_NOTES:
+            notes.setdefault(ROW_NOTES[result.row.name], []).append(f"`{result.row.name}`")
+    for note, names in notes.items():
+        lines += ["", f"{' and '.join(names)}: {note}."]
     return "\n".join(lines)
 
 

@@ -20,7 +20,8 @@ BAND_WINDOW = 2 ** BAND_WINDOW_LOG2
 TRIM_WINDOW = 2 ** TRIM_WINDOW_LOG2
 LOCK_WINDOW = 2 ** LOCK_WINDOW_LOG2
 
-# pump code law: I_CP = (8 + code) * 2.5 uA * VDD / 1.8 (a unit is iref/4; 8 units always on)
+# pump code law: I_CP = (8 + code) * 2.5 uA * VDD / 1.8 at the nominal res_high_po sheet resistance (a unit
+# is iref/4, which follows VDD/R; 8 units always on)
 ICP_UNIT = 2.5e-6
 ICP_OFFSET_UNITS = 8
 ICP_CODES = 16

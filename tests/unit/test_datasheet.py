@@ -213,6 +213,8 @@ class Document(unittest.TestCase):
         self.assertIn("not run in this run", line)
         self.assertNotIn("| met", line)
         self.assertIn("- `jitter`, not run in this run: not built", text)
+        line = next(line for line in text.splitlines() if line.startswith("| `lock_typical` |"))
+        self.assertIn(f"(µs); {datasheet.CLOSE_NOTE} |", line)
         self.assertIn(f"R1 `{folder}`", text)
 
 
@@ -230,6 +232,7 @@ class Readme(unittest.TestCase):
         line = next(line for line in text.splitlines() if line.startswith("| `range_low` |"))
         self.assertIn("671.5", line)
         self.assertIn("From the test run", text)
+        self.assertIn(f"\n`lock_typical` and `lock`: {datasheet.CLOSE_NOTE}.\n", text)
 
     def test_readme_without_markers_fails(self):
         with tempfile.TemporaryDirectory() as out:

@@ -90,6 +90,8 @@ From the CI run of 945736f; every corner's figure is in `doc/datasheet.md`.
 | `vcmon_mismatch` | 8.575 mV (ss_hot sample 6) | ≥ 5 mV | schematic | met |
 | `lock_speedup` | 1.051 × (ff_hot) | ≥ 1.5 × | model (blocks on the schematic, vco_ring extracted) | **missed** |
 | `ring_range_high` | 1189 MHz (ss_hot) | ≥ 1100 MHz | extracted layout | met |
+
+`lock_typical` and `lock`: the loop bench's lock run closes from VC_MID; the chip closes from the preset its trim ends on.
 <!-- end of results -->
 
 ![lock transient](doc/lock_transient.png)

@@ -24,7 +24,7 @@ overlap or pump current across the window use the simulated tap voltages, never 
 | leaf | ports | function |
 |---|---|---|
 | `pfd` | ref fb up upb dn dnb vdd vss | two flops with D = 1 and a NAND reset through a delay; `up` when `ref` leads |
-| `cp` | up upb dn dnb icp3 icp2 icp1 icp0 iref cp_en vctrl vdum icopy vdd vss | I_CP = (8 + code) × iref / 4, so 20 to 57.5 µA in 2.5 µA steps at 1.8 V; sources always on, steered between `vctrl` and `vdum`; `cp_en` low steers both to `vdum` |
+| `cp` | up upb dn dnb icp3 icp2 icp1 icp0 iref cp_en vctrl vdum icopy vdd vss | I_CP = (8 + code) × iref / 4, so 20 to 57.5 µA in 2.5 µA steps at 1.8 V and the nominal `iref`; sources always on, steered between `vctrl` and `vdum`; `cp_en` low steers both to `vdum` |
 | `lf` | vctrl boost_en vdd vss | R = 15.8 kΩ in series with C1 = 17 pF, C2 = C1/20 from `vctrl` to `vss`; while `boost_en` is high a pass gate and 1.5 kΩ shunt one half of R, so R is 0.6 R (9.4 to 9.6 kΩ at tt), slewed like the controller's steering switch |
 | `vco_v2i` | vctrl ictl vbias vdd vss | converts `vctrl` to the ring's current at `ictl`; `vbias` is `vbp` |
 | `vco_ring` | ictl band2 band1 band0 out1 out2 out3 vdd vss | three starved stages; band code 0 is the lowest frequency and 7 the highest; a bank plate whose switch is off is held near `ictl` by a keeper pfet |

@@ -52,7 +52,7 @@ Multi-bit codes are separate pins, most significant bit first. Every digital pin
 | `ref` | in | 1 | ref | reference clock (REF), the logic's `ref_clk` |
 | `en` | in | 1 | en | bias enable |
 | `band[2:0]` | in | 3 | band2 band1 band0 | oscillator band |
-| `icp[3:0]` | in | 4 | icp3 icp2 icp1 icp0 | pump code, I_CP = (8 + code)·2.5 µA·VDD/1.8 |
+| `icp[3:0]` | in | 4 | icp3 icp2 icp1 icp0 | pump code, I_CP = (8 + code)·2.5 µA·VDD/1.8 at the nominal res_high_po sheet resistance; it follows VDD/R (1.20 of it at ff_cold, 0.83 at ss_hot) |
 | `kp[1:0]`, `kd[1:0]` | in | 2 | kp1 kp0, kd1 kd0 | controller gains |
 | `win[1:0]` | in | 2 | win1 win0 | comparator window: 0.75, 1, 1.5, 2 ns |
 | `p[3:0]` | in | 4 | p3 p2 p1 p0 | divider, N = 2P + S, changed on the falling reference edge |
@@ -85,7 +85,7 @@ The reference clock port is named `ref_clk`, since `ref` is a SystemVerilog keyw
 | `wdata` | in | 8 | write data |
 | `rdata` | out | 8 | read data, combinational from `sel`, `we` low and `addr` |
 | `band` | out | 3 | oscillator band |
-| `icp` | out | 4 | pump code, I_CP = (8 + code)·2.5 µA·VDD/1.8 |
+| `icp` | out | 4 | pump code, I_CP = (8 + code)·2.5 µA·VDD/1.8 at the nominal res_high_po sheet resistance; it follows VDD/R (1.20 of it at ff_cold, 0.83 at ss_hot) |
 | `kp`, `kd` | out | 2 | controller gains |
 | `win` | out | 2 | comparator window: 0.75, 1, 1.5, 2 ns |
 | `p`, `s` | out | 4, 1 | divider, N = 2P + S, changed on the falling reference edge |
@@ -149,8 +149,8 @@ Of 28 rows, 27 are met at every corner, 0 are missed, 1 are recorded without a l
 | `spur` | Reference spur at the output, transistor loop started in lock (dBc) | ≤ −32 dBc | −63.2 | −62.4 | −62.6 | −62.5 | −62.4 dBc (ss_hot) | +30.4 dBc | schematic, vco_ring extracted | R1, `loop` (settle) | met |
 | `spur_stretch` | Reference spur: stretch goal (dBc) | ≤ −35 dBc | −63.2 | −62.4 | −62.6 | −62.5 | −62.4 dBc (ss_hot) | +27.4 dBc | schematic, vco_ring extracted | R1, `loop` (settle) | met (stretch row, gates nothing) |
 | `static_phase_error` | Magnitude of the mean offset between reference and feedback edges, no trim, started in lock (ps) | ≤ 120 ps | 15.9 | 18.5 | 9 | 16.8 | 18.5 ps (ss_hot) | +101.5 ps | schematic, vco_ring extracted | R1, `loop` (settle) | met |
-| `lock_typical` | Transistor loop locks from preset codes with a phase error (typical corner) (µs) | ≤ 5 µs | 0.573 | — | — | — | 0.573 µs (tt) | +4.427 µs | schematic, vco_ring extracted | R1, `loop` (lock) | met |
-| `lock` | Transistor loop locks from preset codes with a phase error (µs) | ≤ 5 µs | 0.573 | 0.413 | 0.773 | 0.853 | 0.853 µs (ff_hot) | +4.147 µs | schematic, vco_ring extracted | R1, `loop` (lock) | met |
+| `lock_typical` | Transistor loop locks from preset codes with a phase error (typical corner) (µs); the loop bench's lock run closes from VC_MID; the chip closes from the preset its trim ends on | ≤ 5 µs | 0.573 | — | — | — | 0.573 µs (tt) | +4.427 µs | schematic, vco_ring extracted | R1, `loop` (lock) | met |
+| `lock` | Transistor loop locks from preset codes with a phase error (µs); the loop bench's lock run closes from VC_MID; the chip closes from the preset its trim ends on | ≤ 5 µs | 0.573 | 0.413 | 0.773 | 0.853 | 0.853 µs (ff_hot) | +4.147 µs | schematic, vco_ring extracted | R1, `loop` (lock) | met |
 | `model_settling_agreement` | Model against transistors: settling time after phase and frequency steps, worst of both (%) | ≤ 20 % | 6.1 | 4.2 | 3.1 | 2.9 | 6.1 % (tt) | +13.9 % | schematic, vco_ring extracted | R1, `loop` (settle, nstep) | met |
 | `model_overshoot_agreement` | Model against transistors: overshoot after phase and frequency steps, worst of both (%) | ≤ 20 % | 19.6 | 15.2 | 4.9 | 13.2 | 19.6 % (tt) | +0.4 % | schematic, vco_ring extracted | R1, `loop` (settle, nstep) | met |
 | `power` | Supply power of the transistor PLL locked at 1100 MHz (mW) | ≤ 14 mW | 5.707 | — | — | — | 5.707 mW (tt) | +8.293 mW | schematic, vco_ring extracted | R1, `loop` (settle) | met |
@@ -188,7 +188,7 @@ Of 28 rows, 24 are met at every corner, 4 are missed, 0 are recorded without a l
 | `pfd_updn_skew` | UP minus DN width at zero phase error, magnitude (ps) | ≤ 10 ps | 0.47 | 0.36 | 0.47 | 0.09 | 0.47 ps (tt) | +9.53 ps | schematic | R1, `pfd` | met |
 | `pfd_complementary_skew` | Largest skew between up and upb, or dn and dnb, at either edge (ps) | ≤ 20 ps | 5.41 | 5.98 | 4.59 | 7.62 | 7.62 ps (ff_hot) | +12.38 ps | schematic | R1, `pfd` | met |
 | `pump_mismatch` | Largest up/down current mismatch over the control window, codes 0 and 15 and 7 (%) | ≤ 5 % | 0.8004 | 1.777 | 0.9524 | 0.8759 | 1.777 % (ss_hot) | +3.223 % | schematic | R1, `pump` | met |
-| `pump_code_law` | Largest error of the up or down current against (8 + code) x 2.5 uA x VDD/1.8 over the control window (%) | ≤ 10 % | 2.941 | 3.579 | 3.572 | 3.236 | 3.579 % (ss_hot) | +6.421 % | schematic | R1, `pump` | met |
+| `pump_code_law` | Largest error of the up or down current against (8 + code) x 2.5 uA x VDD/1.8 over the control window, with an ideal 10 uA x VDD/1.8 reference in place of the bias (%) | ≤ 10 % | 2.941 | 3.579 | 3.572 | 3.236 | 3.579 % (ss_hot) | +6.421 % | schematic | R1, `pump` | met |
 | `pump_leakage` | Largest output current with cp_en low over the control window (nA) | ≤ 20 nA | 0.1554 | 0.6686 | 0.1444 | 0.1636 | 0.6686 nA (ss_hot) | +19.33 nA | schematic | R1, `pump` | met |
 | `pump_offset` | Net charge at aligned PFD edges over the pump current, largest at the window's ends (ps) | ≤ 23 ps | 8.665 | 18.93 | 6.191 | 9.245 | 18.93 ps (ss_hot) | +4.068 ps | schematic | R1, `pump` | met |
 | `divider_at_bound` | Divider counts N = 14 and 22 right at 1.1 x the ring's bounded maximum, measured in the same bench | ≥ 1 | 1 | 1 | 1 | 1 | 1 (tt) | +0 | schematic, vco_ring extracted | R1, `divider` | met |

@@ -41,7 +41,7 @@ The reference clock port is named `ref_clk`, since `ref` is a SystemVerilog keyw
 | `wdata` | in | 8 | write data |
 | `rdata` | out | 8 | read data, combinational from `sel`, `we` low and `addr` |
 | `band` | out | 3 | oscillator band |
-| `icp` | out | 4 | pump code, I_CP = (8 + code)·2.5 µA·VDD/1.8 |
+| `icp` | out | 4 | pump code, I_CP = (8 + code)·2.5 µA·VDD/1.8 at the nominal res_high_po sheet resistance; it follows VDD/R (1.20 of it at ff_cold, 0.83 at ss_hot) |
 | `kp`, `kd` | out | 2 | controller gains |
 | `win` | out | 2 | comparator window: 0.75, 1, 1.5, 2 ns |
 | `p`, `s` | out | 4, 1 | divider, N = 2P + S, changed on the falling reference edge |
