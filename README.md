@@ -166,15 +166,16 @@ machine; the lock-point search of two runs in place of four, and the phase step 
 planned length at ff_cold, took more off the loop bench than its finer time points about the reference edges
 added.
 
-Since that run (commits up to the head of this tree): the noise bench reads both ends of the range, N = 14 and
-N = 22, and prints the larger (tt 2.777 ps and ss_hot 2.899 ps at N = 14 in runs of their own; `make
-noise-sweep` at tt reads 2.557 to 2.828 ps over N = 14 to 22, worst at N = 21, `doc/noise.md`); the loop bench
-also reads the spur through the control path (row spur_control_path; −80.2 dBc at the crossing ff_hot_low), and
-`make crossings CROSS_RUNS=loop@ff_hot_low` met every loop row there. The table above and the datasheet are still
-those of 945736f. A clean-clone `.ci/run` of 13418c6 (empty HOME, 8 cores, started 2026-12-24 14:11 UTC) had not
-ended when this was written: its noise bench took 6.5 to 6.9 minutes a corner (over two thirds of the 10 it then
-had; 12 since), and at 15:00 its loop bench stood at 30 minutes at tt with the same decks running about 1.5 times
-slower a cycle than in the run of 945736f on this machine, so its time and its figures are not given here.
+Since that run (commits up to the head of this tree): the noise bench reads both ends of the range, N = 14 and N =
+22, and prints the larger (tt 2.777 ps and ss_hot 2.899 ps at N = 14 in runs of their own; `make noise-sweep` at tt
+reads 2.557 to 2.828 ps over N = 14 to 22, worst at N = 21, `doc/noise.md`); the loop bench also reads the spur
+through the control path (row spur_control_path; −80.2 dBc at the crossing ff_hot_low), and `make crossings
+CROSS_RUNS=loop@ff_hot_low` met every loop row there. The table above and the datasheet are still those of 945736f.
+A clean-clone `.ci/run` of 8f20b58 (empty HOME, 8 cores, 2026-12-25 04:03 to 05:04 UTC) passed in **60 min and 451
+core-minutes**, over the 420 core-minutes allowed (`ci_time` in `signoff/pending`): its loop bench took 44.6 to
+48.2 of its 90 minutes a corner (over half at three corners) and its noise bench 6.4 to 7.1 of its 12 (over half at
+all four); `signoff run signoff/mapid.toml` ended SIGNOFF OPEN on the same four controller rows and `signoff run
+signoff/vco_ring.toml` SIGNOFF PASS. Its figures are not in the table above.
 
 Where the time goes (wall time of each bench at each corner, from its run folder; `minutes` is the bench's
 allowance, and two thirds of it is the bound that a machine a third slower still passes):
