@@ -177,16 +177,16 @@ core-minutes**, over the 420 core-minutes allowed (`ci_time` in `signoff/pending
 all four); `signoff run signoff/mapid.toml` ended SIGNOFF OPEN on the same four controller rows and `signoff run
 signoff/vco_ring.toml` SIGNOFF PASS. Its figures are not in the table above.
 
-Where the time goes (wall time of each bench at each corner, from its run folder; `minutes` is the bench's
-allowance, and two thirds of it is the bound that a machine a third slower still passes):
+Where the time went in the CI run of 945736f (wall time of each bench at each corner, from its run folder;
+`minutes` is the bench's allowance, and half of it is the bound, since machines differ by half from day to day):
 
-| bench | minutes | tt | ss_hot | ff_cold | ff_hot | within two thirds |
+| bench | minutes | tt | ss_hot | ff_cold | ff_hot | within half |
 |---|---|---|---|---|---|---|
-| loop | 90 | 36.8 | 39.0 | 37.0 | 35.7 | yes (60) |
-| noise | 10 | 5.0 | 5.1 | 5.2 | 5.0 | yes (6.7) |
-| model | 20 | 4.1 | 4.0 | 5.8 | 4.1 | yes (13.3) |
-| flow | 25 | 9.4 (one run) | | | | yes (16.7) |
-| logic | 15 | 3.6 (one run) | | | | yes (10) |
+| loop | 90 | 36.8 | 39.0 | 37.0 | 35.7 | yes (45) |
+| noise | 10 | 5.0 | 5.1 | 5.2 | 5.0 | no (5) |
+| model | 20 | 4.1 | 4.0 | 5.8 | 4.1 | yes (10) |
+| flow | 25 | 9.4 (one run) | | | | yes (12.5) |
+| logic | 15 | 3.6 (one run) | | | | yes (7.5) |
 
 The other benches take 0.2 to 6.1 minutes a corner. The spec check took 43 minutes (2607 s), the faults 6
 (382 s), the builds and unit tests the rest. signoff starts the oscillator and model benches first, then the
