@@ -266,7 +266,7 @@ Third round
        deck) and the lock point from a secant of two runs, the clean-clone CI run of 945736f took 50 minutes and
        372 core-minutes, the loop bench at most 39.0 of its 90 minutes and the noise bench at most 5.2 of its 10.
    * - R3-5
-     - Port tables gave the pump law unconditionally; lock rows read as the chip's own close.
+     - Port tables gave the pump law unconditionally; lock rows read as the chip's close.
      - low
      - Law stated at nominal res_high_po; lock rows say their runs close from VC_MID.
      - Built: the generator's note, tested in ``tests/unit/test_datasheet.py``; no bench run.
